@@ -1,0 +1,46 @@
+# recsar: make targets. Every figure comes from signoff (the project's sign-off tool), which runs the
+# benches in benches/ on the cells in cells/ at the corners of signoff/recsar.limits.toml.
+SHELL := /bin/bash
+CONFIG := signoff/recsar.toml
+PYTHON ?= python3
+
+.PHONY: typ corners wake comp dac dac-check weights-check test
+
+# Sixteen codes, offset and gain at typical, 1.8 V, 27 C.
+typ:
+	signoff sim $(CONFIG) dc --corner tt
+	@$(PYTHON) benches/post.py dc "$$(ls -d build/signoff/recsar.sim.dc/spec/dc/tt*/ | head -1)run.log"
+
+# The same set at every corner, then the offset under 30 fixed-seed mismatch draws at typical.
+corners:
+	signoff sim $(CONFIG) dc --corner tt,ss_cold,ff_hot
+	signoff sim $(CONFIG) offset --samples 30
+
+# Power-down current and the first conversion after release, at every corner.
+wake:
+	signoff sim $(CONFIG) wake --corner tt,ss_cold,ff_hot
+
+# The comparator's noise and decision time, at every corner.
+comp:
+	signoff sim $(CONFIG) comp --corner tt,ss_cold,ff_hot
+
+# The DAC netlist is written from the weights in rtl/recsar_pkg.sv.
+dac:
+	$(PYTHON) cells/recsar_dac.py > cells/recsar_dac.spice
+
+dac-check:
+	@mkdir -p build
+	$(PYTHON) cells/recsar_dac.py > build/recsar_dac.spice
+	diff -q cells/recsar_dac.spice build/recsar_dac.spice
+
+weights-check:
+	$(PYTHON) tests/check_weights.py
+
+include logic/logic.mk
+
+# What CI runs (.ci/run): the checks of the generated files and the logic bench, then the sign-off.
+test: dac-check weights-check logic-check logic-test signoff-run
+
+.PHONY: signoff-run
+signoff-run:
+	signoff run $(CONFIG)

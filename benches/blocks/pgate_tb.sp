@@ -1,0 +1,7 @@
+* pgate_tb (tt): recsar_pgate wake-up time, VDDAI sag, off leakage, droop under a 2 mA, 1 ns pulse
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vdd=1.8 cda=200p
+.include ../../cells/recsar_pgate.spice
+.include pgate_tb_body.inc
+.end

@@ -1,0 +1,78 @@
+comp: recsar_comp sign-off bench (decision time at 1.5 mV, input-referred noise, kickback, energy)
+* Figures: comp_tdec_ns  CLKC rising 50% -> winning output (OUTP) crossing 0.65*VDDSW, vd = +1.5 mV
+*          comp_noise_mv input-referred rms noise of the first (integrating) stage, from .noise:
+*            X2 is a second copy held in its integrating phase (CLKC = VDDSW, DP = DN = VDDSW/2 through
+*            1 kH inductors: a DC short, open at the noise frequencies). .noise gives the input-referred
+*            density S(f) of the differential current integrated on DP/DN. Integrating a current for a
+*            time T weights it by sinc^2(pi f T), so vn^2 = int S(f)^2 sinc^2(pi f T) df (= S^2/2T when
+*            white). T = Tint, measured in the transient of X1: CLKC 50% -> DP/DN common mode at
+*            VDDSW/2, where the latch takes over. The latch's own noise, divided by the preamp gain,
+*            is not included.
+*          kickback_mv   peak differential top-plate disturbance from CLKC rising to the decision,
+*            1 pF floating top plates; kickback_res_mv what is left after the reset
+*          energy_pj     from VDDSW over one decide + reset cycle; comp_i24_ua = that at 24 M decisions/s
+.param vdd=1.8 vref=1.5
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/recsar_comp.spice
+.param vd=1.5m
+.csparam vdd={vdd}
+.csparam vd={vd}
+VDD vsup 0 {vdd}
+VCK ck 0 pulse(0 {vdd} 1n 100p 100p 20n 40n)
+* DAC top plates: 1 pF each, left floating (1 G) at VREF/2 +- vd/2 as after sampling
+VSP sp 0 {vref/2+vd/2}
+VSN sn 0 {vref/2-vd/2}
+RP sp inp 1G
+RN sn inn 1G
+CP inp 0 1p
+CN inn 0 1p
+X1 inp inn ck outp outn vsup 0 recsar_comp
+* estimate: ready-cell input and the logic's flop input on each output
+CLP outp 0 10f
+CLN outn 0 10f
+* noise copy on its own supply, in the integrating phase
+VDD2 vdd2 0 {vdd}
+VCM2 cm2 0 {vref/2}
+VDN inp2 cm2 dc 0 ac 1
+X2 inp2 cm2 vdd2 o2p o2n vdd2 0 recsar_comp
+VLIN lin 0 {vdd/2}
+L1 x2.dp lin 1e3
+L2 x2.dn lin 1e3
+.control
+set num_threads=1
+save v(inp) v(inn) v(ck) v(outp) v(outn) v(x1.dp) v(x1.dn) i(vdd)
+tran 10p 41.5n
+meas tran tdec trig v(ck) val={vdd/2} rise=1 targ v(outp) val={0.65*vdd} rise=1
+let dcm = (v(x1.dp)+v(x1.dn))/2
+meas tran tint trig v(ck) val={vdd/2} rise=1 targ dcm val={vdd/2} fall=1
+let kb = abs(v(inp)-v(inn)-vd)*1e3
+meas tran kbpk max kb from=1n to=$&tdec
+meas tran kbres find kb at=40.9n
+meas tran q integ i(vdd) from=0.9n to=40.9n
+let e_pj = -q*vdd*1e12
+let i24 = -q*24e6*1e6
+let tdec_ns = tdec*1e9
+set tint_s = "$&tint"
+save all
+noise v(x2.dp,x2.dn) VDN dec 20 1e4 1e11
+setplot noise1
+let f = frequency
+let n = length(f)
+let x = pi*f*$tint_s
+let y = inoise_spectrum^2*(sin(x)/x)^2
+let ya = y[0,n-2]
+let yb = y[1,n-1]
+let fa = f[0,n-2]
+let fb = f[1,n-1]
+let v2 = (ya+yb)/2*(fb-fa)
+let vn_mv = sqrt(mean(v2)*(n-1))*1e3
+let tint_ns = $tint_s*1e9
+echo comp_tdec_ns = $&tran1.tdec_ns
+echo comp_noise_mv = $&vn_mv
+echo tint_ns = $&tint_ns
+echo kickback_mv = $&tran1.kbpk
+echo kickback_res_mv = $&tran1.kbres
+echo energy_pj = $&tran1.e_pj
+echo comp_i24_ua = $&tran1.i24
+.endc
+.end

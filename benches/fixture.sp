@@ -1,0 +1,27 @@
+* recsar bench fixture, included by the converter benches: the bench's supplies behind 100 Ohm, the
+* 2 MHz clock (high 150 ns = sampling, 2 ns edges, first rising edge at 20 ns), the macro.
+* Inputs and PD are the including deck's: nodes vinp_s, vinn_s (ideal sources, behind 1 kOhm here) and PD.
+.include ../cells/recsar.spice
+* KLU: a third faster on this circuit. trtol=1: ngspice's default (7) lets the time step run past the flops'
+* races and takes wrong decisions at a 1 ns step; trtol=1 at 1 ns gave the same decisions and edges
+* (within 0.3 ns) as a 0.1 ns step, in 40% less time (doc/failures.md, Benches).
+.options klu trtol=1
+Vdda vdda_s 0 {vdd}
+Rdda vdda_s VDDA 100
+Vref vref_s 0 {vref}
+Rref vref_s VREF 100
+* CLK: 50% points at 21 ns (rise) and 171 ns (fall), period 500 ns
+Vclk CLK 0 pulse(0 {vdd} 20n 2n 2n 148n 500n)
+Rinp vinp_s VINP 1k
+Rinn vinn_s VINN 1k
+* half of the corner's VDDA, for 50% thresholds in .control
+Vhalf half 0 {vdd/2}
+Rhalf half 0 1meg
+* the raw word as a voltage (bit 11 = first decision), for one measure a conversion; reads only
+Bword word 0 V = 2048*u(v(RAW11)-{vdd/2}) + 1024*u(v(RAW10)-{vdd/2}) + 512*u(v(RAW9)-{vdd/2})
++ + 256*u(v(RAW8)-{vdd/2}) + 128*u(v(RAW7)-{vdd/2}) + 64*u(v(RAW6)-{vdd/2}) + 32*u(v(RAW5)-{vdd/2})
++ + 16*u(v(RAW4)-{vdd/2}) + 8*u(v(RAW3)-{vdd/2}) + 4*u(v(RAW2)-{vdd/2}) + 2*u(v(RAW1)-{vdd/2})
++ + u(v(RAW0)-{vdd/2})
+Rword word 0 1meg
+XDUT VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
++ VDDA VREF 0 recsar

@@ -1,0 +1,88 @@
+* recsar_bootsw: constant-VGS bootstrapped NMOS sampling switch, one per side.
+* Track while SAMP AND NOT PD: the bootstrap cap CB (precharged to VDDAI) sits between VIN (node B)
+* and the switch gate G (node T via MPG), so VGS(MS) stays about VDDAI over the whole input range.
+* SAMP low or PD high: G at VSSA, B at VSSA, T at VDDAI (cap precharged). SAMP enters only a NAND
+* whose NMOS stack PD cuts off, so a mid-rail or floating SAMP in power-down draws nothing.
+* Voltages on the boosted nodes: T and G reach VIN + ~0.93 VDDAI; every device's static VGS/VDS stays
+* within VDDAI (the main switch's gate sees VIN + VDDAI over an inverted channel; MNG1 cascodes MNG2).
+* Transients at ff_hot, VIN = 1.5 V: VDS(MNG1) peaks at 2.21 V for ~50 ps as G falls, and VSD(MPG)
+* at 2.02 V at the start of track.
+* Always-on cell: every PMOS is pfet_01v8_hvt, L >= 0.25 (at ff_hot, 125 C a pfet_01v8 at L=0.15 leaks
+* 0.2-0.6 uA; hvt at L=0.25 leaks ~4 pA).
+* Diffusion: 0.29 um each side of a gate finger (one licon row); pd includes the gate edge (permod 1).
+.subckt recsar_bootsw VIN VOUT SAMP PD VDDAI VSSA
+
+* --- PD isolation and SAMP gating (VDDAI domain) -------------------------------------------
+* PDB = NOT PD; minimum inverter, it drives only two gates.
+XMPI1 PDB PD VDDAI VDDAI sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNI1 PDB PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* SB = NAND(SAMP, PDB) = NOT(SAMP AND NOT PD). In power-down MNA2 (gate PDB = 0) is off, so no path
+* to VSSA exists whatever SAMP does, and MPA2 holds SB high. Sized 2x for a crisp sampling edge:
+* SB rising is the sampling instant (MPA1 pulls it up when SAMP falls).
+XMPA1 SB SAMP VDDAI VDDAI sky130_fd_pr__pfet_01v8_hvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA2 SB PDB VDDAI VDDAI sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNA1 SB SAMP NA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNA2 NA PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* S = NOT SB (internal track phase); drives MPX, MNX1 and the SBD delay inverter.
+XMPS S SB VDDAI VDDAI sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNS S SB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* --- bootstrap capacitor -----------------------------------------------------------------------
+* 14 x 14 um MIM = 0.40 pF: about 10x the ~40 fF on T and G (switch gate 14 fF, MNB, MNX2, MPT
+* gates, junctions, well), so VGS(MS) = 0.93 VDDAI. The M3 bottom plate (the larger parasitic) goes
+* on B, which is always driven (VSSA or VIN); the kit model has no plate parasitic, CPB stands for it.
+XCB T B sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* estimate: M3 bottom plate to substrate (196 um2), and wiring on the boosted node T.
+CPB B VSSA 6f
+CPT T VSSA 3f
+
+* --- precharge (SB high): T to VDDAI, B to VSSA -----------------------------------------------
+* MPT: on while G is low; off once G = T in track (VGS = 0). Its n-well is tied to T so the
+* p+ drain at VDDAI never forward-biases when T rises above VDDAI. W=2 recharges 0.4 pF in ~1 ns.
+XMPT VDDAI G T T sky130_fd_pr__pfet_01v8_hvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MNBL: B to VSSA while SBD high; sees at most VIN (1.5 V) across it. SBD = NOT S rises a few
+* hundred ps after SB (weak MPD; L=1 because the hvt L=0.5 bin fails its parameter check at ss):
+* G must drop below VIN + VT (MNB off) before B is grounded, or MNB and MNBL crowbar the 1 kOhm
+* source and VIN (and VOUT) dip by tens of mV at the sampling instant.
+XMPD SBD S VDDAI VDDAI sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMND SBD S VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNBL B SBD VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* --- boost path (track): B to VIN, T to G -------------------------------------------------------
+* MNB: ties the cap bottom to VIN, gate G (VGS ~ VDDAI). W=1: B (~60 fF seen through CB) settles in
+* well under 1 ns, and the channel charge it kicks into VIN at the sampling instant stays small.
+XMNB B G VIN VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MPG: connects T to G; gate X. W=0.84 charges the ~40 fF gate load in ~1-2 ns, and stays far
+* below the G pull-down (MNG), which it fights at the sampling instant until B falls. Well at T.
+XMPG G X T T sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* X: held at VDDAI while off (MPG off since T = VDDAI); pulled to B at the start of track by MNX1
+* (gate S), then held at B = VIN by MNX2 (gate G), so VSG(MPG) = T - B = the cap voltage.
+XMPX X S VDDAI VDDAI sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNX1 X S B VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNX2 X G B VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* --- gate discharge (sampling instant) -------------------------------------------------------
+* MNG2 (gate SB) pulls G down through cascode MNG1 (gate VDDAI), which keeps VDS(MNG2) < VDDAI
+* while G sits at VIN + VDDAI. W=4 each (~5x MPG's drive): G falls through the switch threshold
+* in ~0.1 ns.
+XMNG1 G VDDAI NG VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNG2 NG SB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MPNG holds NG at VDDAI while tracking (SB low): without it NG leaks down to VDDAI - VT and
+* MNG1 sees VDS = 2.2 V at ff_hot (G = VIN + 1.85 V); with it, VDS(MNG1) <= 1.4 V.
+XMPNG NG SB VDDAI VDDAI sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* --- sampling switch -----------------------------------------------------------------------
+* W=8 (two 4 um fingers, VOUT on the shared middle diffusion): Ron 126 ohm at VIN = 1.5 V,
+* ss, -40 C (budget 300; margin for layout and a lower VGS), off leakage ~50 pA at ff_hot (droop
+* budget ~0.8 nA on 1 pF). Load on VOUT when off: 3.8-5.5 fF (junction + overlap; budget 30 fF
+* with comparator gates and routing).
+XMS VOUT G VIN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* --- input kick absorber ------------------------------------------------------------------
+* 22 x 22 um MIM = 1.0 pF on VIN: at the sampling instant G's fall kicks T, B and VIN (MNB still on);
+* behind the 1 kOhm source VIN alone is ~20 fF and dipped ~90 mV below VSSA at ff_hot with VIN = 0,
+* giving a 0.7 LSB bow in the sampled transfer (static HD3 -59 dBc). With 1 pF here: 0.05 LSB.
+* Pole with the 1 kOhm source: 80 MHz (linear); tracking tau becomes ~2.3 ns, still ~20 ns to 0.25 LSB.
+XCIN VIN VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+.ends recsar_bootsw

@@ -1,0 +1,39 @@
+* recsar_comp: double-tail dynamic comparator (Schinkel type) on the gated supply VDDSW.
+* CLKC high = evaluate, CLKC low = reset (DP/DN precharged to VDDSW, OUTP = OUTN = 0, no static
+* current). The first stage integrates the input difference on DP/DN; the second stage is a
+* PMOS-tailed latch released as DP/DN fall through XR1/XR2. OUTP goes high when INP > INN.
+* Figures (benches/comp.sp, benches/blocks/comp_offset.sp): decision 3.3 ns at 1.5 mV (ss_cold),
+* noise 0.36 mV rms (ff_hot), offset sigma 3.5 mV (40 draws, tt), 0.55 pJ a decision (tt).
+.subckt recsar_comp INP INN CLKC OUTP OUTN VDDSW VSSA
+* ---- first stage: integrating preamp
+* tail switch: 4/0.15, a switch only (deep triode), so the 0.75 V input common mode keeps the
+* pair on at ss_cold
+XT1 TAIL CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair: 6/0.4 (2.4 um2) sets the offset (Pelgrom 3.4 mV um: 3.1 mV from the pair) against the
+* top-plate load of its gates (estimate: 2.4 um2 x 8.3 fF/um2 = 20 fF of gate oxide a side); regular Vt, its A_VT is 0.6x the lvt's
+XM1 DP INP TAIL VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2 DN INN TAIL VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* precharge: 1/0.15 recharges DP/DN (about 45 fF) in well under 1 ns of reset
+XP1 DP CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 DN CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* integration capacitors: 4/1 nfet gates (about 30 fF, in inversion over the integration) lengthen
+* the integration so the noise is 0.28 mV at tt, 0.36 mV at ff_hot (0.45 mV budget)
+XCP VSSA DP VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1
+XCN VSSA DN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1
+* ---- clock inverter for the latch tail: drives one 2 um PMOS gate
+XIP CLKB CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XIN CLKB CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* ---- second stage: latch
+* latch tail: 2/0.15, enough current for a 3.3 ns decision at ss_cold
+XT2 TL CLKB VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=2 l=0.15
+* cross-coupled pair: 1/0.3; L = 0.3 showed no offset gain over 0.15 (3.02 vs 3.00 mV, 40 draws)
+* and costs some speed (decision still 3.3 ns at ss_cold): a candidate to shorten
+XLP1 OUTP OUTN TL VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.3
+XLP2 OUTN OUTP TL VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.3
+XLN1 OUTP OUTN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.3
+XLN2 OUTN OUTP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.3
+* DP/DN-driven reset/transfer devices: 2/0.3; with 1/0.15 the offset sigma was 4.2 mV (20 draws),
+* with 2/0.3 it is 3.5 mV (40 draws): their Vt mismatch adds directly at DP/DN
+XR1 OUTP DP VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.3
+XR2 OUTN DN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.3
+.ends recsar_comp

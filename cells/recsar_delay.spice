@@ -1,0 +1,30 @@
+* recsar_delay: timeout one-shot on VDDSW. TIMEOUT rises 12-18 ns after CLKC rises if CLKC is still
+* high, and falls within 1 ns of CLKC falling (TIMEOUT = CLKC AND Y, so the clear does not wait for X).
+* Timing: X is precharged to VDDSW while CLKC is low; CLKC high discharges X through R0 (res_high_po,
+* about 37 k) into C0 (nfet gate, about 0.4 pF), and a detector inverter with a weak PMOS trips low on X.
+* The corners pull against each other: with a gate capacitor and R0's positive TC, X reaches 0.9 V
+* sooner at ss_cold than at ff_hot (13.5 vs 15.7 ns, seen in development), while the weak-PMOS
+* detector trips later at ss_cold; sized so that tt, ss_cold, ff_hot land at 15.0, 16.8, 15.4 ns
+* (benches/blocks/delay_tb.sp). No static path: R0 carries current only while X discharges.
+.subckt recsar_delay CLKC TIMEOUT VDDSW VSSA
+* precharge of X while CLKC is low: about 1 k x 0.4 pF, recharged well within an 8 ns reset
+XP0 X CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15
+* discharge switch at the foot of R0: on-resistance (about 2 k) small against R0
+XN0 XR CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* R0: 0.35 x 38 um res_high_po, 109 squares of 325 ohm plus heads: sets the delay with C0
+XR0 X XR VSSA sky130_fd_pr__res_high_po w=0.35 l=38
+* C0: 7 x 7 um nfet gate capacitor, about 0.4 pF in inversion (49 um2 of gate oxide)
+XC0 VSSA X VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=7
+* detector: minimum PMOS against a 4 um NMOS, so it trips below VDDSW/2, where the
+* slow-corner threshold shift offsets the slow-corner RC (the spread fell from 1.36x to 1.12x)
+XP1 Y X VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1 Y X VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15
+* NAND(CLKC, Y): minimum-ish, drives only the output inverter
+XP2 TB CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XP3 TB Y VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XN2 TB CLKC N1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XN3 N1 Y VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* output inverter: drives the logic's input and wiring (about 5 fF) in well under 1 ns
+XP4 TIMEOUT TB VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XN4 TIMEOUT TB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+.ends recsar_delay

@@ -1,0 +1,44 @@
+* recsar_ready: decision flag and settle one-shot on VDDSW.
+* VALIDB (active low) falls only once OUTP and OUTN have split (one a threshold above the other),
+* never on their common rise or a metastable plateau; back high within 1 ns of CLKC falling.
+* RDY rises Tsettle after CLKC falls (X discharged through R0 into C0 while CLKC is low, detected by
+* a low-threshold inverter, as in recsar_delay) and falls within 1 ns of CLKC rising
+* (RDY = CLKCB AND Y). No static path when powered.
+.subckt recsar_ready OUTP OUTN CLKC VALIDB RDY VDDSW VSSA
+* ---- VALIDB: split detector. Z is precharged high while CLKC is low and left high when CLKC rises;
+* XD1 (gate OUTP, source OUTN) or XD2 (gate OUTN, source OUTP) discharges Z only when one output
+* is about a threshold voltage (Vtn) above the other, i.e. after the split. A common rise
+* or a metastable plateau gives VGS = 0 on both: Z stays high. (A skewed inverter cannot trip above
+* VDDSW - |Vtp|, only 0.49 VDDSW at ss_cold: see doc/failures.md.) VALIDB = Z through two inverters.
+* XD1/XD2: 0.42/0.15, smallest load on the comparator outputs (about 1 fF each)
+XD1 Z OUTP OUTN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XD2 Z OUTN OUTP VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* precharge of Z during reset: back high within 1 ns of CLKC falling
+XPZ Z CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* two inverters, second one sized for the logic input and wiring (about 5 fF)
+XVP1 VA Z VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XVN1 VA Z VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XVP3 VALIDB VA VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XVN3 VALIDB VA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+* ---- settle one-shot
+* CLKC inverter
+XIP CKB CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XIN CKB CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+* precharge of X while CLKC is high (CKB low); discharge switch at the foot of R0 while CLKC is low
+XP0 X CKB VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN0 XR CKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* R0: 0.35 x 22 um res_high_po (about 21 k) with C0 (7 x 7 um nfet gate, about 0.4 pF): Tsettle 9.2 (tt),
+* 10.7 (ss_cold), 9.4 ns (ff_hot) in benches/blocks/ready_tb.sp, inside 8-12 ns at ss_cold, >= 4 at ff_hot
+XR0 X XR VSSA sky130_fd_pr__res_high_po w=0.35 l=22
+XC0 VSSA X VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=7
+* detector: weak PMOS against a strong NMOS, trips low (slow-corner compensation, see recsar_delay)
+XP1 Y X VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1 Y X VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15
+* NAND(CKB, Y) and output inverter
+XP2 TB CKB VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XP3 TB Y VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XN2 TB CKB N1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XN3 N1 Y VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XP4 RDY TB VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XN4 RDY TB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+.ends recsar_ready

@@ -1,0 +1,80 @@
+# Design failures
+
+Each failure met while designing recsar: what was seen, its cause, and the fix. Newest last.
+
+## recsar_bootsw
+
+- **Power-down leakage from standard PMOS.** The first cut drew 0.97 uA at ff_hot in power-down.
+  Cause: pfet_01v8 at L = 0.15 um leaks 0.15-0.6 uA a device at ff, 125 C. Fix: pfet_01v8_hvt at
+  L >= 0.25 um in the always-on cell (about 4 pA a device); 0.8 nA now (benches/blocks/bootsw_tb_ff_hot.sp).
+- **Crowbar at the sampling instant.** It sampled 33 mV low at ff_hot with VIN = 1.5 V. Cause: the
+  cap-bottom pull-down switched on while the bottom-to-VIN device was still on, so both sank current
+  from the 1 kOhm source and VIN dipped to 0.96 V. Fix: the pull-down is driven from a delayed phase.
+- **Turn-off kick into VIN.** The sampled transfer bowed by 0.74 LSB (static HD3 -59 dBc) at ff_hot.
+  Cause: the falling gate kicks the bootstrap nodes and, through the bottom-to-VIN device, VIN, which
+  is only about 20 fF behind 1 kOhm; VIN went 90 mV below ground. Fix: 1 pF MIM on VIN, smaller
+  bottom-to-VIN and gate-path devices; 0.06 LSB and -81 dBc now (benches/blocks/bootsw_xfer_ff_hot.sp).
+- **Simulation abort at ss.** Cause: the pfet_01v8_hvt bin at W = 0.42, L = 0.5 um fails the BSIM4
+  parameter check at ss (negative Dsub and Pclm), which is fatal in ngspice. Fix: L = 1 um there.
+- **Cascode over-voltage.** The gate-discharge cascode saw VDS = 2.2 V while tracking at ff_hot.
+  Cause: its source node leaked down to VDDAI - VT. Fix: a small PMOS holds that node at VDDAI while
+  tracking; 1.39 V steady now. A 50 ps peak of 2.21 V as the gate falls is still there (open).
+
+## recsar_comp, recsar_ready, recsar_delay
+
+- **Timeout one-shot too slow at ss_cold.** The first cut (poly resistor, MIM capacitor, long weak PMOS
+  detector) gave 26.0 ns at ss_cold against 15.4 ns at ff_hot. Cause: the MIM capacitor and the poly
+  resistor are both high at ss_cold, and that detector trips lower there. Fix: an nfet gate capacitor and a
+  minimum-length weak PMOS against a 4 um NMOS detector: 15.0 / 16.8 / 15.4 ns at tt / ss_cold / ff_hot
+  (benches/blocks/delay_tb.sp).
+- **res_iso_pw aborts ngspice.** The kit's res_iso_pw stops the transient at t = 0 ("Timestep too small";
+  its value depends on node voltages). Fix: res_high_po.
+- **VALIDB tripped on the outputs' common rise.** Skewed inverters switched at 0.49 VDDSW at ss_cold and
+  0.62 at tt, so VALIDB fell on a 0.6 VDDSW common plateau. Cause: an inverter cannot switch above
+  VDDSW - |Vtp|. Fix: a split detector (a precharged node discharged only when one output is a threshold
+  above the other), which holds through a 0.7 VDDSW plateau at every corner (benches/blocks/ready_tb.sp).
+- **Comparator offset over budget.** Offset sigma was 4.2 mV over 20 draws. Cause: the Vt mismatch of the
+  small devices that the first-stage nodes drive adds directly there. Fix: those at 2/0.3 um and the latch
+  at L = 0.3 um: 3.46 mV over 40 draws (benches/blocks/comp_offset.sp, tt).
+- **Bench traps.** 1 MH inductors (for a DC-only bias in .noise) abort the transient: 1 kH is still open at
+  noise frequencies. After `save all` a node named vdd shadows a `.csparam vdd` in `meas`. A DC sweep of a
+  dynamic node gives its level from leakage: thresholds are checked by transient.
+
+## recsar_ctrl (logic)
+
+- **All decisions 1 in the gate-level check at `tran 0.2n`.** Cause: at that step the copy flop sampled the
+  decision flop before it had switched. Fix: the check decks run at 0.05 ns (logic/check/).
+- **Too little copy margin at tt (0.2 ns).** Cause: the decision flops' clock is slow (one gate drives twelve
+  loads) and the first delay chain was short. Fix: a chain of about 1.0 ns at tt.
+- **ngspice stops at ss on dlygate4sd3.** A kit model bin (pfet_01v8_hvt w 0.42 / l 0.5) fails the BSIM4
+  parameter check at ss. Fix: four dlymetal6s6s_1 (all l = 0.15); dlygate4sd3 and clkdlybuf4s50 stay out.
+- **Wrong bits when VALIDB returns late** (found by the logic bench). Cause: a delay chain fed from DEC was
+  still high from the last decision, so the next DECD came at once. Fix: the chain is fed with DEC AND CLKC.
+- **Both CTLP and CTLN high after a late decision** (the bench's late-and-slow-reset case). Cause: VALIDB
+  still low after TIMEOUT cleared clocked P/N again. Fix: the P/N clock is gated by CLKC too.
+- **read_slang flattened the hierarchy, and the loop had two ports on one net.** Fix: `--keep-hierarchy`
+  with a rename in logic/synth.tcl; the loop outputs only D11 and the top builds RAW from {CTLP, D11}.
+
+## recsar_dac
+
+- **Input units' delayed phase had the wrong logic.** The first SAMPD was NOR(SAMP, PD) inverted, that is
+  SAMP OR PD: in power-down it would have held the input units on VIN and left their drivers open.
+  Cause: the reset-switch gate (which is meant to be SAMP OR PD) was copied for a phase that must be
+  SAMP AND NOT PD. Fix: SAMPD starts from NAND(SAMP, PDB). Found by reading the netlist before any
+  power-down run.
+
+## Benches
+
+- **`>` in ngspice's .control is a redirection.** `let w = w + 1000*(b > 0.2)` wrote a file named
+  `0.2)` and left w unchanged. Fix: the comparison operator `gt`; the converter benches now take the raw
+  word from one behavioural source in benches/fixture.sp.
+- **Wrong decisions at a 1 ns time step.** The whole converter at tt took wrong bits and lost the
+  decision pointer's one-hot state (two stages high, or none) with `tran 1n` and ngspice's default trtol
+  (7), and also with method=gear or a 2 ns step; a 0.1 ns step and trtol = 1 at 1 ns both gave the same
+  decisions. Cause: the truncation-error control let the step run past the flops' clock-to-output races.
+  Fix: benches/fixture.sp sets `.options klu trtol=1` (checked over the first 262 ns at tt against a 0.1 ns
+  step: same raw word, edges within 0.3 ns).
+- **Most of a converter run is netlist expansion, not the transient.** 200 ns at tt took 103 s, of which
+  70 s were subcircuit and parameter expansion and 19 s parsing (ngspice `rusage all`): each kit transistor
+  is a subcircuit that carries its binned models, about 2,000 of them. It is a fixed cost a run, so the
+  benches convert as many inputs as they need in one run rather than one run an input.
