@@ -25,8 +25,10 @@ header power gate. Twelve raw decisions give ten bits; the redundancy absorbs ea
 ## Results
 
 Every figure below was made by `signoff sim` (the project's sign-off tool, one bench at the corners
-named) on the transistor-level schematic, with the logic as the kit's standard-cell transistors, at
-commit ab1cfe4 unless said otherwise. The DAC is not drawn yet, so no figure is on an extracted netlist.
+named) on the transistor-level schematic, with the logic as the kit's standard-cell transistors. The
+cells, logic and dc, range and comp decks are those of commit ab1cfe4; the offset and wake runs used
+their decks as in commit 9733d39 (offset without a warm-up conversion, wake reading conversion 0 before
+power-down). The DAC is not drawn yet, so no figure is on an extracted netlist.
 A row not met, or not built, is on signoff/pending.
 
 | row (specification) | limit | figure | run |
