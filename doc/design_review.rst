@@ -21,6 +21,10 @@ Rows of the project's configuration: ``lsb_node_low_v`` (range.lsbnode_min_v >= 
 ``lsb_node_high_v`` (range.lsbnode_max_v <= 1.5 V), every corner, from benches/range.sp, whose inputs
 include -0.9225 VREF.
 
+*State: still open, and listed.* In CI's run of commit f2ef362 the nodes stayed between 0.07 and 1.42 V at
+tt and ff_hot, but reached 1.506 V at ss_cold, 6 mV above VREF: no junction or switch conducts at that
+level, yet the row misses and stands on signoff/pending until the swing about VCM is analysed.
+
 2. CLKC low clears the settle delay that must run while the comparator resets
 -----------------------------------------------------------------------------
 
@@ -34,7 +38,11 @@ settle one-shot from CLKC falling and clears RDY within 1 ns of CLKC rising; rec
 timeout from CLKC rising and clears it within 1 ns of CLKC falling; the logic re-arms only when RDY is
 high, VALIDB is high and TIMEOUT is low. recsar_ready therefore has no TIMEOUT port (doc/review.md,
 port changes). Shown by: the logic bench's late, slow-reset and never-resolving comparator cases
-(tb/run.sh, ``logic_failures``), and the dc bench reaching EOC at every corner (``dc.eoc_missed``).
+(tb/run.sh, ``logic_failures``: 0), and the dc bench reaching EOC at every corner (``dc_eoc_missed``).
+
+*State: still open, and listed.* In CI's run of commit f2ef362 every dc conversion reached EOC at tt and
+ss_cold, but 2 of 17 stalled at ff_hot; whether the cause lies in this handshake is not known yet
+(doc/failures.md).
 
 3. The last few percent of the input range saturate
 ---------------------------------------------------
@@ -51,3 +59,6 @@ the sampled difference by (Ct - 16)/Ct while every switched weight stays whole: 
 0.97 VREF to about 1.03 VREF, enough for +-VREF plus an offset of tens of LSB. The price is about 0.3 dB
 of signal at the comparator. Row of the project's configuration: ``range_code_error_lsb`` (code error
 over seven inputs from -VREF to +VREF, every corner, benches/range.sp).
+
+*State: fixed.* CI's run of commit f2ef362: 1.29, 0.86 and 0.53 LSB at tt, ss_cold and ff_hot, with
+codes 20..999, 23..999 and 15..1004 from -VREF to +VREF (no clipping).

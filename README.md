@@ -24,40 +24,40 @@ header power gate. Twelve raw decisions give ten bits; the redundancy absorbs ea
 
 ## Results
 
-Every figure below was made by `signoff sim` (the project's sign-off tool, one bench at the corners
-named) on the transistor-level schematic, with the logic as the kit's standard-cell transistors. The
-cells, logic and dc, range and comp decks are those of commit ab1cfe4; the offset and wake runs used
-their decks as in commit 9733d39 (offset without a warm-up conversion, wake reading conversion 0 before
-power-down). The DAC is not drawn yet, so no figure is on an extracted netlist.
-A row not met, or not built, is on signoff/pending.
+Every figure below comes from `signoff run signoff/recsar.toml` (the project's sign-off tool) in
+`.ci/run` on a clean clone of commit f2ef362, which took 4961 s on 8 cores and ended SIGNOFF FAIL
+because the four misses marked below were not yet on signoff/pending (they are now; the circuit and
+benches are unchanged since). Everything is on the transistor-level schematic, the logic as the kit's
+standard-cell transistors; the DAC is not drawn yet, so no figure is on an extracted netlist.
 
-| row (specification) | limit | figure | run |
+| row (specification) | limit | figure | bench |
 |---|---|---|---|
-| code error, sixteen DC inputs | <= 2 LSB, every corner | 0.95 LSB at tt; ss_cold and ff_hot: first measured by CI's signoff run (a 40-minute limit stopped this issue's runs) | dc, tt |
-| offset under mismatch | within +-8 LSB, 30 draws at tt | -4.5 and -1.75 LSB in 2 draws (the 30 draws run in CI) | offset --samples 2 |
-| conversion time (CLK falling to EOC) | <= 320 ns at ss_cold | 125.7 ns at tt; ss_cold first measured by CI's signoff run | dc, tt |
-| first conversion 1 us after release | <= 2 LSB, every corner | 0 LSB at tt, ss_cold and ff_hot | wake |
-| active current, VDDA + VREF, 2 MS/s | <= 80 uA at tt | 41.0 uA | dc, tt |
+| code error, sixteen DC inputs | <= 2 LSB, every corner | 0.95 (tt), 1.45 (ss_cold), **444.9 (ff_hot: no EOC in 2 of 17 conversions; pending)** | dc |
+| offset under mismatch | within +-8 LSB, 30 draws at tt | 29 draws from -4.75 to +1.5; **draw 22: 82.25 (a wrong first decision in the first conversion after the operating point; pending)** | offset |
+| conversion time (CLK falling to EOC) | <= 320 ns at ss_cold | 171.6 ns (vd = 0 included; 125.7 at tt) | dc |
+| first conversion 1 us after release | <= 2 LSB, every corner | 0, 0, 0 LSB | wake |
+| active current, VDDA + VREF, 2 MS/s | <= 80 uA at tt | 41.0 uA (37.5 at ss_cold; 66.6 at ff_hot) | dc |
 | power-down current, VDDA + VREF | <= 5 uA at ff_hot | 0.39 uA (0.048 at tt, 0.032 at ss_cold) | wake |
-| SNDR near Nyquist, from the model | >= 58 dB | not built (model, issue 3) | pending |
-| model against transistors | <= 1 LSB | not built (model, issue 3) | pending |
-| stretch: first conversion 300 ns after release | <= 2 LSB | 0 LSB at tt, ss_cold and ff_hot | wake |
+| SNDR near Nyquist, from the model | >= 58 dB | not built (model, issue 3; pending) | - |
+| model against transistors | <= 1 LSB | not built (model, issue 3; pending) | - |
+| stretch: first conversion 300 ns after release | <= 2 LSB | 0, 0, 0 LSB | wake |
 | stretch: SFDR, from the model | >= 68 dB | not built | - |
 
-| row (project) | limit | figure | run |
+| row (project) | limit | figure | bench |
 |---|---|---|---|
-| code error at tt (this issue's met row) | <= 2 LSB | 0.95 LSB | dc, tt |
-| conversions of dc that missed EOC | 0 | 0 at tt | dc, tt |
-| code error from vd = -VREF to +VREF | <= 2 LSB | 1.29 LSB at tt; codes 20 and 999 at -VREF and +VREF | range, tt |
-| LSB nodes of the DAC inside the rails | 0 .. 1.5 V | 0.096 .. 1.417 V at tt | range, tt |
+| code error at tt (this issue's met row) | <= 2 LSB | 0.95 LSB | dc |
+| dc conversions that missed EOC | 0 | 0 (tt), 0 (ss_cold), **2 (ff_hot; pending)** | dc |
+| code error from vd = -VREF to +VREF | <= 2 LSB | 1.29 (tt), 0.86 (ss_cold), 0.53 (ff_hot); codes 20..999, 23..999, 15..1004 | range |
+| LSB nodes of the DAC, lowest | >= 0 V | 0.096 (tt), 0.074 (ss_cold), 0.334 (ff_hot) V | range |
+| LSB nodes of the DAC, highest | <= 1.5 V | 1.416 (tt), **1.506 (ss_cold; pending)**, 1.304 (ff_hot) V | range |
 | comparator input noise (.noise) | <= 0.45 mV | 0.28 / 0.22 / 0.36 mV at tt / ss_cold / ff_hot | comp |
-| comparator decision at 1.5 mV | <= 5 ns | 2.01 / 3.30 / 1.44 ns at tt / ss_cold / ff_hot | comp |
+| comparator decision at 1.5 mV | <= 5 ns | 2.01 / 3.30 / 1.44 ns | comp |
 | logic bench failures | 0 | 0 of 611 cases | logic |
 
-The sixteen codes at tt (`make typ`, bench dc, tt, commit ab1cfe4): 50, 112, 172, 234, 296, 357, 418, 480, 541, 601, 663, 725, 786, 847, 908, 970 for
-vd_0 .. vd_15; fitted offset
--1.50 LSB, gain 0.958 code/LSB (the input units scale the sampled input by about 0.96, so
-that the range reaches +-VREF; second review, case 3).
+The sixteen codes at tt (`make typ`, bench dc, the same run): 50, 112, 172, 234, 296, 357, 418, 480,
+541, 601, 663, 725, 786, 847, 908, 970 for vd_0 .. vd_15; fitted offset -1.50 LSB, gain 0.958 code/LSB
+(the input units scale the sampled input by about 0.96 so that the range reaches +-VREF; second review,
+case 3).
 
 ## Use
 
@@ -76,7 +76,8 @@ read_slang), Verilator, Python 3 and the SKY130 kit under $PDK_ROOT.
 
 ## Simulation cost
 
-Measured here with ngspice 45, one thread a run, on the runs named in Results (commit ab1cfe4):
+Measured with ngspice 45, one thread a run, on `signoff sim` runs of commit ab1cfe4 and on the CI run
+named in Results:
 
 - A converter run first spends about 90 s building the netlist: 70 s of subcircuit and parameter
   expansion and 19 s of parsing (`rusage all` on a 200 ns run at tt), because each kit transistor is a
@@ -87,7 +88,7 @@ Measured here with ngspice 45, one thread a run, on the runs named in Results (c
   18 minutes; one offset draw (4 periods) 9 minutes with seven runs sharing eight cores; the wake bench
   (12 us, 12 converting periods) 27 minutes at ff_hot and 31 at ss_cold.
 - So dc at one corner takes more than twice the 15 minutes the plan allows, and a whole `signoff run`
-  is about 550 core-minutes (about 70 minutes on 8 cores, far more on 2). Nothing simulated was
+  is about 550 core-minutes: CI's run took 4961 s (83 minutes) on 8 cores, and would take far more on 2. Nothing simulated was
   shrunk; doc/review.md (R9) proposes what to change. `.ci/run` prints the sign-off's wall time.
 
 ## Repository

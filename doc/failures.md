@@ -78,3 +78,20 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   70 s were subcircuit and parameter expansion and 19 s parsing (ngspice `rusage all`): each kit transistor
   is a subcircuit that carries its binned models, about 2,000 of them. It is a fixed cost a run, so the
   benches convert as many inputs as they need in one run rather than one run an input.
+
+## Whole converter
+
+- **Two conversions of seventeen stall at ff_hot (open).** In CI's signoff run of commit f2ef362, the dc
+  bench at ff_hot reached no EOC in the conversions of vd_0 and vd_7 (raw word 0, the next EOC 610 ns
+  later), so code_error_lsb read 444.9 LSB; the other fifteen codes lie on the line as at tt and
+  ss_cold. The same deck cut to its first two conversions (the same circuit and corner, more nodes
+  saved) converted vd_0 correctly (raw word 149, 108.4 ns), with the pointer's clock low for 1.34-1.40 ns
+  a decision, well above a flop's minimum pulse. Cause not found yet: a race in the SAR loop that the
+  time step decides (trtol = 1 at a 1 ns step was checked against a 0.1 ns step at tt only) is the first
+  suspect. Fix: not yet; the misses stand on signoff/pending with their figures.
+- **A wrong first decision in one mismatch draw (open).** In CI's run of commit f2ef362, offset draw 22
+  of 30 converted its first input (vd = -288 LSB) to raw word 2384, first decision 1, so offset_lsb read
+  82.25 LSB; its other three conversions were right, and the other 29 draws lie within -4.75..+1.5 LSB.
+  The offset deck has no warm-up conversion, and its operating point is taken with CLK low, when the
+  loop is not held in reset, so the loop's starting state is whatever the operating point gives.
+  Cause not confirmed; first suspect is that start. Fix: not yet; the miss stands on signoff/pending.
