@@ -5,7 +5,7 @@
 * Prints per conversion rawword_j (RAW, bit 11 = first decision), vdlsb_j (input in LSB) and tconv_j
 * (CLK falling 50% to EOC rising 50%); the post script turns them into codes, the fitted line and
 * code_error_lsb, offset_lsb, gain and conv_time_ns. iactive_ua: VDDA and VREF from their sources,
-* averaged over conversions 1..17 (whole periods, power-up excluded).
+* averaged over the whole periods of conversions 1..16, the sixteen DC inputs (power-up excluded).
 .param vdd=1.8 vref=1.5
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
@@ -25,7 +25,7 @@ save v(word)
 tran 1n 9020n
 let vh = v(half)[0]
 let isup = i(vdda) + i(vref)
-meas tran iavg avg isup from=520n to=9020n
+meas tran iavg avg isup from=520n to=8520n
 let iactive_ua = -iavg*1e6
 echo "iactive_ua = $&iactive_ua"
 let j = 1

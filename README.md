@@ -36,7 +36,7 @@ standard-cell transistors; the DAC is not drawn yet, so no figure is on an extra
 | offset under mismatch | within +-8 LSB, 30 draws at tt | 29 draws from -4.75 to +1.5; **draw 22: 82.25 (a wrong first decision in the first conversion after the operating point; pending)** | offset |
 | conversion time (CLK falling to EOC) | <= 320 ns at ss_cold | 171.6 ns (vd = 0 included; 125.7 at tt) | dc |
 | first conversion 1 us after release | <= 2 LSB, every corner | 0, 0, 0 LSB | wake |
-| active current, VDDA + VREF, 2 MS/s | <= 80 uA at tt | 41.0 uA (37.5 at ss_cold; 66.6 at ff_hot) | dc |
+| active current, VDDA + VREF, 2 MS/s | <= 80 uA at tt | 41.0 uA (37.5 at ss_cold; 66.6 at ff_hot), averaged over conversions 1..17, vd = 0 included; the deck now averages over the sixteen inputs' periods only, which changes no other figure | dc |
 | power-down current, VDDA + VREF | <= 5 uA at ff_hot | 0.39 uA (0.048 at tt, 0.032 at ss_cold) | wake |
 | SNDR near Nyquist, from the model | >= 58 dB | not built (model, issue 3; pending) | - |
 | model against transistors | <= 1 LSB | not built (model, issue 3; pending) | - |

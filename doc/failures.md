@@ -95,3 +95,7 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   The offset deck has no warm-up conversion, and its operating point is taken with CLK low, when the
   loop is not held in reset, so the loop's starting state is whatever the operating point gives.
   Cause not confirmed; first suspect is that start. Fix: not yet; the miss stands on signoff/pending.
+- **Active current averaged over one period too many.** The dc deck averaged VDDA and VREF over
+  conversions 1..17, the vd = 0 conversion included, where the specification's active current is over the
+  periods of the sixteen DC inputs. Found by reading the deck against the measurement conditions. Fix: the
+  window ends with conversion 16 (8520 ns); the transient itself is unchanged.
