@@ -26,8 +26,8 @@ header power gate. Twelve raw decisions give ten bits; the redundancy absorbs ea
 
 Every figure below comes from `signoff run signoff/recsar.toml` (the project's sign-off tool) in
 `.ci/run` on a clean clone of commit f2ef362, which took 4961 s on 8 cores and ended SIGNOFF FAIL
-because the four misses marked below were not yet on signoff/pending (they are now; the circuit and
-benches are unchanged since). Everything is on the transistor-level schematic, the logic as the kit's
+because the four misses marked below were not yet on signoff/pending (they are now; the circuit is
+unchanged since, and so are the benches but for the dc deck's active-current window, noted below). Everything is on the transistor-level schematic, the logic as the kit's
 standard-cell transistors; the DAC is not drawn yet, so no figure is on an extracted netlist.
 
 | row (specification) | limit | figure | bench |
