@@ -88,7 +88,10 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   saved) converted vd_0 correctly (raw word 149, 108.4 ns), with the pointer's clock low for 1.34-1.40 ns
   a decision, well above a flop's minimum pulse. Cause not found yet: a race in the SAR loop that the
   time step decides (trtol = 1 at a 1 ns step was checked against a 0.1 ns step at tt only) is the first
-  suspect. Fix: not yet; the misses stand on signoff/pending with their figures.
+  suspect. A rerun of CI's whole ff_hot deck, the same file with forty more nodes saved, converted both
+  (raw words 149 and 1833, EOC in time): the outcome turns on numerical detail, which points to a
+  marginal race in the loop rather than a missing state. Fix: not yet; the misses stand on
+  signoff/pending with their figures.
 - **A wrong first decision in one mismatch draw (open).** In CI's run of commit f2ef362, offset draw 22
   of 30 converted its first input (vd = -288 LSB) to raw word 2384, first decision 1, so offset_lsb read
   82.25 LSB; its other three conversions were right, and the other 29 draws lie within -4.75..+1.5 LSB.
