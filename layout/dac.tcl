@@ -94,7 +94,7 @@ set Y0(0) 0.0
 for {set i 1} {$i <= 11} {incr i} { set Y0($i) [expr {3.69 + ($i - 1) * 3.09}] }
 set Y0(12) [expr {$Y0(11) + 3.6}]
 proc x0 {j} { global PX; expr {$j * $PX} }
-set LTPY1 1.95; set LTPY2 2.45                              ;# LSB-node bus in the bottom gap
+set LTPY1 2.0; set LTPY2 2.5                                ;# LSB-node bus in the bottom gap
 set TOPY1 [expr {$Y0(11) + 2.2}]; set TOPY2 [expr {$Y0(11) + 3.2}]   ;# TOP bus in the top gap
 set SLOT {0.2 0.6 1.0 1.4 1.8}                         ;# track centres under the plate
 set BUS0 -1.5; set BUSP 0.6                                 ;# bus region: first bus, pitch
@@ -194,5 +194,328 @@ proc array_side {S} {
     r m4 [expr {[x0 13] + 0.75}] $LTPY1 [expr {[x0 22] + 1.25}] $LTPY2
     r m4 [x0 1] $TOPY1 [expr {[x0 34] + $PW}] $TOPY2
     lab $TOPN m4 [expr {[x0 17] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]
-    lab $LTN m4 [expr {[x0 17] + 1.5}] [expr {($LTPY1 + $LTPY2) / 2}]
+    lab $LTN m4 [expr {[x0 14] + 1.5}] [expr {($LTPY1 + $LTPY2) / 2}]
 }
+
+# ---------------------------------------------------------------- transistors (drawn by hand)
+# Two rows a side around the shared VSSA tap rail (local y = 0): nfets above it (diffusion from
+# NY0 up, gate contact above the diffusion), a channel of met1 tracks, pfets (diffusion from PY0 up,
+# gate contact below it) in one n-well, and the VREFI tap rail. Every device is a single finger of the
+# schematic's w and l; its source and drain contacts lie 0.35 um beyond the gate edges. A terminal
+# reaches its track by a vertical li stub (nfets) or met2 stub (pfets), and the rails by li.
+set NY0 0.65
+set TR0 4.1; set TRP 0.4
+set NWMAX 2.57; set PWMAX 3.43
+proc devw {l} { expr {$l + 0.99} }
+# place one device; append its signal pins to PINS(block): {net x row ypad}
+proc dev {B row x w l d g s} {
+    global NY0 PY0 PINS RAILY
+    set xg [expr {$x + $l / 2.0 + 0.495}]
+    set xs [expr {$xg - $l / 2.0 - 0.35}]; set xd [expr {$xg + $l / 2.0 + 0.35}]
+    set x2 [expr {$x + [devw $l]}]
+    if {$row eq "n"} {
+        set y0 $NY0; set y1 [expr {$NY0 + $w}]
+        r ndiff $x $y0 $x2 $y1
+        set yp [expr {$y1 + 0.3}]
+        r poly [expr {$xg - $l / 2.0}] [expr {$y0 - 0.13}] [expr {$xg + $l / 2.0}] $yp
+    } else {
+        set y0 $PY0; set y1 [expr {$PY0 + $w}]
+        r pdiff $x $y0 $x2 $y1
+        set yp [expr {$y0 - 0.35}]
+        r poly [expr {$xg - $l / 2.0}] $yp [expr {$xg + $l / 2.0}] [expr {$y1 + 0.13}]
+    }
+    set hw [expr {$l / 2.0 > 0.135 ? $l / 2.0 : 0.135}]
+    r poly [expr {$xg - $hw}] [expr {$yp - 0.165}] [expr {$xg + $hw}] [expr {$yp + 0.165}]
+    rc pc $xg $yp 0.17 0.17
+    rc li $xg $yp 0.17 0.33
+    lappend PINS($B) [list $g $xg $row $yp]
+    foreach {t xt} [list $s $xs $d $xd] {
+        r [expr {$row eq "n" ? "ndc" : "pdc"}] [expr {$xt - 0.085}] [expr {$y0 + 0.06}] [expr {$xt + 0.085}] [expr {$y1 - 0.06}]
+        r li [expr {$xt - 0.085}] [expr {$y0 - 0.02}] [expr {$xt + 0.085}] [expr {$y1 + 0.02}]
+        if {($row eq "n" && $t eq "VSSA") || ($row eq "p" && $t eq "VREFI")} {
+            r li [expr {$xt - 0.085}] $RAILY($row) [expr {$xt + 0.085}] [expr {($y0 + $y1) / 2.0}]
+        } elseif {$row eq "n"} {
+            lappend PINS($B) [list $t $xt n $y1]
+        } else {
+            r li [expr {$xt - 0.085}] [expr {$yp - 0.165}] [expr {$xt + 0.085}] $y0
+            lappend PINS($B) [list $t $xt p $yp]
+        }
+    }
+}
+
+# The drivers of cells/recsar_dac.spice, device by device: {row w l d g s} (bulk: VSSA for n, VREFI
+# for p). I is the instance name, which prefixes its inner nets.
+proc drva {I ctl out wn wp} {
+    list [list n $wn 0.15 $out $ctl ${I}_N1] [list n $wn 0.15 ${I}_N1 PDB VSSA] \
+         [list p $wp 0.15 $out $ctl VREFI] [list p $wp 0.15 $out PDB VREFI]
+}
+proc drvb {I ctl out wn wp} {
+    list [list n 0.42 0.15 ${I}_CTLB $ctl VSSA] [list n $wn 0.15 $out ${I}_CTLB VSSA] [list n $wn 0.15 $out PD VSSA] \
+         [list p 0.42 0.15 ${I}_CTLB $ctl VREFI] [list p $wp 0.15 ${I}_N1 PD VREFI] [list p $wp 0.15 $out ${I}_CTLB ${I}_N1]
+}
+proc drvai {I ctl vin out} {
+    list [list n 0.42 0.15 $out $ctl ${I}_N1] [list n 0.42 0.15 ${I}_N1 PDB ${I}_N2] [list n 0.42 0.15 ${I}_N2 SAMPDB VSSA] \
+         [list n 0.84 0.15 $out SAMPD $vin] \
+         [list p 0.84 0.15 $out $ctl ${I}_P1] [list p 0.84 0.15 $out PDB ${I}_P1] [list p 0.84 0.15 ${I}_P1 SAMPD VREFI] \
+         [list p 0.84 0.15 $out SAMPDB $vin]
+}
+proc drvbi {I ctl vin out} {
+    list [list n 0.42 0.15 ${I}_CTLB $ctl VSSA] [list n 0.42 0.15 $out ${I}_CTLB ${I}_N1] [list n 0.42 0.15 $out PD ${I}_N1] \
+         [list n 0.42 0.15 ${I}_N1 SAMPDB VSSA] [list n 0.84 0.15 $out SAMPD $vin] \
+         [list p 0.42 0.15 ${I}_CTLB $ctl VREFI] [list p 0.84 0.15 ${I}_P1 PD ${I}_P2] [list p 0.84 0.15 $out ${I}_CTLB ${I}_P1] \
+         [list p 0.84 0.15 ${I}_P2 SAMPD VREFI] [list p 0.84 0.15 $out SAMPDB $vin]
+}
+# output-stage widths of a half of n units (cells/recsar_dac.py: 3 um / 4 um at 56 units, 0.42 minimum)
+proc sz {n} {
+    set wn [expr {round(3.0 * $n / 56 * 100) / 100.0}]; set wp [expr {round(4.0 * $n / 56 * 100) / 100.0}]
+    list [expr {$wn < 0.42 ? 0.42 : $wn}] [expr {$wp < 0.42 ? 0.42 : $wp}]
+}
+set UNITS {112 60 32 17 9 5 45 24 13 7 4}
+# support devices of the P block (input-unit phase, PDB, LSB-node reset and the P side's switches)
+set SUPP_P {
+    {n 0.42 0.15 SD1 SAMP SD1A} {n 0.42 0.15 SD1A PDB VSSA} {n 0.42 1.5 SD2 SD1 VSSA} {n 0.42 0.15 SD3 SD2 VSSA}
+    {n 0.42 0.15 SAMPD SD3 VSSA} {n 0.42 0.15 SAMPDB SAMPD VSSA} {n 0.84 0.15 PDB PD VSSA}
+    {n 0.42 0.15 RSTB SAMP VSSA} {n 0.42 0.15 RSTB PD VSSA} {n 0.42 0.15 RST RSTB VSSA} {n 0.42 0.15 LTP RST VCM}
+    {p 0.42 0.15 SD1 SAMP VREFI} {p 0.42 0.15 SD1 PDB VREFI} {p 0.42 0.15 SD2 SD1 VREFI} {p 0.42 1.5 SD3 SD2 VREFI}
+    {p 0.84 0.15 SAMPD SD3 VREFI} {p 0.84 0.15 SAMPDB SAMPD VREFI} {p 1.68 0.15 PDB PD VREFI}
+    {p 0.84 0.15 RN1 SAMP VREFI} {p 0.84 0.15 RSTB PD RN1} {p 0.84 0.15 RST RSTB VREFI} {p 0.42 0.15 LTP RSTB VCM}
+}
+set SUPP_N {
+    {n 0.42 0.15 LTN RST VCM} {p 0.42 0.15 LTN RSTB VCM}
+}
+
+# ---------------------------------------------------------------- the driver rows
+# Slots, left to right, the same in both blocks so that a CTL line is one straight met3 wire: for each
+# weight k the P block holds XDAPk and XDBPk and the N block below them XDBNk (also on CTLPk) and XDANk
+# (also on CTLNk). The middle slot holds the support devices and the lines common to both blocks.
+# A slot's specials: {net kind}; kind conn = met3 line to the other block, out = met3 riser to the
+# bus of that net under the array, ltp = met5 up to the LSB-node bus, vssa / vrefi = the rails.
+set SL(P) {}; set SL(N) {}
+proc slotw {devs nsp} {
+    set wn 0.0; set wp 0.0
+    foreach d $devs {
+        set w [expr {[devw [lindex $d 2]] + 0.3}]
+        if {[lindex $d 0] eq "n"} { set wn [expr {$wn + $w}] } else { set wp [expr {$wp + $w}] }
+    }
+    foreach d $devs { if {[lindex $d 6] eq "well"} { set wp [expr {$wp + 4.0}] } }
+    expr {($wn > $wp ? $wn : $wp) + 0.9 * $nsp + 0.4}
+}
+foreach i {0 1 2 3 4 5 6 7 8 9 10} {
+    set k [expr {10 - $i}]; set n [lindex $UNITS $i]
+    set na [expr {($n + 1) / 2}]; set nb [expr {$n / 2}]; set ni [expr {$i == 0 ? 8 : 0}]
+    lassign [sz [expr {$na - $ni}]] wna wpa
+    lassign [sz [expr {$nb - $ni}]] wnb wpb
+    foreach S {P N} O {N P} {
+        set A($S) [drva XDA$S$k CTL$S$k BA$S$k $wna $wpa]
+        set Bd($S) [drvb XDB$S$k CTL$O$k BB$S$k $wnb $wpb]
+    }
+    # slot for CTLPk: XDAPk over XDBNk; slot for CTLNk: XDBPk over XDANk
+    lappend SL(P) [list $A(P) [list [list CTLP$k conn] [list BAP$k out]]]
+    lappend SL(N) [list $Bd(N) [list [list CTLP$k conn] [list BBN$k out]]]
+    lappend SL(P) [list $Bd(P) [list [list CTLN$k conn] [list BBP$k out]]]
+    lappend SL(N) [list $A(N) [list [list CTLN$k conn] [list BAN$k out]]]
+    if {$i == 0} {
+        lappend SL(P) [list [drvai XDAIP10 CTLP10 VINP BAIP10] [list [list CTLP10 conn] [list BAIP10 out]]]
+        lappend SL(N) [list [drvbi XDBIN10 CTLP10 VINN BBIN10] [list [list CTLP10 conn] [list BBIN10 out]]]
+        lappend SL(P) [list [drvbi XDBIP10 CTLN10 VINP BBIP10] [list [list CTLN10 conn] [list BBIP10 out]]]
+        lappend SL(N) [list [drvai XDAIN10 CTLN10 VINN BAIN10] [list [list CTLN10 conn] [list BAIN10 out]]]
+    }
+    if {$i == 5} {
+        # the middle: common lines, then the support devices
+        set common {{VREFI vrefi} {VSSA vssa} {PD conn} {PDB conn} {SAMPD conn} {SAMPDB conn} {RST conn} {RSTB conn} {VCM conn}}
+        lappend SL(P) [list $SUPP_P [concat $common {{LTP ltp}}]]
+        lappend SL(N) [list $SUPP_N [concat $common {{LTN ltp}}]]
+    }
+}
+# last slot: the VCM divider and its decoupling (XVCD as four parallel fingers of w = 2.5, l = 10);
+# XVC2 sits in its own n-well on VCM, beyond the end of the N block's VREFI well
+lappend SL(P) [list {{n 2.5 10 VSSA VCM VSSA} {n 2.5 10 VSSA VCM VSSA} {p 0.42 20 VCM VCM VREFI}} {}]
+lappend SL(N) [list {{n 2.5 10 VSSA VCM VSSA} {n 2.5 10 VSSA VCM VSSA} {p 0.42 20 VSSA VSSA VCM well}} {{VSSA nrail}}]
+set NSLOT [llength $SL(P)]
+set X 2.0
+for {set s 0} {$s < $NSLOT} {incr s} {
+    set wmax 0
+    foreach S {P N} {
+        lassign [lindex $SL($S) $s] devs sp
+        set w [slotw $devs [llength $sp]]
+        if {$w > $wmax} { set wmax $w }
+    }
+    set SX($s) $X
+    set X [expr {$X + $wmax}]
+    set SXE($s) $X
+}
+set XEND $X
+set NTR 18
+set PY0 [expr {$TR0 + ($NTR - 1) * $TRP + 0.8}]
+set YT [expr {$PY0 + $PWMAX + 0.45}]
+set RAILY(n) 0.0; set RAILY(p) [expr {$YT + 0.25}]
+proc ytr {t} { global TR0 TRP; expr {$TR0 + $t * $TRP} }
+# via stack from met1 up to met3 at (x, y): via1, met2 pad, via2
+proc up13 {x y} { rc via1 $x $y 0.26 0.26; rc m2 $x $y 0.32 0.48; rc via2 $x $y 0.28 0.28; rc m3 $x $y 0.5 0.5 }
+
+# Draw block B (P above the rail, N mirrored below it): devices, pins, tracks. Records the track y of
+# every channel net in TRY(B,net) and the x of every special in SPX(B,net,kind).
+proc draw_block {B} {
+    global SL NSLOT SX SXE PINS NY0 PY0 YT NTR TRY SPX FY OY OX XEND
+    set OX 0.0; set OY 0.0; set FY [expr {$B eq "P" ? 1 : -1}]
+    set PINS($B) {}
+    set wellx {}
+    for {set s 0} {$s < $NSLOT} {incr s} {
+        lassign [lindex $SL($B) $s] devs sp
+        set xn [expr {$SX($s) + 0.2}]; set xp $xn
+        foreach d $devs {
+            lassign $d row w l dn g sn flag
+            if {$row eq "n"} { dev $B n $xn $w $l $dn $g $sn; set xn [expr {$xn + [devw $l] + 0.3}] } \
+            else {
+                if {$flag eq "well"} {
+                    # own n-well on VCM (the bulk of XVC2), with its tap joined to the source by li
+                    set xp [expr {$xp + 2.2}]
+                    r nwell [expr {$xp - 1.0}] [expr {$PY0 - 0.6}] [expr {$xp + [devw $l] + 1.0}] [expr {$PY0 + $w + 0.5}]
+                    foreach xt [list [expr {$xp - 0.55}] [expr {$xp + [devw $l] + 0.55}]] {
+                        r nsd [expr {$xt - 0.25}] [expr {$PY0}] [expr {$xt + 0.25}] [expr {$PY0 + $w}]
+                        r nsc [expr {$xt - 0.085}] [expr {$PY0 + 0.06}] [expr {$xt + 0.085}] [expr {$PY0 + $w - 0.06}]
+                        r li [expr {$xt - 0.085}] [expr {$PY0 - 0.515}] [expr {$xt + 0.085}] [expr {$PY0 + $w + 0.02}]
+                        lappend PINS($B) [list VCM $xt p [expr {$PY0 - 0.35}]]
+                    }
+                    lappend wellx [list $SX($s) [expr {$xp - 2.2}]]
+                }
+                dev $B p $xp $w $l $dn $g $sn; set xp [expr {$xp + [devw $l] + 0.3}]
+            }
+        }
+        set k 0
+        foreach spec $sp {
+            lassign $spec net kind
+            set x [expr {$SXE($s) - 0.45 - 0.9 * $k}]
+            set SPX($B,$net,$kind) $x
+            if {$kind eq "nrail"} { lappend PINS($B) [list $net $x n 0.1] } \
+            elseif {$kind ne "vrefi" && $kind ne "vssa"} { lappend PINS($B) [list $net $x s 0] }
+            incr k
+        }
+    }
+    # tracks: each channel net one met1 track, by the left-edge rule
+    foreach p $PINS($B) {
+        lassign $p net x
+        if {![info exists XMIN($net)] || $x < $XMIN($net)} { set XMIN($net) $x }
+        if {![info exists XMAX($net)] || $x > $XMAX($net)} { set XMAX($net) $x }
+    }
+    set order [lsort -real -index 1 [lmap n [array names XMIN] {list $n $XMIN($n)}]]
+    for {set t 0} {$t < $NTR} {incr t} { set LAST($t) -1e9 }
+    foreach e $order {
+        set net [lindex $e 0]
+        for {set t 0} {$t < $NTR} {incr t} { if {$LAST($t) < $XMIN($net) - 0.6} break }
+        if {$t == $NTR} { puts stderr "block $B: more than $NTR tracks"; exit 1 }
+        set LAST($t) $XMAX($net); set TRY($B,$net) [ytr $t]
+        r m1 [expr {$XMIN($net) - 0.25}] [expr {[ytr $t] - 0.13}] [expr {$XMAX($net) + 0.25}] [expr {[ytr $t] + 0.13}]
+    }
+    foreach p $PINS($B) {
+        lassign $p net x row yp
+        set yt $TRY($B,$net)
+        if {$row eq "n"} {
+            r li [expr {$x - 0.085}] $yp [expr {$x + 0.085}] [expr {$yt + 0.17}]
+            rc mcon $x $yt 0.17 0.17
+        } elseif {$row eq "p"} {
+            rc mcon $x $yp 0.17 0.17; rc m1 $x $yp 0.26 0.38; rc via1 $x $yp 0.26 0.26
+            r m2 [expr {$x - 0.13}] [expr {$yt - 0.19}] [expr {$x + 0.13}] [expr {$yp + 0.19}]
+            rc via1 $x $yt 0.26 0.26
+        } else {
+            up13 $x $yt
+        }
+    }
+    # rails: VSSA tap (shared, at y = 0) and the VREFI tap in the block's n-well
+    r psd 0.0 -0.3 $XEND 0.3; r psc 0.3 -0.085 [expr {$XEND - 0.3}] 0.085
+    r li 0.2 -0.1 [expr {$XEND - 0.2}] 0.1; r mcon 0.3 -0.085 [expr {$XEND - 0.3}] 0.085; r m1 0.2 -0.15 [expr {$XEND - 0.2}] 0.15
+    set xw $XEND
+    foreach w $wellx { set xw [lindex $w 1] }
+    r nwell -0.4 [expr {$PY0 - 0.6}] [expr {$xw - 0.2}] [expr {$YT + 0.7}]
+    r nsd 0.0 $YT [expr {$xw - 0.6}] [expr {$YT + 0.5}]; r nsc 0.3 [expr {$YT + 0.165}] [expr {$xw - 0.9}] [expr {$YT + 0.335}]
+    r li 0.2 [expr {$YT + 0.15}] [expr {$xw - 0.8}] [expr {$YT + 0.35}]; r mcon 0.3 [expr {$YT + 0.165}] [expr {$xw - 0.9}] [expr {$YT + 0.335}]
+    r m1 0.2 [expr {$YT + 0.1}] [expr {$xw - 0.8}] [expr {$YT + 0.4}]
+}
+
+# ---------------------------------------------------------------- assembly
+draw_block P
+draw_block N
+set OX 0.0; set OY 0.0; set FY 1
+set YA [expr {$YT + 0.7 + 1.0 + 15.9}]
+# the array sits over the middle slot, its LSB-node bus over the met5 drop
+set XA [expr {$SPX(P,LTP,ltp) - ([x0 17] + 1.6)}]
+foreach S {P N} {
+    set BUSNETS($S) {}
+    foreach k {10 9 8 7 6 5 4 3 2 1 0} {
+        lappend BUSNETS($S) BA$S$k
+        if {$k == 10} { lappend BUSNETS($S) BAI${S}10 }
+        lappend BUSNETS($S) BB$S$k
+        if {$k == 10} { lappend BUSNETS($S) BBI${S}10 }
+    }
+    lappend BUSNETS($S) VSSA
+    set OX $XA; set FY [expr {$S eq "P" ? 1 : -1}]; set OY [expr {$FY * $YA}]
+    array_side $S
+    # LSB-node drop: a met4 pad on the bus, via4, met5 down to the driver row
+    set xl [expr {[x0 17] + 1.6}]
+    r m4 [expr {$xl - 0.8}] 1.7 [expr {$xl + 0.8}] 3.3
+    rc via4 $xl 2.5 1.18 1.18
+    set OX 0.0; set OY 0.0; set FY 1
+    set s [expr {$S eq "P" ? 1 : -1}]
+    set x $SPX($S,LT$S,ltp)
+    set yt [expr {$s * $TRY($S,LT$S)}]
+    r m5 [expr {$x - 0.8}] [expr {$s * ($YA + 3.3)}] [expr {$x + 0.8}] [expr {$yt - $s * 0.8}]
+    rc via3 $x $yt 0.32 0.32; rc m4 $x $yt 1.6 1.6; rc via4 $x $yt 1.18 1.18
+    # buses: one met2 line a net, from its tracks (under the array) to its driver's riser
+    foreach {n xs} [join $TRACKS($S)] { lappend FEET($S,$n) [expr {$XA + $xs}] }
+    foreach n $BUSNETS($S) {
+        set k [lsearch $BUSNETS($S) $n]
+        set yb [expr {$s * ($YA + $BUS0 - $k * $BUSP)}]
+        set xs $FEET($S,$n)
+        if {$n eq "VSSA"} { lappend xs $SPX(P,VSSA,vssa) }
+        if {[info exists SPX($S,$n,out)]} {
+            set xr $SPX($S,$n,out); lappend xs $xr
+            r m3 [expr {$xr - 0.2}] [expr {$s * $TRY($S,$n)}] [expr {$xr + 0.2}] $yb
+            rc via2 $xr $yb 0.28 0.28; rc m3 $xr $yb 0.4 0.4
+        }
+        set xs [lsort -real $xs]
+        r m2 [expr {[lindex $xs 0] - 0.25}] [expr {$yb - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$yb + 0.15}]
+    }
+}
+# lines between the blocks
+foreach key [array names SPX P,*] {
+    lassign [split $key ,] B net kind
+    set x $SPX($key)
+    switch $kind {
+        conn  { r m3 [expr {$x - 0.2}] [expr {-$TRY(N,$net)}] [expr {$x + 0.2}] $TRY(P,$net) }
+        vrefi { up13 $x $RAILY(p); up13 $x [expr {-$RAILY(p)}]
+                r m3 [expr {$x - 0.2}] [expr {-$RAILY(p)}] [expr {$x + 0.2}] $RAILY(p) }
+        vssa  { up13 $x 0.0
+                r m3 [expr {$x - 0.2}] [expr {-$YA - 0.5}] [expr {$x + 0.2}] [expr {$YA + 0.5}]
+                foreach s {1 -1} {
+                    set yb [expr {$s * ($YA + $BUS0 - 24 * $BUSP)}]
+                    rc via2 $x $yb 0.28 0.28
+                } }
+    }
+}
+# ports, in the order of the subcircuit
+set PORTS {}
+proc pin {name layer x y} {
+    global PORTS
+    lab $name $layer $x $y
+    lappend PORTS $name
+    port make [llength $PORTS]
+}
+set OX 0.0; set OY 0.0; set FY 1
+set xt [expr {$XA + [x0 17] + 1.5}]
+set OX $XA; set OY $YA; pin TOPP m4 [expr {[x0 17] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]
+set FY -1; set OY [expr {-$YA}]; pin TOPN m4 [expr {[x0 17] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]
+set OX 0.0; set OY 0.0; set FY 1
+foreach S {P N} { foreach k {10 9 8 7 6 5 4 3 2 1 0} { pin CTL$S$k m3 $SPX(P,CTL$S$k,conn) 0.0 } }
+foreach {net B} {SAMP P PD P VINP P VINN N} {
+    set s [expr {$B eq "P" ? 1 : -1}]
+    if {[info exists SPX(P,$net,conn)]} { pin $net m3 $SPX(P,$net,conn) 0.0; continue }
+    set x [lindex [lsort -real [lmap p $PINS($B) {expr {[lindex $p 0] eq $net ? [lindex $p 1] : 1e9}}]] 0]
+    pin $net m1 [expr {$x - 0.2}] [expr {$s * $TRY($B,$net)}]
+}
+pin VREFI m3 $SPX(P,VREFI,vrefi) 0.0
+pin VSSA m1 1.0 0.12
+file mkdir $ROOT/build/layout
+save $ROOT/build/layout/recsar_dac
+gds write $ROOT/build/layout/recsar_dac.gds
+puts "recsar_dac: [box values]"
+quit -noprompt
