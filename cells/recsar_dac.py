@@ -153,12 +153,7 @@ XVC2 VSSA VSSA VCM VCM sky130_fd_pr__pfet_01v8 w=0.42 l=20
 * VCM decoupling: the two LSB nodes return opposite residues, so the net charge per sample is small;
 * a 10 x 10 um nfet capacitor (about 0.8 pF) holds VCM while both settle.
 XVCD VSSA VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=10
-* estimate: routing of each top plate over the array and to the comparator (m4 over the shield)
-CWTP TOPP VSSA 15f
-CWTN TOPN VSSA 15f
-* estimate: routing of each LSB node inside the LSB group (with the switches' 1 fF, the 0.5-unit nominal)
-CWLP LTP VSSA 1f
-CWLN LTN VSSA 1f
+* The wiring of the top plates and the LSB nodes is in the drawn core's extraction (layout/dac.tcl).
 """
 
 

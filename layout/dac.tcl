@@ -515,7 +515,9 @@ foreach {net B} {SAMP P PD P VINP P VINN N} {
 pin VREFI m3 $SPX(P,VREFI,vrefi) 0.0
 pin VSSA m1 1.0 0.12
 file mkdir $ROOT/build/layout
-save $ROOT/build/layout/recsar_dac
-gds write $ROOT/build/layout/recsar_dac.gds
+cd $ROOT/build/layout
+save recsar_dac
+gds write recsar_dac.gds
+cd $ROOT
 puts "recsar_dac: [box values]"
 quit -noprompt
