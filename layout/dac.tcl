@@ -53,17 +53,17 @@ proc lab {net layer x y {port 0}} {
 # bridge, which sits in the top row of the LSB group (mirror-symmetric about the centre column) so
 # that no track runs under a bottom plate that is on TOP. Each column carries at most five nets.
 set MAP {
-    "AcadCAia.Bb|GRRRhgRRRG|CAdacAaiBbA"
-    "AcadCAIa.Bb|Gjg.hgKghG|CAEacAaiBbA"
-    "AbadCAIafBb|Gjg.hHKghG|CBEacAaiBbA"
-    "AbaDaAIaFBb|GjgTHHkghG|CB.acAaDBbA"
-    "AbaDaAIaFBb|GJgTHHLgJG|CBeacAaDBbA"
-    "AbBDaAcaeBb|GJglHHlgJG|bBeacAaDBbA"
-    "AbBDaAcaeBC|GJgLHHTgJG|bBFaIAaDabA"
-    "AbBDaAcaEBC|GhgkHHTgjG|bB.aIAa.abA"
-    "AbBiaAcaEBC|GhgKHh.gjG|bBfaIACdabA"
-    "AbBiaAcaEAC|GhgKgh.gjG|bB.aIACdacA"
-    "AbBiaAcadAC|GGJkgh...G|bB.aiACdacA"
+    "AbBcaAdaiBb|GRRRhgRRRG|aAcabAaEBb."
+    "AbBcaAdaiBC|Gjg.hgKghG|aAcabAaEBb."
+    "AbBcaAdaiBC|Gjg.hHKghG|CAcabAaeBb."
+    "AbBcaAdaiBC|GjgTHHkghG|CAIaDAaeBb."
+    "AbBcaADaIAC|GJgTHHLgJG|CAIaDAaFBb."
+    "AbBfaADaIAC|GJglHHlgJG|CAIaDAafBbA"
+    "FbBFaADaIAC|GJgLHHTgJG|CAIaDAacBbA"
+    "EbBeaADaIAC|GhgkHHTgjG|CBiadAacBbA"
+    "DbBeaAbacAC|GhgKHh.gjG|CBiadAacBbA"
+    ".bBEaAbacAa|GhgKgh.gjG|CBiadAacBbA"
+    ".bBEaAbacAa|GGJkgh...G|bBiadAacBbA"
 }
 # weight index (decision order) and half of each code; the CTL index is 10 - weight
 array set WEIGHT {A 0 a 0 I 0 i 0 B 1 b 1 C 2 c 2 D 3 d 3 E 4 e 4 F 5 f 5 G 6 g 6 H 7 h 7 J 8 j 8 K 9 k 9 L 10 l 10}
@@ -88,14 +88,14 @@ foreach k [array names WANT] {
 set PX 3.2                ;# column pitch: plate 2.0 + capm.2b 1.2
 set PW 2.0                ;# plate width (five track slots under it)
 set PH 1.89               ;# plate height: 0.45 via extension, 1.3 capm, 0.14 (capm.3)
-set NCOL 36
+set NCOL 40
 # row origins (bottom of the plate): ring row 0, active rows 1..11, ring row 12
 set Y0(0) 0.0
 for {set i 1} {$i <= 11} {incr i} { set Y0($i) [expr {3.69 + ($i - 1) * 3.09}] }
-set Y0(12) [expr {$Y0(11) + 3.6}]
+set Y0(12) [expr {$Y0(11) + 6.3}]
 proc x0 {j} { global PX; expr {$j * $PX} }
 set LTPY1 2.0; set LTPY2 2.5                                ;# LSB-node bus in the bottom gap
-set TOPY1 [expr {$Y0(11) + 2.2}]; set TOPY2 [expr {$Y0(11) + 3.2}]   ;# TOP bus in the top gap
+set TOPY1 [expr {$Y0(11) + 3.9}]; set TOPY2 [expr {$Y0(11) + 4.9}]   ;# TOP bus, 2 um above the plates
 set SLOT {0.2 0.6 1.0 1.4 1.8}                         ;# track centres under the plate
 set BUS0 -1.5; set BUSP 0.6                                 ;# bus region: first bus, pitch
 
@@ -129,7 +129,7 @@ proc array_side {S} {
         r m4 [expr {[x0 0] + 0.75}] [expr {$Y0($i) + 0.85}] [expr {[x0 [expr {$NCOL - 1}]] + 1.25}] [expr {$Y0($i) + 1.35}]
     }
     # ring columns 0 and 35, dummy columns 12 and 23: dummies on VSSA, plates joined vertically
-    foreach j [list 0 12 23 [expr {$NCOL - 1}]] {
+    foreach j [list 0 14 25 [expr {$NCOL - 1}]] {
         set top [expr {($j == 0 || $j == $NCOL - 1) ? 12 : 11}]
         for {set i 1} {$i <= $top} {incr i} {
             if {$i <= 11} { unit $j $i 1 }
@@ -144,13 +144,22 @@ proc array_side {S} {
         set row [string map {| ""} [lindex $MAP [expr {11 - $i}]]]
         for {set c 0} {$c < 32} {incr c} {
             set code [string index $row $c]
-            set j [expr {$c < 11 ? $c + 1 : ($c < 21 ? $c + 2 : $c + 3)}]
+            set j [expr {$c < 11 ? $c + 2 : ($c < 21 ? $c + 4 : $c + 6)}]
             set CODE($j,$i) $code
         }
     }
-    for {set j 1} {$j < $NCOL - 1} {incr j} {
-        if {$j == 12 || $j == 23} continue
-        set lsb [expr {$j >= 13 && $j <= 22}]
+    # guard columns 1, 13, 26, 38: no units, only a TOP strip and the shields, so that every MSB unit
+    # has a TOP strip in both neighbouring columns, as in mid-array
+    foreach j {1 13 26 38} {
+        strip $j [expr {$Y0(1) - 0.6}] $TOPY2
+        for {set i 0} {$i <= 10} {incr i} {
+            set ya [expr {$i == 0 ? 0.6 : $Y0($i) + 0.6}]
+            r m2 [expr {[x0 $j] - 0.6}] $ya [expr {[x0 $j] + $PW + 0.6}] [expr {$Y0([expr {$i + 1}]) - 0.2}]
+        }
+    }
+    for {set j 2} {$j < $NCOL - 2} {incr j} {
+        if {$j == 13 || $j == 14 || $j == 25 || $j == 26} continue
+        set lsb [expr {$j >= 15 && $j <= 24}]
         # the column's nets, in the order met from the top, and their slots
         set nets {}
         for {set i 11} {$i >= 1} {incr i -1} {
@@ -163,7 +172,9 @@ proc array_side {S} {
         for {set i 11} {$i >= 1} {incr i -1} {
             set code $CODE($j,$i)
             set x [x0 $j]; set y $Y0($i)
-            if {$code eq "."} { unit $j $i 1; continue }
+            # a spare site: in the LSB group a dummy tied to the LSB node; among the MSB units left
+            # empty, since a plate tied to TOP would couple to its neighbours' bottom plates
+            if {$code eq "."} { if {$lsb} { unit $j $i 1 }; continue }
             unit $j $i 0
             if {$code eq "R"} {
                 # bridge: bottom plate on TOP through a tab above the plate and a via3 into the TOP bus
@@ -186,15 +197,33 @@ proc array_side {S} {
             rc via1 $xs $yb 0.26 0.26
             lappend TRACKS($S) [list $n $xs]
         }
-        # the column's top-plate strip
-        if {$lsb} { strip $j $LTPY1 [expr {$Y0(11) + 1.35}] } \
+        # the column's top-plate strip: over every plate and half the gap beyond it, as in mid-column
+        # (a bridge column's strip stops at its MiM contact, clear of the bridge's TOP contact)
+        if {$lsb} { strip $j $LTPY1 [expr {$Y0(11) + ($CODE($j,11) eq "R" ? 1.35 : 2.49)}] } \
         else      { strip $j [expr {$Y0(1) - 0.6}] $TOPY2 }
+        # MSB columns: a VSSA met2 shield over the tracks wherever they leave the plates (row gaps,
+        # bottom gap), so that no track sees the TOP strip; it stops short of the via stacks
+        if {!$lsb} {
+            for {set i 0} {$i <= 10} {incr i} {
+                set ya [expr {$i == 0 ? 0.6 : $Y0($i) + 0.6}]
+                r m2 [expr {$x - 0.6}] $ya [expr {$x + $PW + 0.6}] [expr {$Y0([expr {$i + 1}]) - 0.2}]
+            }
+        }
+    }
+    # the shields' VSSA: via2 into the joined plates of the ring and dummy columns in every gap
+    foreach j [list 0 14 25 [expr {$NCOL - 1}]] {
+        for {set i 0} {$i <= 10} {incr i} {
+            set ya [expr {$i == 0 ? 0.6 : $Y0($i) + 0.6}]
+            set ym [expr {($Y0($i) + 1.89 + $Y0([expr {$i + 1}])) / 2.0}]
+            r m2 [expr {[x0 $j] - 0.6}] $ya [expr {[x0 $j] + $PW + 0.6}] [expr {$Y0([expr {$i + 1}]) - 0.2}]
+            rc via2 [expr {[x0 $j] + 1.0}] $ym 0.28 0.28
+        }
     }
     # LSB-node bus (bottom gap) and TOP bus (top gap)
-    r m4 [expr {[x0 13] + 0.75}] $LTPY1 [expr {[x0 22] + 1.25}] $LTPY2
-    r m4 [x0 1] $TOPY1 [expr {[x0 34] + $PW}] $TOPY2
-    lab $TOPN m4 [expr {[x0 17] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]
-    lab $LTN m4 [expr {[x0 14] + 1.5}] [expr {($LTPY1 + $LTPY2) / 2}]
+    r m4 [expr {[x0 15] + 0.75}] $LTPY1 [expr {[x0 24] + 1.25}] $LTPY2
+    r m4 [x0 1] $TOPY1 [expr {[x0 38] + $PW}] $TOPY2
+    lab $TOPN m4 [expr {[x0 19] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]
+    lab $LTN m4 [expr {[x0 16] + 1.5}] [expr {($LTPY1 + $LTPY2) / 2}]
 }
 
 # ---------------------------------------------------------------- transistors (drawn by hand)
@@ -438,7 +467,7 @@ draw_block N
 set OX 0.0; set OY 0.0; set FY 1
 set YA [expr {$YT + 0.7 + 1.0 + 15.9}]
 # the array sits over the middle slot, its LSB-node bus over the met5 drop
-set XA [expr {$SPX(P,LTP,ltp) - ([x0 17] + 1.6)}]
+set XA [expr {$SPX(P,LTP,ltp) - ([x0 19] + 1.6)}]
 foreach S {P N} {
     set BUSNETS($S) {}
     foreach k {10 9 8 7 6 5 4 3 2 1 0} {
@@ -451,7 +480,7 @@ foreach S {P N} {
     set OX $XA; set FY [expr {$S eq "P" ? 1 : -1}]; set OY [expr {$FY * $YA}]
     array_side $S
     # LSB-node drop: a met4 pad on the bus, via4, met5 down to the driver row
-    set xl [expr {[x0 17] + 1.6}]
+    set xl [expr {[x0 19] + 1.6}]
     r m4 [expr {$xl - 0.8}] 1.7 [expr {$xl + 0.8}] 3.3
     rc via4 $xl 2.5 1.18 1.18
     set OX 0.0; set OY 0.0; set FY 1
@@ -502,8 +531,8 @@ proc pin {name layer x y} {
 }
 set OX 0.0; set OY 0.0; set FY 1
 set xt [expr {$XA + [x0 17] + 1.5}]
-set OX $XA; set OY $YA; pin TOPP m4 [expr {[x0 17] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]
-set FY -1; set OY [expr {-$YA}]; pin TOPN m4 [expr {[x0 17] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]
+set OX $XA; set OY $YA; pin TOPP m4 [expr {[x0 19] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]
+set FY -1; set OY [expr {-$YA}]; pin TOPN m4 [expr {[x0 19] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]
 set OX 0.0; set OY 0.0; set FY 1
 foreach S {P N} { foreach k {10 9 8 7 6 5 4 3 2 1 0} { pin CTL$S$k m3 $SPX(P,CTL$S$k,conn) 0.0 } }
 foreach {net B} {SAMP P PD P VINP P VINN N} {
