@@ -97,7 +97,7 @@ proc x0 {j} { global PX; expr {$j * $PX} }
 set LTPY1 2.0; set LTPY2 2.5                                ;# LSB-node bus in the bottom gap
 set TOPY1 [expr {$Y0(11) + 3.9}]; set TOPY2 [expr {$Y0(11) + 4.9}]   ;# TOP bus, 2 um above the plates
 set SLOT {0.2 0.6 1.0 1.4 1.8}                         ;# track centres under the plate
-set BUS0 -1.5; set BUSP 0.6                                 ;# bus region: first bus, pitch
+set BUS0 -1.5; set BUSP 0.45                                ;# bus region: first bus, pitch
 
 # one unit: plate, capm, MiM contact; tie = 1 adds a via3 from the plate to the strip above it
 proc unit {j i {tie 0}} {
@@ -323,11 +323,11 @@ set SL(P) {}; set SL(N) {}
 proc slotw {devs nsp} {
     set wn 0.0; set wp 0.0
     foreach d $devs {
-        set w [expr {[devw [lindex $d 2]] + 0.3}]
+        set w [expr {[devw [lindex $d 2]] + 0.27}]
         if {[lindex $d 0] eq "n"} { set wn [expr {$wn + $w}] } else { set wp [expr {$wp + $w}] }
     }
     foreach d $devs { if {[lindex $d 6] eq "well"} { set wp [expr {$wp + 4.0}] } }
-    expr {($wn > $wp ? $wn : $wp) + 0.9 * $nsp + 0.4}
+    expr {($wn > $wp ? $wn : $wp) + 0.7 * $nsp + 0.25}
 }
 foreach i {0 1 2 3 4 5 6 7 8 9 10} {
     set k [expr {10 - $i}]; set n [lindex $UNITS $i]
@@ -374,13 +374,14 @@ for {set s 0} {$s < $NSLOT} {incr s} {
     set SXE($s) $X
 }
 set XEND $X
-set NTR 18
+set NTR 12
+set TRMAX 0
 set PY0 [expr {$TR0 + ($NTR - 1) * $TRP + 0.8}]
 set YT [expr {$PY0 + $PWMAX + 0.45}]
 set RAILY(n) 0.0; set RAILY(p) [expr {$YT + 0.25}]
 proc ytr {t} { global TR0 TRP; expr {$TR0 + $t * $TRP} }
 # via stack from met1 up to met3 at (x, y): via1, met2 pad, via2
-proc up13 {x y} { rc via1 $x $y 0.26 0.26; rc m2 $x $y 0.32 0.48; rc via2 $x $y 0.28 0.28; rc m3 $x $y 0.5 0.5 }
+proc up13 {x y} { rc via1 $x $y 0.26 0.26; rc m2 $x $y 0.32 0.48; rc via2 $x $y 0.28 0.28; rc m3 $x $y 0.4 0.6 }
 
 # Draw block B (P above the rail, N mirrored below it): devices, pins, tracks. Records the track y of
 # every channel net in TRY(B,net) and the x of every special in SPX(B,net,kind).
@@ -394,7 +395,7 @@ proc draw_block {B} {
         set xn [expr {$SX($s) + 0.2}]; set xp $xn
         foreach d $devs {
             lassign $d row w l dn g sn flag
-            if {$row eq "n"} { dev $B n $xn $w $l $dn $g $sn; set xn [expr {$xn + [devw $l] + 0.3}] } \
+            if {$row eq "n"} { dev $B n $xn $w $l $dn $g $sn; set xn [expr {$xn + [devw $l] + 0.27}] } \
             else {
                 if {$flag eq "well"} {
                     # own n-well on VCM (the bulk of XVC2), with its tap joined to the source by li
@@ -408,13 +409,13 @@ proc draw_block {B} {
                     }
                     lappend wellx [list $SX($s) [expr {$xp - 2.2}]]
                 }
-                dev $B p $xp $w $l $dn $g $sn; set xp [expr {$xp + [devw $l] + 0.3}]
+                dev $B p $xp $w $l $dn $g $sn; set xp [expr {$xp + [devw $l] + 0.27}]
             }
         }
         set k 0
         foreach spec $sp {
             lassign $spec net kind
-            set x [expr {$SXE($s) - 0.45 - 0.9 * $k}]
+            set x [expr {$SXE($s) - 0.4 - 0.7 * $k}]
             set SPX($B,$net,$kind) $x
             if {$kind eq "nrail"} { lappend PINS($B) [list $net $x n 0.1] } \
             elseif {$kind ne "vrefi" && $kind ne "vssa"} { lappend PINS($B) [list $net $x s 0] }
@@ -439,6 +440,7 @@ proc draw_block {B} {
     foreach p $PINS($B) {
         lassign $p net x row yp
         set yt $TRY($B,$net)
+        if {$yt > $::TRMAX} { set ::TRMAX $yt }
         if {$row eq "n"} {
             r li [expr {$x - 0.085}] $yp [expr {$x + 0.085}] [expr {$yt + 0.17}]
             rc mcon $x $yt 0.17 0.17
@@ -465,7 +467,7 @@ proc draw_block {B} {
 draw_block P
 draw_block N
 set OX 0.0; set OY 0.0; set FY 1
-set YA [expr {$YT + 0.7 + 1.0 + 15.9}]
+set YA [expr {$YT + 0.7 + 1.0 - $BUS0 + 24 * $BUSP}]
 # the array sits over the middle slot, its LSB-node bus over the met5 drop
 set XA [expr {$SPX(P,LTP,ltp) - ([x0 19] + 1.6)}]
 foreach S {P N} {
@@ -502,7 +504,7 @@ foreach S {P N} {
             rc via2 $xr $yb 0.28 0.28; rc m3 $xr $yb 0.4 0.4
         }
         set xs [lsort -real $xs]
-        r m2 [expr {[lindex $xs 0] - 0.25}] [expr {$yb - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$yb + 0.15}]
+        r m2 [expr {[lindex $xs 0] - 0.25}] [expr {$yb - 0.14}] [expr {[lindex $xs end] + 0.25}] [expr {$yb + 0.14}]
     }
 }
 # lines between the blocks
@@ -548,5 +550,5 @@ cd $ROOT/build/layout
 save recsar_dac
 gds write recsar_dac.gds
 cd $ROOT
-puts "recsar_dac: [box values]"
+puts "recsar_dac: [box values] highest track $TRMAX"
 quit -noprompt
