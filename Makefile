@@ -37,6 +37,7 @@ weights-check:
 	$(PYTHON) tests/check_weights.py
 
 include logic/logic.mk
+include layout/layout.mk
 
 # What CI runs (.ci/run): the checks of the generated files and the logic bench, then the sign-off.
 test: dac-check weights-check logic-check logic-test signoff-run

@@ -1,0 +1,16 @@
+# The drawn DAC core. layout/dac.tcl (Magic) writes build/layout/recsar_dac.mag and .gds;
+# signoff/dac.toml runs DRC (KLayout and Magic), LVS, the C-only extraction and the weight row on it;
+# layout/dac_png.py (KLayout) draws doc/dac_layout.png from the GDS.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout dac-gds
+
+# The GDS alone (what a configuration with recsar_dac's layout key needs before signoff runs).
+dac-gds: build/layout/recsar_dac.gds
+
+build/layout/recsar_dac.gds: layout/dac.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl
+
+layout: build/layout/recsar_dac.gds
+	signoff run signoff/dac.toml
+	klayout -zz -r layout/dac_png.py -rd gds=build/layout/recsar_dac.gds -rd png=doc/dac_layout.png
