@@ -7,16 +7,18 @@
 # Floorplan (y up):   top ring, TOPP bus | P array | P bus region | P drivers | VSSA tap |
 #                     N drivers | N bus region | N array (the P array mirrored in y) | TOPN bus, ring
 #
-# Array (each side): 36 columns x 13 rows of sites. Columns 0 and 35 and rows 0 and 12 are the ring of
-# dummy units; columns 1..11 and 24..34 hold the MSB weights (top plates on TOP), columns 13..22 the
-# LSB group (weights 6..10, termination and bridge; top plates on the LSB node), and columns 12 and 23
-# are dummy columns that keep the LSB node's column strips away from the TOP strips. Every capacitor is
-# one unit: cap_mim_m3_1 of 1.3 x 1.3 um, drawn here because Magic's generator stops at 2 um (capm.1
-# allows 1 um). Each unit's top plate is reached by one MiM contact under a 0.5 um met4 strip that runs
-# along its column; its bottom plate (met3, the plate 1.9 um wide) drops through via2/via1 onto one of
-# up to five met1 tracks that run under the plates of its column down to the bus region, so the
-# bottom-plate wiring sits under the plates of its own column and never beside a top-plate strip.
-# Dummies have both plates tied (ring and dummy columns to VSSA, spare sites to their strip's net).
+# Array (each side): 40 columns x 13 rows of sites. Columns 0 and 39 and rows 0 and 12 are the ring of
+# dummy units (both plates on VSSA); columns 2..12 and 27..37 hold the MSB weights (top plates on TOP),
+# columns 15..24 the LSB group (weights 6..10, termination and bridge; top plates on the LSB node);
+# columns 14 and 25 are dummy columns on VSSA that keep the LSB node's strips away from the TOP strips,
+# and columns 1, 13, 26 and 38 hold no units, only a TOP strip, so that every MSB unit has a TOP strip
+# on both sides, as in mid-array (without them the units beside a VSSA strip coupled about 20 aF less to
+# TOP, enough to move a weight by 0.2 LSB). Every capacitor is one unit: cap_mim_m3_1 of 1.3 x 1.3 um,
+# drawn here because Magic's generator stops at 2 um (capm.1 allows 1 um). Each unit's top plate is
+# reached by one MiM contact under a 0.5 um met4 strip that runs along its column; its bottom plate
+# (met3, 2.0 um wide) drops through via2/via1 onto one of up to five met1 tracks that run under the
+# plates of its own column to the bus region, and wherever a track leaves the plates (row gaps, bottom
+# gap) a VSSA met2 shield lies over it, so that no bottom-plate wire sees a TOP strip.
 set ROOT [pwd]
 drc off
 snap internal
@@ -47,11 +49,13 @@ proc lab {net layer x y {port 0}} {
 # One character a site, top row (11) first, columns 1..34; '|' marks the dummy columns 12 and 23.
 # MSB weights: A/a = weight 0 (CTL10) halves A/B, I/i its input units, B/b weight 1, C/c 2, D/d 3,
 # E/e 4, F/f 5. LSB group: G/g weight 6, H/h 7, J/j 8, K/k 9, L/l 10, T termination, R bridge.
-# '.' is a spare site (a dummy tied to its strip). The map is point-symmetric about the array centre
-# for every pair of units: site (c, r) of the MSB or LSB block carries the same net as (last - c,
-# 10 - r), except the single odd unit of weights 3, 4, 5, 6, 8 and 9 (paired with a spare) and the
-# bridge, which sits in the top row of the LSB group (mirror-symmetric about the centre column) so
-# that no track runs under a bottom plate that is on TOP. Each column carries at most five nets.
+# '.' is a spare site: in the LSB group a dummy with both plates on the LSB node; among the MSB units
+# an empty site, in the array's corners (a plate tied to TOP there coupled to its neighbours' bottom
+# plates and moved weight 1 by 0.2 LSB). The map is point-symmetric about the array centre for every
+# pair of units: site (c, r) of the MSB or LSB block carries the same net as (last - c, 10 - r), except
+# the single odd unit of weights 3, 4, 5, 6, 8 and 9 (paired with a spare) and the bridge, which sits in
+# the top row of the LSB group (mirror-symmetric about the centre column) so that no track runs under a
+# bottom plate that is on TOP. Each column carries at most five nets.
 set MAP {
     "AbBcaAdaiBb|GRRRhgRRRG|aAcabAaEBb."
     "AbBcaAdaiBC|Gjg.hgKghG|aAcabAaEBb."

@@ -102,3 +102,31 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   conversions 1..17, the vd = 0 conversion included, where the specification's active current is over the
   periods of the sixteen DC inputs. Found by reading the deck against the measurement conditions. Fix: the
   window ends with conversion 16 (8520 ns); the transient itself is unchanged.
+
+## recsar_dac layout
+
+Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) unless named.
+
+- **LVS refused the schematic.** The first match stopped at once: the DAC netlist held the four
+  estimated wire capacitors (CWTP, CWTN, CWLP, CWLN), ideal elements that no layout draws. Fix: they are
+  gone from cells/recsar_dac.py (and the regenerated netlist); the extraction carries the wiring.
+- **Bottom-plate tracks under the TOP strips.** The first drawn array gave 0.27 LSB (weights 3 to 5
+  up by 0.19 to 0.27 LSB). Cause: the met1 tracks cross every row gap right under the column's TOP
+  strip, about 20 aF a crossing, so a small weight whose track passes many gaps gains up to 0.3 fF
+  (0.5 LSB a fF on TOP). Fix: a VSSA met2 shield over the tracks in every row gap and in the bottom gap
+  of the MSB columns, tied to the ring and the dummy columns through via2.
+- **Floating shields.** With the shields drawn but not joined to the ring (a 0.9 um gap), TOP still
+  coupled to the tracks through them (1 to 2 fF to each floating piece in the extraction). Fix: the
+  shield pieces of the ring and dummy columns reach the neighbouring columns' pieces.
+- **Top row too close to the TOP bus.** LSB bottom plates in the top row coupled 0.2 to 0.4 fF straight
+  to TOP (weight 6 up by 0.15 LSB). Cause: the TOP bus ran 0.3 um above the top row's plates. Fix: the
+  bus is 2 um above them; the bridges reach it through their own tab and met4 pad.
+- **Edge columns and spares coupled differently to TOP.** After the shields, weight 1 was 0.22 LSB
+  high: its units sat beside a VSSA strip (20 aF a unit less, from the missing TOP strip next door) and
+  beside spare plates tied to TOP (extra plate-to-plate coupling). Fix: a strip-only TOP guard column at
+  each edge of the MSB blocks, and the MSB spare sites left empty in the array's corners. Then every MSB
+  net couples 0.278 to 0.285 fF a unit to TOP, and `signoff run signoff/dac.toml` gives 0.059 (tt),
+  0.049 (ss_cold) and 0.074 LSB (ff_hot), the largest being weight 6 (the LSB group's scale).
+- **Area over budget.** The first complete core was 33110 um2 (the plan allows 30000), set by a
+  218 um driver row. Fix: 0.7 um pitch for the row's vertical lines, 0.27 um device spacing, 12 channel
+  tracks (11 used) and a 0.45 um bus pitch: 27929 um2 (200 x 140 um).
