@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/recsar.toml
 PYTHON ?= python3
 
-.PHONY: typ corners wake comp dac dac-check weights-check test
+.PHONY: typ corners wake comp test
 
 # Sixteen codes, offset and gain at typical, 1.8 V, 27 C.
 typ:
@@ -24,24 +24,29 @@ wake:
 comp:
 	signoff sim $(CONFIG) comp --corner tt,ss_cold,ff_hot
 
-# The DAC netlist is written from the weights in rtl/recsar_pkg.sv.
+# The DAC netlist is written from the weights in rtl/recsar_pkg.sv; dac-build writes a fresh copy into
+# build/, which signoff's [[rebuilt]] check holds the committed one to.
 dac:
 	$(PYTHON) cells/recsar_dac.py > cells/recsar_dac.spice
 
-dac-check:
+dac-build:
 	@mkdir -p build
 	$(PYTHON) cells/recsar_dac.py > build/recsar_dac.spice
-	diff -q cells/recsar_dac.spice build/recsar_dac.spice
 
-weights-check:
+# Own tests: the netlist against the weights, the timeout deck's copy of the top level, and the
+# measurement code (benches/post.py, codes.py, margins.py) on cases with known answers.
+unit-test:
 	$(PYTHON) tests/check_weights.py
+	$(PYTHON) tests/check_tied.py
+	$(PYTHON) tests/run_tests.py
 
 include logic/logic.mk
 include layout/layout.mk
 
-# What CI runs (.ci/run): the checks of the generated files and the logic bench, then the sign-off.
-test: dac-check weights-check logic-check logic-test signoff-run
+# What CI runs (.ci/run): the builds that signoff compares or reads, the own tests, the logic bench, the
+# sign-off.
+test: dac-build logic-build dac-gds unit-test logic-test signoff-run
 
-.PHONY: signoff-run
-signoff-run:
+.PHONY: signoff-run dac dac-build unit-test
+signoff-run: dac-build logic-build dac-gds
 	signoff run $(CONFIG)

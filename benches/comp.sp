@@ -1,4 +1,4 @@
-comp: recsar_comp sign-off bench (decision time at 1.5 mV, input-referred noise, kickback, energy)
+comp: recsar_comp sign-off bench (decision time, noise, offset under the circuit's loads)
 * Figures: comp_tdec_ns  CLKC rising 50% -> winning output (OUTP) crossing 0.65*VDDSW, vd = +1.5 mV
 *          comp_noise_mv input-referred rms noise of the first (integrating) stage, from .noise:
 *            X2 is a second copy held in its integrating phase (CLKC = VDDSW, DP = DN = VDDSW/2 through
@@ -11,12 +11,16 @@ comp: recsar_comp sign-off bench (decision time at 1.5 mV, input-referred noise,
 *          kickback_mv   peak differential top-plate disturbance from CLKC rising to the decision,
 *            1 pF floating top plates; kickback_res_mv what is left after the reset
 *          energy_pj     from VDDSW over one decide + reset cycle; comp_i24_ua = that at 24 M decisions/s
+*          comp_offset_mv the input (INP - INN) at which the decision flips, no mismatch, with both outputs
+*            loaded as in the converter: found by bisection over +-8 mV, ten transients of 20 ns
 .param vdd=1.8 vref=1.5
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/recsar_comp.spice
+.include ../cells/recsar_ready.spice
 .param vd=1.5m
 .csparam vdd={vdd}
 .csparam vd={vd}
+.csparam vref={vref}
 VDD vsup 0 {vdd}
 VCK ck 0 pulse(0 {vdd} 1n 100p 100p 20n 40n)
 * DAC top plates: 1 pF each, left floating (1 G) at VREF/2 +- vd/2 as after sampling
@@ -27,9 +31,17 @@ RN sn inn 1G
 CP inp 0 1p
 CN inn 0 1p
 X1 inp inn ck outp outn vsup 0 recsar_comp
-* estimate: ready-cell input and the logic's flop input on each output
-CLP outp 0 10f
-CLN outn 0 10f
+* Loads as in the converter: the ready detector, and the logic's gates that take OUTP and OUTN
+* (the cells and pins of logic/recsar_ctrl.spice, instances X_58_, X_59_, X_62_), their other inputs
+* at the levels of a decision in progress; estimate: 3 fF of wiring on each output.
+* The loads have a supply of their own, so that energy_pj is the comparator's alone.
+VDDL vsl 0 {vdd}
+XRD outp outn ck vb rdy vsl 0 recsar_ready
+XL1 vb outp 0 0 vsl vsl l1 sky130_fd_sc_hd__nor2_1
+XL2 outn l1 0 0 0 vsl vsl l2 sky130_fd_sc_hd__a21oi_1
+XL3 vb outn outp 0 0 vsl vsl l3 sky130_fd_sc_hd__nor3b_1
+CWP outp 0 3f
+CWN outn 0 3f
 * noise copy on its own supply, in the integrating phase
 VDD2 vdd2 0 {vdd}
 VCM2 cm2 0 {vref/2}
@@ -74,5 +86,26 @@ echo kickback_mv = $&tran1.kbpk
 echo kickback_res_mv = $&tran1.kbres
 echo energy_pj = $&tran1.e_pj
 echo comp_i24_ua = $&tran1.i24
+* offset under these loads: bisection on the differential input (common mode VREF/2); the bounds
+* are control variables, since each transient starts a plot of its own
+set lo = -8e-3
+set hi = 8e-3
+repeat 10
+  let mid = ($lo + $hi)/2
+  let vp = vref/2 + mid/2
+  let vn = vref/2 - mid/2
+  set midv = "$&mid"
+  alter vsp dc = $&vp
+  alter vsn dc = $&vn
+  tran 20p 20n
+  let dec = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]
+  if dec gt 0
+    set hi = "$midv"
+  else
+    set lo = "$midv"
+  end
+end
+let offs_mv = ($lo + $hi)/2*1e3
+echo comp_offset_mv = $&offs_mv
 .endc
 .end

@@ -10,8 +10,9 @@ Vdda vdda_s 0 {vdd}
 Rdda vdda_s VDDA 100
 Vref vref_s 0 {vref}
 Rref vref_s VREF 100
-* CLK: 50% points at 21 ns (rise) and 171 ns (fall), period 500 ns
-Vclk CLK 0 pulse(0 {vdd} 20n 2n 2n 148n 500n)
+* CLK: 50% points at 21 ns (rise) and 171 ns (fall), period 500 ns, each later by the deck's clkdel
+* (0 but in the numerical check)
+Vclk CLK 0 pulse(0 {vdd} {20n+clkdel} 2n 2n 148n 500n)
 Rinp vinp_s VINP 1k
 Rinn vinn_s VINN 1k
 * half of the corner's VDDA, for 50% thresholds in .control

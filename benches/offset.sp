@@ -1,25 +1,24 @@
-* recsar offset: four DC inputs across more than half the range, one conversion each, for the offset
-* under mismatch (signoff draws the seeds). Conversions 0..3 take vd_k = (k - 7.5) VREF/8 for k = 3, 6,
-* 9, 12 (-0.5625..+0.5625 VREF, a span of 1.125 VREF); there is no warm-up conversion: the loop is reset by
-* the first sampling phase, and the switches' and DAC's states at the operating point are their sleep
-* states. The post script fits the line through the four codes and prints offset_lsb, its code at vd = 0
-* minus 511.5.
-.param vdd=1.8 vref=1.5
+* recsar offset: the offset under mismatch, and the first conversion after release
+* Starts as the macro does: operating point in power-down, PD held through the CLK rising edge at 21 ns
+* and released 5 ns after it. Conversions 1..3 (sampled from 521, 1021 and 1521 ns) take +x, -x, +x
+* with x = 0.5625 VREF (k = 12 and 3 of vd = (k - 7.5) VREF/8): the post script takes the offset from
+* the second and third (the line's code at vd = 0 minus 511.5; the inputs are 1.125 VREF apart) and
+* holds the first, the first conversion after release, against the third. signoff draws the seeds.
+.param vdd=1.8 vref=1.5 clkdel=0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
-Vpd PD 0 0
+Vpd PD 0 pwl(0 {vdd} 25n {vdd} 27n 0)
 * input index k as a voltage (7.5 is vd = 0)
-Vk kidx 0 pwl(0 3 180n 3 181n 6 680n 6 681n 9 1180n 9 1181n 12)
+Vk kidx 0 pwl(0 12 1180n 12 1181n 3 1680n 3 1681n 12)
 Rk kidx 0 1meg
 Bvinp vinp_s 0 V = {vref}/2 + (v(kidx) - 7.5)*{vref}/16
 Bvinn vinn_s 0 V = {vref}/2 - (v(kidx) - 7.5)*{vref}/16
 .control
 set num_threads=1
-save v(clk) v(eoc) v(half) v(kidx)
-save v(word)
+save v(clk) v(eoc) v(half) v(kidx) v(word)
 tran 1n 2020n
 let vh = v(half)[0]
-let j = 0
+let j = 1
 while j le 3
   let t0 = 120e-9 + j*500e-9
   let ts = 165e-9 + j*500e-9

@@ -31,7 +31,7 @@ XDLY CLKC TIMEOUT VDDSW VSSA recsar_delay
 XPG PD PDB VDDSW VDDA VSSA recsar_pgate
 
 * SAR control: PD synchroniser and isolation on VDDA, the loop on VDDSW.
-XCTL CLK PD VALIDB OUTP RDY TIMEOUT SAMP CLKC
+XCTL CLK PD VALIDB OUTP OUTN RDY TIMEOUT SAMP CLKC
 + CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0
 + CTLN10 CTLN9 CTLN8 CTLN7 CTLN6 CTLN5 CTLN4 CTLN3 CTLN2 CTLN1 CTLN0
 + EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0

@@ -1,9 +1,9 @@
-* recsar_comp: double-tail dynamic comparator (Schinkel type) on the gated supply VDDSW.
-* CLKC high = evaluate, CLKC low = reset (DP/DN precharged to VDDSW, OUTP = OUTN = 0, no static
-* current). The first stage integrates the input difference on DP/DN; the second stage is a
-* PMOS-tailed latch released as DP/DN fall through XR1/XR2. OUTP goes high when INP > INN.
-* Figures (benches/comp.sp, benches/blocks/comp_offset.sp): decision 3.3 ns at 1.5 mV (ss_cold),
-* noise 0.36 mV rms (ff_hot), offset sigma 3.5 mV (40 draws, tt), 0.55 pJ a decision (tt).
+* recsar_comp: double-tail dynamic comparator with buffered outputs
+* CLKC high = evaluate, CLKC low = reset (DP/DN precharged, latch nodes LP = LN = 0, no static
+* current). The first stage integrates the input difference on DP/DN; the second is a PMOS-tailed
+* latch released as DP/DN fall through XR1/XR2. OUTP goes high when INP > INN. Each latch node drives
+* only its own inverter pair, identical on both sides, so the latch sees equal loads whatever the
+* logic and the ready detector hang on OUTP and OUTN.
 .subckt recsar_comp INP INN CLKC OUTP OUTN VDDSW VSSA
 * ---- first stage: integrating preamp
 * tail switch: 4/0.15, a switch only (deep triode), so the 0.75 V input common mode keeps the
@@ -28,12 +28,23 @@ XIN CLKB CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XT2 TL CLKB VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * cross-coupled pair: 1/0.3; L = 0.3 showed no offset gain over 0.15 (3.02 vs 3.00 mV, 40 draws)
 * and costs some speed (decision still 3.3 ns at ss_cold): a candidate to shorten
-XLP1 OUTP OUTN TL VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.3
-XLP2 OUTN OUTP TL VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.3
-XLN1 OUTP OUTN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.3
-XLN2 OUTN OUTP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.3
+XLP1 LP LN TL VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.3
+XLP2 LN LP TL VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.3
+XLN1 LP LN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.3
+XLN2 LN LP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.3
 * DP/DN-driven reset/transfer devices: 2/0.3; with 1/0.15 the offset sigma was 4.2 mV (20 draws),
 * with 2/0.3 it is 3.5 mV (40 draws): their Vt mismatch adds directly at DP/DN
-XR1 OUTP DP VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.3
-XR2 OUTN DN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.3
+XR1 LP DP VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.3
+XR2 LN DN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.3
+* ---- output buffers, one pair a side, identical: the first inverter (0.42/0.15 n, 0.84/0.15 p, about
+* 1.5 fF of gate) is the latch node's only load besides the latch; the second (1/0.15 n, 2/0.15 p)
+* drives the logic's inputs and the ready detector (about 15 fF) in about 0.1 ns
+XBP1 BP LP VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XBN1 BP LP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XBP2 OUTP BP VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XBN2 OUTP BP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XBP3 BN LN VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XBN3 BN LN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XBP4 OUTN BN VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XBN4 OUTN BN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends recsar_comp

@@ -12,7 +12,7 @@ XP0 X CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * discharge switch at the foot of R0: on-resistance (about 2 k) small against R0
 XN0 XR CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * R0: 0.35 x 38 um res_high_po, 109 squares of 325 ohm plus heads: sets the delay with C0
-XR0 X XR VSSA sky130_fd_pr__res_high_po w=0.35 l=38
+XR0 X XR VSSA sky130_fd_pr__res_high_po w=0.35 l=27
 * C0: 7 x 7 um nfet gate capacitor, about 0.4 pF in inversion (49 um2 of gate oxide)
 XC0 VSSA X VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=7
 * detector: minimum PMOS against a 4 um NMOS, so it trips below VDDSW/2, where the

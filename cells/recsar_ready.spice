@@ -29,7 +29,7 @@ XP0 X CKB VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XN0 XR CKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * R0: 0.35 x 22 um res_high_po (about 21 k) with C0 (7 x 7 um nfet gate, about 0.4 pF): Tsettle 9.2 (tt),
 * 10.7 (ss_cold), 9.4 ns (ff_hot) in benches/blocks/ready_tb.sp, inside 8-12 ns at ss_cold, >= 4 at ff_hot
-XR0 X XR VSSA sky130_fd_pr__res_high_po w=0.35 l=22
+XR0 X XR VSSA sky130_fd_pr__res_high_po w=0.35 l=17
 XC0 VSSA X VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=7
 * detector: weak PMOS against a strong NMOS, trips low (slow-corner compensation, see recsar_delay)
 XP1 Y X VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

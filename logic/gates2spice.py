@@ -7,7 +7,9 @@ One .subckt per module. Kit cells are instantiated with the pin order of their s
 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (no kit definitions are
 copied). Supplies: VPWR/VPB to VDDAI in recsar_ctrl_aon, to VDDSW in recsar_ctrl_loop; VGND/VNB
 to VSSA. Bus bits are written NAMEk (CTLP10 .. CTLP0), MSB first. KITCELLS gets the kit cell
-names used, one a line. Standard library only.
+names used, one a line. Every signal net of a module gets an estimated wire load to VSSA,
+WIRE_FF + PIN_FF for each cell pin on it beyond the first (an estimate for a block of about a hundred
+cells, to stand until the routed netlist's capacitances replace it). Standard library only.
 """
 import json
 import os
@@ -17,12 +19,16 @@ import sys
 TOP = "recsar_ctrl"
 # supply of each module: (power net, ground net)
 SUPPLY = {"recsar_ctrl_aon": ("VDDAI", "VSSA"), "recsar_ctrl_loop": ("VDDSW", "VSSA")}
-TOP_PORTS = (["CLK", "PD", "VALIDB", "OUTP", "RDY", "TIMEOUT", "SAMP", "CLKC"]
+TOP_PORTS = (["CLK", "PD", "VALIDB", "OUTP", "OUTN", "RDY", "TIMEOUT", "SAMP", "CLKC"]
              + ["CTLP%d" % k for k in range(10, -1, -1)]
              + ["CTLN%d" % k for k in range(10, -1, -1)]
              + ["EOC"] + ["RAW%d" % k for k in range(11, -1, -1)]
              + ["VDDAI", "VDDSW", "VSSA"])
 KIT_PREFIX = "sky130_fd_sc_hd__"
+# estimated wire load of a net: a short route in a block of about 40 x 40 um at about 0.15 fF/um,
+# plus a stub to each further pin
+WIRE_FF = 1.5
+PIN_FF = 0.5
 HEADER = ("* GENERATED FILE, DO NOT EDIT: written by `make logic` (yosys -c logic/synth.tcl, then "
           "python3 logic/gates2spice.py) from rtl/recsar_pkg.sv and rtl/recsar_ctrl.sv.")
 
@@ -114,6 +120,7 @@ def main():
         names = bit_names(mod)
         ports = port_list(mod) + [vdd, vss]
         cells = mod["cells"]
+        pins = {}
         lines.append("* %s: %d cells" % (mname, len(cells)))
         lines.append(".subckt %s %s" % (mname, " ".join(ports)))
         for cname, c in sorted(cells.items(), key=lambda kv: clean(kv[0])):
@@ -139,7 +146,12 @@ def main():
                     if len(bits) != 1 or isinstance(bits[0], str):
                         die("%s: %s pin %s tied to a constant (use tie cells)" % (mname, cname, pin))
                     conns.append(names[bits[0]])
+                    pins[names[bits[0]]] = pins.get(names[bits[0]], 0) + 1
             lines.append("X%s %s %s" % (clean(cname), " ".join(conns), ctype))
+        lines.append("* estimate: wire load of each net, %.1f fF + %.1f fF a further pin (until the "
+                     "routed netlist gives real ones)" % (WIRE_FF, PIN_FF))
+        for net in sorted(pins):
+            lines.append("Cw_%s %s %s %.2ff" % (net, net, vss, WIRE_FF + PIN_FF * (pins[net] - 1)))
         lines.append(".ends %s" % mname)
         lines.append("")
 

@@ -2,8 +2,8 @@
 # repository root). Needs PDK_ROOT, yosys (read_slang built in), verilator and python3.
 #   logic        synthesise rtl/ to sky130_fd_sc_hd and write logic/recsar_ctrl.spice and
 #                logic/kit_cells.txt
-#   logic-check  regenerate into build/logic-check/ and fail if that differs from the
-#                committed netlist
+#   logic-build  regenerate into build/logic/ only (signoff's [[rebuilt]] compares it with the
+#                committed netlist)
 #   logic-test   the Verilator bench (prints failures = N)
 
 LOGIC_YOSYS  ?= yosys
@@ -17,16 +17,13 @@ define logic_gen
 	$(LOGIC_PYTHON) logic/gates2spice.py $(1)/recsar_ctrl.json $(2) $(3)
 endef
 
-.PHONY: logic logic-check logic-test
+.PHONY: logic logic-build logic-test
 
 logic: $(LOGIC_SRC)
-	$(call logic_gen,build/logic,logic/recsar_ctrl.spice,logic/kit_cells.txt)
+	$(call logic_gen,build/logic-out,logic/recsar_ctrl.spice,logic/kit_cells.txt)
 
-logic-check: $(LOGIC_SRC)
-	$(call logic_gen,build/logic-check,build/logic-check/recsar_ctrl.spice,build/logic-check/kit_cells.txt)
-	diff -u logic/recsar_ctrl.spice build/logic-check/recsar_ctrl.spice
-	diff -u logic/kit_cells.txt build/logic-check/kit_cells.txt
-	@echo "logic-check: netlist matches the sources"
+logic-build: $(LOGIC_SRC)
+	$(call logic_gen,build/logic,build/logic/recsar_ctrl.spice,build/logic/kit_cells.txt)
 
 logic-test:
 	tb/run.sh

@@ -23,112 +23,242 @@ Xg_iso_7__u_iso_raw RAW_SW7 sleep VSSA VSSA VDDAI VDDAI RAW7 sky130_fd_sc_hd__lp
 Xg_iso_8__u_iso_raw RAW_SW8 sleep VSSA VSSA VDDAI VDDAI RAW8 sky130_fd_sc_hd__lpflow_inputiso0p_1
 Xg_iso_9__u_iso_raw RAW_SW9 sleep VSSA VSSA VDDAI VDDAI RAW9 sky130_fd_sc_hd__lpflow_inputiso0p_1
 Xu_iso_eoc EOC_SW sleep VSSA VSSA VDDAI VDDAI EOC sky130_fd_sc_hd__lpflow_inputiso0p_1
+* estimate: wire load of each net, 1.5 fF + 0.5 fF a further pin (until the routed netlist gives real ones)
+Cw_CLK CLK VSSA 2.00f
+Cw_EN EN VSSA 2.50f
+Cw_EOC EOC VSSA 1.50f
+Cw_EOC_SW EOC_SW VSSA 1.50f
+Cw_PD PD VSSA 1.50f
+Cw_RAW0 RAW0 VSSA 1.50f
+Cw_RAW1 RAW1 VSSA 1.50f
+Cw_RAW10 RAW10 VSSA 1.50f
+Cw_RAW11 RAW11 VSSA 1.50f
+Cw_RAW2 RAW2 VSSA 1.50f
+Cw_RAW3 RAW3 VSSA 1.50f
+Cw_RAW4 RAW4 VSSA 1.50f
+Cw_RAW5 RAW5 VSSA 1.50f
+Cw_RAW6 RAW6 VSSA 1.50f
+Cw_RAW7 RAW7 VSSA 1.50f
+Cw_RAW8 RAW8 VSSA 1.50f
+Cw_RAW9 RAW9 VSSA 1.50f
+Cw_RAW_SW0 RAW_SW0 VSSA 1.50f
+Cw_RAW_SW1 RAW_SW1 VSSA 1.50f
+Cw_RAW_SW10 RAW_SW10 VSSA 1.50f
+Cw_RAW_SW11 RAW_SW11 VSSA 1.50f
+Cw_RAW_SW2 RAW_SW2 VSSA 1.50f
+Cw_RAW_SW3 RAW_SW3 VSSA 1.50f
+Cw_RAW_SW4 RAW_SW4 VSSA 1.50f
+Cw_RAW_SW5 RAW_SW5 VSSA 1.50f
+Cw_RAW_SW6 RAW_SW6 VSSA 1.50f
+Cw_RAW_SW7 RAW_SW7 VSSA 1.50f
+Cw_RAW_SW8 RAW_SW8 VSSA 1.50f
+Cw_RAW_SW9 RAW_SW9 VSSA 1.50f
+Cw_SAMP SAMP VSSA 1.50f
+Cw__0_ _0_ VSSA 2.00f
+Cw__1_ _1_ VSSA 2.00f
+Cw_sleep sleep VSSA 8.00f
 .ends recsar_ctrl_aon
 
-* recsar_ctrl_loop: 98 cells
-.subckt recsar_ctrl_loop CLK EN VALIDB OUTP RDY TIMEOUT CLKC CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0 CTLN10 CTLN9 CTLN8 CTLN7 CTLN6 CTLN5 CTLN4 CTLN3 CTLN2 CTLN1 CTLN0 EOC D11 VDDSW VSSA
-X_10_ dly_4 ptr_4 _2_ VSSA VSSA VDDSW VDDSW g_dec_4__ckt sky130_fd_sc_hd__and3_1
-X_11_ TIMEOUT VALIDB CLKC VSSA VSSA VDDSW VDDSW _3_ sky130_fd_sc_hd__nor3b_1
-X_12_ ptr_4 _3_ VSSA VSSA VDDSW VDDSW g_dec_4__ckp sky130_fd_sc_hd__and2_1
-X_13_ n_5 t_5 VSSA VSSA VDDSW VDDSW CTLN5 sky130_fd_sc_hd__nand2b_1
-X_14_ n_3 t_3 VSSA VSSA VDDSW VDDSW CTLN7 sky130_fd_sc_hd__nand2b_1
-X_15_ n_4 t_4 VSSA VSSA VDDSW VDDSW CTLN6 sky130_fd_sc_hd__nand2b_1
-X_16_ n_8 t_8 VSSA VSSA VDDSW VDDSW CTLN2 sky130_fd_sc_hd__nand2b_1
-X_17_ ptr_5 _3_ VSSA VSSA VDDSW VDDSW g_dec_5__ckp sky130_fd_sc_hd__and2_1
-X_18_ dly_4 ptr_9 _2_ VSSA VSSA VDDSW VDDSW g_dec_9__ckt sky130_fd_sc_hd__and3_1
-X_19_ dly_4 ptr_3 _2_ VSSA VSSA VDDSW VDDSW g_dec_3__ckt sky130_fd_sc_hd__and3_1
-X_20_ ptr_3 _3_ VSSA VSSA VDDSW VDDSW g_dec_3__ckp sky130_fd_sc_hd__and2_1
-X_21_ dly_4 ptr_8 _2_ VSSA VSSA VDDSW VDDSW g_dec_8__ckt sky130_fd_sc_hd__and3_1
-X_22_ n_2 t_2 VSSA VSSA VDDSW VDDSW CTLN8 sky130_fd_sc_hd__nand2b_1
-X_23_ ptr_8 _3_ VSSA VSSA VDDSW VDDSW g_dec_8__ckp sky130_fd_sc_hd__and2_1
-X_24_ n_10 t_10 VSSA VSSA VDDSW VDDSW CTLN0 sky130_fd_sc_hd__nand2b_1
-X_25_ dly_4 ptr_2 _2_ VSSA VSSA VDDSW VDDSW g_dec_2__ckt sky130_fd_sc_hd__and3_1
-X_26_ n_7 t_7 VSSA VSSA VDDSW VDDSW CTLN3 sky130_fd_sc_hd__nand2b_1
-X_27_ ptr_2 _3_ VSSA VSSA VDDSW VDDSW g_dec_2__ckp sky130_fd_sc_hd__and2_1
-X_28_ n_1 t_1 VSSA VSSA VDDSW VDDSW CTLN9 sky130_fd_sc_hd__nand2b_1
-X_29_ ptr_6 _3_ VSSA VSSA VDDSW VDDSW g_dec_6__ckp sky130_fd_sc_hd__and2_1
-X_30_ _2_ last RDY VSSA VSSA VDDSW VDDSW arm sky130_fd_sc_hd__nor3b_1
-X_31_ ptr_11 _3_ VSSA VSSA VDDSW VDDSW g_dec_11__ckp sky130_fd_sc_hd__and2_1
-X_32_ dly_4 ptr_1 _2_ VSSA VSSA VDDSW VDDSW g_dec_1__ckt sky130_fd_sc_hd__and3_1
-X_33_ ptr_1 _3_ VSSA VSSA VDDSW VDDSW g_dec_1__ckp sky130_fd_sc_hd__and2_1
-X_34_ n_0 t_0 VSSA VSSA VDDSW VDDSW CTLN10 sky130_fd_sc_hd__nand2b_1
-X_35_ ptr_9 _3_ VSSA VSSA VDDSW VDDSW g_dec_9__ckp sky130_fd_sc_hd__and2_1
-X_36_ CLK EN VSSA VSSA VDDSW VDDSW rstb sky130_fd_sc_hd__nor2b_1
-X_37_ dly_4 _2_ rstb VSSA VSSA VDDSW VDDSW clr_b sky130_fd_sc_hd__a21boi_1
-X_38_ n_9 t_9 VSSA VSSA VDDSW VDDSW CTLN1 sky130_fd_sc_hd__nand2b_1
-X_39_ dly_4 ptr_0 _2_ VSSA VSSA VDDSW VDDSW g_dec_0__ckt sky130_fd_sc_hd__and3_1
-X_40_ ptr_0 _3_ VSSA VSSA VDDSW VDDSW g_dec_0__ckp sky130_fd_sc_hd__and2_1
-X_41_ ptr_10 _3_ VSSA VSSA VDDSW VDDSW g_dec_10__ckp sky130_fd_sc_hd__and2_1
-X_42_ dly_4 ptr_6 _2_ VSSA VSSA VDDSW VDDSW g_dec_6__ckt sky130_fd_sc_hd__and3_1
-X_43_ dly_4 ptr_7 _2_ VSSA VSSA VDDSW VDDSW g_dec_7__ckt sky130_fd_sc_hd__and3_1
-X_44_ CLKC _2_ VSSA VSSA VDDSW VDDSW dec_arm sky130_fd_sc_hd__and2_1
-X_45_ dly_4 ptr_5 _2_ VSSA VSSA VDDSW VDDSW g_dec_5__ckt sky130_fd_sc_hd__and3_1
-X_46_ ptr_7 _3_ VSSA VSSA VDDSW VDDSW g_dec_7__ckp sky130_fd_sc_hd__and2_1
-X_47_ dly_4 ptr_11 _2_ VSSA VSSA VDDSW VDDSW g_dec_11__ckt sky130_fd_sc_hd__and3_1
-X_48_ dly_4 ptr_10 _2_ VSSA VSSA VDDSW VDDSW g_dec_10__ckt sky130_fd_sc_hd__and3_1
-X_49_ n_6 t_6 VSSA VSSA VDDSW VDDSW CTLN4 sky130_fd_sc_hd__nand2b_1
-X_50_ g_dec_6__ckp _4_ rstb VSSA VSSA VDDSW VDDSW n_6 sky130_fd_sc_hd__dfrtp_1
-X_51_ quiet ptr_3 rstb VSSA VSSA VDDSW VDDSW ptr_4 sky130_fd_sc_hd__dfrtp_1
-X_52_ g_dec_10__ckp OUTP rstb VSSA VSSA VDDSW VDDSW CTLP0 sky130_fd_sc_hd__dfrtp_1
-X_53_ g_dec_1__ckp OUTP rstb VSSA VSSA VDDSW VDDSW CTLP9 sky130_fd_sc_hd__dfrtp_1
-X_54_ g_dec_7__ckt CTLP3 rstb VSSA VSSA VDDSW VDDSW t_7 sky130_fd_sc_hd__dfstp_1
-X_55_ g_dec_8__ckt CTLP2 rstb VSSA VSSA VDDSW VDDSW t_8 sky130_fd_sc_hd__dfstp_1
-X_56_ quiet ptr_2 rstb VSSA VSSA VDDSW VDDSW ptr_3 sky130_fd_sc_hd__dfrtp_1
-X_57_ g_dec_7__ckp _4_ rstb VSSA VSSA VDDSW VDDSW n_7 sky130_fd_sc_hd__dfrtp_1
-X_58_ quiet ptr_1 rstb VSSA VSSA VDDSW VDDSW ptr_2 sky130_fd_sc_hd__dfrtp_1
-X_59_ quiet ptr_0 rstb VSSA VSSA VDDSW VDDSW ptr_1 sky130_fd_sc_hd__dfrtp_1
-X_5_ VSSA VSSA VDDSW VDDSW _0_ nc__5__LO sky130_fd_sc_hd__conb_1
-X_60_ quiet _1_ rstb VSSA VSSA VDDSW VDDSW ptr_0 sky130_fd_sc_hd__dfstp_1
-X_61_ g_dec_0__ckt CTLP10 rstb VSSA VSSA VDDSW VDDSW t_0 sky130_fd_sc_hd__dfstp_1
-X_62_ g_dec_9__ckt CTLP1 rstb VSSA VSSA VDDSW VDDSW t_9 sky130_fd_sc_hd__dfstp_1
-X_63_ g_dec_5__ckp OUTP rstb VSSA VSSA VDDSW VDDSW CTLP5 sky130_fd_sc_hd__dfrtp_1
-X_64_ g_dec_10__ckp _4_ rstb VSSA VSSA VDDSW VDDSW n_10 sky130_fd_sc_hd__dfrtp_1
-X_65_ g_dec_0__ckp _4_ rstb VSSA VSSA VDDSW VDDSW n_0 sky130_fd_sc_hd__dfrtp_1
-X_66_ quiet ptr_10 rstb VSSA VSSA VDDSW VDDSW ptr_11 sky130_fd_sc_hd__dfrtp_1
-X_67_ g_dec_8__ckp OUTP rstb VSSA VSSA VDDSW VDDSW CTLP2 sky130_fd_sc_hd__dfrtp_1
-X_68_ g_dec_4__ckp OUTP rstb VSSA VSSA VDDSW VDDSW CTLP6 sky130_fd_sc_hd__dfrtp_1
-X_69_ g_dec_6__ckt CTLP4 rstb VSSA VSSA VDDSW VDDSW t_6 sky130_fd_sc_hd__dfstp_1
-X_6_ VSSA VSSA VDDSW VDDSW nc__6__HI _1_ sky130_fd_sc_hd__conb_1
-X_70_ g_dec_2__ckt CTLP8 rstb VSSA VSSA VDDSW VDDSW t_2 sky130_fd_sc_hd__dfstp_1
-X_71_ g_dec_0__ckp OUTP rstb VSSA VSSA VDDSW VDDSW CTLP10 sky130_fd_sc_hd__dfrtp_1
-X_72_ g_dec_10__ckt CTLP0 rstb VSSA VSSA VDDSW VDDSW t_10 sky130_fd_sc_hd__dfstp_1
-X_73_ g_dec_5__ckp _4_ rstb VSSA VSSA VDDSW VDDSW n_5 sky130_fd_sc_hd__dfrtp_1
-X_74_ g_dec_11__ckt _0_ rstb VSSA VSSA VDDSW VDDSW last sky130_fd_sc_hd__dfrtp_1
-X_75_ g_dec_7__ckp OUTP rstb VSSA VSSA VDDSW VDDSW CTLP3 sky130_fd_sc_hd__dfrtp_1
-X_76_ g_dec_6__ckp OUTP rstb VSSA VSSA VDDSW VDDSW CTLP4 sky130_fd_sc_hd__dfrtp_1
-X_77_ quiet ptr_11 rstb VSSA VSSA VDDSW VDDSW EOC sky130_fd_sc_hd__dfrtp_1
-X_78_ g_dec_2__ckp _4_ rstb VSSA VSSA VDDSW VDDSW n_2 sky130_fd_sc_hd__dfrtp_1
-X_79_ g_dec_8__ckp _4_ rstb VSSA VSSA VDDSW VDDSW n_8 sky130_fd_sc_hd__dfrtp_1
-X_7_ OUTP VSSA VSSA VDDSW VDDSW _4_ sky130_fd_sc_hd__inv_1
-X_80_ g_dec_9__ckp OUTP rstb VSSA VSSA VDDSW VDDSW CTLP1 sky130_fd_sc_hd__dfrtp_1
-X_81_ g_dec_5__ckt CTLP5 rstb VSSA VSSA VDDSW VDDSW t_5 sky130_fd_sc_hd__dfstp_1
-X_82_ quiet ptr_9 rstb VSSA VSSA VDDSW VDDSW ptr_10 sky130_fd_sc_hd__dfrtp_1
-X_83_ g_dec_2__ckp OUTP rstb VSSA VSSA VDDSW VDDSW CTLP8 sky130_fd_sc_hd__dfrtp_1
-X_84_ g_dec_9__ckp _4_ rstb VSSA VSSA VDDSW VDDSW n_9 sky130_fd_sc_hd__dfrtp_1
-X_85_ quiet ptr_8 rstb VSSA VSSA VDDSW VDDSW ptr_9 sky130_fd_sc_hd__dfrtp_1
-X_86_ quiet ptr_7 rstb VSSA VSSA VDDSW VDDSW ptr_8 sky130_fd_sc_hd__dfrtp_1
-X_87_ g_dec_1__ckt CTLP9 rstb VSSA VSSA VDDSW VDDSW t_1 sky130_fd_sc_hd__dfstp_1
-X_88_ quiet ptr_6 rstb VSSA VSSA VDDSW VDDSW ptr_7 sky130_fd_sc_hd__dfrtp_1
-X_89_ g_dec_3__ckt CTLP7 rstb VSSA VSSA VDDSW VDDSW t_3 sky130_fd_sc_hd__dfstp_1
-X_8_ TIMEOUT VALIDB VSSA VSSA VDDSW VDDSW _2_ sky130_fd_sc_hd__nand2b_1
-X_90_ g_dec_11__ckp OUTP rstb VSSA VSSA VDDSW VDDSW D11 sky130_fd_sc_hd__dfrtp_1
-X_91_ g_dec_3__ckp _4_ rstb VSSA VSSA VDDSW VDDSW n_3 sky130_fd_sc_hd__dfrtp_1
-X_92_ quiet ptr_5 rstb VSSA VSSA VDDSW VDDSW ptr_6 sky130_fd_sc_hd__dfrtp_1
-X_93_ g_dec_4__ckt CTLP6 rstb VSSA VSSA VDDSW VDDSW t_4 sky130_fd_sc_hd__dfstp_1
-X_94_ g_dec_3__ckp OUTP rstb VSSA VSSA VDDSW VDDSW CTLP7 sky130_fd_sc_hd__dfrtp_1
-X_95_ g_dec_4__ckp _4_ rstb VSSA VSSA VDDSW VDDSW n_4 sky130_fd_sc_hd__dfrtp_1
-X_96_ quiet ptr_4 rstb VSSA VSSA VDDSW VDDSW ptr_5 sky130_fd_sc_hd__dfrtp_1
-X_97_ g_dec_1__ckp _4_ rstb VSSA VSSA VDDSW VDDSW n_1 sky130_fd_sc_hd__dfrtp_1
-X_9_ _2_ VSSA VSSA VDDSW VDDSW quiet sky130_fd_sc_hd__inv_1
-Xg_dly_0__u_dly dec_arm VSSA VSSA VDDSW VDDSW dly_1 sky130_fd_sc_hd__dlymetal6s6s_1
-Xg_dly_1__u_dly dly_1 VSSA VSSA VDDSW VDDSW dly_2 sky130_fd_sc_hd__dlymetal6s6s_1
-Xg_dly_2__u_dly dly_2 VSSA VSSA VDDSW VDDSW dly_3 sky130_fd_sc_hd__dlymetal6s6s_1
-Xg_dly_3__u_dly dly_3 VSSA VSSA VDDSW VDDSW dly_4 sky130_fd_sc_hd__dlymetal6s6s_1
-Xu_clkc _0_ arm clr_b VSSA VSSA VDDSW VDDSW CLKC sky130_fd_sc_hd__dlrtp_1
+* recsar_ctrl_loop: 93 cells
+.subckt recsar_ctrl_loop CLK EN VALIDB OUTP OUTN RDY TIMEOUT CLKC CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0 CTLN10 CTLN9 CTLN8 CTLN7 CTLN6 CTLN5 CTLN4 CTLN3 CTLN2 CTLN1 CTLN0 EOC D11 VDDSW VSSA
+X_17_ VSSA VSSA VDDSW VDDSW e_0 nc__17__LO sky130_fd_sc_hd__conb_1
+X_18_ e_1 VSSA VSSA VDDSW VDDSW act_0 sky130_fd_sc_hd__inv_1
+X_19_ pseen VSSA VSSA VDDSW VDDSW _12_ sky130_fd_sc_hd__inv_1
+X_20_ D11 cn_11 VSSA VSSA VDDSW VDDSW db_11 sky130_fd_sc_hd__nor2_1
+X_21_ TIMEOUT OUTP OUTN RDY VSSA VSSA VDDSW VDDSW _13_ sky130_fd_sc_hd__nor4b_1
+X_22_ VALIDB db_11 _13_ VSSA VSSA VDDSW VDDSW arm sky130_fd_sc_hd__and3_1
+X_23_ e_7 e_6 VSSA VSSA VDDSW VDDSW act_6 sky130_fd_sc_hd__nor2b_1
+X_24_ EOC e_11 VSSA VSSA VDDSW VDDSW act_11 sky130_fd_sc_hd__nor2b_1
+X_25_ CTLP5 CTLN5 VSSA VSSA VDDSW VDDSW db_5 sky130_fd_sc_hd__nor2_1
+X_26_ e_6 e_5 VSSA VSSA VDDSW VDDSW act_5 sky130_fd_sc_hd__nor2b_1
+X_27_ CTLP3 CTLN3 VSSA VSSA VDDSW VDDSW db_7 sky130_fd_sc_hd__nor2_1
+X_28_ CTLP6 CTLN6 VSSA VSSA VDDSW VDDSW db_4 sky130_fd_sc_hd__nor2_1
+X_29_ e_5 e_4 VSSA VSSA VDDSW VDDSW act_4 sky130_fd_sc_hd__nor2b_1
+X_30_ CTLP0 CTLN0 VSSA VSSA VDDSW VDDSW db_10 sky130_fd_sc_hd__nor2_1
+X_31_ CTLP7 CTLN7 VSSA VSSA VDDSW VDDSW db_3 sky130_fd_sc_hd__nor2_1
+X_32_ e_4 e_3 VSSA VSSA VDDSW VDDSW act_3 sky130_fd_sc_hd__nor2b_1
+X_33_ e_11 e_10 VSSA VSSA VDDSW VDDSW act_10 sky130_fd_sc_hd__nor2b_1
+X_34_ CTLP8 CTLN8 VSSA VSSA VDDSW VDDSW db_2 sky130_fd_sc_hd__nor2_1
+X_35_ e_3 e_2 VSSA VSSA VDDSW VDDSW act_2 sky130_fd_sc_hd__nor2b_1
+X_36_ e_8 e_7 VSSA VSSA VDDSW VDDSW act_7 sky130_fd_sc_hd__nor2b_1
+X_37_ CTLP2 CTLN2 VSSA VSSA VDDSW VDDSW db_8 sky130_fd_sc_hd__nor2_1
+X_38_ CTLP9 CTLN9 VSSA VSSA VDDSW VDDSW db_1 sky130_fd_sc_hd__nor2_1
+X_39_ act_0 e_2 VSSA VSSA VDDSW VDDSW act_1 sky130_fd_sc_hd__nor2_1
+X_40_ CTLP1 CTLN1 VSSA VSSA VDDSW VDDSW db_9 sky130_fd_sc_hd__nor2_1
+X_41_ CTLP10 CTLN10 VSSA VSSA VDDSW VDDSW db_0 sky130_fd_sc_hd__nor2_1
+X_42_ e_10 e_9 VSSA VSSA VDDSW VDDSW act_9 sky130_fd_sc_hd__nor2b_1
+X_43_ CLKC clkcd VSSA VSSA VDDSW VDDSW freeze sky130_fd_sc_hd__or2_1
+X_44_ CTLP4 CTLN4 VSSA VSSA VDDSW VDDSW db_6 sky130_fd_sc_hd__nor2_1
+X_45_ EOC db_11 db_5 e_6 VSSA VSSA VDDSW VDDSW _14_ sky130_fd_sc_hd__o22ai_1
+X_46_ e_11 db_10 db_3 e_4 VSSA VSSA VDDSW VDDSW _15_ sky130_fd_sc_hd__o22ai_1
+X_47_ e_3 db_2 db_8 e_9 VSSA VSSA VDDSW VDDSW _16_ sky130_fd_sc_hd__o22ai_1
+X_48_ e_10 db_9 db_0 e_1 VSSA VSSA VDDSW VDDSW _0_ sky130_fd_sc_hd__o22ai_1
+X_49_ e_5 db_4 db_6 e_7 VSSA VSSA VDDSW VDDSW _1_ sky130_fd_sc_hd__o22ai_1
+X_50_ _15_ _16_ _0_ VSSA VSSA VDDSW VDDSW _2_ sky130_fd_sc_hd__nor3_1
+X_51_ e_8 db_7 db_1 e_2 VSSA VSSA VDDSW VDDSW _3_ sky130_fd_sc_hd__o22ai_1
+X_52_ _14_ _1_ _3_ VSSA VSSA VDDSW VDDSW _4_ sky130_fd_sc_hd__nor3_1
+X_53_ _2_ _4_ RDY VSSA VSSA VDDSW VDDSW _5_ sky130_fd_sc_hd__a21oi_1
+X_54_ _5_ rstbd VSSA VSSA VDDSW VDDSW clr_b sky130_fd_sc_hd__nor2b_1
+X_55_ CLKC _2_ _4_ VSSA VSSA VDDSW VDDSW _6_ sky130_fd_sc_hd__nand3_1
+X_56_ VALIDB OUTP VSSA VSSA VDDSW VDDSW _7_ sky130_fd_sc_hd__nor2_1
+X_57_ _12_ tseen _7_ OUTN VSSA VSSA VDDSW VDDSW _8_ sky130_fd_sc_hd__a22oi_1
+X_58_ _6_ _8_ VSSA VSSA VDDSW VDDSW tkn sky130_fd_sc_hd__nor2_1
+X_59_ _12_ _6_ VSSA VSSA VDDSW VDDSW tkp sky130_fd_sc_hd__nor2_1
+X_60_ VALIDB OUTN OUTP VSSA VSSA VDDSW VDDSW _9_ sky130_fd_sc_hd__nor3b_1
+X_61_ TIMEOUT CLKC VSSA VSSA VDDSW VDDSW _10_ sky130_fd_sc_hd__nand2_1
+X_62_ pseen _9_ _10_ VSSA VSSA VDDSW VDDSW tset sky130_fd_sc_hd__nor3_1
+X_63_ CLKC _9_ VSSA VSSA VDDSW VDDSW _11_ sky130_fd_sc_hd__nand2_1
+X_64_ tseen _11_ VSSA VSSA VDDSW VDDSW pset sky130_fd_sc_hd__nor2_1
+X_65_ e_9 e_8 VSSA VSSA VDDSW VDDSW act_8 sky130_fd_sc_hd__nor2b_1
+X_66_ CLK EN VSSA VSSA VDDSW VDDSW rstb_n sky130_fd_sc_hd__nor2b_1
+Xg_dec_0__u_cn act_0 tkn CTLN10 rstb VSSA VSSA VDDSW VDDSW CTLN10 sky130_fd_sc_hd__a22o_1
+Xg_dec_0__u_cp act_0 tkp CTLP10 rstb VSSA VSSA VDDSW VDDSW CTLP10 sky130_fd_sc_hd__a22o_1
+Xg_dec_0__u_e db_0 freeze e_1 rstb VSSA VSSA VDDSW VDDSW e_1 sky130_fd_sc_hd__a2bb2o_1
+Xg_dec_10__u_cn act_10 tkn CTLN0 rstb VSSA VSSA VDDSW VDDSW CTLN0 sky130_fd_sc_hd__a22o_1
+Xg_dec_10__u_cp act_10 tkp CTLP0 rstb VSSA VSSA VDDSW VDDSW CTLP0 sky130_fd_sc_hd__a22o_1
+Xg_dec_10__u_e db_10 freeze e_11 rstb VSSA VSSA VDDSW VDDSW e_11 sky130_fd_sc_hd__a2bb2o_1
+Xg_dec_11__u_cn act_11 tkn cn_11 rstb VSSA VSSA VDDSW VDDSW cn_11 sky130_fd_sc_hd__a22o_1
+Xg_dec_11__u_cp act_11 tkp D11 rstb VSSA VSSA VDDSW VDDSW D11 sky130_fd_sc_hd__a22o_1
+Xg_dec_11__u_e db_11 freeze EOC rstb VSSA VSSA VDDSW VDDSW EOC sky130_fd_sc_hd__a2bb2o_1
+Xg_dec_1__u_cn act_1 tkn CTLN9 rstb VSSA VSSA VDDSW VDDSW CTLN9 sky130_fd_sc_hd__a22o_1
+Xg_dec_1__u_cp act_1 tkp CTLP9 rstb VSSA VSSA VDDSW VDDSW CTLP9 sky130_fd_sc_hd__a22o_1
+Xg_dec_1__u_e db_1 freeze e_2 rstb VSSA VSSA VDDSW VDDSW e_2 sky130_fd_sc_hd__a2bb2o_1
+Xg_dec_2__u_cn act_2 tkn CTLN8 rstb VSSA VSSA VDDSW VDDSW CTLN8 sky130_fd_sc_hd__a22o_1
+Xg_dec_2__u_cp act_2 tkp CTLP8 rstb VSSA VSSA VDDSW VDDSW CTLP8 sky130_fd_sc_hd__a22o_1
+Xg_dec_2__u_e db_2 freeze e_3 rstb VSSA VSSA VDDSW VDDSW e_3 sky130_fd_sc_hd__a2bb2o_1
+Xg_dec_3__u_cn act_3 tkn CTLN7 rstb VSSA VSSA VDDSW VDDSW CTLN7 sky130_fd_sc_hd__a22o_1
+Xg_dec_3__u_cp act_3 tkp CTLP7 rstb VSSA VSSA VDDSW VDDSW CTLP7 sky130_fd_sc_hd__a22o_1
+Xg_dec_3__u_e db_3 freeze e_4 rstb VSSA VSSA VDDSW VDDSW e_4 sky130_fd_sc_hd__a2bb2o_1
+Xg_dec_4__u_cn act_4 tkn CTLN6 rstb VSSA VSSA VDDSW VDDSW CTLN6 sky130_fd_sc_hd__a22o_1
+Xg_dec_4__u_cp act_4 tkp CTLP6 rstb VSSA VSSA VDDSW VDDSW CTLP6 sky130_fd_sc_hd__a22o_1
+Xg_dec_4__u_e db_4 freeze e_5 rstb VSSA VSSA VDDSW VDDSW e_5 sky130_fd_sc_hd__a2bb2o_1
+Xg_dec_5__u_cn act_5 tkn CTLN5 rstb VSSA VSSA VDDSW VDDSW CTLN5 sky130_fd_sc_hd__a22o_1
+Xg_dec_5__u_cp act_5 tkp CTLP5 rstb VSSA VSSA VDDSW VDDSW CTLP5 sky130_fd_sc_hd__a22o_1
+Xg_dec_5__u_e db_5 freeze e_6 rstb VSSA VSSA VDDSW VDDSW e_6 sky130_fd_sc_hd__a2bb2o_1
+Xg_dec_6__u_cn act_6 tkn CTLN4 rstb VSSA VSSA VDDSW VDDSW CTLN4 sky130_fd_sc_hd__a22o_1
+Xg_dec_6__u_cp act_6 tkp CTLP4 rstb VSSA VSSA VDDSW VDDSW CTLP4 sky130_fd_sc_hd__a22o_1
+Xg_dec_6__u_e db_6 freeze e_7 rstb VSSA VSSA VDDSW VDDSW e_7 sky130_fd_sc_hd__a2bb2o_1
+Xg_dec_7__u_cn act_7 tkn CTLN3 rstb VSSA VSSA VDDSW VDDSW CTLN3 sky130_fd_sc_hd__a22o_1
+Xg_dec_7__u_cp act_7 tkp CTLP3 rstb VSSA VSSA VDDSW VDDSW CTLP3 sky130_fd_sc_hd__a22o_1
+Xg_dec_7__u_e db_7 freeze e_8 rstb VSSA VSSA VDDSW VDDSW e_8 sky130_fd_sc_hd__a2bb2o_1
+Xg_dec_8__u_cn act_8 tkn CTLN2 rstb VSSA VSSA VDDSW VDDSW CTLN2 sky130_fd_sc_hd__a22o_1
+Xg_dec_8__u_cp act_8 tkp CTLP2 rstb VSSA VSSA VDDSW VDDSW CTLP2 sky130_fd_sc_hd__a22o_1
+Xg_dec_8__u_e db_8 freeze e_9 rstb VSSA VSSA VDDSW VDDSW e_9 sky130_fd_sc_hd__a2bb2o_1
+Xg_dec_9__u_cn act_9 tkn CTLN1 rstb VSSA VSSA VDDSW VDDSW CTLN1 sky130_fd_sc_hd__a22o_1
+Xg_dec_9__u_cp act_9 tkp CTLP1 rstb VSSA VSSA VDDSW VDDSW CTLP1 sky130_fd_sc_hd__a22o_1
+Xg_dec_9__u_e db_9 freeze e_10 rstb VSSA VSSA VDDSW VDDSW e_10 sky130_fd_sc_hd__a2bb2o_1
+Xu_clkc e_0 arm clr_b VSSA VSSA VDDSW VDDSW clkc_q sky130_fd_sc_hd__dlrtp_1
+Xu_clkcb clkc_q VSSA VSSA VDDSW VDDSW CLKC sky130_fd_sc_hd__buf_4
+Xu_clkcd CLKC VSSA VSSA VDDSW VDDSW clkcd sky130_fd_sc_hd__dlymetal6s6s_1
+Xu_pseen pset pset pseen CLKC VSSA VSSA VDDSW VDDSW pseen sky130_fd_sc_hd__a22o_1
+Xu_rstb rstb_n VSSA VSSA VDDSW VDDSW rstb sky130_fd_sc_hd__buf_4
+Xu_rstbd rstb VSSA VSSA VDDSW VDDSW rstbd sky130_fd_sc_hd__dlymetal6s6s_1
+Xu_tseen tset tset tseen CLKC VSSA VSSA VDDSW VDDSW tseen sky130_fd_sc_hd__a22o_1
+* estimate: wire load of each net, 1.5 fF + 0.5 fF a further pin (until the routed netlist gives real ones)
+Cw_CLK CLK VSSA 1.50f
+Cw_CLKC CLKC VSSA 5.00f
+Cw_CTLN0 CTLN0 VSSA 2.50f
+Cw_CTLN1 CTLN1 VSSA 2.50f
+Cw_CTLN10 CTLN10 VSSA 2.50f
+Cw_CTLN2 CTLN2 VSSA 2.50f
+Cw_CTLN3 CTLN3 VSSA 2.50f
+Cw_CTLN4 CTLN4 VSSA 2.50f
+Cw_CTLN5 CTLN5 VSSA 2.50f
+Cw_CTLN6 CTLN6 VSSA 2.50f
+Cw_CTLN7 CTLN7 VSSA 2.50f
+Cw_CTLN8 CTLN8 VSSA 2.50f
+Cw_CTLN9 CTLN9 VSSA 2.50f
+Cw_CTLP0 CTLP0 VSSA 2.50f
+Cw_CTLP1 CTLP1 VSSA 2.50f
+Cw_CTLP10 CTLP10 VSSA 2.50f
+Cw_CTLP2 CTLP2 VSSA 2.50f
+Cw_CTLP3 CTLP3 VSSA 2.50f
+Cw_CTLP4 CTLP4 VSSA 2.50f
+Cw_CTLP5 CTLP5 VSSA 2.50f
+Cw_CTLP6 CTLP6 VSSA 2.50f
+Cw_CTLP7 CTLP7 VSSA 2.50f
+Cw_CTLP8 CTLP8 VSSA 2.50f
+Cw_CTLP9 CTLP9 VSSA 2.50f
+Cw_D11 D11 VSSA 2.50f
+Cw_EN EN VSSA 1.50f
+Cw_EOC EOC VSSA 3.00f
+Cw_OUTN OUTN VSSA 2.50f
+Cw_OUTP OUTP VSSA 2.50f
+Cw_RDY RDY VSSA 2.00f
+Cw_TIMEOUT TIMEOUT VSSA 2.00f
+Cw_VALIDB VALIDB VSSA 2.50f
+Cw__0_ _0_ VSSA 2.00f
+Cw__10_ _10_ VSSA 2.00f
+Cw__11_ _11_ VSSA 2.00f
+Cw__12_ _12_ VSSA 2.50f
+Cw__13_ _13_ VSSA 2.00f
+Cw__14_ _14_ VSSA 2.00f
+Cw__15_ _15_ VSSA 2.00f
+Cw__16_ _16_ VSSA 2.00f
+Cw__1_ _1_ VSSA 2.00f
+Cw__2_ _2_ VSSA 2.50f
+Cw__3_ _3_ VSSA 2.00f
+Cw__4_ _4_ VSSA 2.50f
+Cw__5_ _5_ VSSA 2.00f
+Cw__6_ _6_ VSSA 2.50f
+Cw__7_ _7_ VSSA 2.00f
+Cw__8_ _8_ VSSA 2.00f
+Cw__9_ _9_ VSSA 2.50f
+Cw_act_0 act_0 VSSA 3.00f
+Cw_act_1 act_1 VSSA 2.50f
+Cw_act_10 act_10 VSSA 2.50f
+Cw_act_11 act_11 VSSA 2.50f
+Cw_act_2 act_2 VSSA 2.50f
+Cw_act_3 act_3 VSSA 2.50f
+Cw_act_4 act_4 VSSA 2.50f
+Cw_act_5 act_5 VSSA 2.50f
+Cw_act_6 act_6 VSSA 2.50f
+Cw_act_7 act_7 VSSA 2.50f
+Cw_act_8 act_8 VSSA 2.50f
+Cw_act_9 act_9 VSSA 2.50f
+Cw_arm arm VSSA 2.00f
+Cw_clkc_q clkc_q VSSA 2.00f
+Cw_clkcd clkcd VSSA 2.00f
+Cw_clr_b clr_b VSSA 2.00f
+Cw_cn_11 cn_11 VSSA 2.50f
+Cw_db_0 db_0 VSSA 2.50f
+Cw_db_1 db_1 VSSA 2.50f
+Cw_db_10 db_10 VSSA 2.50f
+Cw_db_11 db_11 VSSA 3.00f
+Cw_db_2 db_2 VSSA 2.50f
+Cw_db_3 db_3 VSSA 2.50f
+Cw_db_4 db_4 VSSA 2.50f
+Cw_db_5 db_5 VSSA 2.50f
+Cw_db_6 db_6 VSSA 2.50f
+Cw_db_7 db_7 VSSA 2.50f
+Cw_db_8 db_8 VSSA 2.50f
+Cw_db_9 db_9 VSSA 2.50f
+Cw_e_0 e_0 VSSA 2.00f
+Cw_e_1 e_1 VSSA 3.00f
+Cw_e_10 e_10 VSSA 3.50f
+Cw_e_11 e_11 VSSA 3.50f
+Cw_e_2 e_2 VSSA 3.50f
+Cw_e_3 e_3 VSSA 3.50f
+Cw_e_4 e_4 VSSA 3.50f
+Cw_e_5 e_5 VSSA 3.50f
+Cw_e_6 e_6 VSSA 3.50f
+Cw_e_7 e_7 VSSA 3.50f
+Cw_e_8 e_8 VSSA 3.50f
+Cw_e_9 e_9 VSSA 3.50f
+Cw_freeze freeze VSSA 7.50f
+Cw_pseen pseen VSSA 3.00f
+Cw_pset pset VSSA 2.50f
+Cw_rstb rstb VSSA 20.00f
+Cw_rstb_n rstb_n VSSA 2.00f
+Cw_rstbd rstbd VSSA 2.00f
+Cw_tkn tkn VSSA 7.50f
+Cw_tkp tkp VSSA 7.50f
+Cw_tseen tseen VSSA 3.00f
+Cw_tset tset VSSA 2.50f
 .ends recsar_ctrl_loop
 
-* top: 116 cells in all
-.subckt recsar_ctrl CLK PD VALIDB OUTP RDY TIMEOUT SAMP CLKC CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0 CTLN10 CTLN9 CTLN8 CTLN7 CTLN6 CTLN5 CTLN4 CTLN3 CTLN2 CTLN1 CTLN0 EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 VDDAI VDDSW VSSA
+* top: 111 cells in all
+.subckt recsar_ctrl CLK PD VALIDB OUTP OUTN RDY TIMEOUT SAMP CLKC CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0 CTLN10 CTLN9 CTLN8 CTLN7 CTLN6 CTLN5 CTLN4 CTLN3 CTLN2 CTLN1 CTLN0 EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 VDDAI VDDSW VSSA
 Xu_aon CLK en PD SAMP EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 eoc_sw CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0 d11_sw VDDAI VSSA recsar_ctrl_aon
-Xu_loop CLK en VALIDB OUTP RDY TIMEOUT CLKC CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0 CTLN10 CTLN9 CTLN8 CTLN7 CTLN6 CTLN5 CTLN4 CTLN3 CTLN2 CTLN1 CTLN0 eoc_sw d11_sw VDDSW VSSA recsar_ctrl_loop
+Xu_loop CLK en VALIDB OUTP OUTN RDY TIMEOUT CLKC CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0 CTLN10 CTLN9 CTLN8 CTLN7 CTLN6 CTLN5 CTLN4 CTLN3 CTLN2 CTLN1 CTLN0 eoc_sw d11_sw VDDSW VSSA recsar_ctrl_loop
 .ends recsar_ctrl

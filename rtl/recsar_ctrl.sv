@@ -1,14 +1,12 @@
-// recsar_ctrl: asynchronous SAR control of the recsar ADC, with power-down sequencing.
+// recsar_ctrl: asynchronous SAR control with power-down sequencing
 //
 // Two power domains, one submodule each (the hierarchy is kept through synthesis):
 //   recsar_ctrl_aon  (VDDAI, always on): PD synchroniser EN, SAMP = CLK & EN, and the isolation
 //                    cells (lpflow_inputiso0p) on EOC and RAW, which leave the gated domain.
 //   recsar_ctrl_loop (VDDSW, gated):     the self-timed SAR loop, reset while CLK is high or EN low.
-//
-// Kit cells instantiated by name (the rest is inferred): the isolation cells, the CLKC set/reset
-// latch (dlrtp) and the delay cells that order the copy flops after the decision flops. Verilator
-// takes behavioural models of these from tb/kit_models.sv; Yosys takes them from the liberty file.
-//
+// Kit cells instantiated by name: the isolation cells, the set latches of the loop (an AND-OR cell
+// with its output fed back), the CLKC latch and one delay buffer; the rest is synthesised.
+// The Verilator bench takes behavioural models of these from tb/kit_models.sv, Yosys the liberty.
 // Decision i (i = 0 first) sets RAW[11-i] and, for i <= 10, one of CTLP[10-i] / CTLN[10-i].
 
 module recsar_ctrl
@@ -17,7 +15,8 @@ module recsar_ctrl
   input  logic            CLK,      // conversion clock: high = sampling phase, resets the loop
   input  logic            PD,       // power-down request, asynchronous
   input  logic            VALIDB,   // comparator decided (active low), from recsar_ready
-  input  logic            OUTP,     // comparator decision, valid while VALIDB is low
+  input  logic            OUTP,     // comparator outputs (buffered alike inside the comparator):
+  input  logic            OUTN,     //   both low in reset, OUTP alone high for INP > INN
   input  logic            RDY,      // DAC settled after the last CTL edge, from recsar_ready
   input  logic            TIMEOUT,  // no decision in time, from recsar_delay
   output logic            SAMP,     // sampling switches and DAC reset pattern
@@ -38,7 +37,7 @@ module recsar_ctrl
   );
 
   recsar_ctrl_loop u_loop (
-    .CLK, .EN(en), .VALIDB, .OUTP, .RDY, .TIMEOUT,
+    .CLK, .EN(en), .VALIDB, .OUTP, .OUTN, .RDY, .TIMEOUT,
     .CLKC, .CTLP, .CTLN, .EOC(eoc_sw), .D11(d11_sw)
   );
 endmodule
@@ -77,32 +76,26 @@ module recsar_ctrl_aon
   end
 endmodule
 
-// Gated part (VDDSW): the self-timed SAR loop.
+// Gated part (VDDSW): the self-timed SAR loop, built of set latches.
 //
-// Event order of one decision i (ptr[i] = 1 throughout):
-//   1. CLKC rises (armed). The comparator evaluates; TIMEOUT counts.
-//   2. VALIDB falls (OUTP already settled), or TIMEOUT rises: DEC rises.
-//      - VALIDB falling with TIMEOUT low clocks P[i] (D = OUTP) and N[i] (D = !OUTP) together.
-//        OUTP settled before VALIDB fell and stays until the comparator is reset, so both flops
-//        see stable data. N[i] resets to 0 and only its D = 1 can change it; P likewise.
-//      - A timeout gives no clock to P[i] or N[i] (their clock is gated by !TIMEOUT and by CLKC),
-//        so at a timeout OUTP is never sampled, wherever it sits.
-//   3. A fixed delay later (DECD = DEC & delayed DEC) T[i] copies P[i]. T resets to 1 and falls
-//      only when P[i] stayed 0, so CTLN = N | !T turns on for an OUTP = 0 decision (fast, by N)
-//      and for a timeout (slow, by T), never for a P decision. If VALIDB and TIMEOUT come
-//      together, P may take a runt clock; the delay lets it settle before T copies it, and
-//      N can only go high with OUTP low, so P and CTLN are exclusive whatever the outcome.
-//      DECD also drops CLKC, so DEC stays high (comparator not reset) until T has copied.
-//      (A chain fed from DEC alone would still be high from the last decision if VALIDB returned
-//      late and the comparator then decided fast: DECD would then come with no delay, and T
-//      would copy P before P had settled. Found by the bench's slow-comparator-reset case.)
-//   4. CLKC low resets the comparator (VALIDB high) and clears TIMEOUT: QUIET rises, DEC falls.
-//      DECD falls with DEC at once (the AND), and only then the pointer advances on QUIET
-//      rising, so no gated clock sees the pointer move while its DEC/DECD input is high.
-//   5. CLKC rises again when RDY & QUIET & !LAST (re-arm); never from a stale comparator output,
-//      since QUIET requires VALIDB high and TIMEOUT low. After decision 11 LAST blocks re-arm and
-//      the pointer reaches its end stage, which is EOC (RAW is settled long before).
-// RST = CLK | !EN resets everything asynchronously: CLKC low, pointer at 0, CTL and RAW low.
+// A set latch holds Q = SET | (Q & rstb): one kit AND-OR cell with its output fed back
+// (a22o, or a2bb2o where the set term has inverted inputs). Once set it stays until the loop reset.
+// Decision i is active while E[i] & !E[i+1]. E[i+1] follows a taken decision i only while both
+// CLKC and CLKCD (CLKC delayed) are low, so the active decision cannot move while the comparator
+// is armed, and the next one opens only after TKP/TKN, which need CLKC, have closed.
+//   1. CLKC rises (ARM). The comparator evaluates; the timeout counts.
+//   2. A P decision (OUTP high, OUTN low, VALIDB low) before the timeout sets PSEEN, and TKP sets
+//      CP[i]. An N decision, or a timeout that came before any P, raises TKN: CN[i] sets.
+//      CTLP/CTLN follow CP/CN at once, so the DAC starts settling before CLKC falls.
+//   3. D[i] = CP[i] | CN[i] with E[i+1] still low is NEWD. It closes TKP and TKN at once (no second
+//      take of this decision) and, once RDY has fallen, resets the CLKC latch.
+//   4. CLKC low resets the comparator (VALIDB high, outputs low), clears TIMEOUT, PSEEN, TSEEN;
+//      once CLKCD has fallen too, E[i+1] sets: decision i+1 is active, NEWD falls.
+//   5. ARM = RDY & VALIDB & !TIMEOUT & !OUTP & !OUTN & !LAST sets CLKC again (RDY rises a settle
+//      time after CLKC fell). After decision 11 (LAST = D[11]) there is no re-arm; E[12] is EOC.
+// rstb = EN & !CLK low clears every latch (their set terms need CLKC or a D, both low in reset).
+// The CLKC latch leaves reset one delay buffer after the buffered rstb, so every latch holds before
+// the first take and the first CTL edge comes after the sampling switches have opened.
 module recsar_ctrl_loop
   import recsar_pkg::*;
 (
@@ -110,6 +103,7 @@ module recsar_ctrl_loop
   input  logic            EN,
   input  logic            VALIDB,
   input  logic            OUTP,
+  input  logic            OUTN,
   input  logic            RDY,
   input  logic            TIMEOUT,
   output logic            CLKC,
@@ -118,85 +112,62 @@ module recsar_ctrl_loop
   output logic            EOC,
   output logic            D11       // decision 11 (RAW[0]); RAW[11:1] are CTLP[10:0]
 );
-  logic rstb;                 // active-low loop reset: CLK low and EN high
-  assign rstb = EN & ~CLK;
+  // loop reset, buffered: it holds 37 latches
+  logic rstb_n, rstb, rstbd;
+  assign rstb_n = EN & ~CLK;
+  sky130_fd_sc_hd__buf_4 u_rstb (.A(rstb_n), .X(rstb));
+  sky130_fd_sc_hd__dlymetal6s6s_1 u_rstbd (.A(rstb), .X(rstbd));
 
-  logic quiet, dec, take;
-  assign quiet = VALIDB & ~TIMEOUT;    // comparator reset and no timeout pending
-  assign dec   = ~quiet;               // a decision or a timeout is present
-  // A comparator decision, not a timeout, and only while armed: after a timeout CLKC drops and
-  // then TIMEOUT clears, so a comparator that resolves late (VALIDB still low when TIMEOUT clears)
-  // cannot clock P/N after T has copied. While armed, CLKC stays high until DECD, so TAKE is at
-  // least the DEC delay wide and is never a runt (except when TIMEOUT cuts it, see 3. above).
-  assign take  = ~VALIDB & ~TIMEOUT & CLKC;
+  logic newd;
 
-  // DECD: DEC's rising edge delayed by the chain (four dlymetal6s6s, about 1.0 ns at tt, 1.9 ns
-  // at ss, 1.6 V, -40 C), which must cover P's clock path (TAKE drives twelve gates: about
-  // 0.55 ns at tt) plus its clock-to-Q (0.3 ns) plus T's setup (0.1 ns); a dlygate4sd3 and a
-  // dlygate4sd1 left only 0.2 ns at tt in ngspice (logic/check), too little. No dlygate4sd3 /
-  // clkdlybuf4s50: their 0.5 um hvt pfets stop ngspice at the ss corner (BSIM4 parameter check).
-  // The chain is fed with DEC & CLKC, so it empties from CLKC falling, not from the comparator's
-  // reset: DECD is a pulse one chain delay long, and the chain is low again before the next
-  // decision can come (that needs RDY, at least 4 ns after CLKC falls), however late VALIDB
-  // returns high. DECD also falls with DEC at once (the AND), before the pointer moves.
-  localparam int NDLY = 4;
-  logic          dec_arm;
-  logic [NDLY:0] dly;
-  assign dec_arm = dec & CLKC;
-  assign dly[0]  = dec_arm;
-  for (genvar k = 0; k < NDLY; k++) begin : g_dly
-    sky130_fd_sc_hd__dlymetal6s6s_1 u_dly (.A(dly[k]), .X(dly[k+1]));
-  end
-  logic decd;
-  assign decd = dec & dly[NDLY];
+  // The comparator's verdict, only while armed and before this decision is taken. PV and NV
+  // exclude each other by the outputs. A P verdict and the timeout can come together: PSEEN and
+  // TSEEN are a mutual exclusion, each set term blocked by the other latch (and TSEEN's by PV
+  // itself, so P wins a tie), both cleared while CLKC is low. The per-decision latches are set only
+  // by these held levels, never by a runt; if both were ever set, TKN's timeout term yields.
+  logic pv, nv, pset, tset, pseen, tseen, tkp, tkn;
+  assign pv   = ~VALIDB & OUTP & ~OUTN;
+  assign nv   = ~VALIDB & OUTN & ~OUTP;
+  assign pset = CLKC & pv & ~tseen;
+  assign tset = CLKC & TIMEOUT & ~pseen & ~pv;
+  sky130_fd_sc_hd__a22o_1 u_pseen (.A1(pset), .A2(pset), .B1(pseen), .B2(CLKC), .X(pseen));
+  sky130_fd_sc_hd__a22o_1 u_tseen (.A1(tset), .A2(tset), .B1(tseen), .B2(CLKC), .X(tseen));
+  assign tkp = CLKC & ~newd & pseen;
+  assign tkn = CLKC & ~newd & (nv | (tseen & ~pseen));
 
-  // Pointer: one-hot, ptr[0] set on reset, advances on QUIET rising (comparator reset).
-  // ptr[NDEC] is the end stage = EOC.
-  logic [NDEC:0] ptr;
-  always_ff @(posedge quiet or negedge rstb)
-    if (!rstb) ptr <= (NDEC+1)'(1);
-    else       ptr <= {ptr[NDEC-1:0], 1'b0};
-  assign EOC = ptr[NDEC];
+  // E latches open only while CLKC and its delayed copy are both low: frozen from CLKC rising
+  // (CLKC itself) until CLKC has fallen at every take gate (CLKCD)
+  logic clkcd, freeze;
+  sky130_fd_sc_hd__dlymetal6s6s_1 u_clkcd (.A(CLKC), .X(clkcd));
+  assign freeze = CLKC | clkcd;
 
-  logic [NDEC-1:0] p;         // decision flops: decision i = p[i] = RAW[11-i]
-  logic [NW-1:0]   n;         // fast N-side flops (comparator said OUTP low)
-  logic [NW-1:0]   t;         // copy flops: 0 = decision i taken as 0 (by the comparator or a timeout)
-  logic            last;      // decision 11 taken: no re-arm
-
+  logic [NDEC:0]   e;         // e[i]: decision i may be taken; e[NDEC] = EOC
+  logic [NDEC-1:0] act, cp, cn, db, newd_i;
+  assign e[0] = 1'b1;
   for (genvar i = 0; i < NDEC; i++) begin : g_dec
-    logic ckp, ckt;
-    assign ckp = take & ptr[i];
-    assign ckt = decd & ptr[i];
-
-    always_ff @(posedge ckp or negedge rstb)
-      if (!rstb) p[i] <= 1'b0;
-      else       p[i] <= OUTP;
-
+    assign act[i] = e[i] & ~e[i+1];
+    sky130_fd_sc_hd__a22o_1 u_cp (.A1(act[i]), .A2(tkp), .B1(cp[i]), .B2(rstb), .X(cp[i]));
+    sky130_fd_sc_hd__a22o_1 u_cn (.A1(act[i]), .A2(tkn), .B1(cn[i]), .B2(rstb), .X(cn[i]));
+    assign db[i] = ~(cp[i] | cn[i]);
+    // E[i+1] = (D[i] & !FREEZE) | (E[i+1] & rstb)
+    sky130_fd_sc_hd__a2bb2o_1 u_e (.A1_N(db[i]), .A2_N(freeze), .B1(e[i+1]), .B2(rstb), .X(e[i+1]));
+    assign newd_i[i] = ~db[i] & ~e[i+1];
     if (i < NW) begin : g_w
-      always_ff @(posedge ckp or negedge rstb)
-        if (!rstb) n[i] <= 1'b0;
-        else       n[i] <= ~OUTP;
-
-      always_ff @(posedge ckt or negedge rstb)
-        if (!rstb) t[i] <= 1'b1;
-        else       t[i] <= p[i];
-
-      assign CTLP[NW-1-i] = p[i];
-      assign CTLN[NW-1-i] = n[i] | ~t[i];
-    end else begin : g_last
-      always_ff @(posedge ckt or negedge rstb)
-        if (!rstb) last <= 1'b0;
-        else       last <= 1'b1;
+      assign CTLP[NW-1-i] = cp[i];
+      assign CTLN[NW-1-i] = cn[i];
     end
-
   end
-  assign D11 = p[NDEC-1];
+  assign D11 = cp[NDEC-1];
+  assign EOC = e[NDEC];
 
-  // CLKC: a set/reset latch (reset-dominant D latch, D = 1). Set (transparent) when re-arming is
-  // allowed, reset by a taken decision (DECD) or by RST. Set needs QUIET and reset needs DECD,
-  // which implies !QUIET, so the two never act at once.
-  logic arm, clr_b;
-  assign arm   = RDY & quiet & ~last;
-  assign clr_b = rstb & ~decd;
-  sky130_fd_sc_hd__dlrtp_1 u_clkc (.D(1'b1), .GATE(arm), .RESET_B(clr_b), .Q(CLKC));
+  // CLKC: a set/reset latch (reset-dominant D latch, D = 1), buffered for the comparator, the
+  // ready detector, the timeout and the take gates. Reset by NEWD only once RDY has fallen, so a
+  // fast decision cannot re-arm before the settle one-shot has restarted.
+  logic last, arm, clr_b, clkc_q;
+  assign newd  = |newd_i;
+  assign last  = ~db[NDEC-1];
+  assign arm   = RDY & VALIDB & ~TIMEOUT & ~OUTP & ~OUTN & ~last;
+  assign clr_b = rstbd & ~(newd & ~RDY);
+  sky130_fd_sc_hd__dlrtp_1 u_clkc (.D(1'b1), .GATE(arm), .RESET_B(clr_b), .Q(clkc_q));
+  sky130_fd_sc_hd__buf_4 u_clkcb (.A(clkc_q), .X(CLKC));
 endmodule

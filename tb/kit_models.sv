@@ -21,3 +21,21 @@ module sky130_fd_sc_hd__dlymetal6s6s_1 (input logic A, output logic X);
   assign #0.25 X = A;
 endmodule
 
+
+// X = A1 & A2 | B1 & B2. With X fed back to B1 it is the loop's set latch; the delay lets the
+// loop settle as the cell's does.
+module sky130_fd_sc_hd__a22o_1 (input logic A1, input logic A2, input logic B1, input logic B2,
+                                output logic X);
+  assign #0.1 X = (A1 & A2) | (B1 & B2);
+endmodule
+
+// X = !A1_N & !A2_N | B1 & B2 (the E set latch, X fed back to B1).
+module sky130_fd_sc_hd__a2bb2o_1 (input logic A1_N, input logic A2_N, input logic B1,
+                                  input logic B2, output logic X);
+  assign #0.1 X = (~A1_N & ~A2_N) | (B1 & B2);
+endmodule
+
+// Buffer (tt: about 0.1 ns).
+module sky130_fd_sc_hd__buf_4 (input logic A, output logic X);
+  assign #0.1 X = A;
+endmodule

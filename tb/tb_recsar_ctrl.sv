@@ -30,7 +30,7 @@ module tb_recsar_ctrl;
   logic [NW-1:0]   CTLP, CTLN;
   logic [NDEC-1:0] RAW;
 
-  recsar_ctrl dut (.CLK, .PD, .VALIDB, .OUTP, .RDY, .TIMEOUT,
+  recsar_ctrl dut (.CLK, .PD, .VALIDB, .OUTP, .OUTN, .RDY, .TIMEOUT,
                    .SAMP, .CLKC, .CTLP, .CTLN, .EOC, .RAW);
 
   // ------------------------------------------------------------------ weights
@@ -92,9 +92,9 @@ module tb_recsar_ctrl;
 
   // ------------------------------------------------------------------ behavioural blocks
 `ifdef TRACE
-  always @(CLKC or VALIDB or TIMEOUT or RDY or CTLP or CTLN or dut.u_loop.ptr or OUTP)
+  always @(CLKC or VALIDB or TIMEOUT or RDY or CTLP or CTLN or dut.u_loop.e or OUTP)
     if (case_name == "slow comparator reset 1")
-      $display("%t CLKC=%b VB=%b TO=%b RDY=%b OUTP=%b ptr=%b P=%b N=%b r=%f", $realtime, CLKC, VALIDB, TIMEOUT, RDY, OUTP, dut.u_loop.ptr, CTLP, CTLN, residue());
+      $display("%t CLKC=%b VB=%b TO=%b RDY=%b OUTP=%b e=%b P=%b N=%b r=%f", $realtime, CLKC, VALIDB, TIMEOUT, RDY, OUTP, dut.u_loop.e, CTLP, CTLN, residue());
 `endif
   always @(posedge CLKC) begin
     automatic int  g, k;
