@@ -2,9 +2,10 @@
 * 2 MHz clock (high 150 ns = sampling, 2 ns edges, first rising edge at 20 ns), the macro.
 * Inputs and PD are the including deck's: nodes vinp_s, vinn_s (ideal sources, behind 1 kOhm here) and PD.
 .include ../cells/recsar.spice
-* KLU: a third faster on this circuit. trtol=1: ngspice's default (7) lets the time step run past the flops'
-* races and takes wrong decisions at a 1 ns step; trtol=1 at 1 ns gave the same decisions and edges
-* (within 0.3 ns) as a 0.1 ns step, in 40% less time (doc/failures.md, Benches).
+* KLU: a third faster on this circuit. trtol=1, and every deck's transient caps the step at 0.1 ns: the
+* comparator's latch regenerates within tens of ps after nanoseconds of slow integration, and a longer step
+* stepped over it and took the wrong side (doc/failures.md, Benches). The settings pass the numerical
+* check of doc/design_review.rst (the same raw words with reltol / 10 and with CLK 3 ps later).
 .options klu trtol=1
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s VDDA 100

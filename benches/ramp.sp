@@ -36,7 +36,7 @@ XDUT VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RA
 .control
 set num_threads=1
 save v(clk) v(eoc) v(half) v(word)
-tran 1n 2520n
+tran 1n 2520n 0 0.1n
 let vh = v(half)[0]
 foreach j 3 4
   let tr = 510e-9 + $j*500e-9

@@ -73,7 +73,7 @@ XDUT VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RA
 .control
 set num_threads=1
 save v(clk) v(eoc) v(half) v(word) v(xdut.timeout) v(xdut.clkc)
-tran 1n 1030n
+tran 1n 1030n 0 0.1n
 let vh = v(half)[0]
 meas tran tc trig v(clk) val=$&vh fall=2 targ v(eoc) val=$&vh rise=1
 meas tran tend when v(clk)=$&vh rise=3

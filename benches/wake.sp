@@ -20,7 +20,7 @@ Bvinn vinn_s 0 V = {vref}/2 - 5.5*{vref}/16
 .control
 set num_threads=1
 save v(clk) v(eoc) v(half) v(word) i(vdda) i(vref)
-tran 1n 12520n
+tran 1n 12520n 0 0.1n
 let vh = v(half)[0]
 let isup = i(vdda) + i(vref)
 meas tran ipd avg isup from=3500n to=4500n
