@@ -152,19 +152,21 @@ def build(convs, path, cols=None):
             side = "p" if bits[i] else "n"
             # comparator: VALIDB falls on the decision, rises after CLKC falls; one output rises
             out = "v(xdut.out%s)" % side
-            if i not in p["no_validb_fall"] and "validb" not in stuck and out not in stuck:
-                w.edge("v(xdut.validb)", up + per(p, "tdec", i) * NS, 0.5, False)
-                w.edge(out, up + (per(p, "tdec", i) - 0.1) * NS, 0.5, True)
-                if i in p["no_quiet"]:
-                    w.edge(out, tres, 0.5, False)
-                    stuck.add(out)
-                else:
-                    w.edge(out, dn + per(p, "oq", i) * NS, 0.1, False)
-                if i in p["no_vb_rise"]:
-                    w.edge("v(xdut.validb)", tres, 0.5, True)
-                    stuck.add("validb")
-                else:
-                    w.edge("v(xdut.validb)", dn + per(p, "vb", i) * NS, 0.5, True)
+            if i not in p["no_validb_fall"]:
+                if out not in stuck:
+                    w.edge(out, up + (per(p, "tdec", i) - 0.1) * NS, 0.5, True)
+                    if i in p["no_quiet"]:
+                        w.edge(out, tres, 0.5, False)
+                        stuck.add(out)
+                    else:
+                        w.edge(out, dn + per(p, "oq", i) * NS, 0.1, False)
+                if "validb" not in stuck:
+                    w.edge("v(xdut.validb)", up + per(p, "tdec", i) * NS, 0.5, False)
+                    if i in p["no_vb_rise"]:
+                        w.edge("v(xdut.validb)", tres, 0.5, True)
+                        stuck.add("validb")
+                    else:
+                        w.edge("v(xdut.validb)", dn + per(p, "vb", i) * NS, 0.5, True)
             # the deciding latch, and the take that set it
             t50 = up + per(p, "tlat", i) * NS
             t90 = t50 + 0.4 * TR
