@@ -38,7 +38,7 @@ dac-build:
 unit-test:
 	$(PYTHON) tests/check_weights.py
 	$(PYTHON) tests/check_tied.py
-	-$(PYTHON) tests/run_tests.py
+	$(PYTHON) tests/run_tests.py
 
 include logic/logic.mk
 include layout/layout.mk

@@ -146,3 +146,14 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
   (test_margins.MissingEdges, synthetic waveforms of tests/wavegen.py). Cause: nan is not carried
   through `max`. Fix (open, listed in tests/known_misses.txt): a nan in either argument
   gives nan.
+## Lean loop
+
+- **Wrong decision with -3.3 mV at the comparator (tt).** The latch's regeneration (tens of ps) came after
+  nanoseconds of slow integration; with trtol = 1 and a 1 ns largest step the simulator took one 0.5 ns
+  step across it and landed on the wrong side. Fix: every converter deck caps the step at 0.1 ns; at tt
+  that gave the raw words of a 0.05 ns cap, and the 0.05 ns cap kept its words with reltol / 10 and with
+  CLK 3 ps later (development decks, signoff sim at tt).
+- **Every-decision timeout overran the window at ss_cold.** With the comparator held off, twelve timeouts
+  took 12 x 34 ns (timeout 16.7, handshake 4.8, settle 10.3, re-arm 2.1 ns) and EOC never came. Fix:
+  timeout resistor 38 -> 27 um, settle resistor 22 -> 17 um (hand decks: 11.2 and 7.8 ns at ss_cold); the
+  timeout deck has not been rerun since.
