@@ -54,6 +54,11 @@ def first(t, v, th, rising, a, b=math.inf):
     return c[0] if len(c) else math.nan
 
 
+def latest(*times):
+    """The latest of the times, nan if any is nan (a missing edge never yields a margin)."""
+    return math.nan if any(x != x for x in times) else max(times)
+
+
 def at(t, v, x):
     return float(np.interp(x, t, v))
 
@@ -104,7 +109,7 @@ def conversion(w, ta, tb, vdd):
             oq = first(t, quiet, lo10, False, prev_dn, up)
             if quiet[np.searchsorted(t, prev_dn)] < lo10:   # already low when CLKC fell
                 oq = prev_dn
-            out["rearm"].append(up - max(vb, oq))
+            out["rearm"].append(up - latest(vb, oq))
         timed_out = len(crossings(t, w["v(xdut.timeout)"], half, True, up, dn)) > 0
         if timed_out:
             out["timeouts"] += 1
@@ -119,7 +124,7 @@ def conversion(w, ta, tb, vdd):
     offs = []
     for g, top in (("v(xdut.xswp.g)", "v(xdut.topp)"), ("v(xdut.xswn.g)", "v(xdut.topn)")):
         offs.append(first(t, w[g] - w[top], 0.3, False, ta - 5e-9, tb))
-    out["samp"] = first_ctl - max(offs)
+    out["samp"] = first_ctl - latest(*offs)
     sel = (t >= ta) & (t <= tb)
     both = 0.0
     for cpn, cnn in latch_names():

@@ -33,7 +33,13 @@ import margins  # noqa: E402
 def records(text):
     found = {}
     for name, j, value in re.findall(r"(?m)^(rawword|vdlsb|tconv|eocok)_(\d+) = (\S+)", text):
-        found.setdefault(int(j), {})[name] = float(value)
+        try:
+            x = float(value)
+        except ValueError:
+            sys.exit(f"post: {name}_{j} = {value} is not a number")
+        if name == "rawword" and not (x == int(x) and 0 <= x <= 4095):
+            sys.exit(f"post: rawword_{j} = {value} is not a twelve-bit word")
+        found.setdefault(int(j), {})[name] = x
     return found
 
 

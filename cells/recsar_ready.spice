@@ -27,8 +27,10 @@ XIN CKB CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 * precharge of X while CLKC is high (CKB low); discharge switch at the foot of R0 while CLKC is low
 XP0 X CKB VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XN0 XR CKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
-* R0: 0.35 x 22 um res_high_po (about 21 k) with C0 (7 x 7 um nfet gate, about 0.4 pF): Tsettle 9.2 (tt),
-* 10.7 (ss_cold), 9.4 ns (ff_hot) in benches/blocks/ready_tb.sp, inside 8-12 ns at ss_cold, >= 4 at ff_hot
+* R0: 0.35 x 17 um res_high_po (about 16 k, cut from 22 um for the all-timeout conversion at ss_cold) with
+* C0 (7 x 7 um nfet gate, about 0.4 pF): Tsettle 7.4 / 7.8 / 8.6 ns at tt / ss_cold / ff_hot in a hand deck
+* with X fully recharged; X is recharged only while CLKC is high, so after a fast decision the settle is
+* shorter (open, signoff/pending)
 XR0 X XR VSSA sky130_fd_pr__res_high_po w=0.35 l=17
 XC0 VSSA X VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=7
 * detector: weak PMOS against a strong NMOS, trips low (slow-corner compensation, see recsar_delay)
