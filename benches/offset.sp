@@ -9,7 +9,7 @@
 .include fixture.sp
 Vpd PD 0 pwl(0 {vdd} 25n {vdd} 27n 0)
 * input index k as a voltage (7.5 is vd = 0)
-Vk kidx 0 pwl(0 12 1180n 12 1181n 3 1680n 3 1681n 12)
+Vk kidx 0 pwl(0 12 680n 12 681n 3 1180n 3 1181n 12)
 Rk kidx 0 1meg
 Bvinp vinp_s 0 V = {vref}/2 + (v(kidx) - 7.5)*{vref}/16
 Bvinn vinn_s 0 V = {vref}/2 - (v(kidx) - 7.5)*{vref}/16

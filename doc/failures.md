@@ -157,3 +157,9 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
   took 12 x 34 ns (timeout 16.7, handshake 4.8, settle 10.3, re-arm 2.1 ns) and EOC never came. Fix:
   timeout resistor 38 -> 27 um, settle resistor 22 -> 17 um (hand decks: 11.2 and 7.8 ns at ss_cold); the
   timeout deck has not been rerun since.
+- **Offset bench read the wrong inputs.** In the clean-clone CI run of f0a790e every offset draw failed its
+  post script ("inputs are not +x, -x, +x": 288, 288, -288). Cause: the deck's input steps came one period
+  late. Fix: the steps at 681 and 1181 ns; `signoff sim offset --samples 2` then gave offsets of -0.5 and
+  +0.5 LSB and a first conversion equal to the third.
+- **Code error 2.76 LSB at ss_cold with the extracted DAC (open).** Same CI run: vd_6 and vd_9 off by about
+  -2 and +2.7 LSB; 0.44 at tt, 0.51 at ff_hot. Cause not found; on signoff/pending.
