@@ -21,16 +21,18 @@ XVN1 VA Z VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XVP3 VALIDB VA VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XVN3 VALIDB VA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 * ---- settle one-shot
-* CLKC inverter
-XIP CKB CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XIN CKB CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-* precharge of X while CLKC is high (CKB low); discharge switch at the foot of R0 while CLKC is low
-XP0 X CKB VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15
+* CLKC inverter: drives XP0's 6 um gate and the NAND well under 0.2 ns
+XIP CKB CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XIN CKB CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* precharge of X while CLKC is high (CKB low), which may last only about 1 ns after a fast decision:
+* 6 um (about 0.7 k at ss_cold, tau 0.3 ns with C0) recharges X past the detector within 0.6 ns, where
+* 1 um (tau 1.6 ns) left the settle at 0.2 ns after a 1.5 ns CLKC pulse at ss_cold (doc/failures.md)
+XP0 X CKB VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=6 l=0.15
+* discharge switch at the foot of R0 while CLKC is low
 XN0 XR CKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * R0: 0.35 x 17 um res_high_po (about 16 k, cut from 22 um for the all-timeout conversion at ss_cold) with
-* C0 (7 x 7 um nfet gate, about 0.4 pF): Tsettle 7.4 / 7.8 / 8.6 ns at tt / ss_cold / ff_hot in a hand deck
-* with X fully recharged; X is recharged only while CLKC is high, so after a fast decision the settle is
-* shorter (open, signoff/pending)
+* C0 (7 x 7 um nfet gate, about 0.4 pF): Tsettle 7.4 / 7.9 / 8.7 ns at tt / ss_cold / ff_hot after a long
+* CLKC pulse, 7.4 / 7.8 / 8.7 ns after a 1.5 ns one and 6.6 / 6.0 / 8.2 ns after 0.6 ns (cell deck, 5 fF loads)
 XR0 X XR VSSA sky130_fd_pr__res_high_po w=0.35 l=17
 XC0 VSSA X VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=7
 * detector: weak PMOS against a strong NMOS, trips low (slow-corner compensation, see recsar_delay)
