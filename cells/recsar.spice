@@ -1,11 +1,4 @@
-* recsar: 10-bit 2 MS/s fully differential SAR ADC macro, top level (a level above the leaf cells).
-* Benches .include this file and the logic's gate-level netlist; signoff lists only the leaves.
-*
-* VDDA and VREF arrive through 100 Ohm on the bench; the ports are the on-die nodes (VDDAI and VREFI
-* of the plan), each with its decap here. DOUT and its encoder come with the encoder (issue 3): until
-* then the benches compute the code from RAW with the design weights (benches/codes.py).
-*
-* Ports: VINP VINN CLK PD EOC RAW11..RAW0 VDDA VREF VSSA
+* recsar: top level of the converter macro
 
 .include ../logic/recsar_ctrl.spice
 

@@ -1,9 +1,4 @@
 * recsar_comp: double-tail dynamic comparator with buffered outputs
-* CLKC high = evaluate, CLKC low = reset (DP/DN precharged, latch nodes LP = LN = 0, no static
-* current). The first stage integrates the input difference on DP/DN; the second is a PMOS-tailed
-* latch released as DP/DN fall through XR1/XR2. OUTP goes high when INP > INN. Each latch node drives
-* only its own inverter pair, identical on both sides, so the latch sees equal loads whatever the
-* logic and the ready detector hang on OUTP and OUTN.
 .subckt recsar_comp INP INN CLKC OUTP OUTN VDDSW VSSA
 * ---- first stage: integrating preamp
 * tail switch: 4/0.15, a switch only (deep triode), so the 0.75 V input common mode keeps the

@@ -1,19 +1,13 @@
-* recsar_delay: timeout one-shot on VDDSW. TIMEOUT rises 9-12 ns after CLKC rises if CLKC is still
-* high, and falls within 1 ns of CLKC falling (TIMEOUT = CLKC AND Y, so the clear does not wait for X).
-* Timing: X is precharged to VDDSW while CLKC is low; CLKC high discharges X through R0 (res_high_po,
-* about 22 k) into C0 (nfet gate, about 0.4 pF), and a detector inverter with a weak PMOS trips low on X.
-* The corners pull against each other: with a gate capacitor and R0's positive TC, X reaches 0.9 V
-* sooner at ss_cold than at ff_hot (13.5 vs 15.7 ns, seen in development), while the weak-PMOS
-* detector trips later at ss_cold. R0 was cut from 38 to 23 um so that twelve timeouts and their settle
-* times end at least 30 ns before the next sampling phase at ss_cold (doc/failures.md): a deck of the
-* cell alone (5 fF load) gives 9.5 / 9.8 / 11.3 ns at tt / ss_cold / ff_hot, against the comparator's
-* 3.3 ns at 1.5 mV (ss_cold). No static path: R0 carries current only while X discharges.
+* recsar_delay: timeout one-shot
 .subckt recsar_delay CLKC TIMEOUT VDDSW VSSA
 * precharge of X while CLKC is low: about 1 k x 0.4 pF, recharged well within an 8 ns reset
 XP0 X CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * discharge switch at the foot of R0: on-resistance (about 2 k) small against R0
 XN0 XR CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
-* R0: 0.35 x 23 um res_high_po, 66 squares of 325 ohm plus heads: sets the delay with C0
+* R0: 0.35 x 23 um res_high_po, 66 squares of 325 ohm plus heads (about 22 k): sets the delay with C0.
+* Cut from 38 um so that twelve timeouts and their settles end 30 ns before the next sampling phase at
+* ss_cold: 9.5 / 9.8 / 11.3 ns at tt / ss_cold / ff_hot (cell deck, 5 fF load), against the comparator's
+* 3.3 ns at 1.5 mV at ss_cold. Its positive TC and C0's gate capacitance pull against the detector below.
 XR0 X XR VSSA sky130_fd_pr__res_high_po w=0.35 l=23
 * C0: 7 x 7 um nfet gate capacitor, about 0.4 pF in inversion (49 um2 of gate oxide)
 XC0 VSSA X VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=7

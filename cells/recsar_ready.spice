@@ -1,9 +1,4 @@
-* recsar_ready: decision flag and settle one-shot on VDDSW.
-* VALIDB (active low) falls only once OUTP and OUTN have split (one a threshold above the other),
-* never on their common rise or a metastable plateau; back high within 1 ns of CLKC falling.
-* RDY rises Tsettle after CLKC falls (X discharged through R0 into C0 while CLKC is low, detected by
-* a low-threshold inverter, as in recsar_delay) and falls within 1 ns of CLKC rising
-* (RDY = CLKCB AND Y). No static path when powered.
+* recsar_ready: decision flag and settle one-shot
 .subckt recsar_ready OUTP OUTN CLKC VALIDB RDY VDDSW VSSA
 * ---- VALIDB: split detector. Z is precharged high while CLKC is low and left high when CLKC rises;
 * XD1 (gate OUTP, source OUTN) or XD2 (gate OUTN, source OUTP) discharges Z only when one output

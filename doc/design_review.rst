@@ -1,64 +1,341 @@
-Second review of the plan: cases and their state
-================================================
+recsar review table
+===================
 
-Three cases came from a second reading of the plan (architecture plan and specification); nothing had
-been simulated for them. Each is restated here in the project's words, with what the design does about
-it and the run that shows it. Figures name their run.
+One table for every review case of the converter: the plan's design review (R1-R10, "recsar plan:
+design review"), the review of the first cut (C1-C11, same document, second round), the second
+reading of the plan (S1-S3), the review of the lean SAR loop before it was built (L1-L6), and the
+findings of the work order that closes the corners (F1-F16). For each: the failing case, its severity
+(high: a binding row or the loop can fail; medium: a figure or a check is wrong or missing; low:
+form), the fix or the reason for none, the test or run that covers it, and its state. A figure names
+the run that made it; "dev run" is ``signoff sim signoff/recsar.toml BENCH --corner X`` on the commit
+named. Rows, benches and pending items are those of signoff/recsar.toml, signoff/blocks.toml and
+signoff/pending.
 
-1. LSB nodes of the bridge-split DAC leave the supplies near full scale
------------------------------------------------------------------------
+Plan notes
+----------
 
-*Held for the plan.* With each LSB sub-array's top node reset to its own top plate during sampling, an
-input near -0.92 VREF samples about 0.06 V on both; the LSB-side steps then pull the node below VSSA
-(and the other side's above VREFI), the "off" reset switch conducts and about 1 LSB of charge is lost.
-The dc inputs stop at 0.9375 VREF where the steps happen to go the other way, so no row showed it.
+Where the design departs from a number of the architecture plan, the plan changes by a note here, never
+by easing a limit of the specification:
 
-*Fixed in recsar_dac.* Both LSB nodes are tied to VCM (about VREFI/2, a two-PMOS divider with a MOS
-capacitor inside the cell) while SAMP or PD is high. A node then starts every conversion at mid-rail, and
-the LSB-side half-weights (48 of its about 104 units in all) move it from there; even if all five moved
-it the same way it would stay 0.06 V inside the rails, and the range bench measures how far it goes.
-Rows of the project's configuration: ``lsb_node_low_v`` (range.lsbnode_min_v >= 0 V) and
-``lsb_node_high_v`` (range.lsbnode_max_v <= 1.5 V), every corner, from benches/range.sp, whose inputs
-include -0.9225 VREF.
+- **Timeout 9-12 ns, not 12-18 ns** (recsar_delay, R10). With the comparator held off, every decision
+  costs the timeout, the handshake (about 4.8 ns at ss_cold), the settle (about 7.8 ns) and the re-arm
+  (about 2 ns); twelve of them must end 30 ns before the next sampling phase at ss_cold (row
+  ``timeout_left_ns``), which 12 ns leaves no room for. The timeout only has to outlast the comparator's
+  slowest good decision: 3.3 ns at 1.5 mV (0.5 LSB) at ss_cold, with room for a residue a hundred times
+  smaller (about 1.4 ns more at a regeneration time constant near 0.3 ns). A decision that times out
+  is taken as 0, and the redundancy absorbs it when its residue is that small.
+- **Settle counted from CLKC falling** (recsar_ready). The plan's 8 ns at ss_cold counts from the CTL
+  edge; the loop drives CTL at the take, before it lowers CLKC, and the settle one-shot starts at CLKC
+  falling, so the block's own row counts from there (at least 6.5 ns at ss_cold).
+- **recsar_ready has no TIMEOUT port** (S2) and **recsar_dac has VINP and VINN ports** (S3); the top
+  level has no DOUT until the encoder exists.
 
-*State: still open, and listed.* In CI's run of commit f2ef362 the nodes stayed between 0.07 and 1.42 V at
-tt and ff_hot, but reached 1.506 V at ss_cold, 6 mV above VREF: no junction or switch conducts at that
-level, yet the row misses and stands on signoff/pending until the swing about VCM is analysed.
+Table
+-----
 
-2. CLKC low clears the settle delay that must run while the comparator resets
------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 20 15
 
-*Held for the plan.* The plan let CLKC low clear the settle one-shot and the timeout, while the budget
-had the comparator reset during the settle time: either the loop stalls, or CLKC stays high through the
-settle time and the timeout can fire after a good decision, and nothing made the logic wait for the
-comparator's outputs to return low before re-arming.
-
-*Fixed by the loop protocol.* The logic drops CLKC once the decision is latched; recsar_ready starts the
-settle one-shot from CLKC falling and clears RDY within 1 ns of CLKC rising; recsar_delay starts the
-timeout from CLKC rising and clears it within 1 ns of CLKC falling; the logic re-arms only when RDY is
-high, VALIDB is high and TIMEOUT is low. recsar_ready therefore has no TIMEOUT port (doc/review.md,
-port changes). Shown by: the logic bench's late, slow-reset and never-resolving comparator cases
-(tb/run.sh, ``logic_failures``: 0), and the dc bench reaching EOC at every corner (``dc_eoc_missed``).
-
-*State: still open, and listed.* In CI's run of commit f2ef362 every dc conversion reached EOC at tt and
-ss_cold, but 2 of 17 stalled at ff_hot; whether the cause lies in this handshake is not known yet
-(doc/failures.md).
-
-3. The last few percent of the input range saturate
----------------------------------------------------
-
-*Held for the plan.* The sampled input sees the whole top-plate capacitance Ct, parasitics included, but
-the DAC can take back only sum(w)/Ct of VREF (the range, eta about 0.97): every vd from eta VREF to
-VREF gave code 1023, and an offset made one end worse. The dc inputs stop at 0.9375 VREF and the model's
-sine at 0.944 VREF, so no row showed it.
-
-*Fixed in recsar_dac.* Sixteen units of the largest weight (eight of its A half, eight of its B half, on
-each side) have their bottom plates on that side's input while SAMP is high and return to their reset
-level 1.5 ns after the sampling edge. They hold no charge at the sampling instant, so their return scales
-the sampled difference by (Ct - 16)/Ct while every switched weight stays whole: the range grows from about
-0.97 VREF to about 1.03 VREF, enough for +-VREF plus an offset of tens of LSB. The price is about 0.3 dB
-of signal at the comparator. Row of the project's configuration: ``range_code_error_lsb`` (code error
-over seven inputs from -VREF to +VREF, every corner, benches/range.sp).
-
-*State: fixed.* CI's run of commit f2ef362: 1.29, 0.86 and 0.53 LSB at tt, ss_cold and ff_hot, with
-codes 20..999, 23..999 and 15..1004 from -VREF to +VREF (no clipping).
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - state
+   * - R1
+     - The asynchronous loop did not close: a NOR flags ready on the outputs' common rise; level
+       delays leave a stale TIMEOUT; a timeout without VALID gives no RDY (ss_cold, vd = 0).
+     - high
+     - VALIDB is a split detector (trips only when one output is a threshold above the other);
+       settle and timeout are one-shots cleared within 1 ns by the opposite CLKC edge; the logic
+       accepts VALIDB or TIMEOUT only while armed and re-arms on RDY, VALIDB high and TIMEOUT low.
+     - dc at every corner (``dc_eoc_missed``); timeout deck (``timeout_eoc``, ``timeout_word``);
+       logic bench's late, slow-reset and never-resolving comparators (``logic_failures``).
+     - see F2, F4.
+   * - R2
+     - SNDR budget from the wrong noise floor (last step 0.65 LSB, no mismatch term).
+     - high
+     - last raw step 0.49 LSB; comparator below 0.45 mV rms at ff_hot.
+     - comp bench at every corner (``comp_noise_mv``); the model's SNDR row.
+     - comparator part met; SNDR open until the model exists (signoff/pending).
+   * - R3
+     - Weight errors break code error and SNDR; a fixed LSB-node parasitic moves the bridge scale.
+     - high
+     - every capacitor of one unit; the LSB node's parasitic inside the design weights; drawn in
+       common centroid (layout/dac.tcl).
+     - signoff/dac.toml: weight error on the extracted DAC at every corner.
+     - met: 0.074 LSB worst (``signoff run signoff/dac.toml``, commit 9043ed9).
+   * - R4
+     - Range against the drawn array: eta about 0.94 clips the top codes.
+     - high
+     - sixteen input units scale the sampled input (S3); top-plate parasitic kept small.
+     - dc's range rows at every corner (``range_err_lsb``, ``overrange_err_lsb``).
+     - met in the clean-clone CI run of f0a790e: 0.735 LSB worst, overrange exact. The extracted
+       top-plate parasitic is 4.8% of the top plate against the plan's 3%: the range rows carry its
+       effect; no separate row.
+   * - R5
+     - The LSB sub-array's top node had no DC path.
+     - high
+     - both LSB nodes tied to VCM while SAMP or PD is high (S1).
+     - every converter deck's operating point (no rshunt); offset in 30 draws.
+     - met (operating points converge; offset rows).
+   * - R6
+     - DOUT registered at EOC races the adder.
+     - high
+     - encoder from RAW registered at EOC, DOUT at the CLK edge ending the window.
+     - a short transistor deck comparing DOUT with the code from RAW; the flow's timing.
+     - open: comes with the encoder (signoff/pending).
+   * - R7
+     - A release on a CLK edge could strand the loop.
+     - high
+     - PD synchronised by an always-on flop; CLK high resets the loop each period.
+     - wake at every corner; logic bench (48 release phases, 30 mid-conversion PD raises).
+     - met (CI run of f0a790e: wake 0 LSB at every corner).
+   * - R8
+     - VDDSW floated in power-down; crossings not isolated.
+     - high
+     - pull-down on VDDSW; every crossing isolated in its receiver.
+     - wake's ``pd_current_ua`` at ff_hot after a conversion that left outputs high.
+     - met: 0.39 uA (CI run of f0a790e).
+   * - R9
+     - CI could not carry the bench budgets.
+     - high
+     - see C5 and F6.
+     - .ci/run prints the sign-off's wall time and CPU minutes.
+     - see F6.
+   * - R10
+     - The conversion-time sum forgot long timeouts and two ties.
+     - high
+     - budget 20 ns a decision; timeout shortened (plan note above).
+     - dc's ``conv_time_ns`` at ss_cold (vd = 0 included); ``timeout_left_ns``.
+     - conversion time met (209.6 ns, CI run of f0a790e, before the settle fix of F14); see F4.
+   * - S1
+     - LSB nodes of the bridge-split DAC leave the rails near full scale (input near -0.92 VREF).
+     - high
+     - LSB nodes reset to VCM (about VREFI/2) while SAMP or PD is high.
+     - dc's ``lsb_node_low_v`` and ``lsb_node_high_v`` over the conversions inside the range.
+     - met: 0.052..1.428 V (CI run of f0a790e).
+   * - S2
+     - CLKC low cleared the settle one-shot that must run while the comparator resets.
+     - high
+     - settle starts at CLKC falling; the logic re-arms only on RDY, VALIDB high, TIMEOUT low.
+     - logic bench; dc margins (``margin_rearm_ns``).
+     - met (margins in the CI run of f0a790e).
+   * - S3
+     - The last few percent of the input range saturate.
+     - high
+     - sixteen input units per side on the input during SAMP, back to reset 1.5 ns after.
+     - dc's range rows.
+     - met (see R4).
+   * - C1
+     - The loop closed by luck: 2 of 17 dc conversions stalled at ff_hot; offset draw 22 took a wrong
+       first decision.
+     - high
+     - causes in doc/failures.md (unequal comparator loads, C11; the offset deck's start); the lean
+       loop with every handshake measured.
+     - dc margins as rows at every corner (``margin_*``); no missed EOC.
+     - met in the CI run of f0a790e (smallest margin 0.169 ns, m_set at ff_hot).
+   * - C2
+     - A smaller largest step cannot show a race.
+     - high
+     - the numerical check (reltol / 10, CLK shifted by picoseconds).
+     - doc/simulation.md.
+     - see F3.
+   * - C3
+     - With the extracted DAC, vd = 0 no longer ties: no run takes the timeout path.
+     - high
+     - a deck with the comparator's inputs tied.
+     - timeout deck at every corner.
+     - see F4.
+   * - C4
+     - The logic ran without junction or wiring capacitance.
+     - medium
+     - kit cells from their extracted layout; estimated wire loads per net.
+     - the configuration; dc margins.
+     - done (signoff/recsar.toml; logic/gates2spice.py).
+   * - C5
+     - CI cannot carry the specification at the first cut's cost.
+     - high
+     - lean loop; integration settings chosen by the numerical check.
+     - .ci/run's CPU minutes.
+     - see F6.
+   * - C6
+     - The top of the range clipped at +VREF.
+     - high
+     - see S3; ±VREF and ±1.13 VREF judged in dc.
+     - ``range_err_lsb``, ``overrange_err_lsb``, ``recovery_lsb``.
+     - met (CI run of f0a790e).
+   * - C7
+     - The first conversion after release was judged only without mismatch.
+     - high
+     - offset draws start in power-down, +x, -x, +x.
+     - ``offset_first_lsb`` in 30 draws.
+     - deck mended after the CI run of f0a790e (its post script refused the inputs there); see the
+       README for the last run.
+   * - C8
+     - The wake bench released PD on a CLK rising edge.
+     - medium
+     - release 5 ns after the edge.
+     - wake at every corner.
+     - met (CI run of f0a790e).
+   * - C9
+     - Model agreement needed a second dc run at each corner.
+     - medium
+     - the figure is taken in the dc bench (locked).
+     - ``model_agreement_lsb``.
+     - open: comes with the model.
+   * - C10
+     - An encoder kept out of the transistor decks leaves R6 untested.
+     - high
+     - one short deck with the encoder at ss_cold and ff_hot.
+     - a DOUT-against-RAW row.
+     - open: comes with the encoder.
+   * - C11
+     - The comparator's outputs carried unequal loads (25 fF against 1 fF): decided N at +12 mV at
+       ff_hot.
+     - high
+     - identical inverter pairs on both latch nodes; the logic's data from a buffer.
+     - comp bench with the converter's loads (``comp_offset_mv``).
+     - met: 0.008 mV at every corner.
+   * - L1
+     - Lean loop: a take gate stays open after its decision latch set, so a late opposite verdict in
+       the same CLKC pulse could set CN beside CP.
+     - high
+     - TKP and TKN are gated by not-NEWD: the first set latch closes both.
+     - logic bench; dc's ``ctl_both_v``.
+     - met: 13 mV (CI run of f0a790e).
+   * - L2
+     - Lean loop: the next decision's E latch could open while a take is still in flight.
+     - high
+     - E latches frozen by CLKC or its delayed copy (FREEZE).
+     - dc's ``margin_freeze_ns`` and ``margin_hold_ns``.
+     - met (CI run of f0a790e).
+   * - L3
+     - Lean loop: a P verdict and the timeout can arrive together.
+     - medium
+     - PSEEN and TSEEN exclude each other, P wins a tie. No cross-inhibit per weight was added: the
+       take gates (L1) already allow one latch a decision.
+     - logic bench's just-before-timeout comparator; ``ctl_both_v``.
+     - partly adopted, as said.
+   * - L4
+     - Lean loop: a fast decision could re-arm CLKC before the settle one-shot restarted.
+     - high
+     - the CLKC latch is reset by NEWD only once RDY has fallen.
+     - dc's ``margin_rearm_ns``; the ready block bench.
+     - met (CI run of f0a790e). The one-shot's own recharge was short after a fast decision: F14.
+   * - L5
+     - Lean loop: the first take could come before every latch left reset, or before the switches
+       opened.
+     - high
+     - the CLKC latch leaves reset one delay buffer after the buffered loop reset.
+     - ``margin_reset_ns``, ``margin_sampling_ns``.
+     - met (CI run of f0a790e).
+   * - L6
+     - Lean loop: the loop reset and CLKC each drive tens of gates from one cell.
+     - medium
+     - buf_4 on the loop reset and on CLKC; the margins named above as rows.
+     - dc margins.
+     - met. The review's text itself was not kept in the project: L1-L6 are its findings as the design
+       carries them, read from rtl/recsar_ctrl.sv; one suggestion (a power-up bench of the loop) is
+       covered by the ramp bench.
+   * - F1
+     - = C11.
+     - high
+     - see C11.
+     - see C11.
+     - met.
+   * - F2
+     - The loop closed by luck (= C1); each handshake margin a row.
+     - high
+     - see C1.
+     - margins in dc at every corner.
+     - met in the CI run of f0a790e.
+   * - F3
+     - = C2: the numerical check, once at every corner.
+     - high
+     - reltol / 10 and CLK shifted by 3 ps on a short deck, raw words and margins compared.
+     - doc/simulation.md.
+     - see doc/simulation.md.
+   * - F4
+     - = C3: the timeout path on transistors.
+     - high
+     - timeout deck; timeout 23 um resistor (plan note).
+     - ``timeout_eoc``, ``timeout_word``, ``timeout_left_ns``.
+     - EOC and word met in the CI run of f0a790e; ``timeout_left_ns`` 19.8 ns at ss_cold there
+       (limit 30); mended since: see signoff/pending and the README for the last run.
+   * - F5
+     - = C4.
+     - medium
+     - see C4.
+     - see C4.
+     - done.
+   * - F6
+     - Simulation cost: one conversion at most 0.75 CPU-minute; the sign-off at most 180
+       core-minutes and 30 minutes on 8 cores.
+     - high
+     - lean loop (93 cells, about 700 transistors); integration settings (doc/simulation.md).
+     - .ci/run's CPU minutes.
+     - see the README's Simulation cost.
+   * - F7
+     - = C6.
+     - high
+     - see C6.
+     - see C6.
+     - met.
+   * - F8
+     - = C7.
+     - high
+     - see C7.
+     - see C7.
+     - see C7.
+   * - F9
+     - The kit-cell list differed from the logic's cells.
+     - low
+     - [library] equal to logic/kit_cells.txt, held by [[rebuilt]].
+     - signoff's rebuilt check.
+     - done.
+   * - F10
+     - Own diff targets for generated netlists.
+     - low
+     - signoff's [[rebuilt]]; only the build steps stay.
+     - signoff's rebuilt check.
+     - done.
+   * - F11
+     - Measurement code without tests.
+     - medium
+     - tests/ with known answers.
+     - ``make unit-test``.
+     - done (tests/run_tests.py).
+   * - F12
+     - Project files named their provenance.
+     - low
+     - rewritten in the project's terms.
+     - reading.
+     - done where found by grep for "issue", "review" and "session" in sources.
+   * - F13
+     - Two review documents.
+     - low
+     - this one table.
+     - -
+     - done.
+   * - F14
+     - Block benches were hand decks with copies per corner, without rows or faults.
+     - medium
+     - signoff/blocks.toml: one deck a bench, run at the corners, with rows and a planted fault.
+     - the block rows.
+     - see signoff/blocks.toml and signoff/pending. The ready block bench found that the settle
+       one-shot was barely recharged after a fast decision (0.2 ns of settle after a 1.5 ns CLKC
+       pulse at ss_cold); mended (doc/failures.md).
+   * - F15
+     - Stability of feedback amplifiers and start-up of self-biased blocks not shown.
+     - medium
+     - no feedback amplifier; the DAC's VCM divider is the one self-biased node.
+     - the vcm block bench.
+     - see signoff/blocks.toml.
+   * - F16
+     - Source files opened with long summaries.
+     - low
+     - a title line, sizes' reasons beside devices, the rest in doc/ or the README.
+     - reading.
+     - done for cells/ and benches/.
