@@ -45,7 +45,7 @@ include layout/layout.mk
 
 # What CI runs (.ci/run): the builds that signoff compares or reads, the own tests, the logic bench, the
 # sign-off.
-test: dac-build logic-build dac-gds unit-test logic-test signoff-run
+test: dac-build logic-build dac-gds unit-test logic-test dac-signoff signoff-run
 
 .PHONY: signoff-run dac dac-build unit-test
 signoff-run: dac-build logic-build dac-gds

@@ -3,7 +3,7 @@
 # layout/dac_png.py (KLayout) draws doc/dac_layout.png from the GDS.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout dac-gds
+.PHONY: layout dac-gds dac-signoff
 
 # The GDS alone (what a configuration with recsar_dac's layout key needs before signoff runs).
 dac-gds: build/layout/recsar_dac.gds
@@ -11,6 +11,9 @@ dac-gds: build/layout/recsar_dac.gds
 build/layout/recsar_dac.gds: layout/dac.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl
 
-layout: build/layout/recsar_dac.gds
+# DRC, LVS, extraction, the weight row and the planted layout slip (signoff/dac.toml); CI runs this.
+dac-signoff: build/layout/recsar_dac.gds
 	signoff run signoff/dac.toml
+
+layout: dac-signoff
 	klayout -zz -r layout/dac_png.py -rd gds=build/layout/recsar_dac.gds -rd png=doc/dac_layout.png

@@ -4,7 +4,7 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
 
 ## recsar_bootsw
 
-- **Power-down leakage from standard PMOS.** The first cut drew 0.97 uA at ff_hot in power-down.
+- **Power-down leakage from standard PMOS.** The first design drew 0.97 uA at ff_hot in power-down.
   Cause: pfet_01v8 at L = 0.15 um leaks 0.15-0.6 uA a device at ff, 125 C. Fix: pfet_01v8_hvt at
   L >= 0.25 um in the always-on cell (about 4 pA a device); 0.8 nA now (benches/blocks/bootsw_tb_ff_hot.sp).
 - **Crowbar at the sampling instant.** It sampled 33 mV low at ff_hot with VIN = 1.5 V. Cause: the
@@ -22,7 +22,7 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
 
 ## recsar_comp, recsar_ready, recsar_delay
 
-- **Timeout one-shot too slow at ss_cold.** The first cut (poly resistor, MIM capacitor, long weak PMOS
+- **Timeout one-shot too slow at ss_cold.** The first design (poly resistor, MIM capacitor, long weak PMOS
   detector) gave 26.0 ns at ss_cold against 15.4 ns at ff_hot. Cause: the MIM capacitor and the poly
   resistor are both high at ss_cold, and that detector trips lower there. Fix: an nfet gate capacitor and a
   minimum-length weak PMOS against a 4 um NMOS detector: 15.0 / 16.8 / 15.4 ns at tt / ss_cold / ff_hot
@@ -161,5 +161,20 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
   post script ("inputs are not +x, -x, +x": 288, 288, -288). Cause: the deck's input steps came one period
   late. Fix: the steps at 681 and 1181 ns; `signoff sim offset --samples 2` then gave offsets of -0.5 and
   +0.5 LSB and a first conversion equal to the third.
-- **Code error 2.76 LSB at ss_cold with the extracted DAC (open).** Same CI run: vd_6 and vd_9 off by about
-  -2 and +2.7 LSB; 0.44 at tt, 0.51 at ff_hot. Cause not found; on signoff/pending.
+- **Code error 2.76 LSB at ss_cold with the extracted DAC.** Same CI run: vd_6 and vd_9 off by about
+  -2 and +2.7 LSB, the shape of a large weight's error; 0.44 at tt, 0.51 at ff_hot. Cause: the settle
+  one-shot (next entry) gave the DAC far less than its settle time after a fast decision, so a large
+  weight's step was judged before the DAC had settled. Fix: the next entry; the dc figure after it is
+  in the README's results.
+- **Settle one-shot not recharged after a fast decision.** A cell deck of recsar_ready at ss_cold (5 fF
+  loads, CLKC pulses of 1.5 ns) gave 0.19 ns of settle after such a pulse, against 7.8 ns after a long
+  one: X is recharged only while CLKC is high, and its 1 um precharge PMOS with the one-shot's capacitor
+  has a time constant near 1.6 ns at ss_cold. Cause: the precharge was sized for the long pulses of a
+  slow decision. Fix: precharge PMOS 1 -> 6 um and the CLKC inverter 2x; the same deck then gave
+  7.4 / 7.8 / 8.7 ns (tt / ss_cold / ff_hot) after a long pulse and 7.4 / 7.8 / 8.7 ns after 1.5 ns.
+- **Twelve timeouts left 19.8 ns of the window at ss_cold (limit 30).** Clean-clone CI run of f0a790e,
+  timeout deck. Cause: timeout 11.2 ns plus handshake, settle and re-arm came to about 35 ns a decision,
+  and the settle mend above adds the settle that was missing. Fix: timeout resistor 27 -> 23 um
+  (cell deck: 9.5 / 9.8 / 11.3 ns at tt / ss_cold / ff_hot, still above the comparator's slowest good
+  decision with room; see "recsar review table", Plan notes); the timeout deck's figure after it is in the
+  README's results.
