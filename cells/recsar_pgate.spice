@@ -19,11 +19,13 @@ XMN2 PDX PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1
 
 * --- header gate driver (soft start) -----------------------------------------------------------
 * HG = NOT PDB. MPHG strong: at PD rise HG reaches VDDAI and the header is off within ~1 ns.
-* MNHG weak (W 0.42, L 2): ~10-20 uA over corners discharges HG slowly; once HG is below
-* VDDAI - VT the header's drain follows at about I(MNHG)/Cgd(MPH), a ramp of tens of ns, so the
-* inrush into the VDDSW capacitance is a few mA rather than a step.
+* MNHG weak (W 0.42, L 1): discharges HG slowly; once HG is below VDDAI - VT the header's drain
+* follows at about I(MNHG)/Cgd(MPH), a ramp of about 10 ns, so the inrush into the VDDSW capacitance is
+* a few mA rather than a step. L 1, not 2: the inrush's charge comes from Cda and is refilled through
+* the 100 Ohm feed (tau about 25 ns), and with L 2 the later start left VDDSW short of 99% of VDDAI's
+* settled level until 103.6 ns after release at ss_cold; with L 1, 83.4 ns (VDDAI sag 172 mV, not 152).
 XMPHG HG PDB VDDAI VDDAI sky130_fd_pr__pfet_01v8_hvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNHG HG PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNHG HG PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --- header --------------------------------------------------------------------------------
 * 200 fingers of 5 um, L 0.15, hvt: Ron ~5 ohm at ss, -40 C, 1.62 V (1 kohm per finger), so a 2 mA
@@ -40,7 +42,7 @@ XMNPD VDDSW PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * --- VDDSW decoupling ----------------------------------------------------------------------
 * 250 NMOS capacitors of 5 x 4 um (0.158 pF each, 5000 um2): ~40 pF. A 2 pC comparator decision
 * takes 2 pC / 40 pF = 50 mV alone; with the header (~5 ohm) refilling from VDDAI's decap the
-* droop stays < 20 mV (pgate_tb). Channel resistance of a 4 um gate: RC ~ 30 ps.
+* droop stays < 20 mV (pgate bench). Channel resistance of a 4 um gate: RC ~ 30 ps.
 XMDC VSSA VDDSW VSSA VSSA sky130_fd_pr__nfet_01v8 w=5 l=4 m=250 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .ends recsar_pgate
