@@ -38,3 +38,51 @@ and R0's positive temperature coefficient X falls sooner at ss_cold than at ff_h
 weak-PMOS detector trips later at ss_cold. No static path: R0 carries current only while X
 discharges. The timeout is shorter than the architecture plan's 12-18 ns: see the plan notes of
 doc/design_review.rst.
+
+## Block benches (signoff/blocks.toml)
+
+One deck a block in benches/blocks/, run by signoff at tt, ss_cold (-40 C) and ff_hot (125 C), with the
+block loaded as in the converter: the switches on the DAC (the drawn core's extraction) and the
+comparator's inputs, SAMP from the logic's and2_1; CLKC from the logic's buf_4 with every load the
+converter hangs on it; the logic's own pins and wiring on TIMEOUT, VALIDB, RDY, OUTP and OUTN; the power
+gate with the gated domain (comparator, ready, delay, the SAR loop in reset, and a resistor for the
+domain's 52 uA in conversion) as load and VDDA through 100 Ohm onto the top level's decap; the VCM
+divider inside the DAC with the sampling switches on its top plates and both supplies ramped from 0 V.
+Each deck's header defines its figures. The fifteen runs took 172 CPU-s (95 s on two cores).
+
+Figures of `signoff sim signoff/recsar.toml bootsw delay ready pgate vcm --corner tt,ss_cold,ff_hot -j 2`,
+commit 7eeedf9 (1 LSB = 2.93 mV):
+
+| bench | figure | row bound | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| bootsw | Ron, largest over 0 ... 1.5 V (Ohm) | <= 300 | 102.7 | 106.4 | 118.4 |
+| bootsw | tracking error after a full-scale step, 150 ns, 1 kOhm (LSB) | <= 0.25 | 0.0024 | 0.0006 | 0.0151 |
+| bootsw | hold droop over 350 ns (LSB) | <= 0.1 | 0.0114 | 0.0019 | 0.0282 |
+| bootsw | pair's VDDAI current in power-down (uA) | <= 0.5 | 0.00004 | 0.00003 | 0.0020 |
+| bootsw | switch gate in power-down (V) | <= 0.1 | 1.4e-9 | 1.0e-9 | 1.0e-8 |
+| bootsw | pair's VDDAI current at 2 MS/s (uA) | - | 0.42 | 0.38 | 0.50 |
+| delay | timeout after a long reset (ns) | 8 ... 12 | 9.53 | 11.02 | 9.71 |
+| delay | timeout after a 6.5 ns reset that follows a timeout (ns) | 8 ... 12 | 9.27 | 9.98 | 9.62 |
+| delay | clear (ns) | <= 1 | 0.11 | 0.15 | 0.08 |
+| delay | static current (uA) | <= 1 | 0.005 | 0.031 | 0.500 |
+| ready | settle after a 24 ns CLKC pulse (ns) | >= 4; >= 6.5 at ss_cold | 7.43 | 8.76 | 7.54 |
+| ready | settle after a 1 ns CLKC pulse (ns) | >= 4; >= 6.5 at ss_cold | 7.24 | 7.97 | 7.46 |
+| ready | RDY clear (ns) | <= 1 | 0.15 | 0.22 | 0.13 |
+| ready | VALIDB reset (ns) | <= 1 | 0.35 | 0.29 | 0.35 |
+| ready | lowest VALIDB on a 0.7 VDDSW common plateau (share of VDDSW) | >= 0.9 | 1.000 | 0.999 | 1.000 |
+| pgate | release to VDDSW within 1% of VDDAI's settled level (ns) | <= 100 | 79.1 | 83.5 | 80.0 |
+| pgate | release to VDDSW at 99% of VDDAI as it is then (ns) | - | 21.3 | 28.3 | 22.6 |
+| pgate | VDDAI sag at release (mV) | - | 211 | 171 | 232 |
+| pgate | release to VDDAI within 1 mV for good (ns) | <= 400 | 146 | 148 | 150 |
+| pgate | power-down current into its VDDAI pin (uA) | <= 0.5 | 0.0006 | 0.0004 | 0.095 |
+| pgate | VDDSW droop under a 2 mA, 1 ns pulse (mV) | - | 14.3 | 16.0 | 17.9 |
+| vcm | VCM off VREFI/2 from 1.5 to 4 us after a 1 us ramp from 0 V (%) | <= 1 | 29.5 | 24.0 | 35.0 |
+
+The vcm row misses on the drawn core, whose divider is still the pair of long pfet diodes. The
+schematic's resistor divider (commit 87b13e1) gives 0.52 / 0.10 / 0.73% (`signoff sim
+signoff/recsar.toml vcm --corner tt,ss_cold,ff_hot --schematic`, commit 87b13e1); the drawn core must
+follow it (Design failures, section Block benches).
+
+After a timeout the one-shot's node is not fully recharged in the loop's shortest reset: the timeout
+that follows a 6.5 ns reset is 1.0 ns shorter at ss_cold than one from a long reset (table above), and
+still inside 8 ... 12 ns.
