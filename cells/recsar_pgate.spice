@@ -20,10 +20,9 @@ XMN2 PDX PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1
 * --- header gate driver (soft start) -----------------------------------------------------------
 * HG = NOT PDB. MPHG strong: at PD rise HG reaches VDDAI and the header is off within ~1 ns.
 * MNHG weak (W 0.42, L 1): discharges HG slowly; once HG is below VDDAI - VT the header's drain
-* follows at about I(MNHG)/Cgd(MPH), a ramp of about 10 ns, so the inrush into the VDDSW capacitance is
-* a few mA rather than a step. L 1, not 2: the inrush's charge comes from Cda and is refilled through
-* the 100 Ohm feed (tau about 25 ns), and with L 2 the later start left VDDSW short of 99% of VDDAI's
-* settled level until 103.6 ns after release at ss_cold; with L 1, 83.4 ns (VDDAI sag 172 mV, not 152).
+* follows at about I(MNHG)/Cgd(MPH), a ramp rather than a step, so the inrush into the VDDSW capacitance is
+* a few mA rather than a step. L 1 (not 2): VDDSW within 1% of VDDAI's settled level 83.5 ns after
+* release at ss_cold (pgate bench; 103.6 ns with L 2), VDDAI's sag 171 mV.
 XMPHG HG PDB VDDAI VDDAI sky130_fd_pr__pfet_01v8_hvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNHG HG PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -1,4 +1,4 @@
-bootsw: recsar_bootsw pair on the DAC's top plates, driven and loaded as in the converter
+bootsw: sampling switch pair on the DAC
 * Figures (1 LSB = 2 VREF / 1024 = 2.93 mV):
 *   ron_ohm          largest on-resistance of the P switch over VIN = 0, 0.25 ... 1.5 V (run 1: VIN an
 *                    ideal ramp during one track phase, TOPP forced 10 mV above it; Ron = 10 mV / I)

@@ -1,4 +1,4 @@
-delay: recsar_delay timeout one-shot, driven and loaded as in the converter
+delay: timeout one-shot
 * Figures (CLKC and TIMEOUT at 50% of VDDSW):
 *   timeout1_ns     CLKC rising -> TIMEOUT rising, after a long reset (CLKC low 20 ns)
 *   timeout2_ns     the same after a 6.5 ns reset that follows a timeout: after a timeout the loop

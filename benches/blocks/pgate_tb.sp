@@ -1,4 +1,4 @@
-pgate: recsar_pgate wake-up, inrush and power-down leakage, with the gated domain as its load
+pgate: power gate wake-up and leakage
 * Figures:
 *   t_up_ns       PD falling 50% -> VDDSW at 99% of VDDAI (the node as it is then) for good
 *   t_up_abs_ns   PD falling 50% -> VDDSW within 1% of VDDAI's settled level (at 650 ns) for good

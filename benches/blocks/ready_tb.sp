@@ -1,4 +1,4 @@
-ready: recsar_ready decision flag and settle one-shot, driven and loaded as in the converter
+ready: decision flag and settle one-shot
 * Figures (edges at 50% of VDDSW):
 *   settle_long_ns   CLKC falling -> RDY rising after a 24 ns CLKC pulse (a late decision)
 *   settle_fast_ns   the same after a 1 ns CLKC pulse (a fast decision) that follows a full settle, so

@@ -1,4 +1,4 @@
-vcm: start-up of the DAC's common-mode divider from supplies at zero, loaded as in the converter
+vcm: DAC common-mode start-up
 * Figures (VCM against half of the on-die VREFI node, what the divider aims at):
 *   vcm_err_pct       largest |VCM / (VREFI/2) - 1| from 1.5 us to the end of the run (4 us), in %:
 *                     the judged conversion of the ramp row samples from 1.52 us and ends at 2.02 us
