@@ -145,19 +145,14 @@ XTNP LTP RST VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 
 XTPP LTP RSTB VCM VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XTNN LTN RST VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XTPN LTN RSTB VCM VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-* VCM: two equal res_high_po in series from VREFI, so the middle is VREFI/2 at every corner. Each
-* 0.35 x 400 um (about 0.37 MOhm): about 2 uA, and with the decoupling below VCM is within 1% of
-* VREFI/2 from 1.5 us after the supplies start a 1 us ramp from 0 V (vcm bench); the two long pfet
-* diodes they replace carried under 1 nA at ss_cold (VREFI/2 is below their threshold there) and left
-* VCM 24-35% low from 1.5 to 4 us.
-XVC1 VREFI VCM VSSA sky130_fd_pr__res_high_po w=0.35 l=400
-XVC2 VCM VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=400
-* VCM decoupling, half to each rail (10 x 5 um nfet gate to VSSA, 10 x 5 um pfet gate to VREFI, about
-* 0.4 pF each): the two LSB nodes return opposite residues, so the net charge a sample is small and
-* this holds VCM while both settle; split between the rails it divides VREFI by two as the supply
-* ramps, so the resistors need only trim what the two capacitors' mismatch leaves.
-XVCD VSSA VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=5
-XVCE VREFI VCM VREFI VREFI sky130_fd_pr__pfet_01v8 w=10 l=5
+* VCM: two long diode-connected pfets in series from VREFI; equal devices put the middle near VREFI/2.
+* Its accuracy does not matter (both LSB nodes take the same VCM, a common-mode shift only); it only
+* needs to be quiet at the sampling instant and draw little: L = 20 um keeps it to tens of nA.
+XVC1 VCM VCM VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=20
+XVC2 VSSA VSSA VCM VCM sky130_fd_pr__pfet_01v8 w=0.42 l=20
+* VCM decoupling: the two LSB nodes return opposite residues, so the net charge per sample is small;
+* a 10 x 10 um nfet capacitor (about 0.8 pF) holds VCM while both settle.
+XVCD VSSA VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=10
 * The wiring of the top plates and the LSB nodes is in the drawn core's extraction (layout/dac.tcl).
 """
 
