@@ -78,10 +78,10 @@ commit 7eeedf9 (1 LSB = 2.93 mV):
 | pgate | VDDSW droop under a 2 mA, 1 ns pulse (mV) | - | 14.3 | 16.0 | 17.9 |
 | vcm | VCM off VREFI/2 from 1.5 to 4 us after a 1 us ramp from 0 V (%) | <= 1 | 29.5 | 24.0 | 35.0 |
 
-The vcm row misses on the drawn core, whose divider is still the pair of long pfet diodes. The
-schematic's resistor divider (commit 87b13e1) gives 0.52 / 0.10 / 0.73% (`signoff sim
-signoff/recsar.toml vcm --corner tt,ss_cold,ff_hot --schematic`, commit 87b13e1); the drawn core must
-follow it (Design failures, section Block benches).
+The vcm row misses: the divider is still the pair of long pfet diodes. A resistor divider with its
+decap split between the rails gave 0.52 / 0.10 / 0.73% on the schematic (`signoff sim
+signoff/recsar.toml vcm --corner tt,ss_cold,ff_hot --schematic`, commit 87b13e1), and waits for the drawn
+core to change with it (Design failures, section Block benches).
 
 After a timeout the one-shot's node is not fully recharged in the loop's shortest reset: the timeout
 that follows a 6.5 ns reset is 1.0 ns shorter at ss_cold than one from a long reset (table above), and

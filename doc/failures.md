@@ -190,7 +190,7 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
   pull-down at L = 1 um: 79.1 / 83.5 / 80.0 ns, VDDAI's sag 211 / 171 / 232 mV (152 to 202 before) and
   back within 1 mV by 146-150 ns (`signoff sim signoff/recsar.toml pgate`, commit 7eeedf9). A second fast
   pull-down held on until VDDSW reached half-way gave 76.8 ns at ss_cold, for four more devices.
-- **VCM 24-35% low for microseconds after a supply ramp (open on the drawn core).** The vcm bench (VDDA
+- **VCM 24-35% low for microseconds after a supply ramp (open).** The vcm bench (VDDA
   and VREF ramped from 0 V over 1 us, CLK running) gave VCM 29.5 / 24.0 / 35.0% below VREFI/2 at tt /
   ss_cold / ff_hot, largest from 1.5 to 4 us, on the drawn DAC's extraction (`signoff sim
   signoff/recsar.toml vcm`, commit 7eeedf9). Cause: the divider was two 0.42/20 um pfet diodes; at
@@ -198,6 +198,9 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
   signoff's models), and its 0.8 pF decap to VSSA held VCM down while VREFI rose. Fix in the schematic
   (commit 87b13e1): two equal res_high_po of 0.35 x 400 um (1.8 uA at ss_cold, 2.0 uA at ff_hot in the
   same divider deck) and the decap split between VSSA and VREFI, so VCM divides VREFI as it
-  ramps: 0.52 / 0.10 / 0.73% (`signoff sim signoff/recsar.toml vcm --schematic`, commit 87b13e1). The
-  drawn core (layout/dac.tcl) still has the pfet divider, so signoff's run of the row, on the extraction,
-  still misses until it is redrawn; on signoff/pending.
+  ramps: 0.52 / 0.10 / 0.73% (`signoff sim signoff/recsar.toml vcm --schematic`, commit 87b13e1). That
+  schematic was reverted (commit b76e184): the drawn core (layout/dac.tcl) still has the pfet divider,
+  and with the schematic and the layout apart the extraction's nets lost their names (VCM became a
+  coordinate name), so the vcm bench on the extraction found no VCM node ("not measured",
+  `signoff sim signoff/recsar.toml vcm --corner tt`, commit 014c48f with 87b13e1's netlist). The
+  schematic and the core must change together; until then the row misses, on signoff/pending.
