@@ -1,40 +1,59 @@
-comp_offset: recsar_comp offset under mismatch (tt_mm), input ramp -16..+16 mV, one decision per 8 ns
-* The input difference steps by 0.4 mV a decision; the offset of a draw is the input at the first
-* decision that OUTP wins (resolution 0.4 mV). Draws are made by setseed + mc_source.
+comp_mm: comparator offset under mismatch
+* Figure: offset_mv, the differential input (INP - INN, common mode VREF/2) at which the decision
+* flips, in the run's mismatch draw: bisection over +-24 mV, twelve transients of one 20 ns decide and
+* reset cycle each (resolution 0.012 mV). Both outputs are loaded as in the converter: the ready block
+* and the logic's nor4b_1 (X_21_, B and C), nor2_1 (X_56_, B), nor3b_1 (X_60_, B = OUTN, C_N = OUTP),
+* a22oi_1 (X_57_, B2 = OUTN) and 2.5 fF of wiring each, the other inputs at the levels of a decision in
+* progress; the inputs are the DAC's top plates, 1 pF each, held at their level through 1 GOhm. CLKC
+* comes from the logic's buf_4.
 .param vdd=1.8 vref=1.5
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../cells/recsar_comp.spice
-VDD vdd 0 {vdd}
-VCK ck 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
-* staircase ramp: vd changes during reset (CLKC low) only
-VD vd 0 pwl(0 -16m 640n 16m)
-EP inp 0 vol='0.75+v(vd)/2'
-EN inn 0 vol='0.75-v(vd)/2'
-X1 inp inn ck outp outn vdd 0 recsar_comp
-CLP outp 0 10f
-CLN outn 0 10f
+.include ../../cells/recsar_ready.spice
+.csparam vdd={vdd}
+.csparam vref={vref}
+VSW vsw 0 {vdd}
+VQ q 0 pulse(0 {vdd} 1n 150p 150p 10n 20n)
+XB q 0 0 vsw vsw clkc sky130_fd_sc_hd__buf_4
+VSP sp 0 {vref/2}
+VSN sn 0 {vref/2}
+RP sp inp 1G
+RN sn inn 1G
+CP inp 0 1p
+CN inn 0 1p
+X1 inp inn clkc outp outn vsw 0 recsar_comp
+XR outp outn clkc vb rdy vsw 0 recsar_ready
+XO1 0 outp outn rdy 0 0 vsw vsw o1y sky130_fd_sc_hd__nor4b_1
+XO2 vb outp 0 0 vsw vsw o2y sky130_fd_sc_hd__nor2_1
+XO3 vb outn outp 0 0 vsw vsw o3y sky130_fd_sc_hd__nor3b_1
+XO4 0 0 0 outn 0 0 vsw vsw o4y sky130_fd_sc_hd__a22oi_1
+CWOP outp 0 2.5f
+CWON outn 0 2.5f
+CWV vb 0 2.5f
+CWR rdy 0 2f
 .control
 set num_threads=1
-let offs = vector(40)
-let k = 0
-while k < 40
-  setseed $&k
-  if k > 0
-    mc_source
+set lo = -24e-3
+set hi = 24e-3
+repeat 12
+  let mid = ($lo + $hi)/2
+  let vp = vref/2 + mid/2
+  let vn = vref/2 - mid/2
+  set midv = "$&mid"
+  alter vsp dc = $&vp
+  alter vsn dc = $&vn
+  save v(outp) v(outn)
+  tran 20p 10.5n
+  let dec = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]
+  if dec gt 0
+    set hi = "$midv"
+  else
+    set lo = "$midv"
   end
-  save v(outp) v(vd)
-  tran 0.1n 640n
-  meas tran t1 when v(outp)=0.9 rise=1
-  let vo = v(vd)
-  meas tran vos find v(vd) at=t1
-  let offs[k] = vos*1000
-  echo draw $&k offset_mv = $&offs[$&k]
   destroy all
-  let k = k + 1
 end
-let m = mean(offs)
-let s = sqrt(mean((offs-m)^2))
-echo offset_mean_mv = $&m
-echo offset_sigma_mv = $&s
+let offset_mv = ($lo + $hi)/2*1e3
+echo offset_mv = $&offset_mv
 .endc
 .end
