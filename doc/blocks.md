@@ -86,3 +86,8 @@ core to change with it (Design failures, section Block benches).
 After a timeout the one-shot's node is not fully recharged in the loop's shortest reset: the timeout
 that follows a 6.5 ns reset is 1.0 ns shorter at ss_cold than one from a long reset (table above), and
 still inside 8 ... 12 ns.
+
+The comparator's offset under mismatch (comp_mm, benches/blocks/comp_offset.sp: bisection to 0.012 mV,
+both outputs loaded as in the converter): sigma 4.19 mV over 30 draws at tt, from -8.87 to +7.12 mV,
+against the plan's 4 mV; 0.006 mV without mismatch (`signoff sim signoff/recsar.toml comp_mm --samples
+30 -j 2` and `--corner tt --samples 0`, commit a288c61). The 30 draws cost 111 CPU-s.

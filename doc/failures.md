@@ -204,3 +204,10 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
   coordinate name), so the vcm bench on the extraction found no VCM node ("not measured",
   `signoff sim signoff/recsar.toml vcm --corner tt`, commit 014c48f with 87b13e1's netlist). The
   schematic and the core must change together; until then the row misses, on signoff/pending.
+- **Comparator offset sigma 4.19 mV, over the plan's 4 mV (open).** The comp_mm bench (30 draws at tt,
+  both outputs loaded as in the converter) gave draws from -8.87 to +7.12 mV (`signoff sim
+  signoff/recsar.toml comp_mm --samples 30`, commit a288c61), where the first comparator offset deck had given
+  3.46 mV over 40 draws of the kit's own mismatch models. Cause not found yet: the two decks draw
+  mismatch by different means and load the outputs differently; the input pair (6/0.4 um) and the
+  DP/DN-driven devices are the first suspects. The converter's offset row (30 draws, within 8 LSB) is
+  the binding one.
