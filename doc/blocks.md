@@ -48,10 +48,13 @@ converter hangs on it; the logic's own pins and wiring on TIMEOUT, VALIDB, RDY, 
 gate with the gated domain (comparator, ready, delay, the SAR loop in reset, and a resistor for the
 domain's 52 uA in conversion) as load and VDDA through 100 Ohm onto the top level's decap; the VCM
 divider inside the DAC with the sampling switches on its top plates and both supplies ramped from 0 V.
-Each deck's header defines its figures. The fifteen runs took 172 CPU-s (95 s on two cores).
+Each deck's header defines its figures. The fifteen runs took 197 CPU-s (107 s on two cores). With the
+settle one-shot's precharge device set back to 1 um, the ready deck gives 0.17 ns of settle at ss_cold
+and 2.0 ns at ff_hot after the 1 ns CLKC pulse (signoff's ss_cold and ff_hot decks of commit c7585ec,
+run by hand with that one size changed): the bench shows the recharge that 6 um gives.
 
 Figures of `signoff sim signoff/recsar.toml bootsw delay ready pgate vcm --corner tt,ss_cold,ff_hot -j 2`,
-commit 7eeedf9 (1 LSB = 2.93 mV):
+commit b2bad93 (1 LSB = 2.93 mV):
 
 | bench | figure | row bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -80,7 +83,7 @@ commit 7eeedf9 (1 LSB = 2.93 mV):
 
 The vcm row misses: the divider is still the pair of long pfet diodes. A resistor divider with its
 decap split between the rails gave 0.52 / 0.10 / 0.73% on the schematic (`signoff sim
-signoff/recsar.toml vcm --corner tt,ss_cold,ff_hot --schematic`, commit 87b13e1), and waits for the drawn
+signoff/recsar.toml vcm --corner tt,ss_cold,ff_hot --schematic`, commit 7c12fa9), and waits for the drawn
 core to change with it (Design failures, section Block benches).
 
 After a timeout the one-shot's node is not fully recharged in the loop's shortest reset: the timeout
@@ -90,4 +93,4 @@ still inside 8 ... 12 ns.
 The comparator's offset under mismatch (comp_mm, benches/blocks/comp_offset.sp: bisection to 0.012 mV,
 both outputs loaded as in the converter): sigma 4.19 mV over 30 draws at tt, from -8.87 to +7.12 mV,
 against the plan's 4 mV; 0.006 mV without mismatch (`signoff sim signoff/recsar.toml comp_mm --samples
-30 -j 2` and `--corner tt --samples 0`, commit a288c61). The 30 draws cost 111 CPU-s.
+30 -j 2` and `--corner tt --samples 0`, commit b2bad93). The 30 draws cost 101 CPU-s.

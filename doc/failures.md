@@ -181,33 +181,31 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
 
 ## Block benches (signoff/blocks.toml)
 
-- **VDDSW 103.6 ns from release to 1% of VDDAI at ss_cold.** The pgate bench (the gated domain's blocks
-  as load, VDDA through 100 Ohm onto the top level's decap) gave 93.2 / 103.6 / 92.6 ns at tt / ss_cold /
-  ff_hot (commit 60c459c). Cause: at ss_cold the header's gate pull-down (0.42/2 um) took about 25 ns to
+- **VDDSW 103.6 ns from release to 1% of VDDAI at ss_cold.** The pgate bench (the gated domain's blocks as
+  load, VDDA through 100 Ohm onto the top level's decap) gave 93.2 / 103.6 / 92.6 ns at tt / ss_cold /
+  ff_hot (commit c7585ec). Cause: at ss_cold the header's gate pull-down (0.42/2 um) took about 25 ns to
   bring the gate to the header's threshold and 20 ns more to turn it on, and the inrush into VDDSW left
-  VDDAI 152 mV low, refilled through the 100 Ohm feed with a time constant of about 24 ns (the same
-  deck's waveforms). Fix: that
-  pull-down at L = 1 um: 79.1 / 83.5 / 80.0 ns, VDDAI's sag 211 / 171 / 232 mV (152 to 202 before) and
-  back within 1 mV by 146-150 ns (`signoff sim signoff/recsar.toml pgate`, commit 7eeedf9). A second fast
-  pull-down held on until VDDSW reached half-way gave 76.8 ns at ss_cold, for four more devices.
-- **VCM 24-35% low for microseconds after a supply ramp (open).** The vcm bench (VDDA
-  and VREF ramped from 0 V over 1 us, CLK running) gave VCM 29.5 / 24.0 / 35.0% below VREFI/2 at tt /
-  ss_cold / ff_hot, largest from 1.5 to 4 us, on the drawn DAC's extraction (`signoff sim
-  signoff/recsar.toml vcm`, commit 7eeedf9). Cause: the divider was two 0.42/20 um pfet diodes; at
-  VREFI/2 = 0.75 V they are near or below threshold (53 pA at ss_cold in a deck of the divider alone on
-  signoff's models), and its 0.8 pF decap to VSSA held VCM down while VREFI rose. Fix in the schematic
-  (commit 87b13e1): two equal res_high_po of 0.35 x 400 um (1.8 uA at ss_cold, 2.0 uA at ff_hot in the
-  same divider deck) and the decap split between VSSA and VREFI, so VCM divides VREFI as it
-  ramps: 0.52 / 0.10 / 0.73% (`signoff sim signoff/recsar.toml vcm --schematic`, commit 87b13e1). That
-  schematic was reverted (commit b76e184): the drawn core (layout/dac.tcl) still has the pfet divider,
-  and with the schematic and the layout apart the extraction's nets lost their names (VCM became a
-  coordinate name), so the vcm bench on the extraction found no VCM node ("not measured",
-  `signoff sim signoff/recsar.toml vcm --corner tt`, commit 014c48f with 87b13e1's netlist). The
-  schematic and the core must change together; until then the row misses, on signoff/pending.
-- **Comparator offset sigma 4.19 mV, over the plan's 4 mV (open).** The comp_mm bench (30 draws at tt,
-  both outputs loaded as in the converter) gave draws from -8.87 to +7.12 mV (`signoff sim
-  signoff/recsar.toml comp_mm --samples 30`, commit a288c61), where the first comparator offset deck had given
-  3.46 mV over 40 draws of the kit's own mismatch models. Cause not found yet: the two decks draw
-  mismatch by different means and load the outputs differently; the input pair (6/0.4 um) and the
-  DP/DN-driven devices are the first suspects. The converter's offset row (30 draws, within 8 LSB) is
-  the binding one.
+  VDDAI 152 mV low, refilled through the 100 Ohm feed with a time constant of about 24 ns (the same deck's
+  waveforms). Fix: that pull-down at L = 1 um: 79.1 / 83.5 / 80.0 ns, VDDAI's sag 211 / 171 / 232 mV (152 to
+  202 before) and back within 1 mV by 146-150 ns (`signoff sim signoff/recsar.toml pgate`, commit b2bad93).
+  A second fast pull-down held on until VDDSW reached half-way gave 76.8 ns at ss_cold, for four more
+  devices.
+- **VCM 24-35% low for microseconds after a supply ramp (open).** The vcm bench (VDDA and VREF ramped from 0
+  V over 1 us, CLK running) gave VCM 29.5 / 24.0 / 35.0% below VREFI/2 at tt / ss_cold / ff_hot, largest
+  from 1.5 to 4 us, on the drawn DAC's extraction (`signoff sim signoff/recsar.toml vcm`, commit b2bad93).
+  Cause: the divider was two 0.42/20 um pfet diodes; at VREFI/2 = 0.75 V they are near or below threshold
+  (53 pA at ss_cold in a deck of the divider alone on signoff's models), and its 0.8 pF decap to VSSA held
+  VCM down while VREFI rose. Fix in the schematic (commit 7c12fa9): two equal res_high_po of 0.35 x 400 um
+  (1.8 uA at ss_cold, 2.0 uA at ff_hot in the same divider deck) and the decap split between VSSA and VREFI,
+  so VCM divides VREFI as it ramps: 0.52 / 0.10 / 0.73% (`signoff sim signoff/recsar.toml vcm --schematic`,
+  commit 7c12fa9). That schematic was reverted (commit 08dc55f): the drawn core (layout/dac.tcl) still has
+  the pfet divider, and with the schematic and the layout apart the extraction's nets lost their names (VCM
+  became a coordinate name), so the vcm bench on the extraction found no VCM node ("not measured", `signoff
+  sim signoff/recsar.toml vcm --corner tt` on the tree of commit 95802af with the DAC netlist of commit
+  7c12fa9). The schematic and the core must change together; until then the row misses, on signoff/pending.
+- **Comparator offset sigma 4.19 mV, over the plan's 4 mV (open).** The comp_mm bench (30 draws at tt, both
+  outputs loaded as in the converter) gave draws from -8.87 to +7.12 mV (`signoff sim signoff/recsar.toml
+  comp_mm --samples 30`, commit b2bad93), where the first comparator offset deck had given 3.46 mV over 40
+  draws of the kit's own mismatch models. Cause not found yet: the two decks draw mismatch by different
+  means and load the outputs differently; the input pair (6/0.4 um) and the DP/DN-driven devices are the
+  first suspects. The converter's offset row (30 draws, within 8 LSB) is the binding one.
