@@ -175,7 +175,8 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
 - **Twelve timeouts left 19.8 ns of the window at ss_cold (limit 30).** Clean-clone CI run of f0a790e,
   timeout deck. Cause: timeout 11.2 ns plus handshake, settle and re-arm came to about 35 ns a decision,
   and the settle mend above adds the settle that was missing. Fix: timeout resistor 27 -> 23 um
-  (cell deck: 9.5 / 9.8 / 11.3 ns at tt / ss_cold / ff_hot, still above the comparator's slowest good
+  (`signoff sim signoff/recsar.toml delay`, commit c7585ec: 9.5 / 11.0 / 9.7 ns at tt / ss_cold /
+  ff_hot, still above the comparator's slowest good
   decision with room; see "recsar review table", Plan notes); the timeout deck's figure after it is in the
   README's results.
 
