@@ -176,9 +176,9 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
   timeout deck. Cause: timeout 11.2 ns plus handshake, settle and re-arm came to about 35 ns a decision,
   and the settle mend above adds the settle that was missing. Fix: timeout resistor 27 -> 23 um
   (`signoff sim signoff/recsar.toml delay`, commit c7585ec: 9.5 / 11.0 / 9.7 ns at tt / ss_cold /
-  ff_hot, still above the comparator's slowest good
-  decision with room; see "recsar review table", Plan notes); the timeout deck's figure after it is in the
-  README's results.
+  ff_hot, still above the comparator's slowest good decision with room; see "recsar review table",
+  Plan notes). The timeout deck then left 37.6 ns at ss_cold and 118.0 ns at ff_hot
+  (`signoff sim signoff/recsar.toml timeout`, commit 03fa479).
 
 ## Block benches (signoff/blocks.toml)
 
