@@ -1,10 +1,4 @@
-* recsar_pgate: header power gate for the gated domain VDDSW (comparator, ready, delay, SAR logic).
-* PD high (VDDA level, asynchronous) = power-down: header MPH off, VDDSW pulled to VSSA by MNPD.
-* PD low: MNPD off at once; the header's gate HG falls slowly (weak MNHG, Miller-slewed on the header's
-* gate-drain capacitance), so VDDSW charges from 0 with a limited inrush. PDB = buffered NOT PD.
-* Decoupling for VDDSW is inside: thin-oxide NMOS capacitors (gate on VDDSW, channel and body at
-* VSSA), ~7.9 fF/um2, so a 2 mA, 1 ns comparator pulse droops VDDSW < 20 mV.
-* Always-on cell: PMOS are pfet_01v8_hvt (a pfet_01v8 at L=0.15 leaks 0.2-0.6 uA per device at ff_hot).
+* recsar_pgate: header power gate for VDDSW
 * Diffusion: 0.29 um each side of a gate finger; pd includes the gate edge (permod 1).
 .subckt recsar_pgate PD PDB VDDSW VDDAI VSSA
 

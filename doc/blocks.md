@@ -28,6 +28,16 @@ low-threshold inverter, as in recsar_delay) and falls within 1 ns of CLKC rising
 X is recharged while CLKC is high, which after a fast decision lasts only about a nanosecond, so the
 precharge device is sized to recharge X within that. No static path when powered.
 
+## recsar_pgate: header power gate (always on, on VDDAI)
+
+Gates VDDSW, the supply of the comparator, the ready and delay cells and the SAR loop. PD high (VDDA
+level, asynchronous) is power-down: the header MPH is off and MNPD pulls VDDSW to VSSA. At PD low MNPD
+turns off at once; the header's gate HG falls slowly (a weak MNHG, Miller-slewed on the header's
+gate-drain capacitance), so VDDSW charges from 0 with a limited inrush. PDB is a buffered NOT PD.
+VDDSW's decoupling is inside the cell: thin-oxide NMOS capacitors (gate on VDDSW, channel and body on
+VSSA, about 7.9 fF/um2), so a 2 mA, 1 ns comparator pulse droops VDDSW by less than 20 mV. Its PMOS
+are pfet_01v8_hvt, since a pfet_01v8 at L = 0.15 um leaks 0.2-0.6 uA a device at ff_hot.
+
 ## recsar_delay: timeout one-shot (on VDDSW)
 
 TIMEOUT rises 9-12 ns after CLKC rises if CLKC is still high, and falls within 1 ns of CLKC falling
