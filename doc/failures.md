@@ -136,16 +136,16 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
 - **Garbled raw words give codes.** post.py takes `int()` of each rawword_j after `float()`, and
   codes.py reads only bits 0..11: 1234.5 became 1234, 4096 became code 0 and -3 code 1023, and post.py
   exited 0 with figures (test_post.BrokenLogs, cases dc_garbled_frac, dc_garbled_range, dc_garbled_neg
-  in tests/cases/). Cause: no check that a raw word is an integer in 0..4095. Fix (open, listed in
-  tests/known_misses.txt): post.py exits non-zero on such a word.
+  in tests/cases/). Cause: no check that a raw word is an integer in 0..4095. Fix: post.py exits non-zero
+  on a raw word that is not an integer in 0..4095 (commit f0a790e; the three cases pass).
 - **A missing edge can give a margin.** margins.py's m_samp is `first_ctl - max(offs)` and m_rearm
   `up - max(vb, oq)`. Python's `max` keeps its first argument when it meets a nan, so with the n-side
   sampling gate never falling m_samp came out at 4.4 ns from the p side alone (a missing p-side edge
   does give nan), and with one decision's comparator output never falling below 10% the next
   decision's m_rearm was taken from VALIDB alone and m_rearm came out at 12.6 ns, not nan
   (test_margins.MissingEdges, synthetic waveforms of tests/wavegen.py). Cause: nan is not carried
-  through `max`. Fix (open, listed in tests/known_misses.txt): a nan in either argument
-  gives nan.
+  through `max`. Fix: margins.py takes the latest of
+  several times only when none is nan, so a missing edge gives nan (commit f0a790e; both cases pass).
 ## Lean loop
 
 - **Wrong decision with -3.3 mV at the comparator (tt).** The latch's regeneration (tens of ps) came after
