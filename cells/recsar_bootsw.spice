@@ -1,15 +1,4 @@
-* recsar_bootsw: constant-VGS bootstrapped NMOS sampling switch, one per side.
-* Track while SAMP AND NOT PD: the bootstrap cap CB (precharged to VDDAI) sits between VIN (node B)
-* and the switch gate G (node T via MPG), so VGS(MS) stays about VDDAI over the whole input range.
-* SAMP low or PD high: G at VSSA, B at VSSA, T at VDDAI (cap precharged). SAMP enters only a NAND
-* whose NMOS stack PD cuts off, so a mid-rail or floating SAMP in power-down draws nothing.
-* Voltages on the boosted nodes: T and G reach VIN + ~0.93 VDDAI; every device's static VGS/VDS stays
-* within VDDAI (the main switch's gate sees VIN + VDDAI over an inverted channel; MNG1 cascodes MNG2).
-* Transients at ff_hot, VIN = 1.5 V: VDS(MNG1) peaks at 2.21 V for ~50 ps as G falls, and VSD(MPG)
-* at 2.02 V at the start of track.
-* Always-on cell: every PMOS is pfet_01v8_hvt, L >= 0.25 (at ff_hot, 125 C a pfet_01v8 at L=0.15 leaks
-* 0.2-0.6 uA; hvt at L=0.25 leaks ~4 pA).
-* Diffusion: 0.29 um each side of a gate finger (one licon row); pd includes the gate edge (permod 1).
+* recsar_bootsw: constant-VGS bootstrapped sampling switch
 .subckt recsar_bootsw VIN VOUT SAMP PD VDDAI VSSA
 
 * --- PD isolation and SAMP gating (VDDAI domain) -------------------------------------------

@@ -11,6 +11,28 @@ Benches `.include` the top level and the logic's gate-level netlist; signoff lis
 DOUT and its encoder come with the encoder: until then the benches compute the code from RAW with the
 design weights (benches/codes.py).
 
+## recsar_bootsw: bootstrapped sampling switch (on VDDAI, always on)
+
+One a side, VIN to the DAC's top plate. The switch MS is an NMOS whose gate G is lifted by a
+bootstrap capacitor CB (0.40 pF MIM, precharged to VDDAI) so that its VGS stays about 0.93 VDDAI over
+the whole input range. Track while SAMP is high and PD low: CB sits between VIN (its bottom B, through
+MNB) and G (its top T, through MPG). SAMP low or PD high: G at VSSA, B at VSSA, T at VDDAI (CB
+recharged). SAMP enters only a NAND whose NMOS stack PD cuts off, so a mid-rail or floating SAMP in
+power-down draws nothing. SB rising (SAMP falling) is the sampling instant; B is grounded only from
+the delayed phase SBD, after G has fallen, so that MNB and the pull-down never short the source.
+T and G reach VIN + about 0.93 VDDAI; every device's static VGS and VDS stays within VDDAI (MS's gate
+sees VIN + VDDAI over an inverted channel; MNG1 cascodes the gate pull-down MNG2). Transients at
+ff_hot with VIN = 1.5 V: VDS(MNG1) peaks at 2.21 V for about 50 ps as G falls, and VSD(MPG) at 2.02 V
+at the start of track. Every PMOS is pfet_01v8_hvt at L >= 0.25 um (the cell never powers down).
+Diffusions are 0.29 um each side of a gate finger (one licon row); pd includes the gate edge.
+
+Linearity. The old hand decks give Ron 98.7 ohm at VIN = 0 rising to 126.0 ohm at 1.5 V at ss_cold
+(the body effect on MS; benches/blocks/bootsw_tb_ss_cold.sp, commit 03fa479). The sampled
+distortion is judged by benches/blocks/bootsw_hd3.sp: the pair sampling a 937.5 kHz, -0.5 dBFS sine
+onto the real DAC and comparator. It prints hd3_dbc from the top plates as the first decision sees
+them, and hd3_sw_dbc from the top plates as the switches left them, before the DAC's input units leave
+VIN. The switches are not what limits it: see Design failures, recsar_bootsw (sampled HD3).
+
 ## recsar_comp: double-tail dynamic comparator
 
 CLKC high is evaluate, CLKC low reset (DP/DN precharged, latch nodes LP = LN = 0, no static current).
