@@ -23,11 +23,12 @@ the delayed phase SBD, after G has fallen, so that MNB and the pull-down never s
 T and G reach VIN + about 0.93 VDDAI; every device's static VGS and VDS stays within VDDAI (MS's gate
 sees VIN + VDDAI over an inverted channel; MNG1 cascodes the gate pull-down MNG2). Transients at
 ff_hot with VIN = 1.5 V: VDS(MNG1) peaks at 2.21 V for about 50 ps as G falls, and VSD(MPG) at 2.02 V
-at the start of track. Every PMOS is pfet_01v8_hvt at L >= 0.25 um (the cell never powers down).
-Diffusions are 0.29 um each side of a gate finger (one licon row); pd includes the gate edge.
+at the start of track, both over the 1.98 V rating (open: Design failures, recsar_bootsw). Every PMOS
+is pfet_01v8_hvt at L >= 0.25 um (the cell never powers down). Diffusions are 0.29 um each side of a
+gate finger (one licon row); pd includes the gate edge.
 
-Linearity. The old hand decks give Ron 98.7 ohm at VIN = 0 rising to 126.0 ohm at 1.5 V at ss_cold
-(the body effect on MS; benches/blocks/bootsw_tb_ss_cold.sp, commit 03fa479). The sampled
+Linearity. Ron rises from 89.9 Ohm at VIN = 0.25 V to 106.4 Ohm at 1.5 V at ss_cold, the body effect
+on MS (`signoff sim signoff/recsar.toml bootsw --corner ss_cold`, commit bb3ee81). The sampled
 distortion is judged by benches/blocks/bootsw_hd3.sp: the pair sampling a 937.5 kHz, -0.5 dBFS sine
 onto the real DAC and comparator. It prints hd3_dbc from the top plates as the first decision sees
 them, and hd3_sw_dbc from the top plates as the switches left them, before the DAC's input units leave

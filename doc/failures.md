@@ -19,6 +19,25 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
 - **Cascode over-voltage.** The gate-discharge cascode saw VDS = 2.2 V while tracking at ff_hot.
   Cause: its source node leaked down to VDDAI - VT. Fix: a small PMOS holds that node at VDDAI while
   tracking; 1.39 V steady now. A 50 ps peak of 2.21 V as the gate falls is still there (open).
+- **Sampled HD3 of -51.8 dBc at ss_cold, laid on the switch.** The first HD3 deck held both switches
+  on for 6 us over 1 pF and took the Fourier series of the tracked output: it never sampled, VIN and the
+  top plates carried none of the DAC's load, and it ran at ngspice's default reltol. Run again on commit
+  03fa479 it gave -116 / -130 / -114 dBc (tt / ss_cold / ff_hot). The sampled bench
+  (benches/blocks/bootsw_hd3.sp: the pair on the DAC and the comparator's inputs, SAMP from the logic's
+  and2_1, 32 coherent samples) gives -68.1 / -51.8 / -84.5 dBc (`signoff sim signoff/recsar.toml
+  bootsw_hd3 --corner tt,ss_cold,ff_hot`, commit bb3ee81), and at ss_cold HD5, HD7 and HD9 stand at
+  -54.7, -59.1 and -65.2 dBc: an error confined to part of the range, not a smooth Ron(VIN). Cause: the
+  DAC's input units, not the switch. Their bottom plates reach VIN through transmission gates driven
+  on VREFI (nfet gate at 1.5 V, pfet gate at 0 V); at ss, -40 C neither conducts for VIN of about 0.66 to
+  0.93 V, and at the end of the 150 ns track phase the bottom plates stood up to 131 mV above (A half)
+  and 123 mV below (B half) VIN (the same deck with those nodes read, ss_cold). Their charge reaches the
+  top plate when they return to their reset levels. At tt the same gates are only slow mid-range, and
+  HD3 is in quadrature with the input (a lag). A copy of the extracted DAC whose input-unit nfets took
+  their gate from an ideal 2.5 x SAMPD gave -94.4 / -90.0 / -93.9 dBc, and the switches' own figure
+  (hd3_sw_dbc, read before the input units leave VIN) -107.6 / -99.8 / -105.0 dBc. The switch holds
+  VGS at 1.568 V (VIN = 0.04 V) to 1.532 V (VIN = 1.46 V) at ss_cold. Fix: the bench samples, with the
+  converter's load; the switch is unchanged; the input units' gates are the DAC's to mend (open, on
+  signoff/pending).
 
 ## recsar_comp, recsar_ready, recsar_delay
 
