@@ -39,6 +39,12 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   converter's load; the switch is unchanged; the input units' gates are the DAC's to mend (open, on
   signoff/pending).
 
+- **Short over-voltage peaks at the gate's edges (open).** A check of every device of the pair at
+  ff_hot with VINP = 1.5 V and VINN = 0 (`tran 0.02n`; method=gear gives the same) found terminal
+  pairs above 1.98 V for tens of ps: MPD and MPX at 2.33 V (X and SBD kicked to -0.35 V as G falls),
+  MNG1 at 2.19 V, MND and MNBL at 2.18 V (SBD overshoot at the start of track); MS at most 1.91 V. No
+  row of the specification judges it; not mended yet.
+
 ## recsar_comp, recsar_ready, recsar_delay
 
 - **Timeout one-shot too slow at ss_cold.** The first design (poly resistor, MIM capacitor, long weak PMOS
