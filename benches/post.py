@@ -16,8 +16,8 @@ the design weights (benches/codes.py), fits the least-squares line of code again
             the last one before it (2)
     ramp:   ramp_error_lsb, the conversion ending 2 us after the supplies began to ramp (3) against the
             next (4)
-    wake:   wake_error_lsb (conversion 10 against the settled conversion 18), wake300_error_lsb
-            (conversion 24 against 18); nan where the judged conversion never reached EOC
+    wake:   wake_error_lsb (conversion 9 against the settled conversion 17), wake300_error_lsb
+            (conversion 23 against 17); nan where the judged conversion never reached EOC
 It exits non-zero when a conversion's record is missing, so a broken run is never a pass.
 """
 import os
@@ -44,7 +44,7 @@ def records(text):
 
 
 def wake(found, log):
-    first, settled, stretch = 10, 18, 24
+    first, settled, stretch = 9, 17, 23
     if missing := [j for j in (first, settled, stretch) if {"rawword", "eocok"} - set(found.get(j, {}))]:
         sys.exit(f"post: no record of conversion(s) {missing} in {log}")
     c = codes.weights()

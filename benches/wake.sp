@@ -3,30 +3,31 @@
 *   0 ns         operating point in power-down; PD released 5 ns after the first CLK rising edge
 *   j = 1        a conversion, which leaves EOC, RAW and most CTL bits high (isolation is exercised)
 *   1005 ns      PD rises; CLK keeps running
-*   3500-4500 ns ipd_ua: VDDA and VREF from their sources, averaged (PD high for 2.5 us before it)
-*   4526 ns      PD falls (50%): release 5 ns after the CLK rising edge of j = 9, 495 ns before the
-*                judged sampling edge (j = 10), whose conversion window ends 1 us after release
+*   3010-4010 ns ipd_ua: VDDA and VREF from their sources, averaged (PD high for 2 us before it)
+*   4026 ns      PD falls (50%): release 5 ns after the CLK rising edge of j = 8, 495 ns before the
+*                judged sampling edge (j = 9), whose conversion window ends 1 us after release
 *   (each code is read 10 ns before the next CLK rising edge)
-*   j = 10       first code; j = 18 (eight more conversions) settled code; wake_error_lsb = |first - settled|
-*   9515 ns      PD rises again; 11721 ns PD falls (50%), 300 ns before the sampling edge of j = 24
-*   j = 24       wake300_error_lsb = |code - settled| (the stretch row)
+*   j = 9        first code; j = 17 (eight more conversions) settled code; wake_error_lsb = |first - settled|
+*   9015 ns      PD rises again; 11221 ns PD falls (50%), 300 ns before the sampling edge of j = 23
+*                (PD high 2.2 us)
+*   j = 23       wake300_error_lsb = |code - settled| (the stretch row)
 .param vdd=1.8 vref=1.5 clkdel=0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
-Vpd PD 0 pwl(0 {vdd} 25n {vdd} 27n 0 1004n 0 1006n {vdd} 4525n {vdd} 4527n 0 9514n 0 9516n {vdd}
-+ 11720n {vdd} 11722n 0)
+Vpd PD 0 pwl(0 {vdd} 25n {vdd} 27n 0 1004n 0 1006n {vdd} 4025n {vdd} 4027n 0 9014n 0 9016n {vdd}
++ 11220n {vdd} 11222n 0)
 Bvinp vinp_s 0 V = {vref}/2 + 5.5*{vref}/16
 Bvinn vinn_s 0 V = {vref}/2 - 5.5*{vref}/16
 .control
 set num_threads=1
 save v(clk) v(eoc) v(half) v(word) i(vdda) i(vref)
-tran 1n 12520n 0 0.1n
+tran 1n 12020n 0 0.1n
 let vh = v(half)[0]
 let isup = i(vdda) + i(vref)
-meas tran ipd avg isup from=3500n to=4500n
+meas tran ipd avg isup from=3010n to=4010n
 let ipd_ua = -ipd*1e6
 echo "ipd_ua = $&ipd_ua"
-foreach j 1 10 18 24
+foreach j 1 9 17 23
   let tr = 510e-9 + $j*500e-9
   meas tran wv find v(word) at=$&tr
   meas tran eocv find v(eoc) at=$&tr

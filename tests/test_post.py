@@ -180,6 +180,10 @@ class BrokenLogs(unittest.TestCase):
     def test_wake_settled_without_eoc(self):
         self.fails("wake", "wake_nosettled")
 
+    def test_wake_records_of_other_conversions(self):
+        # conversions 10, 18, 24 in place of 9, 17, 23: the judged records are missing
+        self.fails("wake", "wake_old_order")
+
     def test_ramp_missing_record(self):
         self.fails("ramp", "ramp_missing")
 
