@@ -39,7 +39,7 @@ save v(xdut.ctlp10) v(xdut.ctlp9) v(xdut.ctlp8) v(xdut.ctlp7) v(xdut.ctlp6) v(xd
 save v(xdut.ctlp2) v(xdut.ctlp1) v(xdut.ctlp0) v(xdut.xctl.d11_sw)
 save v(xdut.ctln10) v(xdut.ctln9) v(xdut.ctln8) v(xdut.ctln7) v(xdut.ctln6) v(xdut.ctln5) v(xdut.ctln4) v(xdut.ctln3)
 save v(xdut.ctln2) v(xdut.ctln1) v(xdut.ctln0) v(xdut.xctl.xu_loop.cn_11)
-tran 1n 11520n 0 0.1n
+tran 1n 11520n 0 5n
 let vh = v(half)[0]
 let isup = i(vdda) + i(vref)
 meas tran iavg avg isup from=521n to=8521n

@@ -2,10 +2,12 @@
 * 2 MHz clock (high 150 ns = sampling, 2 ns edges, first rising edge at 20 ns), the macro.
 * Inputs and PD are the including deck's: nodes vinp_s, vinn_s (ideal sources, behind 1 kOhm here) and PD.
 .include ../cells/recsar.spice
-* KLU: a third faster on this circuit. trtol=1, and every deck's transient caps the step at 0.1 ns: the
-* comparator's latch regenerates within tens of ps after nanoseconds of slow integration, and a longer step
-* stepped over it and took the wrong side (doc/failures.md, Benches). The settings pass the numerical
-* check of doc/design_review.rst (the same raw words with reltol / 10 and with CLK 3 ps later).
+* KLU: a third faster on this circuit. trtol=1: the comparator's latch regenerates within tens of ps after
+* nanoseconds of slow integration, and looser truncation-error control moved the result (the default trtol
+* (7) took wrong bits, doc/failures.md, Benches; trtol=3 moved the sampled input by up to 2.7 mV). The
+* step is held near 0.1 ns only while the loop decides (the pacer below); elsewhere the deck's transient
+* allows 5 ns. Checked once at every corner on a four-conversion cut of the dc deck against reltol / 10
+* and CLK 3 ps later (doc/simulation.md, Numerical check).
 .options klu trtol=1
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s VDDA 100
@@ -27,3 +29,16 @@ Bword word 0 V = 2048*u(v(RAW11)-{vdd/2}) + 1024*u(v(RAW10)-{vdd/2}) + 512*u(v(R
 Rword word 0 1meg
 XDUT VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
 + VDDA VREF 0 recsar
+* Step pacer (bench only: it reads CLK, EOC and the loop's enable and loads none of them). Two 1 pF
+* capacitors driven by quadrature sines of 1.6 ns period, switched on by pgate from CLK falling (90%) to
+* EOC rising while the loop is enabled: their truncation error holds every step of the decisions near
+* 0.1 ns (the comparator integrates nanoseconds before its latch regenerates, and 0.13-0.36 ns steps there
+* took a decision against a 2 mV input), while sampling, the idle time after EOC and power-down run on
+* the truncation-error control alone, up to the transient's 5 ns (doc/simulation.md).
+Bpgate pgate 0 V = 0.125*(1+tanh((0.9*{vdd}-v(CLK))/0.02))*(1+tanh(({vdd}/2-v(EOC))/0.05))*
++ (1+tanh((v(xdut.xctl.en)-{vdd}/2)/0.05))
+Rpgate pgate 0 1meg
+Bpace1 pace1 0 V = v(pgate)*sin(2*pi*time/1.6e-9)
+Cpace1 pace1 0 1p
+Bpace2 pace2 0 V = v(pgate)*cos(2*pi*time/1.6e-9)
+Cpace2 pace2 0 1p

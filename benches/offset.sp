@@ -16,7 +16,7 @@ Bvinn vinn_s 0 V = {vref}/2 - (v(kidx) - 7.5)*{vref}/16
 .control
 set num_threads=1
 save v(clk) v(eoc) v(half) v(kidx) v(word)
-tran 1n 2020n 0 0.1n
+tran 1n 2020n 0 5n
 let vh = v(half)[0]
 let j = 1
 while j le 3

@@ -15,7 +15,7 @@ Bvinn vinn_s 0 V = {vref}/2 - 5.5*{vref}/16
 .control
 set num_threads=1
 save v(clk) v(eoc) v(half) v(word)
-tran 1n 3020n 0 0.1n
+tran 1n 3020n 0 5n
 let vh = v(half)[0]
 foreach j 1 2 3 5
   let tr = 510e-9 + $j*500e-9

@@ -33,10 +33,18 @@ Rword word 0 1meg
 XDUT VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
 + VDDA VREF 0 recsar
 .options klu trtol=1
+* the step pacer of benches/fixture.sp (see there)
+Bpgate pgate 0 V = 0.125*(1+tanh((0.9*{vdd}-v(CLK))/0.02))*(1+tanh(({vdd}/2-v(EOC))/0.05))*
++ (1+tanh((v(xdut.xctl.en)-{vdd}/2)/0.05))
+Rpgate pgate 0 1meg
+Bpace1 pace1 0 V = v(pgate)*sin(2*pi*time/1.6e-9)
+Cpace1 pace1 0 1p
+Bpace2 pace2 0 V = v(pgate)*cos(2*pi*time/1.6e-9)
+Cpace2 pace2 0 1p
 .control
 set num_threads=1
 save v(clk) v(eoc) v(half) v(word)
-tran 1n 2520n 0 0.1n
+tran 1n 2520n 0 5n
 let vh = v(half)[0]
 foreach j 3 4
   let tr = 510e-9 + $j*500e-9

@@ -21,7 +21,7 @@ Bvinn vinn_s 0 V = {vref}/2 - 5.5*{vref}/16
 .control
 set num_threads=1
 save v(clk) v(eoc) v(half) v(word) i(vdda) i(vref)
-tran 1n 12020n 0 0.1n
+tran 1n 12020n 0 5n
 let vh = v(half)[0]
 let isup = i(vdda) + i(vref)
 meas tran ipd avg isup from=3010n to=4010n
