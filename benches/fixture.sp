@@ -4,10 +4,10 @@
 .include ../cells/recsar.spice
 * KLU: a third faster on this circuit. trtol=1: the comparator's latch regenerates within tens of ps after
 * nanoseconds of slow integration, and looser truncation-error control moved the result (the default trtol
-* (7) took wrong bits, doc/failures.md, Benches; trtol=3 moved the sampled input by up to 2.7 mV). The
+* (7) took wrong bits: Design failures, Benches; trtol=3 moved the sampled input by up to 2.7 mV). The
 * step is held near 0.1 ns only while the loop decides (the pacer below); elsewhere the deck's transient
 * allows 5 ns. Checked once at every corner on a four-conversion cut of the dc deck against reltol / 10
-* and CLK 3 ps later (doc/simulation.md, Numerical check).
+* and CLK 3 ps later: the same raw words, margins within 20 ps (Simulation settings and cost, Numerical check).
 .options klu trtol=1
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s VDDA 100
@@ -34,7 +34,7 @@ XDUT VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RA
 * EOC rising while the loop is enabled: their truncation error holds every step of the decisions near
 * 0.1 ns (the comparator integrates nanoseconds before its latch regenerates, and 0.13-0.36 ns steps there
 * took a decision against a 2 mV input), while sampling, the idle time after EOC and power-down run on
-* the truncation-error control alone, up to the transient's 5 ns (doc/simulation.md).
+* the truncation-error control alone, up to the transient's 5 ns (Simulation settings and cost).
 Bpgate pgate 0 V = 0.125*(1+tanh((0.9*{vdd}-v(CLK))/0.02))*(1+tanh(({vdd}/2-v(EOC))/0.05))*
 + (1+tanh((v(xdut.xctl.en)-{vdd}/2)/0.05))
 Rpgate pgate 0 1meg
