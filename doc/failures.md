@@ -99,10 +99,18 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   decisions. Cause: the truncation-error control let the step run past the flops' clock-to-output races.
   Fix: benches/fixture.sp sets `.options klu trtol=1` (checked over the first 262 ns at tt against a 0.1 ns
   step: same raw word, edges within 0.3 ns).
-- **Most of a converter run is netlist expansion, not the transient.** 200 ns at tt took 103 s, of which
+- **A 5 ns largest step took a wrong decision.** A four-conversion cut of the dc deck at tt with the step
+  cap raised from 0.1 to 5 ns took decision 10 of its fourth conversion as 1 against about -2 mV on the
+  top plates: the error control chose 0.13-0.36 ns steps while the comparator integrated. trtol = 3 moved
+  the sampled input by up to 2.7 mV and bypass = 1 changed a raw word. Fix: a bench-only step pacer in
+  benches/fixture.sp holds the step near 0.1 ns from CLK falling to EOC, and the rest runs up to 5 ns;
+  its raw words equal the 0.1 ns cap's at every corner (doc/simulation.md, Numerical check).
+- **Most of a converter run was netlist expansion, not the transient (no longer so).** 200 ns at tt took 103 s, of which
   70 s were subcircuit and parameter expansion and 19 s parsing (ngspice `rusage all`): each kit transistor
   is a subcircuit that carries its binned models, about 2,000 of them. It is a fixed cost a run, so the
-  benches convert as many inputs as they need in one run rather than one run an input.
+  benches convert as many inputs as they need in one run rather than one run an input. With the lean
+  loop and signoff's netlists the start now takes about 5 s (doc/simulation.md), and the decisions'
+  time steps are the cost.
 
 ## Whole converter
 
