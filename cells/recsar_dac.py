@@ -145,14 +145,21 @@ XTNP LTP RST VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 
 XTPP LTP RSTB VCM VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XTNN LTN RST VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XTPN LTN RSTB VCM VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-* VCM: two long diode-connected pfets in series from VREFI; equal devices put the middle near VREFI/2.
-* Its accuracy does not matter (both LSB nodes take the same VCM, a common-mode shift only); it only
-* needs to be quiet at the sampling instant and draw little: L = 20 um keeps it to tens of nA.
-XVC1 VCM VCM VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=20
-XVC2 VSSA VSSA VCM VCM sky130_fd_pr__pfet_01v8 w=0.42 l=20
-* VCM decoupling: the two LSB nodes return opposite residues, so the net charge per sample is small;
-* a 10 x 10 um nfet capacitor (about 0.8 pF) holds VCM while both settle.
-XVCD VSSA VCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=10
+* VCM: two equal res_high_po in series from VREFI, so the middle is VREFI/2 at every corner. Each
+* 0.35 x 300 um (about 0.27 MOhm): about 2.7 uA, which the power-down current carries too; with the
+* decoupling below it sets how fast VCM forgets what the supply ramp and the first samples left.
+* The two long pfet diodes they replace carried under 1 nA at ss_cold (VREFI/2 is below their threshold)
+* and left VCM 24-35% low for microseconds after the supplies ramped up (vcm bench).
+XVC1 VREFI VCM VSSA sky130_fd_pr__res_high_po w=0.35 l=300
+XVC2 VCM VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=300
+* VCM decoupling: four equal MiM caps of 11 x 25.6 um (about 0.56 pF each), top plates on VCM, half to
+* VSSA and half to VREFI, so VCM divides VREFI by two as the supply ramps whatever the corner (MOS caps
+* at mid-rail are not equal: a 10 x 5 um nfet gave 0.36 pF and the pfet 0.09-0.18 pF). 2.25 pF in all,
+* about three times the two LSB nodes: the charge they return at each reset moves VCM little.
+XVCA1 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=11 l=25.6
+XVCA2 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=11 l=25.6
+XVCB1 VCM VREFI sky130_fd_pr__cap_mim_m3_1 w=11 l=25.6
+XVCB2 VCM VREFI sky130_fd_pr__cap_mim_m3_1 w=11 l=25.6
 * The wiring of the top plates and the LSB nodes is in the drawn core's extraction (layout/dac.tcl).
 """
 

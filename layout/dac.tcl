@@ -6,6 +6,9 @@
 #
 # Floorplan (y up):   top ring, TOPP bus | P array | P bus region | P drivers | VSSA tap |
 #                     N drivers | N bus region | N array (the P array mirrored in y) | TOPN bus, ring
+# Right of the arrays, past the drivers' last slot: the VCM divider (two res_high_po meanders) above
+# the P drivers, and the VCM decoupling (four MiM caps, half to VSSA, half to VREFI) below the N drivers,
+# joined to VCM, VSSA and VREFI by met3 risers through the driver rows.
 #
 # Array (each side): 40 columns x 13 rows of sites. Columns 0 and 39 and rows 0 and 12 are the ring of
 # dummy units (both plates on VSSA); columns 2..12 and 27..37 hold the MSB weights (top plates on TOP),
@@ -330,7 +333,6 @@ proc slotw {devs nsp} {
         set w [expr {[devw [lindex $d 2]] + 0.27}]
         if {[lindex $d 0] eq "n"} { set wn [expr {$wn + $w}] } else { set wp [expr {$wp + $w}] }
     }
-    foreach d $devs { if {[lindex $d 6] eq "well"} { set wp [expr {$wp + 4.0}] } }
     expr {($wn > $wp ? $wn : $wp) + 0.7 * $nsp + 0.25}
 }
 foreach i {0 1 2 3 4 5 6 7 8 9 10} {
@@ -360,10 +362,6 @@ foreach i {0 1 2 3 4 5 6 7 8 9 10} {
         lappend SL(N) [list $SUPP_N [concat $common {{LTN ltp}}]]
     }
 }
-# last slot: the VCM divider and its decoupling (XVCD as four parallel fingers of w = 2.5, l = 10);
-# XVC2 sits in its own n-well on VCM, beyond the end of the N block's VREFI well
-lappend SL(P) [list {{n 2.5 10 VSSA VCM VSSA} {n 2.5 10 VSSA VCM VSSA} {p 0.42 20 VCM VCM VREFI}} {}]
-lappend SL(N) [list {{n 2.5 10 VSSA VCM VSSA} {n 2.5 10 VSSA VCM VSSA} {p 0.42 20 VSSA VSSA VCM well}} {{VSSA nrail}}]
 set NSLOT [llength $SL(P)]
 set X 2.0
 for {set s 0} {$s < $NSLOT} {incr s} {
@@ -387,32 +385,48 @@ proc ytr {t} { global TR0 TRP; expr {$TR0 + $t * $TRP} }
 # via stack from met1 up to met3 at (x, y): via1, met2 pad, via2
 proc up13 {x y} { rc via1 $x $y 0.26 0.26; rc m2 $x $y 0.32 0.48; rc via2 $x $y 0.28 0.28; rc m3 $x $y 0.4 0.6 }
 
+# ---------------------------------------------------------------- the VCM divider (geometry)
+# XVC1 (VREFI to VCM) and XVC2 (VCM to VSSA): two equal res_high_po of w = 0.35, each a meander of
+# RNL legs, side by side and in the same orientation in the free corner right of the P array, above
+# the rails' end. Legs 0 and KD are dummies (xhrpoly with a contact head at each end, both on one
+# net), so that every leg of either resistor has a neighbour at the same space. Leg k's left edge is
+# at rx(k); every head is at the bottom: XVC1 on legs 1..KV (VREFI at leg 1), XVC2 on legs KV+1..KS
+# (VSSA at leg KS), and legs KV and KV+1 joined as VCM.
+set RW 0.35                 ;# leg width (the 0p35 resistor)
+set RP 0.83                 ;# leg pitch: 0.48 space, as between the kit generator's resistors
+set RNL 6                   ;# legs a resistor
+set RLEG 49.87              ;# leg length, bottom bend to top bend: 300 um a resistor as extracted
+set RHD 2.16                ;# contact head: xpc 0.35 x 2.16 (licon slot 0.19 x 2.0 with li.5 each end)
+set KV $RNL; set KS [expr {2 * $RNL}]; set KD [expr {$KS + 1}]
+set XR0 [expr {$XEND + 1.3}]
+set YRB [expr {$YT + 2.0}]                       ;# bottom of the heads: 1.3 um above the n-well
+set YRH [expr {$YRB + $RHD}]; set YRT [expr {$YRH + $RLEG}]
+proc rx {k} { global XR0 RP; expr {$XR0 + $k * $RP} }
+proc rxc {k} { global RP RW; expr {[rx $k] + ($RP + $RW) / 2.0} }   ;# centre between legs k and k+1
+set XRV [rxc $KV]; set XRS [rxc $KS]        ;# the VCM and VSSA risers
+# VCM decoupling (XVCA1, XVCA2 to VSSA; XVCB1, XVCB2 to VREFI): four MiM caps of CW x CL (capm), top
+# plates on VCM, in two columns in the free corner right of the N array, below the N block: column A
+# (bottom plates on VSSA) under the divider, column B (VREFI) beside it. XC is a plate's left edge,
+# YCT the plates' top (mirrored: y below the N block).
+set CW 11.0; set CL 25.6
+set XC(A) $XR0; set XC(B) [expr {$XR0 + $CW + 0.4 + 1.2}]   ;# 1.2 between plates (met3 to capm 1.34)
+set YCT [expr {-($YT + 2.4)}]
+# the rails reach the VSSA riser and the VREFI straps of column B
+set XEND [expr {$XC(B) + $CW + 0.8}]
+
 # Draw block B (P above the rail, N mirrored below it): devices, pins, tracks. Records the track y of
 # every channel net in TRY(B,net) and the x of every special in SPX(B,net,kind).
 proc draw_block {B} {
     global SL NSLOT SX SXE PINS NY0 PY0 YT NTR TRY SPX FY OY OX XEND
     set OX 0.0; set OY 0.0; set FY [expr {$B eq "P" ? 1 : -1}]
     set PINS($B) {}
-    set wellx {}
     for {set s 0} {$s < $NSLOT} {incr s} {
         lassign [lindex $SL($B) $s] devs sp
         set xn [expr {$SX($s) + 0.2}]; set xp $xn
         foreach d $devs {
-            lassign $d row w l dn g sn flag
+            lassign $d row w l dn g sn
             if {$row eq "n"} { dev $B n $xn $w $l $dn $g $sn; set xn [expr {$xn + [devw $l] + 0.27}] } \
             else {
-                if {$flag eq "well"} {
-                    # own n-well on VCM (the bulk of XVC2), with its tap joined to the source by li
-                    set xp [expr {$xp + 2.2}]
-                    r nwell [expr {$xp - 1.0}] [expr {$PY0 - 0.6}] [expr {$xp + [devw $l] + 1.0}] [expr {$PY0 + $w + 0.5}]
-                    foreach xt [list [expr {$xp - 0.55}] [expr {$xp + [devw $l] + 0.55}]] {
-                        r nsd [expr {$xt - 0.25}] [expr {$PY0}] [expr {$xt + 0.25}] [expr {$PY0 + $w}]
-                        r nsc [expr {$xt - 0.085}] [expr {$PY0 + 0.06}] [expr {$xt + 0.085}] [expr {$PY0 + $w - 0.06}]
-                        r li [expr {$xt - 0.085}] [expr {$PY0 - 0.515}] [expr {$xt + 0.085}] [expr {$PY0 + $w + 0.02}]
-                        lappend PINS($B) [list VCM $xt p [expr {$PY0 - 0.35}]]
-                    }
-                    lappend wellx [list $SX($s) [expr {$xp - 2.2}]]
-                }
                 dev $B p $xp $w $l $dn $g $sn; set xp [expr {$xp + [devw $l] + 0.27}]
             }
         }
@@ -421,11 +435,12 @@ proc draw_block {B} {
             lassign $spec net kind
             set x [expr {$SXE($s) - 0.4 - 0.7 * $k}]
             set SPX($B,$net,$kind) $x
-            if {$kind eq "nrail"} { lappend PINS($B) [list $net $x n 0.1] } \
-            elseif {$kind ne "vrefi" && $kind ne "vssa"} { lappend PINS($B) [list $net $x s 0] }
+            if {$kind ne "vrefi" && $kind ne "vssa"} { lappend PINS($B) [list $net $x s 0] }
             incr k
         }
     }
+    # the VCM divider's riser lands on the P block's VCM track
+    if {$B eq "P"} { lappend PINS(P) [list VCM $::XRV s 0] }
     # tracks: each channel net one met1 track, by the left-edge rule
     foreach p $PINS($B) {
         lassign $p net x
@@ -460,7 +475,6 @@ proc draw_block {B} {
     r psd 0.0 -0.3 $XEND 0.3; r psc 0.3 -0.085 [expr {$XEND - 0.3}] 0.085
     r li 0.2 -0.1 [expr {$XEND - 0.2}] 0.1; r mcon 0.3 -0.085 [expr {$XEND - 0.3}] 0.085; r m1 0.2 -0.15 [expr {$XEND - 0.2}] 0.15
     set xw $XEND
-    foreach w $wellx { set xw [lindex $w 1] }
     r nwell -0.4 [expr {$PY0 - 0.6}] [expr {$xw - 0.2}] [expr {$YT + 0.7}]
     r nsd 0.0 $YT [expr {$xw - 0.6}] [expr {$YT + 0.5}]; r nsc 0.3 [expr {$YT + 0.165}] [expr {$xw - 0.9}] [expr {$YT + 0.335}]
     r li 0.2 [expr {$YT + 0.15}] [expr {$xw - 0.8}] [expr {$YT + 0.35}]; r mcon 0.3 [expr {$YT + 0.165}] [expr {$xw - 0.9}] [expr {$YT + 0.335}]
@@ -527,6 +541,80 @@ foreach key [array names SPX P,*] {
                 } }
     }
 }
+# ---------------------------------------------------------------- the VCM divider (drawing)
+set OX 0.0; set OY 0.0; set FY 1
+if {$XR0 < $XA + [x0 [expr {$NCOL - 1}]] + $PW + 1.0} { puts stderr "VCM divider overlaps the P array"; exit 1 }
+# one resistor: RNL legs from leg k0, bends alternately at the top and the bottom, a head on each end leg
+proc meander {k0} {
+    global RW RNL YRB YRH YRT
+    for {set i 0} {$i < $RNL} {incr i} {
+        set x [rx [expr {$k0 + $i}]]
+        r xhrpoly $x $YRH [expr {$x + $RW}] $YRT
+        if {$i < $RNL - 1} {
+            set x2 [expr {[rx [expr {$k0 + $i + 1}]] + $RW}]
+            if {$i % 2 == 0} { r xhrpoly $x [expr {$YRT - $RW}] $x2 $YRT } \
+            else             { r xhrpoly $x $YRH $x2 [expr {$YRH + $RW}] }
+        }
+    }
+    foreach k [list $k0 [expr {$k0 + $RNL - 1}]] { r xpc [rx $k] $YRB [expr {[rx $k] + $RW}] $YRH }
+}
+# a dummy leg: straight, a head at each end; the top head's li reaches the bottom by a met1 strap
+# over the leg, down to ybot
+proc dummy {k ybot} {
+    global RW RHD YRB YRH YRT
+    set x [rx $k]; set xc [expr {$x + $RW / 2.0}]; set yt [expr {$YRT + $RHD}]
+    r xhrpoly $x $YRH [expr {$x + $RW}] $YRT
+    r xpc $x $YRB [expr {$x + $RW}] $YRH
+    r xpc $x $YRT [expr {$x + $RW}] $yt
+    r li $x $yt [expr {$x + $RW}] [expr {$yt + 0.4}]
+    rc mcon $xc [expr {$yt + 0.2}] 0.17 0.17
+    r m1 [expr {$xc - 0.15}] [expr {$ybot - 0.2}] [expr {$xc + 0.15}] [expr {$yt + 0.4}]
+    rc mcon $xc $ybot 0.17 0.17
+}
+# li, met1 and the via stack up to met3 at (x, y) under a head pair
+proc lm3 {x y} { rc mcon $x $y 0.17 0.17; rc m1 $x $y 0.4 0.38; up13 $x $y }
+meander 1
+meander [expr {$KV + 1}]
+# VREFI: the heads of legs 0 and 1 drop in li onto the P block's VREFI rail
+r li [rx 0] [expr {$YT + 0.15}] [expr {[rx 1] + $RW}] $YRB
+dummy 0 [expr {$YRB - 0.45}]
+# VCM: the heads of legs KV and KV+1, joined in li, up to met3, down to the P block's VCM track and on
+# to the decoupling's top plates (via3 to met4 above column A)
+set yv [expr {$YRB - 0.3}]; set yc [expr {-($YT + 1.0)}]
+r li [rx $KV] [expr {$YRB - 0.5}] [expr {[rx [expr {$KV + 1}]] + $RW}] $YRB
+lm3 $XRV $yv
+r m3 [expr {$XRV - 0.2}] [expr {$yc - 0.2}] [expr {$XRV + 0.2}] $yv
+rc via3 $XRV $yc 0.32 0.32
+r m4 [expr {$XRV - 0.25}] [expr {$YCT - 0.6}] [expr {$XRV + 0.25}] [expr {$yc + 0.25}]
+# VSSA: the heads of legs KS and KD, joined in li and met1, up to met3, down to the VSSA rail and on to
+# the bottom plates of column A
+r li [rx $KS] [expr {$YRB - 0.5}] [expr {[rx $KD] + $RW}] $YRB
+r m1 [rx $KS] [expr {$YRB - 0.5}] [expr {[rx $KD] + $RW}] [expr {$YRB - 0.1}]
+dummy $KD $yv
+lm3 $XRS $yv
+up13 $XRS 0.0
+r m3 [expr {$XRS - 0.2}] [expr {$YCT - 0.1}] [expr {$XRS + 0.2}] $yv
+# the decoupling: per column one met3 bottom plate under two capm of CW x CL, 1.2 apart, each with one
+# MiM contact 0.2 inside it; one met4 sheet a column over the contacts, and a met4 bar between columns
+set yb [expr {$YCT - 0.4 - 2 * $CL - 1.2}]
+foreach c {A B} {
+    set x $XC($c)
+    r m3 $x $yb [expr {$x + $CW + 0.4}] $YCT
+    foreach k {0 1} {
+        set yt [expr {$YCT - 0.2 - $k * ($CL + 1.2)}]
+        r mimcap [expr {$x + 0.2}] [expr {$yt - $CL}] [expr {$x + 0.2 + $CW}] $yt
+        r mimcc [expr {$x + 0.4}] [expr {$yt - $CL + 0.2}] [expr {$x + $CW}] [expr {$yt - 0.2}]
+    }
+    r m4 [expr {$x + 0.395}] [expr {$yb + 0.395}] [expr {$x + $CW + 0.005}] [expr {$YCT - 0.395}]
+}
+r m4 [expr {$XC(A) + $CW}] [expr {$YCT - 6.0}] [expr {$XC(B) + 0.4}] [expr {$YCT - 4.0}]
+# column B's VREFI: two straps from the N block's VREFI rail
+foreach dx {2.0 9.4} {
+    set x [expr {$XC(B) + $dx}]
+    up13 $x [expr {-$RAILY(p)}]
+    r m3 [expr {$x - 0.2}] [expr {$YCT - 0.1}] [expr {$x + 0.2}] [expr {-$RAILY(p)}]
+}
+
 # ports, in the order of the subcircuit
 set PORTS {}
 proc pin {name layer x y} {
