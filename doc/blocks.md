@@ -79,12 +79,21 @@ commit b2bad93 (1 LSB = 2.93 mV):
 | pgate | release to VDDAI within 1 mV for good (ns) | <= 400 | 146 | 148 | 150 |
 | pgate | power-down current into its VDDAI pin (uA) | <= 0.5 | 0.0006 | 0.0004 | 0.095 |
 | pgate | VDDSW droop under a 2 mA, 1 ns pulse (mV) | - | 14.3 | 16.0 | 17.9 |
-| vcm | VCM off VREFI/2 from 1.5 to 4 us after a 1 us ramp from 0 V (%) | <= 1 | 29.5 | 24.0 | 35.0 |
+| vcm | VCM off VREFI/2 from 1.5 to 4 us after a 1 us ramp from 0 V (%; commit 30dd00b, below) | <= 1 | 0.634 | 0.292 | 0.571 |
 
-The vcm row misses: the divider is still the pair of long pfet diodes. A resistor divider with its
-decap split between the rails gave 0.52 / 0.10 / 0.73% on the schematic (`signoff sim
-signoff/recsar.toml vcm --corner tt,ss_cold,ff_hot --schematic`, commit 7c12fa9), and waits for the drawn
-core to change with it (Design failures, section Block benches).
+The vcm row is met on the drawn core's extraction (`signoff sim signoff/recsar.toml vcm --corner
+tt,ss_cold,ff_hot -j 1`, commit 30dd00b; 29.5 / 24.0 / 35.0% with the pfet diodes at commit b2bad93).
+VCM comes from two equal res_high_po of 0.35 x 300 um (meanders of six legs, side by side, a dummy
+leg at each end) and four equal MiM caps of 11 x 25.6 um, top plates on VCM, two to VSSA and two to
+VREFI (2.25 pF): the caps divide VREFI by two while it ramps, the resistors hold the mean. What is
+left comes from the first samples after the ramp: the reset switches tie the LSB nodes to VCM at each
+SAMP, and the charge they bring back from the ramp moves VCM. The divider draws 2.50 / 2.34 / 2.68 uA from VREFI at tt / ss_cold /
+ff_hot (the extracted resistors alone at 1.5 V, an operating point on signoff's models of each
+corner), also in power-down: about 3.1 uA with the 0.39 uA that VDDA and VREF drew there at ff_hot
+before, under the specification's 5 uA (the wake bench was not rerun with it). The drawn core's
+extraction also lists fourteen MiM units with both plates on one LSB node (seven on LTP, seven on
+LTN): the LSB group's spare sites of the placement map, drawn as dummies on the LSB node on purpose,
+which LVS drops as shorted.
 
 After a timeout the one-shot's node is not fully recharged in the loop's shortest reset: the timeout
 that follows a 6.5 ns reset is 1.0 ns shorter at ss_cold than one from a long reset (table above), and

@@ -130,6 +130,24 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
 - **Area over budget.** The first complete core was 33110 um2 (the plan allows 30000), set by a
   218 um driver row. Fix: 0.7 um pitch for the row's vertical lines, 0.27 um device spacing, 12 channel
   tracks (11 used) and a 0.45 um bus pitch: 27929 um2 (200 x 140 um).
+- **VCM still 1.1-1.8% off after the resistor divider was drawn.** With the schematic's mend drawn as it
+  stood (two res_high_po of 0.35 x 400 um, the 10 x 5 um nfet and pfet decaps in a last driver slot),
+  LVS matched and the vcm bench on the extraction gave 1.63 / 1.14 / 1.85% at tt / ss_cold / ff_hot
+  (`signoff sim signoff/recsar.toml vcm --corner tt`, then ss_cold and ff_hot, on the working tree
+  after commit f94f0c1; 0.52 / 0.10 / 0.73% on the schematic). Cause: the MOS decaps are small and
+  unequal at mid-rail (0.36 pF nfet to VSSA, 0.09-0.18 pF pfet to VREFI, an AC deck of the two devices
+  alone at VCM = 0.75 V on signoff's models of each corner), so VCM lagged VREFI/2 through the ramp and
+  each SAMP dipped it by 12-14 mV as the reset switches tied the LSB nodes, still low from the ramp, to
+  it; about 7 fF of wiring from VCM's channel track to SAMPDB, RSTB and RST adds a kick at each edge
+  (1.85% fell to 1.27% at ff_hot with those capacitors taken out of a copy of the deck). Fix: four
+  equal MiM caps of 11 x 25.6 um, top plates on VCM, two to VSSA and two to VREFI (2.25 pF), in place
+  of the MOS decaps, so the ramp divides exactly; and 0.35 x 300 um resistors, since with 2.25 pF the
+  recovery after the ramp sets the figure (in copies of the tt, ss_cold and ff_hot decks on that
+  extraction with its MOS decaps replaced by the four MiM caps, 400 um
+  gave 0.85 / 0.47 / 0.80% and 300 um 0.67 / 0.34 / 0.62%; twice the MiM at 400 um gave 0.70% at
+  ff_hot). Drawn: 0.634 / 0.292 / 0.571% (`signoff sim signoff/recsar.toml vcm --corner
+  tt,ss_cold,ff_hot -j 1`, commit 30dd00b), with `signoff run signoff/dac.toml` passing (weights 0.059 /
+  0.049 / 0.074 LSB, 27857 um2, commit 30dd00b).
 
 ## Measurement code (tests/run_tests.py)
 
