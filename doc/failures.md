@@ -242,7 +242,7 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
   202 before) and back within 1 mV by 146-150 ns (`signoff sim signoff/recsar.toml pgate`, commit b2bad93).
   A second fast pull-down held on until VDDSW reached half-way gave 76.8 ns at ss_cold, for four more
   devices.
-- **VCM 24-35% low for microseconds after a supply ramp (open).** The vcm bench (VDDA and VREF ramped from 0
+- **VCM 24-35% low for microseconds after a supply ramp.** The vcm bench (VDDA and VREF ramped from 0
   V over 1 us, CLK running) gave VCM 29.5 / 24.0 / 35.0% below VREFI/2 at tt / ss_cold / ff_hot, largest
   from 1.5 to 4 us, on the drawn DAC's extraction (`signoff sim signoff/recsar.toml vcm`, commit b2bad93).
   Cause: the divider was two 0.42/20 um pfet diodes; at VREFI/2 = 0.75 V they are near or below threshold
@@ -254,7 +254,8 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
   the pfet divider, and with the schematic and the layout apart the extraction's nets lost their names (VCM
   became a coordinate name), so the vcm bench on the extraction found no VCM node ("not measured", `signoff
   sim signoff/recsar.toml vcm --corner tt` on the tree of commit 95802af with the DAC netlist of commit
-  7c12fa9). The schematic and the core must change together; until then the row misses, on signoff/pending.
+  7c12fa9). The schematic and the core then changed together, with MiM decaps and 300 um resistors: see the
+  recsar_dac layout section (0.634 / 0.292 / 0.571% on the extraction).
 - **Comparator offset sigma 4.19 mV, over the plan's 4 mV (open).** The comp_mm bench (30 draws at tt, both
   outputs loaded as in the converter) gave draws from -8.87 to +7.12 mV (`signoff sim signoff/recsar.toml
   comp_mm --samples 30`, commit b2bad93), where the first comparator offset deck had given 3.46 mV over 40
