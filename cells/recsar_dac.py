@@ -91,9 +91,11 @@ XN3 N2 SAMPDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP1 OUT CTL P1 VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XP2 OUT PDB P1 VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XP3 P1 SAMPD VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-* transmission gate VIN - OUT while sampling: the pfet carries the top of the range, the nfet the bottom
-XTN OUT SAMPD VIN VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTP OUT SAMPDB VIN VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* transmission gate VIN - OUT while sampling: the pfet carries the top of the range, the nfet the bottom.
+* lvt, l = 0.5: VIN at mid-rail with 1.5 V gate drive leaves regular devices below threshold at ss_cold
+* (up to 54 mV left after 150 ns for VIN 0.75-0.89 V); lvt leaves none at ss_cold or ff_hot
+XTN OUT SAMPD VIN VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5
+XTP OUT SAMPDB VIN VREFI sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5
 .ends recsar_dac_drvai
 *
 .subckt recsar_dac_drvbi CTL PD SAMPD SAMPDB VIN OUT VREFI VSSA
@@ -105,8 +107,9 @@ XP3 P2 SAMPD VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XN1 OUT CTLB N1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN2 OUT PD N1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN3 N1 SAMPDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XTN OUT SAMPD VIN VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTP OUT SAMPDB VIN VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* transmission gate VIN - OUT: lvt, l = 0.5, as in recsar_dac_drvai (mid-rail VIN at 1.5 V gate drive)
+XTN OUT SAMPD VIN VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5
+XTP OUT SAMPDB VIN VREFI sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5
 .ends recsar_dac_drvbi
 """
 
@@ -133,18 +136,20 @@ XSD5P SAMPDB SAMPD VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XIPD PDB PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XIPDP PDB PD VREFI VREFI sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 * LSB-node reset: RSTB = NOR(SAMP, PD), RST = NOT RSTB; transmission gates tie LTP and LTN to VCM while
-* RST is high. Minimum devices: 1 fF of junction each on the LSB node (inside the 0.5-unit nominal
-* parasitic), and with VGS = 0.75 V at ss_cold still under 50 kOhm, so 0.42 pF settles in 150 ns.
+* RST is high.
 XRN1 RSTB SAMP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XRN2 RSTB PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XRP1 RN1 SAMP VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XRP2 RSTB PD RN1 VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XRN3 RST RSTB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XRP3 RST RSTB VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XTNP LTP RST VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XTPP LTP RSTB VCM VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XTNN LTN RST VCM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XTPN LTN RSTB VCM VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* lvt, w = 1, l = 0.5: VCM (0.75 V) at 1.5 V gate drive leaves regular devices below threshold at ss_cold
+* (135-220 mV left on 0.42 pF after 150 ns); lvt w 1 leaves 0.04 mV. l = 0.5, not 0.15: off, the LSB node
+* drifts 1.1-1.4 mV in 300 ns at ff_hot (lvt at minimum l, 0.15 n and 0.35 p: 20 mV); junctions as drawn
+XTNP LTP RST VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 pd=2.99 ps=2.99
+XTPP LTP RSTB VCM VREFI sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 pd=2.99 ps=2.99
+XTNN LTN RST VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 pd=2.99 ps=2.99
+XTPN LTN RSTB VCM VREFI sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 pd=2.99 ps=2.99
 * VCM: two long diode-connected pfets in series from VREFI; equal devices put the middle near VREFI/2.
 * Its accuracy does not matter (both LSB nodes take the same VCM, a common-mode shift only); it only
 * needs to be quiet at the sampling instant and draw little: L = 20 um keeps it to tens of nA.

@@ -235,13 +235,15 @@ proc array_side {S} {
 # NY0 up, gate contact above the diffusion), a channel of met1 tracks, pfets (diffusion from PY0 up,
 # gate contact below it) in one n-well, and the VREFI tap rail. Every device is a single finger of the
 # schematic's w and l; its source and drain contacts lie 0.35 um beyond the gate edges. A terminal
-# reaches its track by a vertical li stub (nfets) or met2 stub (pfets), and the rails by li.
+# reaches its track by a vertical li stub (nfets) or met2 stub (pfets), and the rails by li. A device
+# with vt = lvt has its gate painted nfetlvt or pfetlvt, from which Magic writes the LVTN implant (the
+# gate grown by 0.18 um); its neighbours' gates lie 1.26 um away, beyond lvtn.3a and lvtn.3b.
 set NY0 0.65
 set TR0 4.1; set TRP 0.4
 set NWMAX 2.57; set PWMAX 3.43
 proc devw {l} { expr {$l + 0.99} }
 # place one device; append its signal pins to PINS(block): {net x row ypad}
-proc dev {B row x w l d g s} {
+proc dev {B row x w l d g s {vt ""}} {
     global NY0 PY0 PINS RAILY
     set xg [expr {$x + $l / 2.0 + 0.495}]
     set xs [expr {$xg - $l / 2.0 - 0.35}]; set xd [expr {$xg + $l / 2.0 + 0.35}]
@@ -251,11 +253,13 @@ proc dev {B row x w l d g s} {
         r ndiff $x $y0 $x2 $y1
         set yp [expr {$y1 + 0.3}]
         r poly [expr {$xg - $l / 2.0}] [expr {$y0 - 0.13}] [expr {$xg + $l / 2.0}] $yp
+        if {$vt eq "lvt"} { r nfetlvt [expr {$xg - $l / 2.0}] $y0 [expr {$xg + $l / 2.0}] $y1 }
     } else {
         set y0 $PY0; set y1 [expr {$PY0 + $w}]
         r pdiff $x $y0 $x2 $y1
         set yp [expr {$y0 - 0.35}]
         r poly [expr {$xg - $l / 2.0}] $yp [expr {$xg + $l / 2.0}] [expr {$y1 + 0.13}]
+        if {$vt eq "lvt"} { r pfetlvt [expr {$xg - $l / 2.0}] $y0 [expr {$xg + $l / 2.0}] $y1 }
     }
     set hw [expr {$l / 2.0 > 0.135 ? $l / 2.0 : 0.135}]
     r poly [expr {$xg - $hw}] [expr {$yp - 0.165}] [expr {$xg + $hw}] [expr {$yp + 0.165}]
@@ -276,8 +280,8 @@ proc dev {B row x w l d g s} {
     }
 }
 
-# The drivers of cells/recsar_dac.spice, device by device: {row w l d g s} (bulk: VSSA for n, VREFI
-# for p). I is the instance name, which prefixes its inner nets.
+# The drivers of cells/recsar_dac.spice, device by device: {row w l d g s ?flag?} (bulk: VSSA for n,
+# VREFI for p; flag lvt for a low-Vt device). I is the instance name, which prefixes its inner nets.
 proc drva {I ctl out wn wp} {
     list [list n $wn 0.15 $out $ctl ${I}_N1] [list n $wn 0.15 ${I}_N1 PDB VSSA] \
          [list p $wp 0.15 $out $ctl VREFI] [list p $wp 0.15 $out PDB VREFI]
@@ -288,15 +292,15 @@ proc drvb {I ctl out wn wp} {
 }
 proc drvai {I ctl vin out} {
     list [list n 0.42 0.15 $out $ctl ${I}_N1] [list n 0.42 0.15 ${I}_N1 PDB ${I}_N2] [list n 0.42 0.15 ${I}_N2 SAMPDB VSSA] \
-         [list n 0.84 0.15 $out SAMPD $vin] \
+         [list n 0.84 0.5 $out SAMPD $vin lvt] \
          [list p 0.84 0.15 $out $ctl ${I}_P1] [list p 0.84 0.15 $out PDB ${I}_P1] [list p 0.84 0.15 ${I}_P1 SAMPD VREFI] \
-         [list p 0.84 0.15 $out SAMPDB $vin]
+         [list p 0.84 0.5 $out SAMPDB $vin lvt]
 }
 proc drvbi {I ctl vin out} {
     list [list n 0.42 0.15 ${I}_CTLB $ctl VSSA] [list n 0.42 0.15 $out ${I}_CTLB ${I}_N1] [list n 0.42 0.15 $out PD ${I}_N1] \
-         [list n 0.42 0.15 ${I}_N1 SAMPDB VSSA] [list n 0.84 0.15 $out SAMPD $vin] \
+         [list n 0.42 0.15 ${I}_N1 SAMPDB VSSA] [list n 0.84 0.5 $out SAMPD $vin lvt] \
          [list p 0.42 0.15 ${I}_CTLB $ctl VREFI] [list p 0.84 0.15 ${I}_P1 PD ${I}_P2] [list p 0.84 0.15 $out ${I}_CTLB ${I}_P1] \
-         [list p 0.84 0.15 ${I}_P2 SAMPD VREFI] [list p 0.84 0.15 $out SAMPDB $vin]
+         [list p 0.84 0.15 ${I}_P2 SAMPD VREFI] [list p 0.84 0.5 $out SAMPDB $vin lvt]
 }
 # output-stage widths of a half of n units (cells/recsar_dac.py: 3 um / 4 um at 56 units, 0.42 minimum)
 proc sz {n} {
@@ -308,13 +312,13 @@ set UNITS {112 60 32 17 9 5 45 24 13 7 4}
 set SUPP_P {
     {n 0.42 0.15 SD1 SAMP SD1A} {n 0.42 0.15 SD1A PDB VSSA} {n 0.42 1.5 SD2 SD1 VSSA} {n 0.42 0.15 SD3 SD2 VSSA}
     {n 0.42 0.15 SAMPD SD3 VSSA} {n 0.42 0.15 SAMPDB SAMPD VSSA} {n 0.84 0.15 PDB PD VSSA}
-    {n 0.42 0.15 RSTB SAMP VSSA} {n 0.42 0.15 RSTB PD VSSA} {n 0.42 0.15 RST RSTB VSSA} {n 0.42 0.15 LTP RST VCM}
+    {n 0.42 0.15 RSTB SAMP VSSA} {n 0.42 0.15 RSTB PD VSSA} {n 0.42 0.15 RST RSTB VSSA} {n 1 0.5 LTP RST VCM lvt}
     {p 0.42 0.15 SD1 SAMP VREFI} {p 0.42 0.15 SD1 PDB VREFI} {p 0.42 0.15 SD2 SD1 VREFI} {p 0.42 1.5 SD3 SD2 VREFI}
     {p 0.84 0.15 SAMPD SD3 VREFI} {p 0.84 0.15 SAMPDB SAMPD VREFI} {p 1.68 0.15 PDB PD VREFI}
-    {p 0.84 0.15 RN1 SAMP VREFI} {p 0.84 0.15 RSTB PD RN1} {p 0.84 0.15 RST RSTB VREFI} {p 0.42 0.15 LTP RSTB VCM}
+    {p 0.84 0.15 RN1 SAMP VREFI} {p 0.84 0.15 RSTB PD RN1} {p 0.84 0.15 RST RSTB VREFI} {p 1 0.5 LTP RSTB VCM lvt}
 }
 set SUPP_N {
-    {n 0.42 0.15 LTN RST VCM} {p 0.42 0.15 LTN RSTB VCM}
+    {n 1 0.5 LTN RST VCM lvt} {p 1 0.5 LTN RSTB VCM lvt}
 }
 
 # ---------------------------------------------------------------- the driver rows
@@ -399,7 +403,7 @@ proc draw_block {B} {
         set xn [expr {$SX($s) + 0.2}]; set xp $xn
         foreach d $devs {
             lassign $d row w l dn g sn flag
-            if {$row eq "n"} { dev $B n $xn $w $l $dn $g $sn; set xn [expr {$xn + [devw $l] + 0.27}] } \
+            if {$row eq "n"} { dev $B n $xn $w $l $dn $g $sn $flag; set xn [expr {$xn + [devw $l] + 0.27}] } \
             else {
                 if {$flag eq "well"} {
                     # own n-well on VCM (the bulk of XVC2), with its tap joined to the source by li
@@ -413,7 +417,7 @@ proc draw_block {B} {
                     }
                     lappend wellx [list $SX($s) [expr {$xp - 2.2}]]
                 }
-                dev $B p $xp $w $l $dn $g $sn; set xp [expr {$xp + [devw $l] + 0.27}]
+                dev $B p $xp $w $l $dn $g $sn $flag; set xp [expr {$xp + [devw $l] + 0.27}]
             }
         }
         set k 0
