@@ -62,6 +62,24 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   Cause: the reset-switch gate (which is meant to be SAMP OR PD) was copied for a phase that must be
   SAMP AND NOT PD. Fix: SAMPD starts from NAND(SAMP, PDB). Found by reading the netlist before any
   power-down run.
+- **Mid-rail switches below threshold at ss_cold** (found from the dc bench at ss_cold: code error
+  2.759 LSB, limit 2; signoff sim signoff/recsar.toml dc --corner ss_cold, on the schematic, before
+  this change). Cause: two sets of transmission gates pass mid-rail levels with gates driven from
+  VREFI (1.5 V) logic, and at ss_cold (threshold near 0.8-0.9 V with body effect) both devices of each
+  gate sit below threshold for levels around 0.55-0.95 V. The LSB-node reset gates (XTNP, XTPP, XTNN,
+  XTPN; LTP and LTN to VCM, about 0.75 V; regular devices, w 0.42, l 0.15) left 135 to 220 mV on a
+  0.42 pF LSB node after 150 ns of reset at ss_cold and 21 to 42 mV at tt, so each conversion started
+  from the previous conversion's LSB-node voltage. The input-unit gates (XTN, XTP in recsar_dac_drvai
+  and recsar_dac_drvbi; bottom plates to VINP or VINN while SAMPD is high; w 0.84, l 0.15) left up to
+  54 mV on 34 fF after 150 ns for VIN 0.75-0.89 V at ss_cold. Fix: all eight are low-Vt devices
+  (nfet_01v8_lvt, pfet_01v8_lvt): the reset gates w 1, l 0.5, the input-unit gates w 0.84, l 0.5, drawn
+  with the LVTN implant in the core. Cell decks of the reset and input-unit gates (ideal 0.75 V VCM,
+  gates ramped in 1 ns, 150 ns on; VIN through 1 kOhm with 1 pF): reset 0.04 mV left at ss_cold, none
+  at tt and ff_hot; input units none left at ss_cold and ff_hot. Off, a floating 0.42 pF LSB node drifts
+  1.1-1.4 mV in 300 ns at ff_hot with the new reset gates (regular w 0.42, l 0.15: 0.4-0.9 mV; lvt at
+  the shortest lengths, l 0.15 n and 0.35 p: 20 mV, hence l 0.5). The drawn core after the change:
+  28076 um2 (from 27929), and the weight row 0.0523 (tt), 0.0432 (ss_cold) and 0.0659 LSB (ff_hot),
+  from 0.059, 0.049 and 0.074 (signoff run signoff/dac.toml, SIGNOFF PASS, commit bf96640).
 
 ## Benches
 
