@@ -243,8 +243,11 @@ set TR0 4.1; set TRP 0.4
 set NWMAX 2.57; set PWMAX 3.43
 proc devw {l} { expr {$l + 0.99} }
 # place one device; append its signal pins to PINS(block): {net x row ypad}
-proc dev {B row x w l d g s {vt ""}} {
+proc dev {B row x w l d g s} {
     global NY0 PY0 PINS RAILY
+    # vt: the flag of this device's entry in draw_block's list (lvt for a low-Vt device)
+    upvar 1 d entry
+    set vt [lindex $entry 6]
     set xg [expr {$x + $l / 2.0 + 0.495}]
     set xs [expr {$xg - $l / 2.0 - 0.35}]; set xd [expr {$xg + $l / 2.0 + 0.35}]
     set x2 [expr {$x + [devw $l]}]
@@ -403,7 +406,7 @@ proc draw_block {B} {
         set xn [expr {$SX($s) + 0.2}]; set xp $xn
         foreach d $devs {
             lassign $d row w l dn g sn flag
-            if {$row eq "n"} { dev $B n $xn $w $l $dn $g $sn $flag; set xn [expr {$xn + [devw $l] + 0.27}] } \
+            if {$row eq "n"} { dev $B n $xn $w $l $dn $g $sn; set xn [expr {$xn + [devw $l] + 0.27}] } \
             else {
                 if {$flag eq "well"} {
                     # own n-well on VCM (the bulk of XVC2), with its tap joined to the source by li
@@ -417,7 +420,7 @@ proc draw_block {B} {
                     }
                     lappend wellx [list $SX($s) [expr {$xp - 2.2}]]
                 }
-                dev $B p $xp $w $l $dn $g $sn $flag; set xp [expr {$xp + [devw $l] + 0.27}]
+                dev $B p $xp $w $l $dn $g $sn; set xp [expr {$xp + [devw $l] + 0.27}]
             }
         }
         set k 0
