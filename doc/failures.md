@@ -79,7 +79,7 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   1.1-1.4 mV in 300 ns at ff_hot with the new reset gates (regular w 0.42, l 0.15: 0.4-0.9 mV; lvt at
   the shortest lengths, l 0.15 n and 0.35 p: 20 mV, hence l 0.5). The drawn core after the change:
   28076 um2 (from 27929), and the weight row 0.0523 (tt), 0.0432 (ss_cold) and 0.0659 LSB (ff_hot),
-  from 0.059, 0.049 and 0.074 (signoff run signoff/dac.toml, SIGNOFF PASS, commit bf96640).
+  from 0.059, 0.049 and 0.074 (signoff run signoff/dac.toml, SIGNOFF PASS, commit 7f51ef3).
 
 ## Benches
 
