@@ -4,7 +4,7 @@ recsar review table
 One table for every review case of the converter: the plan's design review (R1-R10, "recsar plan:
 design review"), the review of the first cut (C1-C11, same document, second round), the second
 reading of the plan (S1-S3), the review of the lean SAR loop before it was built (L1-L6), and the
-findings of the work order that closes the corners (F1-F16). For each: the failing case, its severity
+findings of the review of the lean loop's first converter runs (F1-F16). For each: the failing case, its severity
 (high: a binding row or the loop can fail; medium: a figure or a check is wrong or missing; low:
 form), the fix or the reason for none, the test or run that covers it, and its state. A figure names
 the run that made it; "dev run" is ``signoff sim signoff/recsar.toml BENCH --corner X`` on the commit
@@ -73,7 +73,7 @@ Table
      - dc's range rows at every corner (``range_err_lsb``, ``overrange_err_lsb``).
      - met in the clean-clone CI run of f0a790e: 0.735 LSB worst, overrange exact. The extracted
        top-plate parasitic is 4.8% of the top plate against the plan's 3%: the range rows carry its
-       effect; no separate row.
+       effect; no separate row. Last figures: the README's results.
    * - R5
      - The LSB sub-array's top node had no DC path.
      - high
@@ -256,14 +256,17 @@ Table
      - high
      - reltol / 10 and CLK shifted by 3 ps on a short deck, raw words and margins compared.
      - doc/simulation.md.
-     - see doc/simulation.md.
+     - done: a four-conversion cut of the dc deck at every corner gave the same raw words with
+       reltol / 10 and with CLK 3 ps later; margins moved up to 19 ps with reltol / 10 (the smallest,
+       m_set, 8 ps) and 5 ps with the clock shift (doc/simulation.md, Numerical check).
    * - F4
      - = C3: the timeout path on transistors.
      - high
      - timeout deck; timeout 23 um resistor (plan note).
      - ``timeout_eoc``, ``timeout_word``, ``timeout_left_ns``.
      - EOC and word met in the CI run of f0a790e; ``timeout_left_ns`` 19.8 ns at ss_cold there
-       (limit 30); mended since: see signoff/pending and the README for the last run.
+       (limit 30); mended (timeout resistor 27 -> 23 um): 37.6 ns at ss_cold and 118.0 at ff_hot
+       (``signoff sim ... timeout``, commit 03fa479).
    * - F5
      - = C4.
      - medium
@@ -276,7 +279,11 @@ Table
      - high
      - lean loop (93 cells, about 700 transistors); integration settings (doc/simulation.md).
      - .ci/run's CPU minutes.
-     - see the README's Simulation cost.
+     - not met: 1.9-2.4 CPU-minutes a conversion (four-conversion cut of the dc deck, commit
+       f97cabd) with a bench-only step pacer that holds the step near 0.1 ns only while the loop
+       decides, 19-24% below the old setting; the sign-off is estimated at about 305 CPU-minutes on
+       CI's machine and dc at ss_cold alone takes about 50 minutes. On signoff/pending
+       (``simulation_cost``); the README gives the last CI run's figures.
    * - F7
      - = C6.
      - high
@@ -324,18 +331,20 @@ Table
      - medium
      - signoff/blocks.toml: one deck a bench, run at the corners, with rows and a planted fault.
      - the block rows.
-     - see signoff/blocks.toml and signoff/pending. The ready block bench found that the settle
-       one-shot was barely recharged after a fast decision (0.2 ns of settle after a 1.5 ns CLKC
-       pulse at ss_cold); mended (doc/failures.md).
+     - done: seven block benches (bootsw, bootsw_hd3, delay, ready, pgate, vcm, comp_mm) with their
+       rows at their corners and a planted timeout-resistor slip. The ready bench shows the settle
+       one-shot's recharge after a fast decision (mended, doc/failures.md); the bootsw_hd3 bench
+       found the DAC's mid-rail gates below threshold at ss_cold (mended with low-Vt devices).
    * - F15
      - Stability of feedback amplifiers and start-up of self-biased blocks not shown.
      - medium
      - no feedback amplifier; the DAC's VCM divider is the one self-biased node.
      - the vcm block bench.
-     - see signoff/blocks.toml.
+     - met after the divider became two poly resistors with MiM decaps split between the rails:
+       0.634 / 0.292 / 0.571% at tt / ss_cold / ff_hot on the extracted core (commit 30dd00b).
    * - F16
      - Source files opened with long summaries.
      - low
      - a title line, sizes' reasons beside devices, the rest in doc/ or the README.
      - reading.
-     - done for cells/ and benches/.
+     - done for cells/, benches/ and the block descriptions (doc/blocks.md).
