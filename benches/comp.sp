@@ -31,17 +31,25 @@ RN sn inn 1G
 CP inp 0 1p
 CN inn 0 1p
 X1 inp inn ck outp outn vsup 0 recsar_comp
-* Loads as in the converter: the ready detector, and the logic's gates that take OUTP and OUTN
-* (the cells and pins of logic/recsar_ctrl.spice, instances X_58_, X_59_, X_62_), their other inputs
-* at the levels of a decision in progress; estimate: 3 fF of wiring on each output.
+* Loads as in the converter (cells/recsar.spice, logic/recsar_ctrl.spice): the ready detector and the
+* logic's nor4b_1 (X_21_, B = OUTP, C = OUTN), nor2_1 (X_56_, B = OUTP), nor3b_1 (X_60_, B = OUTN,
+* C_N = OUTP), a22oi_1 (X_57_, B2 = OUTN, B1 from X_56_), with the logic netlist's 2.5 fF of wiring on
+* each output. The gates' other inputs sit at the levels of a decision in progress: TIMEOUT low, A1 of
+* X_57_ (_12_) high and A2 (tseen) low, as pseen and tseen are cleared while CLKC is low. VALIDB and RDY
+* carry their other pins (and3_1 X_22_, a21oi_1 X_53_) and wiring.
 * The loads have a supply of their own, so that energy_pj is the comparator's alone.
 VDDL vsl 0 {vdd}
 XRD outp outn ck vb rdy vsl 0 recsar_ready
-XL1 vb outp 0 0 vsl vsl l1 sky130_fd_sc_hd__nor2_1
-XL2 outn l1 0 0 0 vsl vsl l2 sky130_fd_sc_hd__a21oi_1
+XL1 0 outp outn rdy 0 0 vsl vsl l1 sky130_fd_sc_hd__nor4b_1
+XL2 vb outp 0 0 vsl vsl l2 sky130_fd_sc_hd__nor2_1
 XL3 vb outn outp 0 0 vsl vsl l3 sky130_fd_sc_hd__nor3b_1
-CWP outp 0 3f
-CWN outn 0 3f
+XL4 vsl 0 l2 outn 0 0 vsl vsl l4 sky130_fd_sc_hd__a22oi_1
+CWP outp 0 2.5f
+CWN outn 0 2.5f
+XV1 vb 0 0 0 0 vsl vsl v1 sky130_fd_sc_hd__and3_1
+XRL1 0 0 rdy 0 0 vsl vsl r1 sky130_fd_sc_hd__a21oi_1
+CWV vb 0 2.5f
+CWR rdy 0 2f
 * noise copy on its own supply, in the integrating phase
 VDD2 vdd2 0 {vdd}
 VCM2 cm2 0 {vref/2}

@@ -4,10 +4,12 @@
 * tail switch: 4/0.15, a switch only (deep triode), so the 0.75 V input common mode keeps the
 * pair on at ss_cold
 XT1 TAIL CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input pair: 6/0.4 (2.4 um2) sets the offset (Pelgrom 3.4 mV um: 3.1 mV from the pair) against the
-* top-plate load of its gates (estimate: 2.4 um2 x 8.3 fF/um2 = 20 fF of gate oxide a side); regular Vt, its A_VT is 0.6x the lvt's
-XM1 DP INP TAIL VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2 DN INN TAIL VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* input pair: 6/0.6 (3.6 um2). Its Vt mismatch reaches the input 1:1 and was 94% of the offset's variance
+* at 6/0.4. Kit sigma 3.356 mV um / sqrt(WL), times 1.10 at L = 0.6 (1.15 at 0.4): 1.98 mV a device,
+* 2.8 mV for the pair (3.6 at 6/0.4). W kept, so the overlap part of the gate load stays: 7.9 fF a side
+* in reset (6.3 at 6/0.4), 26.6 fF decided (18.3). Regular Vt: its A_VT is 0.6x the lvt's
+XM1 DP INP TAIL VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2 DN INN TAIL VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * precharge: 1/0.15 recharges DP/DN (about 45 fF) in well under 1 ns of reset
 XP1 DP CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2 DN CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -22,13 +24,15 @@ XIN CLKB CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * latch tail: 2/0.15, enough current for a 3.3 ns decision at ss_cold
 XT2 TL CLKB VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * cross-coupled pair: 1/0.3; L = 0.3 showed no offset gain over 0.15 (3.02 vs 3.00 mV, 40 draws)
-* and costs some speed (decision still 3.3 ns at ss_cold): a candidate to shorten
+* and costs some speed (decision still 3.3 ns at ss_cold): a candidate to shorten. The PMOS reach the
+* input at 0.041 mV/mV: 0.43 mV a device; the NMOS at 0.0004
 XLP1 LP LN TL VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.3
 XLP2 LN LP TL VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.3
 XLN1 LP LN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.3
 XLN2 LN LP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.3
 * DP/DN-driven reset/transfer devices: 2/0.3; with 1/0.15 the offset sigma was 4.2 mV (20 draws),
-* with 2/0.3 it is 3.5 mV (40 draws): their Vt mismatch adds directly at DP/DN
+* with 2/0.3 it is 3.5 mV (40 draws): their Vt mismatch adds directly at DP/DN, reaching the input
+* at 0.081 mV/mV (the preamp's gain at their trip, about 12): 0.50 mV a device
 XR1 LP DP VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.3
 XR2 LN DN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.3
 * ---- output buffers, one pair a side, identical: the first inverter (0.42/0.15 n, 0.84/0.15 p, about
