@@ -19,6 +19,13 @@ as DP/DN fall. OUTP goes high when INP > INN. Each latch node drives only its ow
 identical on both sides, so the latch sees equal loads whatever the logic and the ready detector hang
 on OUTP and OUTN.
 
+Offset under mismatch: the input pair's threshold mismatch reaches the input 1:1; the DP/DN-driven
+devices' reaches it divided by the first stage's gain at their trip (about 12), the latch PMOS' at
+0.041 mV/mV, and every other device's at under 0.005 mV/mV (a threshold shift on one device at a time,
+tt). With the kit's mismatch model the expected sigma is 2.96 mV, 2.80 of it from the pair; 3.31 mV over
+the offset row's 30 draws (`signoff sim signoff/recsar.toml comp_mm --samples 30`, commit 49f93fc). The
+pair's area is what the offset costs at the top plates: 7.9 fF a side in reset, 26.6 fF decided (.ac into one input, the other held, tt).
+
 ## recsar_ready: decision flag and settle one-shot (on VDDSW)
 
 VALIDB (active low) falls only once OUTP and OUTN have split, one a threshold above the other, never

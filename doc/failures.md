@@ -36,6 +36,35 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
 - **Comparator offset over budget.** Offset sigma was 4.2 mV over 20 draws. Cause: the Vt mismatch of the
   small devices that the first-stage nodes drive adds directly there. Fix: those at 2/0.3 um and the latch
   at L = 0.3 um: 3.46 mV over 40 draws (benches/blocks/comp_offset.sp, tt).
+- **Comparator offset sigma 4.19 mV over the offset row's 30 draws.** The comp_mm bench gave draws from
+  -8.87 to +7.12 mV (`signoff sim signoff/recsar.toml comp_mm --samples 30`, commit f94f0c1). Cause: the
+  input pair. A 10 mV threshold shift on one device at a time (a source in series with its gate, no
+  mismatch, the comp_mm deck's bisection at tt, scratch copies) gave each device's offset per mV of
+  threshold: input pair 1.00, DP/DN-driven devices 0.078, latch PMOS 0.041, every other device below
+  0.005. Times each device's threshold sigma in the kit's mismatch model (3.356 mV um / sqrt(WL) with
+  its length and width factors for nfet_01v8, 5.856 mV um / sqrt(WL) for pfet_01v8): pair 3.63 mV,
+  DP/DN-driven devices 0.69, latch PMOS 0.61, the rest 0.03; 3.74 mV expected, the pair 94% of the
+  variance. The same sums over the threshold shifts that each of the 30 draws gives each device (read
+  from signoff's own decks with an operating point) reproduce every draw within 0.05 mV rms; in these
+  draws the pair alone gives 4.17 mV, 15% above its expectation. Fix: the pair at 6/0.6 um (was 6/0.4):
+  1.98 mV a device (2.57), 2.80 mV for the pair, 2.96 mV expected in all; 3.31 mV over the 30 draws,
+  -6.94 to +5.42 (`signoff sim signoff/recsar.toml comp_mm --samples 30`, commit 49f93fc). Cost (.ac at
+  1 MHz into INP with INN held, tt, scratch deck): gate load a side 6.3 -> 7.9 fF in reset (CLKC low,
+  as while the DAC settles) and 18.3 -> 26.6 fF decided. In the comp bench (`signoff sim
+  signoff/recsar.toml comp --corner tt,ss_cold,ff_hot`, commits f94f0c1 and 49f93fc): decision at
+  ss_cold 2.97 -> 3.34 ns, noise at ff_hot 0.362 -> 0.362 mV, peak kickback 0.036 -> 0.044 mV at
+  ss_cold (0.015 LSB), energy at tt 0.57 -> 0.64 pJ. Other pairs on the same 30 draws (scratch copies
+  of the decks, only the comparator changed): 6/0.55 gave 3.48 mV (7.4 / 24.4 fF), 7/0.5 3.39 mV
+  (8.0 / 26.0 fF), 6.5/0.55 3.33 mV (8.0 / 26.5 fF). Doubling the DP/DN-driven devices (4/0.3) and the
+  latch PMOS (2/0.3) cut the second stage's expected share from 0.92 to 0.60 mV but the 30-draw figure
+  by at most 0.08 mV, for 15-37% more energy a decision and up to 0.6 ns more at ss_cold: not taken.
+- **The comp bench loaded OUTP/OUTN with gates the converter does not have.** benches/comp.sp named the
+  logic's X_58_, X_59_ and X_62_ and hung a nor2_1, an a21oi_1 and a nor3b_1 with 3 fF of wiring on the
+  outputs, where the logic netlist (the same list in commit 57bd27b, where the deck's list came in)
+  loads them with nor4b_1 X_21_, nor2_1 X_56_, a22oi_1 X_57_ and nor3b_1 X_60_ and 2.5 fF each. Fix:
+  comp.sp and comp_offset.sp hang exactly those pins, X_57_'s B1 from X_56_'s output and its A1/A2 at
+  their levels in a decision, with VALIDB's and RDY's other pins (and3_1 X_22_, a21oi_1 X_53_). With the
+  6/0.4 pair the figures moved by at most 0.01 ns and 0.001 mV (scratch copies of the decks).
 - **Bench traps.** 1 MH inductors (for a DC-only bias in .noise) abort the transient: 1 kH is still open at
   noise frequencies. After `save all` a node named vdd shadows a `.csparam vdd` in `meas`. A DC sweep of a
   dynamic node gives its level from leakage: thresholds are checked by transient.
