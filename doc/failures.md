@@ -303,9 +303,10 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
   sim signoff/recsar.toml vcm --corner tt` on the tree of commit 95802af with the DAC netlist of commit
   7c12fa9). The schematic and the core then changed together, with MiM decaps and 300 um resistors: see the
   recsar_dac layout section (0.634 / 0.292 / 0.571% on the extraction).
-- **Comparator offset sigma 4.19 mV, over the plan's 4 mV (open).** The comp_mm bench (30 draws at tt, both
+- **Comparator offset sigma 4.19 mV, over the plan's 4 mV.** The comp_mm bench (30 draws at tt, both
   outputs loaded as in the converter) gave draws from -8.87 to +7.12 mV (`signoff sim signoff/recsar.toml
   comp_mm --samples 30`, commit b2bad93), where the first comparator offset deck had given 3.46 mV over 40
   draws of the kit's own mismatch models. Cause not found yet: the two decks draw mismatch by different
   means and load the outputs differently; the input pair (6/0.4 um) and the DP/DN-driven devices are the
-  first suspects. The converter's offset row (30 draws, within 8 LSB) is the binding one.
+  first suspects. The converter's offset row (30 draws, within 8 LSB) is the binding one. Cause and fix
+  (input pair 6/0.6, 3.31 mV): the recsar_comp section.
