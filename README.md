@@ -24,7 +24,22 @@ header power gate. Twelve raw decisions give ten bits; the redundancy absorbs ea
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Figures from `signoff sim` runs while designing, each named by its commit; the README is brought up to
+the clean-clone CI run of the last commit once that run has ended. Everything is on transistors: the logic
+as the kit's standard cells from their extracted layout, the DAC core from its drawn layout, extracted
+(C only). The block benches' figures are in doc/blocks.md.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| code error, sixteen DC inputs, ss_cold | <= 2 LSB | 2.759 before the DAC's mid-rail gates became low-Vt; after: inputs 4..9 within 0.76 LSB of the same line (a six-conversion cut of the dc deck) | dc, commit 03fa479; cut deck on commit 7ff65f4 |
+| conversion time at ss_cold | <= 320 ns | 215.6 ns | dc, commit 03fa479 |
+| timeout: EOC to the next CLK edge | >= 30 ns | 37.6 (ss_cold), 118.0 (ff_hot) | timeout, commit 03fa479 |
+| offset and first conversion, 2 draws | +-8 LSB; 2 LSB | -0.5, +0.5; 0, 0 | offset --samples 2, commit 4a6e543 |
+| wake-up, power-down current at ff_hot | <= 2 LSB; <= 5 uA | 0 LSB; 0.40 uA (before the VCM divider's 2.5 uA) | wake, commit 4a6e543 |
+| VCM start-up after a supply ramp | <= 1% | 0.634 / 0.292 / 0.571% | vcm, commit 30dd00b |
+| comparator offset sigma, 30 draws | <= 4 mV | 3.31 mV | comp_mm, commit 49f93fc |
+| sampled HD3 of the switch pair at ss_cold | <= -72 dBc | **-71.96 (pending)** | bootsw_hd3, commit 7ff65f4 |
+
 
 ## Use
 
@@ -58,7 +73,7 @@ gives the settings and where the time goes. In short (ngspice 45, one thread a r
   same raw words as a 0.1 ns cap everywhere at every corner, for 19-24% less CPU.
 - One conversion costs 1.9-2.4 CPU-minutes (four-conversion cut of the dc deck, commit f97cabd),
   against the target of 0.75; the target is **not met** and stands on signoff/pending
-  (`simulation_cost`). COST_PLACEHOLDER
+  (`simulation_cost`).
 
 ## Repository
 
