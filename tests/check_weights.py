@@ -35,7 +35,8 @@ for side in "PN":
         got = len(re.findall(rf"(?m)^XC{side}{tag}\d+ .*cap_mim_m3_1 w=1.3 l=1.3$", dac))
         if got != n:
             failures.append(f"side {side} {tag}: {got} units in the DAC, {n} in the package")
-other = set(re.findall(r"cap_mim_m3_1 (w=\S+ l=\S+)", dac)) - {"w=1.3 l=1.3"}
+# every array capacitor is one unit; the VCM decaps (XVC*, off the array) are the only other MiM caps
+other = set(re.findall(r"(?m)^XC\S* .*cap_mim_m3_1 (w=\S+ l=\S+)", dac)) - {"w=1.3 l=1.3"}
 if other:
     failures.append(f"capacitors of other sizes than the unit: {other}")
 
