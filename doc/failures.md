@@ -36,8 +36,11 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   their gate from an ideal 2.5 x SAMPD gave -94.4 / -90.0 / -93.9 dBc, and the switches' own figure
   (hd3_sw_dbc, read before the input units leave VIN) -107.6 / -99.8 / -105.0 dBc. The switch holds
   VGS at 1.568 V (VIN = 0.04 V) to 1.532 V (VIN = 1.46 V) at ss_cold. Fix: the bench samples, with the
-  converter's load; the switch is unchanged; the input units' gates are the DAC's to mend (open, on
-  signoff/pending).
+  converter's load; the switch is unchanged. The DAC's mid-rail gates then became low-Vt (recsar_dac
+  section): -71.96 dBc at ss_cold on the extracted core (`signoff sim signoff/recsar.toml bootsw_hd3
+  --corner ss_cold`, commit 7ff65f4; -82.0 at tt and -90.0 at ff_hot a commit before), where the DAC's
+  schematic gives -84.8 dBc; what the extraction adds is not found yet, so the row stays on
+  signoff/pending (open). Input-unit gates of 3 um gave -88.6 dBc on the schematic (a scratch copy).
 
 - **Short over-voltage peaks at the gate's edges (open).** A check of every device of the pair at
   ff_hot with VINP = 1.5 V and VINN = 0 (`tran 0.02n`; method=gear gives the same) found terminal
