@@ -41,6 +41,34 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   --corner ss_cold`, commit 7ff65f4; -82.0 at tt and -90.0 at ff_hot a commit before), where the DAC's
   schematic gives -84.8 dBc; what the extraction adds is not found yet, so the row stays on
   signoff/pending (open). Input-unit gates of 3 um gave -88.6 dBc on the schematic (a scratch copy).
+  What the extraction adds (ss_cold, commit 76fd566): the wiring capacitance on the input units'
+  bottom plates, from nodes that hold still while VIN moves. Both netlists have the same devices at the
+  same sizes (the extraction adds only dummy MIM units and shorted resistor ends), but the extraction
+  puts 59.1 / 53.5 / 57.4 / 55.0 fF of wiring on BAIP10 / BBIP10 / BAIN10 / BBIN10, where the schematic
+  has none and its transmission gates no junction areas. About 40 fF of it goes to static nodes: the
+  neighbouring bottom-plate buses (BAIP10 to BAP10 13.5 fF and BBP10 13.8 fF; BBIP10 to BBP10 13.4 fF
+  and BAP9 12.4 fF; each input-unit met2 bus runs between two buses of weights 0 and 1 at 0.45 um pitch,
+  across the array from its units to its driver) and VSSA (12.9 / 14.4 fF). The units' own 34 fF
+  (8 x 4.2 fF) do not load the gates, since their other plate is TOP, which follows VIN through the
+  100 Ohm switch; only the static part must be charged through the gates. Their resistance (nfet and
+  pfet lvt 0.84 / 0.5 in parallel, gates at 1.5 V / 0, 1 mV across, dc sweep at ss_cold) is 2.4 kOhm at
+  VIN = 0, 80 kOhm at 0.85 V and 9.2 kOhm at 1.5 V: the bottom plates lag VIN by R x C, about 4 ns at
+  mid-range, and that lag is largest where the sine is steepest. Read at the instant SAMP falls, the
+  bottom plate minus the top plate (ea) spans -16.1 to +12.5 mV on the extracted core (16.4 mV at
+  VIN = 0.89 V, where VIN moves 4.2 mV/ns: 3.9 ns) and -0.53 to +0.46 mV on the schematic; the
+  differential sum of the four has 9.9 mV at the HD3 bin against 0.54 mV. The input units return that
+  error to TOP when they leave VIN. Measured by removing wiring capacitors from a copy of the extracted
+  DAC netlist, one group at a time (signoff's ss_cold deck of this commit, run by hand with ngspice on
+  the edited copy; unedited it gives -71.96): all 161 capacitors on the four bottom plates, -85.8 dBc;
+  only the 8 to VSSA and VREFI, -74.8; only the 88 to other bottom-plate nets, -77.9; only the 65 to
+  the rest (TOP, VIN, SAMPD, inner driver nets), -73.8. Capacitance on TOP, VIN or SAMPD is not the
+  cause. Proposed mends, each on the same copy: (1) schematic, the input-unit gates at the widest single
+  finger of the driver rows (XTN w 2.57, XTP w 3.43, l 0.5, junction areas scaled with w; peak
+  resistance 24 kOhm at w 3): -81.3 dBc, hd3_sw_dbc -77.3; (2) layout, the two input-unit buses of a
+  side beside each other instead of each between two buses of weights 0 and 1 (mirrored by removing
+  BAIP10-BAP10 and BBIP10-BBP10 and their N twins): -75.7 alone, -81.4 with (1); spacing the input-unit
+  buses clear of every other bottom-plate bus (all 88 removed) with (1): -84.1. Not run yet: tt and
+  ff_hot, the SAMPD delay against SAMP with the wider gates' load, and an extraction of a redrawn core.
 
 - **Short over-voltage peaks at the gate's edges (open).** A check of every device of the pair at
   ff_hot with VINP = 1.5 V and VINN = 0 (`tran 0.02n`; method=gear gives the same) found terminal
