@@ -39,7 +39,7 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   converter's load; the switch is unchanged. The DAC's mid-rail gates then became low-Vt (recsar_dac
   section): -71.96 dBc at ss_cold on the extracted core (`signoff sim signoff/recsar.toml bootsw_hd3
   --corner ss_cold`, commit 7ff65f4; -82.0 at tt and -90.0 at ff_hot a commit before), where the DAC's
-  schematic gives -84.8 dBc; what the extraction adds is not found yet, so the row stays on
+  schematic gives -84.8 dBc; what the extraction adds is found below, and the row stays on
   signoff/pending (open). Input-unit gates of 3 um gave -88.6 dBc on the schematic (a scratch copy).
   What the extraction adds (ss_cold, commit 76fd566): the wiring capacitance on the input units'
   bottom plates, from nodes that hold still while VIN moves. Both netlists have the same devices at the
