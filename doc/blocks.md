@@ -143,3 +143,34 @@ The comparator's offset under mismatch (comp_mm, benches/blocks/comp_offset.sp: 
 both outputs loaded as in the converter): sigma 4.19 mV over 30 draws at tt, from -8.87 to +7.12 mV,
 against the plan's 4 mV; 0.006 mV without mismatch (`signoff sim signoff/recsar.toml comp_mm --samples
 30 -j 2` and `--corner tt --samples 0`, commit b2bad93). The 30 draws cost 101 CPU-s.
+
+## Crossings of the specification's ranges
+
+Each block bench was run once, outside CI, at crossings of the supply (1.62 ... 1.98 V), temperature
+(-40 ... 125 C), process and passive corners that the three sign-off corners do not take: fast and hot
+at low supply (`--corner ff_hot --at vdd=1.62`), slow and hot (`--corner ss_cold --at temp=125`), fast
+and cold (`--corner ff_hot --at temp=-40`), and the passives against the transistors (slow transistors
+with low resistors and capacitors at 1.62 V, -40 C; fast transistors with high ones at 1.62 V, 125 C),
+the last two as corners added to a scratch copy of the configuration. `signoff sim signoff/recsar.toml
+bootsw delay ready pgate vcm comp bootsw_hd3`, the tree of commit 76fd566 (the comp and bootsw_hd3
+runs of the first two crossings timed out while CI shared the machine and were rerun alone).
+
+| row | bound | ff 1.62 V 125 C | ss 1.62 V 125 C | ff 1.98 V -40 C | ss, passives low | ff, passives high |
+|---|---|---|---|---|---|---|
+| bootsw Ron (Ohm) | <= 300 | 140.7 | 150.1 | 56.9 | 114.9 | 138.5 |
+| bootsw droop (LSB) | <= 0.1 | 0.028 | 0.018 | 0.013 | 0.011 | 0.018 |
+| sampled HD3 (dBc) | <= -72 | -86.5 | -82.2 | -82.5 | -72.6 | -89.5 |
+| timeout, shortest (ns) | >= 8 | 8.57 | 10.14 | 8.52 | **7.85** | 11.21 |
+| timeout, longest (ns) | <= 12 | 8.78 | 10.80 | 8.63 | 8.63 | 11.48 |
+| settle (ns) | >= 6.5 at ss, >= 4 | 6.66 | 7.96 | 6.61 | **6.30** | 8.67 |
+| VDDSW up (ns) | <= 100 | 85.6 | 90.0 | 75.2 | 83.5 | 85.6 |
+| VCM start-up (%) | <= 1 | 0.54 | 0.66 | 0.49 | 0.50 | 0.68 |
+| comparator noise (mV) | <= 0.45 | 0.390 | 0.368 | 0.218 | 0.214 | 0.390 |
+| comparator decision (ns) | <= 5 | 1.44 | 1.95 | 2.42 | 3.34 | 1.44 |
+
+Every other row of these benches (clears, resets, static and power-down currents, the plateau) holds
+at every crossing; three tiny currents (below 0.0001 uA) read as "not measured" by signoff's unit trap.
+No block stops working. Two one-shots fall short of their own bounds where slow transistors meet fast
+(low) poly resistors: the timeout at 7.85 ns (bound 8; it only has to outlast the comparator's slowest
+good decision, 3.3 ns at 1.5 mV there) and the settle at 6.30 ns (bound 6.5 at ss; the DAC's largest
+half settles to 0.1 LSB in about 3 ns at ss_cold). Both are listed on signoff/pending (crossing_ss_passives_low).
