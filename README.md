@@ -24,22 +24,58 @@ header power gate. Twelve raw decisions give ten bits; the redundancy absorbs ea
 
 ## Results
 
-Figures from `signoff sim` runs while designing, each named by its commit; the README is brought up to
-the clean-clone CI run of the last commit once that run has ended. Everything is on transistors: the logic
-as the kit's standard cells from their extracted layout, the DAC core from its drawn layout, extracted
-(C only). The block benches' figures are in doc/blocks.md.
+Every figure below comes from `.ci/run` on a clean clone of commit f3d93b5: `signoff run
+signoff/recsar.toml` ended **SIGNOFF OPEN** (every failing item on signoff/pending) after 3771 s on 8
+cores and 419.0 CPU minutes, and `signoff run signoff/dac.toml` ended SIGNOFF PASS. Later commits change
+documents and signoff/pending only. Everything is on transistors: the logic as the kit's standard
+cells simulated from their extracted layout, the DAC core from its drawn layout, extracted (C only);
+the other own blocks from their hand-written SPICE. Figures are tt / ss_cold / ff_hot unless a corner
+is named.
 
-| row | limit | figure | run |
+| row (specification) | limit | figure | bench |
 |---|---|---|---|
-| code error, sixteen DC inputs, ss_cold | <= 2 LSB | 2.759 before the DAC's mid-rail gates became low-Vt; after: inputs 4..9 within 0.76 LSB of the same line (a six-conversion cut of the dc deck) | dc, commit 03fa479; cut deck on commit 7ff65f4 |
-| conversion time at ss_cold | <= 320 ns | 215.6 ns | dc, commit 03fa479 |
-| timeout: EOC to the next CLK edge | >= 30 ns | 37.6 (ss_cold), 118.0 (ff_hot) | timeout, commit 03fa479 |
-| offset and first conversion, 2 draws | +-8 LSB; 2 LSB | -0.5, +0.5; 0, 0 | offset --samples 2, commit 4a6e543 |
-| wake-up, power-down current at ff_hot | <= 2 LSB; <= 5 uA | 0 LSB; 0.40 uA (before the VCM divider's 2.5 uA) | wake, commit 4a6e543 |
-| VCM start-up after a supply ramp | <= 1% | 0.634 / 0.292 / 0.571% | vcm, commit 30dd00b |
-| comparator offset sigma, 30 draws | <= 4 mV | 3.31 mV | comp_mm, commit 49f93fc |
-| sampled HD3 of the switch pair at ss_cold | <= -72 dBc | **-71.96 (pending)** | bootsw_hd3, commit 7ff65f4 |
+| code error, sixteen DC inputs | <= 2 LSB | 0.579 / 0.437 / 0.463 | dc |
+| offset under mismatch, 30 draws at tt | within +-8 LSB | -1.0 ... +3.0 | offset |
+| conversion time (CLK falling to EOC), ss_cold | <= 320 ns | 217.8 ns | dc |
+| first conversion 1 us after release | <= 2 LSB | 0 / 0 / 0 | wake |
+| active current, VDDA + VREF, 2 MS/s, tt | <= 80 uA | 56.7 uA | dc |
+| power-down current, VDDA + VREF, ff_hot | <= 5 uA | 3.23 uA (2.5-2.7 of it the VCM divider) | wake |
+| SNDR near Nyquist, from the model | >= 58 dB | not built (pending) | - |
+| model against transistors | <= 1 LSB | not built (pending) | - |
+| stretch: first conversion 300 ns after release | <= 2 LSB | 0 / 0 / 0 | wake |
+| stretch: SFDR, from the model | >= 68 dB | not built | - |
 
+| row (project) | limit | figure | bench |
+|---|---|---|---|
+| dc conversions that missed EOC | 0 | 0 / 0 / 0 | dc |
+| +-VREF against the sixteen-point line | <= 2 LSB | 0.174 / 0.171 / 0.0 | dc |
+| +-1.13 VREF: exactly 0 and 1023; vd = 0 after them | 0; <= 2 LSB | 0 / 0 / 0; 0 / 0 / 0 | dc |
+| LSB nodes, lowest / highest | >= 0 V; <= 1.5 V | 0.214 / 0.180 / 0.042; 1.268 / 1.291 / 1.414 V | dc |
+| handshake margins: hold, set, freeze | >= 0.05 ns | 1.605 / 2.91 / 1.132; 0.257 / 0.485 / 0.166; 1.556 / 2.689 / 1.202 | dc |
+| margins: re-arm, reset, sampling | >= 1; >= 0.1; >= 0.1 ns | 7.82 / 9.79 / 7.77; 1.98 / 3.46 / 1.50; 2.60 / 4.76 / 2.03 | dc |
+| CTLP and CTLN of one weight together | <= 0.15 V | 0.012 / 0.009 / 0.015 | dc |
+| every decision timed out: EOC, word 0, time left | EOC; 0; >= 30 ns | yes; 0; 109.3 / 37.5 / 118.0 ns | timeout |
+| PD raised mid-conversion, ss_cold: first conversion; EOC held | <= 2 LSB; 0 | 0; 0 | pdmid |
+| supplies ramped from 0, ss_cold: conversion 2 us later | <= 2 LSB | 0 | ramp |
+| first conversion after release against the third, 30 draws | <= 2 LSB | 0 in every draw | offset |
+| comparator noise (.noise) | <= 0.45 mV | 0.278 / 0.214 / 0.362 | comp |
+| comparator decision at 1.5 mV | <= 5 ns | 2.10 / 3.34 / 1.60 | comp |
+| comparator offset, converter's loads; under mismatch (30 draws) | +-0.5 mV; sigma <= 4 mV | 0.008 at every corner; 3.31 mV | comp, comp_mm |
+| switch pair: Ron; track; droop | <= 300 Ohm; <= 0.25 LSB; <= 0.1 LSB | 102.7 / 106.3 / 119.4; 0.0006 / 0.0005 / 0.017; 0.017 / 0.008 / 0.028 | bootsw |
+| **sampled HD3 of the switch pair on the DAC** | <= -72 dBc | -81.7 / **-71.96** / -88.6 (pending; cause found) | bootsw_hd3 |
+| timeout one-shot | 8 ... 12 ns | 9.28-9.53 / 9.98-11.02 / 9.63-9.71 | delay |
+| settle one-shot after CLKC falls | >= 4 ns, >= 6.5 at ss_cold | 7.24 / 7.97 / 7.45 | ready |
+| VDDSW within 1% after release | <= 100 ns | 79.1 / 83.5 / 80.0 | pgate |
+| VCM after supplies ramped from 0 | <= 1% | 0.58 / 0.67 / 0.55 | vcm |
+| DAC weights, extracted core | <= 0.1 LSB | 0.052 / 0.043 / 0.066 | weights (dac.toml) |
+| DAC core area | <= 30000 um2 | 28004 um2 | dac.toml |
+| logic bench failures | 0 | 0 | logic |
+
+The sixteen codes at tt in the same run: 36, 99, 162, 226, 290, 353, 416, 480, 543, 607, 670, 734, 797,
+861, 924, 987 for vd_0 .. vd_15; fitted offset +0.06 LSB, gain 0.991 code/LSB. Planted faults caught:
+the DAC layout slip (by LVS, dac.toml) and the timeout-resistor slip (by the delay row). Own tests: 73
+passed, 0 failed. The block benches' figures at each corner and at the crossings of the specification's
+ranges are in doc/blocks.md.
 
 ## Use
 
