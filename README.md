@@ -110,6 +110,10 @@ gives the settings and where the time goes. In short (ngspice 45, one thread a r
 - One conversion costs 1.9-2.4 CPU-minutes (four-conversion cut of the dc deck, commit f97cabd),
   against the target of 0.75; the target is **not met** and stands on signoff/pending
   (`simulation_cost`).
+- The whole `signoff run` took 3771 s on 8 cores and 419.0 CPU minutes in the CI run of f3d93b5
+  (targets: 30 minutes and 180 core-minutes, not met): dc at ss_cold is the longest single run (about
+  50 minutes), and the 30 offset draws the largest share. On a 2-core machine the same run would take
+  about 3.5 hours, beyond CI's 120 minutes.
 
 ## Repository
 
