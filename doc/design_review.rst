@@ -265,8 +265,8 @@ Table
      - timeout deck; timeout 23 um resistor (plan note).
      - ``timeout_eoc``, ``timeout_word``, ``timeout_left_ns``.
      - EOC and word met in the CI run of f0a790e; ``timeout_left_ns`` 19.8 ns at ss_cold there
-       (limit 30); mended (timeout resistor 27 -> 23 um): 37.6 ns at ss_cold and 118.0 at ff_hot
-       (``signoff sim ... timeout``, commit 03fa479).
+       (limit 30); mended (timeout resistor 27 -> 23 um): 109.3 / 37.5 / 118.0 ns at tt / ss_cold /
+       ff_hot in the clean-clone CI run of f3d93b5.
    * - F5
      - = C4.
      - medium
@@ -281,8 +281,8 @@ Table
      - .ci/run's CPU minutes.
      - not met: 1.9-2.4 CPU-minutes a conversion (four-conversion cut of the dc deck, commit
        f97cabd) with a bench-only step pacer that holds the step near 0.1 ns only while the loop
-       decides, 19-24% below the old setting; the sign-off is estimated at about 305 CPU-minutes on
-       CI's machine and dc at ss_cold alone takes about 50 minutes. On signoff/pending
+       decides, 19-24% below the old setting; the sign-off took 419.0 CPU-minutes and 3771 s on 8
+       cores in the clean-clone CI run of f3d93b5, dc at ss_cold alone about 50 minutes. On signoff/pending
        (``simulation_cost``); the README gives the last CI run's figures.
    * - F7
      - = C6.
