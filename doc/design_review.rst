@@ -71,7 +71,7 @@ Table
      - high
      - sixteen input units scale the sampled input (S3); top-plate parasitic kept small.
      - dc's range rows at every corner (``range_err_lsb``, ``overrange_err_lsb``).
-     - met in the clean-clone CI run of f0a790e: 0.735 LSB worst, overrange exact. The extracted
+     - met in the clean-clone CI run of f3d93b5: 0.174 LSB worst, overrange exact. The extracted
        top-plate parasitic is 4.8% of the top plate against the plan's 3%: the range rows carry its
        effect; no separate row. Last figures: the README's results.
    * - R5
@@ -91,13 +91,13 @@ Table
      - high
      - PD synchronised by an always-on flop; CLK high resets the loop each period.
      - wake at every corner; logic bench (48 release phases, 30 mid-conversion PD raises).
-     - met (CI run of f0a790e: wake 0 LSB at every corner).
+     - met (CI run of f3d93b5: wake 0 LSB at every corner).
    * - R8
      - VDDSW floated in power-down; crossings not isolated.
      - high
      - pull-down on VDDSW; every crossing isolated in its receiver.
      - wake's ``pd_current_ua`` at ff_hot after a conversion that left outputs high.
-     - met: 0.39 uA (CI run of f0a790e).
+     - met: 3.23 uA, 2.5-2.7 of it the VCM divider (CI run of f3d93b5).
    * - R9
      - CI could not carry the bench budgets.
      - high
@@ -109,19 +109,19 @@ Table
      - high
      - budget 20 ns a decision; timeout shortened (plan note above).
      - dc's ``conv_time_ns`` at ss_cold (vd = 0 included); ``timeout_left_ns``.
-     - conversion time met (209.6 ns, CI run of f0a790e, before the settle fix of F14); see F4.
+     - conversion time met (217.8 ns, CI run of f3d93b5); see F4.
    * - S1
      - LSB nodes of the bridge-split DAC leave the rails near full scale (input near -0.92 VREF).
      - high
      - LSB nodes reset to VCM (about VREFI/2) while SAMP or PD is high.
      - dc's ``lsb_node_low_v`` and ``lsb_node_high_v`` over the conversions inside the range.
-     - met: 0.052..1.428 V (CI run of f0a790e).
+     - met: 0.042..1.414 V (CI run of f3d93b5).
    * - S2
      - CLKC low cleared the settle one-shot that must run while the comparator resets.
      - high
      - settle starts at CLKC falling; the logic re-arms only on RDY, VALIDB high, TIMEOUT low.
      - logic bench; dc margins (``margin_rearm_ns``).
-     - met (margins in the CI run of f0a790e).
+     - met (margins in the CI run of f3d93b5).
    * - S3
      - The last few percent of the input range saturate.
      - high
@@ -135,7 +135,7 @@ Table
      - causes in doc/failures.md (unequal comparator loads, C11; the offset deck's start); the lean
        loop with every handshake measured.
      - dc margins as rows at every corner (``margin_*``); no missed EOC.
-     - met in the CI run of f0a790e (smallest margin 0.169 ns, m_set at ff_hot).
+     - met in the CI run of f3d93b5 (smallest margin 0.166 ns, m_set at ff_hot).
    * - C2
      - A smaller largest step cannot show a race.
      - high
@@ -165,20 +165,19 @@ Table
      - high
      - see S3; ±VREF and ±1.13 VREF judged in dc.
      - ``range_err_lsb``, ``overrange_err_lsb``, ``recovery_lsb``.
-     - met (CI run of f0a790e).
+     - met (CI run of f3d93b5).
    * - C7
      - The first conversion after release was judged only without mismatch.
      - high
      - offset draws start in power-down, +x, -x, +x.
      - ``offset_first_lsb`` in 30 draws.
-     - deck mended after the CI run of f0a790e (its post script refused the inputs there); see the
-       README for the last run.
+     - met: 0 LSB in every draw, offsets -1.0 ... +3.0 LSB (CI run of f3d93b5).
    * - C8
      - The wake bench released PD on a CLK rising edge.
      - medium
      - release 5 ns after the edge.
      - wake at every corner.
-     - met (CI run of f0a790e).
+     - met (CI run of f3d93b5).
    * - C9
      - Model agreement needed a second dc run at each corner.
      - medium
@@ -204,13 +203,13 @@ Table
      - high
      - TKP and TKN are gated by not-NEWD: the first set latch closes both.
      - logic bench; dc's ``ctl_both_v``.
-     - met: 13 mV (CI run of f0a790e).
+     - met: 15 mV (CI run of f3d93b5).
    * - L2
      - Lean loop: the next decision's E latch could open while a take is still in flight.
      - high
      - E latches frozen by CLKC or its delayed copy (FREEZE).
      - dc's ``margin_freeze_ns`` and ``margin_hold_ns``.
-     - met (CI run of f0a790e).
+     - met (CI run of f3d93b5).
    * - L3
      - Lean loop: a P verdict and the timeout can arrive together.
      - medium
@@ -223,14 +222,14 @@ Table
      - high
      - the CLKC latch is reset by NEWD only once RDY has fallen.
      - dc's ``margin_rearm_ns``; the ready block bench.
-     - met (CI run of f0a790e). The one-shot's own recharge was short after a fast decision: F14.
+     - met (CI run of f3d93b5). The one-shot's own recharge was short after a fast decision: F14.
    * - L5
      - Lean loop: the first take could come before every latch left reset, or before the switches
        opened.
      - high
      - the CLKC latch leaves reset one delay buffer after the buffered loop reset.
      - ``margin_reset_ns``, ``margin_sampling_ns``.
-     - met (CI run of f0a790e).
+     - met (CI run of f3d93b5).
    * - L6
      - Lean loop: the loop reset and CLKC each drive tens of gates from one cell.
      - medium
@@ -250,7 +249,7 @@ Table
      - high
      - see C1.
      - margins in dc at every corner.
-     - met in the CI run of f0a790e.
+     - met in the CI run of f3d93b5.
    * - F3
      - = C2: the numerical check, once at every corner.
      - high
