@@ -2,7 +2,8 @@ recsar review table
 ===================
 
 One table for every review case of the converter: the plan's design review (R1-R10, "recsar plan:
-design review"), the review of the first cut (C1-C11, same document, second round), the second
+design review"), the review of the first converter (C1-C11, same document, section "Review of the first cut (second
+round)"), the second
 reading of the plan (S1-S3), the review of the lean SAR loop before it was built (L1-L6), and the
 findings of the review of the lean loop's first converter runs (F1-F16). For each: the failing case, its severity
 (high: a binding row or the loop can fail; medium: a figure or a check is wrong or missing; low:
@@ -155,7 +156,7 @@ Table
      - the configuration; dc margins.
      - done (signoff/recsar.toml; logic/gates2spice.py).
    * - C5
-     - CI cannot carry the specification at the first cut's cost.
+     - CI cannot carry the specification at the first converter's cost.
      - high
      - lean loop; integration settings chosen by the numerical check.
      - .ci/run's CPU minutes.

@@ -112,8 +112,8 @@ gives the settings and where the time goes. In short (ngspice 45, one thread a r
   (`simulation_cost`).
 - The whole `signoff run` took 3771 s on 8 cores and 419.0 CPU minutes in the CI run of f3d93b5
   (targets: 30 minutes and 180 core-minutes, not met): dc at ss_cold is the longest single run (about
-  50 minutes), and the 30 offset draws the largest share. On a 2-core machine the same run would take
-  about 3.5 hours, beyond CI's 120 minutes.
+  50 minutes), and the 30 offset draws the largest share. On a 2-core machine those 419 CPU minutes
+  alone would need about 3.5 hours (419 / 2 / 60), beyond CI's 120 minutes.
 
 ## Repository
 

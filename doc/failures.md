@@ -214,6 +214,14 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   periods of the sixteen DC inputs. Found by reading the deck against the measurement conditions. Fix: the
   window ends with conversion 16 (8520 ns); the transient itself is unchanged.
 
+- **One-shots short where slow transistors meet fast poly (open).** Run once outside CI at ss transistors
+  with low resistors and capacitors (1.62 V, -40 C, a corner added to a scratch copy of the
+  configuration; tree of commit 76fd566), the timeout one-shot gave 7.85 ns (its row's bound 8) and the
+  settle one-shot 6.30 ns (6.5 at ss). Cause: each delay is R0 (res_high_po) against an nfet gate
+  capacitor, so low poly shortens it while the slow detector does not make up for it. Both still work
+  (the timeout outlasts the comparator's 3.3 ns slowest good decision there). Fix: not yet; on
+  signoff/pending (crossing_ss_passives_low), figures in doc/blocks.md, Crossings.
+
 ## recsar_dac layout
 
 Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) unless named.
