@@ -13,7 +13,8 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
 - **Turn-off kick into VIN.** The sampled transfer bowed by 0.74 LSB (static HD3 -59 dBc) at ff_hot.
   Cause: the falling gate kicks the bootstrap nodes and, through the bottom-to-VIN device, VIN, which
   is only about 20 fF behind 1 kOhm; VIN went 90 mV below ground. Fix: 1 pF MIM on VIN, smaller
-  bottom-to-VIN and gate-path devices; 0.06 LSB and -81 dBc now (benches/blocks/bootsw_xfer_ff_hot.sp).
+  bottom-to-VIN and gate-path devices; 0.06 LSB and -81 dBc then, on a static-transfer deck at ff_hot that
+  the bootsw_hd3 block bench (the switch pair in the converter's load) has since replaced.
 - **Simulation abort at ss.** Cause: the pfet_01v8_hvt bin at W = 0.42, L = 0.5 um fails the BSIM4
   parameter check at ss (negative Dsub and Pclm), which is fatal in ngspice. Fix: L = 1 um there.
 - **Cascode over-voltage.** The gate-discharge cascode saw VDS = 2.2 V while tracking at ff_hot.
@@ -128,7 +129,8 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
 ## recsar_ctrl (logic)
 
 - **All decisions 1 in the gate-level check at `tran 0.2n`.** Cause: at that step the copy flop sampled the
-  decision flop before it had switched. Fix: the check decks run at 0.05 ns (logic/check/).
+  decision flop before it had switched. Fix: the check decks ran at 0.05 ns; they were retired when the
+  converter benches took the logic on transistors with the step pacer (Simulation settings and cost).
 - **Too little copy margin at tt (0.2 ns).** Cause: the decision flops' clock is slow (one gate drives twelve
   loads) and the first delay chain was short. Fix: a chain of about 1.0 ns at tt.
 - **ngspice stops at ss on dlygate4sd3.** A kit model bin (pfet_01v8_hvt w 0.42 / l 0.5) fails the BSIM4
