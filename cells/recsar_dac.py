@@ -83,7 +83,7 @@ XN2 OUT PD VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15
 *
 * Input-unit drivers: as drva/drvb, with the output stage opened (series devices off) while SAMPD is
 * high, and a transmission gate from VIN to the bottom plates then. 8 units = 34 fF: minimum devices
-* give a few kOhm, tau < 0.2 ns, both for tracking VIN and for the return to the reset level.
+* in the output stage give a few kOhm, tau < 0.2 ns, for the return to the reset level.
 .subckt recsar_dac_drvai CTL PDB SAMPD SAMPDB VIN OUT VREFI VSSA
 XN1 OUT CTL N1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN2 N1 PDB N2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -93,9 +93,12 @@ XP2 OUT PDB P1 VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XP3 P1 SAMPD VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * transmission gate VIN - OUT while sampling: the pfet carries the top of the range, the nfet the bottom.
 * lvt, l = 0.5: VIN at mid-rail with 1.5 V gate drive leaves regular devices below threshold at ss_cold
-* (up to 54 mV left after 150 ns for VIN 0.75-0.89 V); lvt leaves none at ss_cold or ff_hot
-XTN OUT SAMPD VIN VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5
-XTP OUT SAMPDB VIN VREFI sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5
+* (up to 54 mV left after 150 ns for VIN 0.75-0.89 V); lvt leaves none at ss_cold or ff_hot.
+* w = 2.57 / 3.43 (the row's largest): the plate and its wiring (34 + about 40 fF) track VIN through a
+* TG whose resistance varies with VIN; at w = 0.84 (up to 80 kOhm mid-range at ss_cold) that lag was
+* the sampled HD3 (-72 dBc at ss_cold); three times wider brings the lag's HD3 under -80 dBc
+XTN OUT SAMPD VIN VSSA sky130_fd_pr__nfet_01v8_lvt w=2.57 l=0.5
+XTP OUT SAMPDB VIN VREFI sky130_fd_pr__pfet_01v8_lvt w=3.43 l=0.5
 .ends recsar_dac_drvai
 *
 .subckt recsar_dac_drvbi CTL PD SAMPD SAMPDB VIN OUT VREFI VSSA
@@ -107,9 +110,9 @@ XP3 P2 SAMPD VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XN1 OUT CTLB N1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN2 OUT PD N1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN3 N1 SAMPDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* transmission gate VIN - OUT: lvt, l = 0.5, as in recsar_dac_drvai (mid-rail VIN at 1.5 V gate drive)
-XTN OUT SAMPD VIN VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5
-XTP OUT SAMPDB VIN VREFI sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5
+* transmission gate VIN - OUT: lvt, l = 0.5, sized as in recsar_dac_drvai
+XTN OUT SAMPD VIN VSSA sky130_fd_pr__nfet_01v8_lvt w=2.57 l=0.5
+XTP OUT SAMPDB VIN VREFI sky130_fd_pr__pfet_01v8_lvt w=3.43 l=0.5
 .ends recsar_dac_drvbi
 """
 

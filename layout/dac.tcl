@@ -298,15 +298,15 @@ proc drvb {I ctl out wn wp} {
 }
 proc drvai {I ctl vin out} {
     list [list n 0.42 0.15 $out $ctl ${I}_N1] [list n 0.42 0.15 ${I}_N1 PDB ${I}_N2] [list n 0.42 0.15 ${I}_N2 SAMPDB VSSA] \
-         [list n 0.84 0.5 $out SAMPD $vin lvt] \
+         [list n 2.57 0.5 $out SAMPD $vin lvt] \
          [list p 0.84 0.15 $out $ctl ${I}_P1] [list p 0.84 0.15 $out PDB ${I}_P1] [list p 0.84 0.15 ${I}_P1 SAMPD VREFI] \
-         [list p 0.84 0.5 $out SAMPDB $vin lvt]
+         [list p 3.43 0.5 $out SAMPDB $vin lvt]
 }
 proc drvbi {I ctl vin out} {
     list [list n 0.42 0.15 ${I}_CTLB $ctl VSSA] [list n 0.42 0.15 $out ${I}_CTLB ${I}_N1] [list n 0.42 0.15 $out PD ${I}_N1] \
-         [list n 0.42 0.15 ${I}_N1 SAMPDB VSSA] [list n 0.84 0.5 $out SAMPD $vin lvt] \
+         [list n 0.42 0.15 ${I}_N1 SAMPDB VSSA] [list n 2.57 0.5 $out SAMPD $vin lvt] \
          [list p 0.42 0.15 ${I}_CTLB $ctl VREFI] [list p 0.84 0.15 ${I}_P1 PD ${I}_P2] [list p 0.84 0.15 $out ${I}_CTLB ${I}_P1] \
-         [list p 0.84 0.15 ${I}_P2 SAMPD VREFI] [list p 0.84 0.5 $out SAMPDB $vin lvt]
+         [list p 0.84 0.15 ${I}_P2 SAMPD VREFI] [list p 3.43 0.5 $out SAMPDB $vin lvt]
 }
 # output-stage widths of a half of n units (cells/recsar_dac.py: 3 um / 4 um at 56 units, 0.42 minimum)
 proc sz {n} {
