@@ -40,8 +40,7 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   converter's load; the switch is unchanged. The DAC's mid-rail gates then became low-Vt (recsar_dac
   section): -71.96 dBc at ss_cold on the extracted core (`signoff sim signoff/recsar.toml bootsw_hd3
   --corner ss_cold`, commit 7ff65f4; -82.0 at tt and -90.0 at ff_hot a commit before), where the DAC's
-  schematic gives -84.8 dBc; what the extraction adds is found below, and the row stays on
-  signoff/pending (open). Input-unit gates of 3 um gave -88.6 dBc on the schematic (a scratch copy).
+  schematic gives -84.8 dBc; what the extraction adds is found below. Input-unit gates of 3 um gave -88.6 dBc on the schematic (a scratch copy).
   What the extraction adds (ss_cold, commit 76fd566): the wiring capacitance on the input units'
   bottom plates, from nodes that hold still while VIN moves. Both netlists have the same devices at the
   same sizes (the extraction adds only dummy MIM units and shorted resistor ends), but the extraction
@@ -68,8 +67,13 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   resistance 24 kOhm at w 3): -81.3 dBc, hd3_sw_dbc -77.3; (2) layout, the two input-unit buses of a
   side beside each other instead of each between two buses of weights 0 and 1 (mirrored by removing
   BAIP10-BAP10 and BBIP10-BBP10 and their N twins): -75.7 alone, -81.4 with (1); spacing the input-unit
-  buses clear of every other bottom-plate bus (all 88 removed) with (1): -84.1. Not run yet: tt and
-  ff_hot, the SAMPD delay against SAMP with the wider gates' load, and an extraction of a redrawn core.
+  buses clear of every other bottom-plate bus (all 88 removed) with (1): -84.1.
+  Fix (commit b7816d7): mend (1) in the product, schematic and layout (the devices fill the driver
+  row's widest finger slot; the buses keep their order, mend (2) is not taken). The redrawn core is DRC
+  clean and LVS matched, its weights unchanged (0.052 / 0.043 / 0.066 LSB, `make dac-signoff`), and
+  on its extraction the sampled HD3 is -88.7 / -79.0 / -87.2 dBc, hd3_sw_dbc -80.9 / -79.2 / -83.5
+  (tt / ss_cold / ff_hot, `signoff sim signoff/recsar.toml bootsw_hd3 --corner tt,ss_cold,ff_hot`,
+  commit b7816d7).
 
 - **Short over-voltage peaks at the gate's edges (open).** A check of every device of the pair at
   ff_hot with VINP = 1.5 V and VINN = 0 (`tran 0.02n`; method=gear gives the same) found terminal
