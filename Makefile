@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/recsar.toml
 PYTHON ?= python3
 
-.PHONY: typ corners wake comp test
+.PHONY: typ corners wake comp test datasheet
 
 # Sixteen codes, offset and gain at typical, 1.8 V, 27 C.
 typ:
@@ -40,12 +40,25 @@ unit-test:
 	$(PYTHON) tests/check_tied.py
 	$(PYTHON) tests/run_tests.py
 
+# The datasheet: doc/datasheet.md and its plots (doc/ds_*.png), written by doc/datasheet.py from the last
+# sign-off run in build/signoff/ (the DAC core's and the macro's); runs them first if they are missing.
+# matplotlib comes with the system Python (Debian python3-matplotlib, which .ci/run installs).
+DS_PYTHON ?= /usr/bin/python3
+datasheet: build/signoff/recsar/report.json build/signoff/recsar_dac/report.json
+	$(DS_PYTHON) doc/datasheet.py
+
+build/signoff/recsar/report.json:
+	$(MAKE) signoff-run
+
+build/signoff/recsar_dac/report.json:
+	$(MAKE) dac-signoff
+
 include logic/logic.mk
 include layout/layout.mk
 
 # What CI runs (.ci/run): the builds that signoff compares or reads, the own tests, the logic bench, the
-# sign-off.
-test: dac-build logic-build dac-gds unit-test logic-test dac-signoff signoff-run
+# sign-off, the datasheet.
+test: dac-build logic-build dac-gds unit-test logic-test dac-signoff signoff-run datasheet
 
 .PHONY: signoff-run dac dac-build unit-test
 signoff-run: dac-build logic-build dac-gds

@@ -6,11 +6,12 @@
 *   3010-4010 ns ipd_ua: VDDA and VREF from their sources, averaged (PD high for 2 us before it)
 *   4026 ns      PD falls (50%): release 5 ns after the CLK rising edge of j = 8, 495 ns before the
 *                judged sampling edge (j = 9), whose conversion window ends 1 us after release
-*   (each code is read 10 ns before the next CLK rising edge)
+*   (each code is read 21 ns before the next CLK rising edge: conversion 1 before PD rises at 1005 ns)
 *   j = 9        first code; j = 17 (eight more conversions) settled code; wake_error_lsb = |first - settled|
 *   9015 ns      PD rises again; 11221 ns PD falls (50%), 300 ns before the sampling edge of j = 23
 *                (PD high 2.2 us)
 *   j = 23       wake300_error_lsb = |code - settled| (the stretch row)
+* Writes wake_wave.txt (CLK, PD, VDDSW, EOC, the supply current) for the datasheet's wake-up plot.
 .param vdd=1.8 vref=1.5 clkdel=0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
@@ -20,15 +21,16 @@ Bvinp vinp_s 0 V = {vref}/2 + 5.5*{vref}/16
 Bvinn vinn_s 0 V = {vref}/2 - 5.5*{vref}/16
 .control
 set num_threads=1
-save v(clk) v(eoc) v(half) v(word) i(vdda) i(vref)
+save v(clk) v(eoc) v(half) v(word) i(vdda) i(vref) v(pd) v(xdut.vddsw)
 tran 1n 12020n 0 5n
 let vh = v(half)[0]
 let isup = i(vdda) + i(vref)
+wrdata wake_wave.txt v(clk) v(pd) v(xdut.vddsw) v(eoc) isup
 meas tran ipd avg isup from=3010n to=4010n
 let ipd_ua = -ipd*1e6
 echo "ipd_ua = $&ipd_ua"
 foreach j 1 9 17 23
-  let tr = 510e-9 + $j*500e-9
+  let tr = 500e-9 + $j*500e-9
   meas tran wv find v(word) at=$&tr
   meas tran eocv find v(eoc) at=$&tr
   let eocok = eocv gt vh

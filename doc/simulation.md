@@ -126,6 +126,30 @@ The timeout bench through signoff (`signoff sim signoff/recsar.toml timeout --co
 f97cabd) took 192 s of wall time at one thread (222 s at 03fa479), with tconv_to_ns 240.76 and
 window_left_ns 109.24 (240.69 and 109.31 at 03fa479).
 
+## Attempts at the cost target
+
+The target (one conversion at most 0.75 CPU-minute at every corner; the sign-off at most 180
+core-minutes and 30 minutes on 8 cores, 210 and 35 with the model and the flow) is not met after
+three recorded attempts, each kept because it passed the comparison above:
+
+1. A leaner loop (Design review, lean loop L1-L6; Design failures, Lean loop): 93 cells, about 700
+   transistors in place of 47 flops; the first cut's 2 to 4 CPU-minutes a conversion became 2.85 at tt
+   with the same settings (run base above).
+2. Integration settings: a largest step of 5 ns with the step pacer in place of a uniform 0.1 ns
+   (runs t1, A and P above): 2.30 CPU-minutes at tt (run Q), 19-24 % less at every corner.
+3. Looser error control: trtol = 3 (run B, 31 % less CPU) and bypass = 1 (run C, 7 % less) each
+   changed codes or raw words against the reference, so neither was taken.
+
+What stands in the way, from the figures above: the rows need about 204 transistor conversions a
+sign-off (dc 3 x 22, offset 30 x 3, wake 3 x 11, the timeout, pdmid and ramp decks about 15, the
+encoder's DOUT deck 2 x 4), and 94 % of a conversion's time steps fall in the decisions, where the
+error control at trtol = 1 sets steps of tens of ps at every logic edge of about 2,000 transistors.
+At the measured 1.9-2.4 CPU-minutes a conversion that is about 390-490 CPU-minutes; the target's
+180 would need about 0.9 CPU-minute a conversion on average, below what the settings that passed the
+numerical check give, and the logic is already the lean loop. The remaining levers lower fidelity
+(fewer conversions than the rows name, the logic off transistors, looser tolerances), which the
+specification rules out. The target stays on signoff/pending with the measured figures.
+
 ## Sign-off estimate
 
 From the per-conversion CPU above, each run counted as its converting periods (power-down and idle
