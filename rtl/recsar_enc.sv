@@ -1,0 +1,154 @@
+// recsar_enc: output encoder, raw decisions to the 10-bit code
+//
+// RAW (the twelve decisions) is registered at EOC rising; the design-weight sum of that register is
+// registered into DOUT at the next CLK rising edge, which ends the conversion window. The adder has
+// the rest of the window (EOC to CLK rising, at least 30 ns at ss_cold) to settle, so DOUT never
+// takes a word that the last decision is still carrying through (plan review R6).
+//
+// Code (the package's comment): code = round(511.5 + sum_i (2 d_i - 1) c_i + (2 d_11 - 1) c_10 / 2),
+// clamped to 0..1023, d_i = RAW[11-i]. Since sum_i c_i + c_10 / 2 = 512, this is
+//     code = floor(2 V),   V = sum_{i<=10} d_i c_i + d_11 c_10 / 2   (V in LSB, 0 <= V <= 512),
+// and with the weights held as integers K_i = round(c_i 2^Q):  code = U >> (Q-1),  U = sum d_i K_i.
+// The package's rounded copy (CODE_Q8, HALF_LAST_Q8) is too coarse for that: at Q = 8 twenty words
+// land exactly on a half, ten of them truly above it and ten below, so no rounding rule gives the
+// exact code. Here Q = 16: the K_i come from the package's unit counts (the design weights), each one
+// rounds to the package's CODE_Q8 / HALF_LAST_Q8 at Q = 8 (checked at elaboration), and the logic
+// bench checks all 4096 raw words against the benches' code computation.
+//
+// Power domains, one submodule each (the hierarchy is kept through synthesis):
+//   recsar_enc_aon  (VDDAI, always on): its own PD synchroniser EN, and the isolation cells
+//                   (lpflow_inputiso0p, X = A & !SLEEP) on DOUT, so DOUT reads 0 in power-down.
+//   recsar_enc_core (VDDSW, gated): both registers and the adder, about all of the encoder's cells,
+//                   held in reset while EN is low.
+// Why: on VDDSW the encoder's cells leak nothing in power-down, where the macro's limit is 5 uA at
+// ff_hot; their state is worth nothing there (DOUT is 0 in power-down), and EN resets them as VDDSW
+// comes back. Only the eleven isolation cells, one inverter and one flop stay on VDDAI.
+// The port is PD, not the control's enable: the encoder is a block of the macro's own pins and leaves
+// recsar_ctrl untouched. Its synchroniser equals the control's (set by the first CLK rising edge after
+// PD is seen low, cleared at once by PD). Should the two ever resolve a release on different CLK
+// edges, the encoder's RAW register is still reset (0) in the window where they differ, and the raw
+// word 0 has the code 0, so DOUT reads 0 in that unjudged window either way.
+
+module recsar_enc
+  import recsar_pkg::*;
+(
+  input  logic            CLK,      // conversion clock: rising edge ends a conversion window
+  input  logic            PD,       // power-down request, asynchronous
+  input  logic            EOC,      // twelve decisions done (from recsar_ctrl, isolated)
+  input  logic [NDEC-1:0] RAW,      // raw decisions, RAW[11-i] = decision i (isolated)
+  output logic [9:0]      DOUT      // code of the last conversion (isolated)
+);
+  logic       en;
+  logic [9:0] dout_sw;
+
+  recsar_enc_aon u_aon (.CLK, .PD, .DOUT_SW(dout_sw), .EN(en), .DOUT);
+
+  recsar_enc_core u_core (.CLK, .EN(en), .EOC, .RAW, .DOUT(dout_sw));
+endmodule
+
+// Always-on part (VDDAI).
+module recsar_enc_aon (
+  input  logic       CLK,
+  input  logic       PD,
+  input  logic [9:0] DOUT_SW,   // from the gated domain: mid-rail while VDDSW is off
+  output logic       EN,        // encoder enabled
+  output logic [9:0] DOUT
+);
+  // PD synchroniser, as the control's: cleared at once by PD, set by the first CLK rising edge
+  // after PD is seen low.
+  always_ff @(posedge CLK or posedge PD)
+    if (PD) EN <= 1'b0;
+    else    EN <= 1'b1;
+
+  logic sleep;
+  assign sleep = ~EN;
+
+  for (genvar k = 0; k < 10; k++) begin : g_iso
+    sky130_fd_sc_hd__lpflow_inputiso0p_1 u_iso_dout (.A(DOUT_SW[k]), .SLEEP(sleep), .X(DOUT[k]));
+  end
+endmodule
+
+// Gated part (VDDSW): RAW register, weighted sum, DOUT register.
+module recsar_enc_core
+  import recsar_pkg::*;
+(
+  input  logic            CLK,
+  input  logic            EN,       // from the always-on synchroniser; low resets both registers
+  input  logic            EOC,
+  input  logic [NDEC-1:0] RAW,
+  output logic [9:0]      DOUT
+);
+  localparam int Q = 16;            // fraction bits of the weights (LSB / 2^Q)
+
+  // c_i in LSB for i = 0..10 (weight i), and c_10 / 2 for i = 11, from the unit counts: an LSB-side
+  // weight of n units acts on TOP as n * BRIDGE / (LSB node's total), and the code weights scale the
+  // sum so that all ones is 1023.5 (the package's comment).
+  function automatic real code_weight(int i);
+    real lsb_node, w [NW], s;
+    lsb_node = real'(TERM_UNITS + BRIDGE_UNITS) + real'(CPL_MILLIUNITS) / 1000.0;
+    for (int k = N_MSB; k < NW; k++) lsb_node += real'(UNITS[k]);
+    s = 0.0;
+    for (int k = 0; k < NW; k++) begin
+      w[k] = (k < N_MSB) ? real'(UNITS[k]) : real'(UNITS[k]) * real'(BRIDGE_UNITS) / lsb_node;
+      s += w[k];
+    end
+    s += w[NW-1] / 2.0;
+    return (i < NW) ? w[i] * 512.0 / s : w[NW-1] * 256.0 / s;
+  endfunction
+
+  // K_i = round(c_i 2^Q), i = 0..11
+  typedef longint kq_t [NDEC];
+  function automatic kq_t weights_q();
+    kq_t k;
+    for (int i = 0; i < NDEC; i++) k[i] = longint'(code_weight(i) * real'(longint'(1) << Q));
+    return k;
+  endfunction
+
+  localparam kq_t K = weights_q();
+
+  function automatic longint weight_sum();
+    longint s = 0;
+    for (int i = 0; i < NDEC; i++) s += K[i];
+    return s;
+  endfunction
+
+  localparam longint SUM_K = weight_sum();
+  localparam int     UW    = $clog2(SUM_K + 1);        // width of the sum
+  localparam longint TOP_Q = longint'(1024) << (Q - 1);   // 2V = 1024, past the last code
+
+  // The weights are the package's: each rounds to CODE_Q8 (HALF_LAST_Q8) at Q = 8.
+  for (genvar i = 0; i < NDEC; i++) begin : g_chk
+    localparam longint K8 = (K[i] + (longint'(1) << (Q - 9))) >> (Q - 8);
+    if (K8 != ((i < NW) ? longint'(CODE_Q8[i]) : longint'(HALF_LAST_Q8))) begin : g_bad
+      $error("recsar_enc: weight %0d differs from recsar_pkg's CODE_Q8", i);
+    end
+  end
+
+  // RAW register, at EOC rising
+  logic [NDEC-1:0] raw_q;
+  always_ff @(posedge EOC or negedge EN)
+    if (!EN) raw_q <= '0;
+    else     raw_q <= RAW;
+
+  // U = sum d_i K_i, d_i = raw_q[11-i]
+  logic [UW-1:0] u;
+  always_comb begin
+    u = '0;
+    for (int i = 0; i < NDEC; i++)
+      if (raw_q[NDEC-1-i]) u = u + UW'(K[i]);
+  end
+
+  // code = floor(2V) = U >> (Q-1), 1023 where all ones reaches 2V = 1024 (only if the rounded
+  // weights can reach it)
+  logic [9:0] code;
+  if (SUM_K >= TOP_Q) begin : g_clamp
+    assign code = (u >= UW'(TOP_Q)) ? 10'd1023 : u[Q+8:Q-1];
+  end else begin : g_noclamp
+    assign code = u[UW-1:Q-1];
+  end
+
+  // DOUT register, at the CLK rising edge that ends the window
+  always_ff @(posedge CLK or negedge EN)
+    if (!EN) DOUT <= '0;
+    else     DOUT <= code;
+endmodule
