@@ -1,36 +1,59 @@
 #!/usr/bin/env python3
-"""gates2spice: Yosys JSON of recsar_ctrl (mapped to sky130_fd_sc_hd) -> SPICE netlist.
+"""gates2spice: Yosys JSON of a logic block (mapped to sky130_fd_sc_hd) -> SPICE netlist.
 
-    python3 logic/gates2spice.py JSON SPICE KITCELLS
+    python3 logic/gates2spice.py JSON SPICE [JSON SPICE ...] KITCELLS
 
-One .subckt per module. Kit cells are instantiated with the pin order of their subcircuits in
+Blocks: recsar_ctrl (the SAR control) and recsar_enc (the output encoder); each JSON holds one,
+written as its own SPICE file. One .subckt per module. Kit cells are instantiated with the pin order of their subcircuits in
 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (no kit definitions are
-copied). Supplies: VPWR/VPB to VDDAI in recsar_ctrl_aon, to VDDSW in recsar_ctrl_loop; VGND/VNB
-to VSSA. Bus bits are written NAMEk (CTLP10 .. CTLP0), MSB first. KITCELLS gets the kit cell
-names used, one a line. Every signal net of a module gets an estimated wire load to VSSA,
-WIRE_FF + PIN_FF for each cell pin on it beyond the first (an estimate for a block of about a hundred
-cells, to stand until the routed netlist's capacitances replace it). Standard library only.
+copied). Supplies: VPWR/VPB to VDDAI in the always-on module (recsar_ctrl_aon, recsar_enc_aon), to VDDSW
+in the gated one (recsar_ctrl_loop, recsar_enc_core); VGND/VNB to VSSA. Bus bits are written
+NAMEk (CTLP10 .. CTLP0), MSB first. KITCELLS gets the kit cell names that the blocks use, one a
+line. Every signal net of a module gets an estimated wire load to VSSA, the block's wire figure +
+PIN_FF for each cell pin on it beyond the first (to stand until the routed netlist's capacitances
+replace it). Standard library only.
 """
 import json
 import os
 import re
 import sys
 
-TOP = "recsar_ctrl"
-# supply of each module: (power net, ground net)
-SUPPLY = {"recsar_ctrl_aon": ("VDDAI", "VSSA"), "recsar_ctrl_loop": ("VDDSW", "VSSA")}
-TOP_PORTS = (["CLK", "PD", "VALIDB", "OUTP", "OUTN", "RDY", "TIMEOUT", "SAMP", "CLKC"]
-             + ["CTLP%d" % k for k in range(10, -1, -1)]
-             + ["CTLN%d" % k for k in range(10, -1, -1)]
-             + ["EOC"] + ["RAW%d" % k for k in range(11, -1, -1)]
-             + ["VDDAI", "VDDSW", "VSSA"])
+# Each block: its supplies by module (power net, ground net), its top's ports in order, the wire
+# load estimate of a net and the header of its file.
+# Wire load: a short route at about 0.15 fF/um plus a stub to each further pin (PIN_FF); about
+# 10 um for recsar_ctrl (about a hundred cells, 40 x 40 um), about 17 um for recsar_enc (about
+# three hundred cells, 70 x 70 um).
+BLOCKS = {
+    "recsar_ctrl": {
+        "supply": {"recsar_ctrl_aon": ("VDDAI", "VSSA"), "recsar_ctrl_loop": ("VDDSW", "VSSA")},
+        "ports": (["CLK", "PD", "VALIDB", "OUTP", "OUTN", "RDY", "TIMEOUT", "SAMP", "CLKC"]
+                  + ["CTLP%d" % k for k in range(10, -1, -1)]
+                  + ["CTLN%d" % k for k in range(10, -1, -1)]
+                  + ["EOC"] + ["RAW%d" % k for k in range(11, -1, -1)]
+                  + ["VDDAI", "VDDSW", "VSSA"]),
+        "wire_ff": 1.5,
+        "header": ["* GENERATED FILE, DO NOT EDIT: written by `make logic` (yosys -c logic/synth.tcl, then "
+                   "python3 logic/gates2spice.py) from rtl/recsar_pkg.sv and rtl/recsar_ctrl.sv.",
+                   "* recsar_ctrl: asynchronous SAR control (gate level, sky130_fd_sc_hd). Needs the kit's",
+                   "* standard-cell subcircuits (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice).",
+                   "* recsar_ctrl_aon on VDDAI (always on), recsar_ctrl_loop on VDDSW (gated), both on VSSA."],
+    },
+    "recsar_enc": {
+        "supply": {"recsar_enc_aon": ("VDDAI", "VSSA"), "recsar_enc_core": ("VDDSW", "VSSA")},
+        "ports": (["CLK", "PD", "EOC"] + ["RAW%d" % k for k in range(11, -1, -1)]
+                  + ["DOUT%d" % k for k in range(9, -1, -1)]
+                  + ["VDDAI", "VDDSW", "VSSA"]),
+        "wire_ff": 2.5,
+        "header": ["* GENERATED FILE, DO NOT EDIT: written by `make logic` (TOP=recsar_enc yosys -c "
+                   "logic/synth.tcl, then python3 logic/gates2spice.py) from rtl/recsar_pkg.sv and "
+                   "rtl/recsar_enc.sv.",
+                   "* recsar_enc: output encoder (gate level, sky130_fd_sc_hd). Needs the kit's",
+                   "* standard-cell subcircuits (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice).",
+                   "* recsar_enc_aon on VDDAI (always on), recsar_enc_core on VDDSW (gated), both on VSSA."],
+    },
+}
 KIT_PREFIX = "sky130_fd_sc_hd__"
-# estimated wire load of a net: a short route in a block of about 40 x 40 um at about 0.15 fF/um,
-# plus a stub to each further pin
-WIRE_FF = 1.5
 PIN_FF = 0.5
-HEADER = ("* GENERATED FILE, DO NOT EDIT: written by `make logic` (yosys -c logic/synth.tcl, then "
-          "python3 logic/gates2spice.py) from rtl/recsar_pkg.sv and rtl/recsar_ctrl.sv.")
 
 
 def die(msg):
@@ -97,25 +120,21 @@ def port_list(mod):
     return out
 
 
-def main():
-    if len(sys.argv) != 4:
-        die("usage: gates2spice.py JSON SPICE KITCELLS")
-    src, dst, kit_out = sys.argv[1:]
-    with open(src) as f:
-        design = json.load(f)["modules"]
-    orders = kit_pin_orders()
-    for m in [TOP] + list(SUPPLY):
+def block_netlist(design, orders, used):
+    """SPICE lines of the one block that the Yosys design holds."""
+    tops = [t for t in BLOCKS if t in design]
+    if len(tops) != 1:
+        die("expected one block of %s, found %s" % (sorted(BLOCKS), tops))
+    top = tops[0]
+    block = BLOCKS[top]
+    supply = block["supply"]
+    wire_ff = block["wire_ff"]
+    for m in supply:
         if m not in design:
-            die("module %s missing from %s" % (m, src))
+            die("module %s missing" % m)
 
-    used = set()
-    lines = [HEADER,
-             "* recsar_ctrl: asynchronous SAR control (gate level, sky130_fd_sc_hd). Needs the kit's",
-             "* standard-cell subcircuits (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice).",
-             "* recsar_ctrl_aon on VDDAI (always on), recsar_ctrl_loop on VDDSW (gated), both on VSSA.",
-             ""]
-
-    for mname, (vdd, vss) in SUPPLY.items():
+    lines = block["header"] + [""]
+    for mname, (vdd, vss) in supply.items():
         mod = design[mname]
         names = bit_names(mod)
         ports = port_list(mod) + [vdd, vss]
@@ -149,39 +168,52 @@ def main():
                     pins[names[bits[0]]] = pins.get(names[bits[0]], 0) + 1
             lines.append("X%s %s %s" % (clean(cname), " ".join(conns), ctype))
         lines.append("* estimate: wire load of each net, %.1f fF + %.1f fF a further pin (until the "
-                     "routed netlist gives real ones)" % (WIRE_FF, PIN_FF))
+                     "routed netlist gives real ones)" % (wire_ff, PIN_FF))
         for net in sorted(pins):
-            lines.append("Cw_%s %s %s %.2ff" % (net, net, vss, WIRE_FF + PIN_FF * (pins[net] - 1)))
+            lines.append("Cw_%s %s %s %.2ff" % (net, net, vss, wire_ff + PIN_FF * (pins[net] - 1)))
         lines.append(".ends %s" % mname)
         lines.append("")
 
     # top level: the two domains
-    top = design[TOP]
-    tnames = bit_names(top)
-    if port_list(top) + ["VDDAI", "VDDSW", "VSSA"] != TOP_PORTS:
-        die("top port list differs from the specified one: %s" % port_list(top))
-    if top["cells"] and any(c["type"] not in SUPPLY for c in top["cells"].values()):
-        die("the top module holds cells other than the two domains")
-    lines.append("* top: %d cells in all" % sum(len(design[m]["cells"]) for m in SUPPLY))
-    lines.append(".subckt %s %s" % (TOP, " ".join(TOP_PORTS)))
-    for iname, c in sorted(top["cells"].items()):
+    tmod = design[top]
+    tnames = bit_names(tmod)
+    if port_list(tmod) + ["VDDAI", "VDDSW", "VSSA"] != block["ports"]:
+        die("%s: top port list differs from the specified one: %s" % (top, port_list(tmod)))
+    if tmod["cells"] and any(c["type"] not in supply for c in tmod["cells"].values()):
+        die("%s: the top module holds cells other than the two domains" % top)
+    lines.append("* top: %d cells in all" % sum(len(design[m]["cells"]) for m in supply))
+    lines.append(".subckt %s %s" % (top, " ".join(block["ports"])))
+    for iname, c in sorted(tmod["cells"].items()):
         sub = design[c["type"]]
-        vdd, vss = SUPPLY[c["type"]]
+        vdd, vss = supply[c["type"]]
         conns = []
         for pname, p in sub["ports"].items():
             bits = c["connections"][pname]
             for b in reversed(bits):
                 if isinstance(b, str):
-                    die("top: constant on %s.%s" % (iname, pname))
+                    die("%s: constant on %s.%s" % (top, iname, pname))
                 conns.append(tnames[b])
         lines.append("X%s %s %s %s %s" % (clean(iname), " ".join(conns), vdd, vss, c["type"]))
-    lines.append(".ends %s" % TOP)
+    lines.append(".ends %s" % top)
+    return lines
 
-    with open(dst, "w") as f:
-        f.write("\n".join(lines) + "\n")
+
+def main():
+    args = sys.argv[1:]
+    if len(args) < 3 or len(args) % 2 != 1:
+        die("usage: gates2spice.py JSON SPICE [JSON SPICE ...] KITCELLS")
+    kit_out = args[-1]
+    orders = kit_pin_orders()
+    used = set()
+    for src, dst in zip(args[0:-1:2], args[1:-1:2]):
+        with open(src) as f:
+            design = json.load(f)["modules"]
+        lines = block_netlist(design, orders, used)
+        with open(dst, "w") as f:
+            f.write("\n".join(lines) + "\n")
     with open(kit_out, "w") as f:
-        f.write("# GENERATED FILE, DO NOT EDIT: kit cells used by logic/recsar_ctrl.spice "
-                "(written by logic/gates2spice.py, `make logic`).\n")
+        f.write("# GENERATED FILE, DO NOT EDIT: kit cells used by logic/recsar_ctrl.spice and "
+                "logic/recsar_enc.spice (written by logic/gates2spice.py, `make logic`).\n")
         for ctype in sorted(used):
             f.write(ctype + "\n")
 

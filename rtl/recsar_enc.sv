@@ -130,12 +130,43 @@ module recsar_enc_core
     if (!EN) raw_q <= '0;
     else     raw_q <= RAW;
 
-  // U = sum d_i K_i, d_i = raw_q[11-i]
+  // U = sum d_i K_i, d_i = raw_q[11-i], with each K_i in its non-adjacent form K_i = P_i - N_i
+  // (signed binary digits, no two adjacent nonzero: about a third of the bits, not a half):
+  //     U = sum_i (d_i ? P_i : N_i) - sum_i N_i,
+  // so that each nonzero digit is one bit of the adder tree (d_i or !d_i) and the N_i sum is one
+  // constant. This takes the core from about 3,800 to about 3,000 transistors (Yosys and abc, tt
+  // liberty), which every transistor deck with the encoder pays for at every time point.
+  function automatic kq_t naf_part(bit negative);
+    kq_t r;
+    for (int i = 0; i < NDEC; i++) begin
+      longint k = K[i];
+      longint p = 0, n = 0;
+      for (int j = 0; j < 40; j++) begin
+        if (k[0]) begin
+          if (k[1]) begin n |= longint'(1) << j; k = k + 1; end   // digit -1
+          else      begin p |= longint'(1) << j; k = k - 1; end   // digit +1
+        end
+        k = k >> 1;
+      end
+      r[i] = negative ? n : p;
+    end
+    return r;
+  endfunction
+
+  localparam kq_t KP = naf_part(1'b0);
+  localparam kq_t KN = naf_part(1'b1);
+
+  function automatic longint n_sum();
+    longint s = 0;
+    for (int i = 0; i < NDEC; i++) s += KN[i];
+    return s;
+  endfunction
+
   logic [UW-1:0] u;
   always_comb begin
-    u = '0;
+    u = UW'(-n_sum());
     for (int i = 0; i < NDEC; i++)
-      if (raw_q[NDEC-1-i]) u = u + UW'(K[i]);
+      u = u + (raw_q[NDEC-1-i] ? UW'(KP[i]) : UW'(KN[i]));
   end
 
   // code = floor(2V) = U >> (Q-1), 1023 where all ones reaches 2V = 1024 (only if the rounded

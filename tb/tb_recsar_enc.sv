@@ -36,8 +36,8 @@ module tb_recsar_enc;
 
   // A DOUT change is allowed only just after a CLK rising edge or PD rising.
   realtime t_clk_rise = -1.0, t_pd_rise = -1.0;
-  always @(posedge CLK) t_clk_rise <= $realtime;
-  always @(posedge PD)  t_pd_rise <= $realtime;
+  initial forever begin @(posedge CLK); t_clk_rise = $realtime; end
+  initial forever begin @(posedge PD);  t_pd_rise = $realtime; end
   initial forever begin
     @(DOUT);
     if ($realtime != t_clk_rise && $realtime != t_pd_rise)
