@@ -3,12 +3,13 @@
 * standard-cell subcircuits (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice).
 * recsar_enc_aon on VDDAI (always on), recsar_enc_core on VDDSW (gated), both on VSSA.
 
-* recsar_enc_aon: 14 cells
+* recsar_enc_aon: 15 cells
 .subckt recsar_enc_aon CLK EN PD DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DOUT_SW9 DOUT_SW8 DOUT_SW7 DOUT_SW6 DOUT_SW5 DOUT_SW4 DOUT_SW3 DOUT_SW2 DOUT_SW1 DOUT_SW0 VDDAI VSSA
 X_2_ VSSA VSSA VDDAI VDDAI _0_ nc__2__LO sky130_fd_sc_hd__conb_1
 X_3_ EN VSSA VSSA VDDAI VDDAI sleep sky130_fd_sc_hd__inv_1
 X_4_ PD VSSA VSSA VDDAI VDDAI _1_ sky130_fd_sc_hd__inv_1
-X_5_ CLK _0_ _1_ VSSA VSSA VDDAI VDDAI EN sky130_fd_sc_hd__dfrtp_1
+X_5_ CLK _0_ en_r VSSA VSSA VDDAI VDDAI EN sky130_fd_sc_hd__dfrtn_1
+X_6_ CLK _0_ _1_ VSSA VSSA VDDAI VDDAI en_r sky130_fd_sc_hd__dfrtp_1
 Xg_iso_0__u_iso_dout DOUT_SW0 sleep VSSA VSSA VDDAI VDDAI DOUT0 sky130_fd_sc_hd__lpflow_inputiso0p_1
 Xg_iso_1__u_iso_dout DOUT_SW1 sleep VSSA VSSA VDDAI VDDAI DOUT1 sky130_fd_sc_hd__lpflow_inputiso0p_1
 Xg_iso_2__u_iso_dout DOUT_SW2 sleep VSSA VSSA VDDAI VDDAI DOUT2 sky130_fd_sc_hd__lpflow_inputiso0p_1
@@ -20,7 +21,7 @@ Xg_iso_7__u_iso_dout DOUT_SW7 sleep VSSA VSSA VDDAI VDDAI DOUT7 sky130_fd_sc_hd_
 Xg_iso_8__u_iso_dout DOUT_SW8 sleep VSSA VSSA VDDAI VDDAI DOUT8 sky130_fd_sc_hd__lpflow_inputiso0p_1
 Xg_iso_9__u_iso_dout DOUT_SW9 sleep VSSA VSSA VDDAI VDDAI DOUT9 sky130_fd_sc_hd__lpflow_inputiso0p_1
 * estimate: wire load of each net, 2.5 fF + 0.5 fF a further pin (until the routed netlist gives real ones)
-Cw_CLK CLK VSSA 2.50f
+Cw_CLK CLK VSSA 3.00f
 Cw_DOUT0 DOUT0 VSSA 2.50f
 Cw_DOUT1 DOUT1 VSSA 2.50f
 Cw_DOUT2 DOUT2 VSSA 2.50f
@@ -43,8 +44,9 @@ Cw_DOUT_SW8 DOUT_SW8 VSSA 2.50f
 Cw_DOUT_SW9 DOUT_SW9 VSSA 2.50f
 Cw_EN EN VSSA 3.00f
 Cw_PD PD VSSA 2.50f
-Cw__0_ _0_ VSSA 3.00f
+Cw__0_ _0_ VSSA 3.50f
 Cw__1_ _1_ VSSA 3.00f
+Cw_en_r en_r VSSA 3.00f
 Cw_sleep sleep VSSA 7.50f
 .ends recsar_enc_aon
 
@@ -326,10 +328,10 @@ X_538_ _261_ _249_ _245_ _244_ VSSA VSSA VDDSW VDDSW code_9 sky130_fd_sc_hd__a31
 X_539_ _247_ _246_ VSSA VSSA VDDSW VDDSW code_8 sky130_fd_sc_hd__xnor2_1
 X_540_ _252_ _251_ VSSA VSSA VDDSW VDDSW code_7 sky130_fd_sc_hd__xor2_1
 X_541_ _19_ _18_ VSSA VSSA VDDSW VDDSW code_0 sky130_fd_sc_hd__xnor2_1
-X_542_ EOC RAW3 EN VSSA VSSA VDDSW VDDSW raw_q_3 sky130_fd_sc_hd__dfrtp_1
-X_543_ EOC RAW2 EN VSSA VSSA VDDSW VDDSW raw_q_2 sky130_fd_sc_hd__dfrtp_1
-X_544_ EOC RAW1 EN VSSA VSSA VDDSW VDDSW raw_q_1 sky130_fd_sc_hd__dfrtp_1
-X_545_ EOC RAW0 EN VSSA VSSA VDDSW VDDSW raw_q_0 sky130_fd_sc_hd__dfrtp_1
+X_542_ EOC RAW1 EN VSSA VSSA VDDSW VDDSW raw_q_1 sky130_fd_sc_hd__dfrtp_1
+X_543_ EOC RAW0 EN VSSA VSSA VDDSW VDDSW raw_q_0 sky130_fd_sc_hd__dfrtp_1
+X_544_ CLK code_7 EN VSSA VSSA VDDSW VDDSW DOUT7 sky130_fd_sc_hd__dfrtp_1
+X_545_ CLK code_6 EN VSSA VSSA VDDSW VDDSW DOUT6 sky130_fd_sc_hd__dfrtp_1
 X_546_ CLK code_5 EN VSSA VSSA VDDSW VDDSW DOUT5 sky130_fd_sc_hd__dfrtp_1
 X_547_ CLK code_4 EN VSSA VSSA VDDSW VDDSW DOUT4 sky130_fd_sc_hd__dfrtp_1
 X_548_ CLK code_3 EN VSSA VSSA VDDSW VDDSW DOUT3 sky130_fd_sc_hd__dfrtp_1
@@ -337,16 +339,16 @@ X_549_ CLK code_2 EN VSSA VSSA VDDSW VDDSW DOUT2 sky130_fd_sc_hd__dfrtp_1
 X_550_ CLK code_1 EN VSSA VSSA VDDSW VDDSW DOUT1 sky130_fd_sc_hd__dfrtp_1
 X_551_ CLK code_0 EN VSSA VSSA VDDSW VDDSW DOUT0 sky130_fd_sc_hd__dfrtp_1
 X_552_ CLK code_8 EN VSSA VSSA VDDSW VDDSW DOUT8 sky130_fd_sc_hd__dfrtp_1
-X_553_ CLK code_7 EN VSSA VSSA VDDSW VDDSW DOUT7 sky130_fd_sc_hd__dfrtp_1
-X_554_ CLK code_6 EN VSSA VSSA VDDSW VDDSW DOUT6 sky130_fd_sc_hd__dfrtp_1
-X_555_ EOC RAW10 EN VSSA VSSA VDDSW VDDSW raw_q_10 sky130_fd_sc_hd__dfrtp_1
-X_556_ EOC RAW9 EN VSSA VSSA VDDSW VDDSW raw_q_9 sky130_fd_sc_hd__dfrtp_1
-X_557_ EOC RAW8 EN VSSA VSSA VDDSW VDDSW raw_q_8 sky130_fd_sc_hd__dfrtp_1
-X_558_ EOC RAW7 EN VSSA VSSA VDDSW VDDSW raw_q_7 sky130_fd_sc_hd__dfrtp_1
-X_559_ EOC RAW6 EN VSSA VSSA VDDSW VDDSW raw_q_6 sky130_fd_sc_hd__dfrtp_1
-X_560_ EOC RAW5 EN VSSA VSSA VDDSW VDDSW raw_q_5 sky130_fd_sc_hd__dfrtp_1
+X_553_ EOC RAW10 EN VSSA VSSA VDDSW VDDSW raw_q_10 sky130_fd_sc_hd__dfrtp_1
+X_554_ EOC RAW9 EN VSSA VSSA VDDSW VDDSW raw_q_9 sky130_fd_sc_hd__dfrtp_1
+X_555_ EOC RAW8 EN VSSA VSSA VDDSW VDDSW raw_q_8 sky130_fd_sc_hd__dfrtp_1
+X_556_ EOC RAW7 EN VSSA VSSA VDDSW VDDSW raw_q_7 sky130_fd_sc_hd__dfrtp_1
+X_557_ EOC RAW6 EN VSSA VSSA VDDSW VDDSW raw_q_6 sky130_fd_sc_hd__dfrtp_1
+X_558_ EOC RAW5 EN VSSA VSSA VDDSW VDDSW raw_q_5 sky130_fd_sc_hd__dfrtp_1
+X_559_ EOC RAW4 EN VSSA VSSA VDDSW VDDSW raw_q_4 sky130_fd_sc_hd__dfrtp_1
+X_560_ EOC RAW3 EN VSSA VSSA VDDSW VDDSW raw_q_3 sky130_fd_sc_hd__dfrtp_1
 X_561_ EOC RAW11 EN VSSA VSSA VDDSW VDDSW raw_q_11 sky130_fd_sc_hd__dfrtp_1
-X_562_ EOC RAW4 EN VSSA VSSA VDDSW VDDSW raw_q_4 sky130_fd_sc_hd__dfrtp_1
+X_562_ EOC RAW2 EN VSSA VSSA VDDSW VDDSW raw_q_2 sky130_fd_sc_hd__dfrtp_1
 X_563_ CLK code_9 EN VSSA VSSA VDDSW VDDSW DOUT9 sky130_fd_sc_hd__dfrtp_1
 * estimate: wire load of each net, 2.5 fF + 0.5 fF a further pin (until the routed netlist gives real ones)
 Cw_CLK CLK VSSA 7.00f
@@ -664,7 +666,7 @@ Cw_raw_q_8 raw_q_8 VSSA 11.00f
 Cw_raw_q_9 raw_q_9 VSSA 9.00f
 .ends recsar_enc_core
 
-* top: 312 cells in all
+* top: 313 cells in all
 .subckt recsar_enc CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VDDAI VDDSW VSSA
 Xu_aon CLK en PD DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 dout_sw_9 dout_sw_8 dout_sw_7 dout_sw_6 dout_sw_5 dout_sw_4 dout_sw_3 dout_sw_2 dout_sw_1 dout_sw_0 VDDAI VSSA recsar_enc_aon
 Xu_core CLK en EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 dout_sw_9 dout_sw_8 dout_sw_7 dout_sw_6 dout_sw_5 dout_sw_4 dout_sw_3 dout_sw_2 dout_sw_1 dout_sw_0 VDDSW VSSA recsar_enc_core

@@ -16,18 +16,22 @@
 // bench checks all 4096 raw words against the benches' code computation.
 //
 // Power domains, one submodule each (the hierarchy is kept through synthesis):
-//   recsar_enc_aon  (VDDAI, always on): its own PD synchroniser EN, and the isolation cells
-//                   (lpflow_inputiso0p, X = A & !SLEEP) on DOUT, so DOUT reads 0 in power-down.
+//   recsar_enc_aon  (VDDAI, always on): the enable EN, and the isolation cells (lpflow_inputiso0p,
+//                   X = A & !SLEEP) on DOUT, so DOUT reads 0 in power-down.
 //   recsar_enc_core (VDDSW, gated): both registers and the adder, about all of the encoder's cells,
 //                   held in reset while EN is low.
 // Why: on VDDSW the encoder's cells leak nothing in power-down, where the macro's limit is 5 uA at
-// ff_hot; their state is worth nothing there (DOUT is 0 in power-down), and EN resets them as VDDSW
-// comes back. Only the eleven isolation cells, one inverter and one flop stay on VDDAI.
-// The port is PD, not the control's enable: the encoder is a block of the macro's own pins and leaves
-// recsar_ctrl untouched. Its synchroniser equals the control's (set by the first CLK rising edge after
-// PD is seen low, cleared at once by PD). Should the two ever resolve a release on different CLK
-// edges, the encoder's RAW register is still reset (0) in the window where they differ, and the raw
-// word 0 has the code 0, so DOUT reads 0 in that unjudged window either way.
+// ff_hot; their state is worth nothing there (DOUT is 0 in power-down). Only the ten isolation
+// cells, two inverters, a tie cell and two flops stay on VDDAI.
+// EN: the port is PD, not the control's enable, so the encoder is a block of the macro's own pins
+// and recsar_ctrl stays as it is. A first flop is the control's synchroniser again (set by the first
+// CLK rising edge after PD is seen low, cleared at once by PD), which opens the first conversion's
+// sampling phase; a second flop sets EN at the CLK falling edge after it, where that conversion
+// starts. So the registers leave reset at least 150 ns after release, once VDDSW is up (the plan's
+// 100 ns), whatever the phase of the release, and well before the first EOC; DOUT reads 0 until the
+// CLK rising edge after the first conversion, which brings its code. Should the two synchronisers
+// ever resolve a release on different CLK edges (a release within a flop's metastability window of
+// a rising edge), DOUT reads 0 one window longer.
 
 module recsar_enc
   import recsar_pkg::*;
@@ -56,9 +60,15 @@ module recsar_enc_aon (
 );
   // PD synchroniser, as the control's: cleared at once by PD, set by the first CLK rising edge
   // after PD is seen low.
+  logic en_r;
   always_ff @(posedge CLK or posedge PD)
-    if (PD) EN <= 1'b0;
-    else    EN <= 1'b1;
+    if (PD) en_r <= 1'b0;
+    else    en_r <= 1'b1;
+
+  // EN: set at the CLK falling edge after en_r, where the first conversion starts; cleared with en_r.
+  always_ff @(negedge CLK or negedge en_r)
+    if (!en_r) EN <= 1'b0;
+    else       EN <= 1'b1;
 
   logic sleep;
   assign sleep = ~EN;
@@ -73,7 +83,7 @@ module recsar_enc_core
   import recsar_pkg::*;
 (
   input  logic            CLK,
-  input  logic            EN,       // from the always-on synchroniser; low resets both registers
+  input  logic            EN,       // from the always-on part; low resets both registers
   input  logic            EOC,
   input  logic [NDEC-1:0] RAW,
   output logic [9:0]      DOUT
