@@ -9,20 +9,18 @@ $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (no kit d
 copied). Supplies: VPWR/VPB to VDDAI in the always-on module (recsar_ctrl_aon, recsar_enc_aon), to VDDSW
 in the gated one (recsar_ctrl_loop, recsar_enc_core); VGND/VNB to VSSA. Bus bits are written
 NAMEk (CTLP10 .. CTLP0), MSB first. KITCELLS gets the kit cell names that the blocks use, one a
-line. Every signal net of a module gets an estimated wire load to VSSA, the block's wire figure +
-PIN_FF for each cell pin on it beyond the first (to stand until the routed netlist's capacitances
-replace it). Standard library only.
+line. Every signal net of a module gets its routed wire load to VSSA from logic/BLOCK.wireloads
+(written by logic/wireloads.py from the flow's extraction of this netlist, placed and routed by
+flow/run.sh): a net missing from the table, or a table line that matches no net, stops the build
+(the table then needs a fresh flow run, bash flow/run.sh --update). Standard library only.
 """
 import json
 import os
 import re
 import sys
 
-# Each block: its supplies by module (power net, ground net), its top's ports in order, the wire
-# load estimate of a net and the header of its file.
-# Wire load: a short route at about 0.15 fF/um plus a stub to each further pin (PIN_FF); about
-# 10 um for recsar_ctrl (about a hundred cells, 40 x 40 um), about 17 um for recsar_enc (about
-# three hundred cells, 70 x 70 um).
+# Each block: its supplies by module (power net, ground net), its top's ports in order and the
+# header of its file.
 BLOCKS = {
     "recsar_ctrl": {
         "supply": {"recsar_ctrl_aon": ("VDDAI", "VSSA"), "recsar_ctrl_loop": ("VDDSW", "VSSA")},
@@ -31,7 +29,6 @@ BLOCKS = {
                   + ["CTLN%d" % k for k in range(10, -1, -1)]
                   + ["EOC"] + ["RAW%d" % k for k in range(11, -1, -1)]
                   + ["VDDAI", "VDDSW", "VSSA"]),
-        "wire_ff": 1.5,
         "header": ["* GENERATED FILE, DO NOT EDIT: written by `make logic` (yosys -c logic/synth.tcl, then "
                    "python3 logic/gates2spice.py) from rtl/recsar_pkg.sv and rtl/recsar_ctrl.sv.",
                    "* recsar_ctrl: asynchronous SAR control (gate level, sky130_fd_sc_hd). Needs the kit's",
@@ -43,7 +40,6 @@ BLOCKS = {
         "ports": (["CLK", "PD", "EOC"] + ["RAW%d" % k for k in range(11, -1, -1)]
                   + ["DOUT%d" % k for k in range(9, -1, -1)]
                   + ["VDDAI", "VDDSW", "VSSA"]),
-        "wire_ff": 2.5,
         "header": ["* GENERATED FILE, DO NOT EDIT: written by `make logic` (TOP=recsar_enc yosys -c "
                    "logic/synth.tcl, then python3 logic/gates2spice.py) from rtl/recsar_pkg.sv and "
                    "rtl/recsar_enc.sv.",
@@ -53,12 +49,26 @@ BLOCKS = {
     },
 }
 KIT_PREFIX = "sky130_fd_sc_hd__"
-PIN_FF = 0.5
 
 
 def die(msg):
     sys.stderr.write("gates2spice: %s\n" % msg)
     sys.exit(1)
+
+
+def read_wireloads(top):
+    """(module, net) -> routed wire capacitance in fF, from logic/TOP.wireloads (logic/wireloads.py)."""
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), top + ".wireloads")
+    if not os.path.exists(path):
+        die("%s: no routed wire loads, %s (run bash flow/run.sh --update)" % (top, path))
+    caps = {}
+    with open(path) as f:
+        for line in f:
+            if line.startswith("#") or not line.strip():
+                continue
+            mod, net, cap = line.split()[:3]
+            caps[(mod, net)] = float(cap)
+    return path, caps
 
 
 def kit_pin_orders():
@@ -128,7 +138,8 @@ def block_netlist(design, orders, used):
     top = tops[0]
     block = BLOCKS[top]
     supply = block["supply"]
-    wire_ff = block["wire_ff"]
+    wl_path, wireloads = read_wireloads(top)
+    wl_used = set()
     for m in supply:
         if m not in design:
             die("module %s missing" % m)
@@ -167,10 +178,14 @@ def block_netlist(design, orders, used):
                     conns.append(names[bits[0]])
                     pins[names[bits[0]]] = pins.get(names[bits[0]], 0) + 1
             lines.append("X%s %s %s" % (clean(cname), " ".join(conns), ctype))
-        lines.append("* estimate: wire load of each net, %.1f fF + %.1f fF a further pin (until the "
-                     "routed netlist gives real ones)" % (wire_ff, PIN_FF))
+        lines.append("* routed wire load of each net (logic/%s.wireloads, from the flow's extraction)"
+                     % top)
         for net in sorted(pins):
-            lines.append("Cw_%s %s %s %.2ff" % (net, net, vss, wire_ff + PIN_FF * (pins[net] - 1)))
+            if (mname, net) not in wireloads:
+                die("%s: net %s has no routed wire load in %s (run bash flow/run.sh --update)"
+                    % (mname, net, wl_path))
+            wl_used.add((mname, net))
+            lines.append("Cw_%s %s %s %.3ff" % (net, net, vss, wireloads[(mname, net)]))
         lines.append(".ends %s" % mname)
         lines.append("")
 
@@ -195,6 +210,10 @@ def block_netlist(design, orders, used):
                 conns.append(tnames[b])
         lines.append("X%s %s %s %s %s" % (clean(iname), " ".join(conns), vdd, vss, c["type"]))
     lines.append(".ends %s" % top)
+    stale = sorted(set(wireloads) - wl_used)
+    if stale:
+        die("%d lines of %s match no net, e.g. %s %s (run bash flow/run.sh --update)"
+            % ((len(stale), wl_path) + stale[0]))
     return lines
 
 

@@ -9,7 +9,7 @@
 LOGIC_YOSYS  ?= yosys
 LOGIC_PYTHON ?= python3
 LOGIC_SRC    := rtl/recsar_pkg.sv rtl/recsar_ctrl.sv rtl/recsar_enc.sv logic/synth.tcl \
-                logic/gates2spice.py
+                logic/gates2spice.py logic/recsar_ctrl.wireloads logic/recsar_enc.wireloads
 
 # $(call logic_gen,DIR,OUTDIR): both blocks synthesised into DIR, their netlists and the kit cell
 # list written into OUTDIR
