@@ -37,8 +37,10 @@ def unescape(name):
 
 
 def read_spef(path):
-    """Map (instance path, pin) -> routed net name, and routed net -> (total cap in fF, cell pins)."""
+    """Map (instance path, pin) -> routed net name, routed net -> (total cap in fF, cell pins), and
+    instance path -> the cells that its pins name (*D)."""
     names = {}
+    masters = {}
     unit_ff = None
     pin_net = {}
     nets = {}
@@ -76,14 +78,17 @@ def read_spef(path):
                 ref, pin = parts[1].rsplit(":", 1)
                 inst = names.get(ref, unescape(ref))
                 pin_net[(inst, pin)] = cur
+                if "*D" in parts:
+                    masters.setdefault(inst, set()).add(parts[parts.index("*D") + 1])
                 nets[cur][1] += 1
     if not nets:
         die("no nets in %s" % path)
-    return pin_net, nets
+    return pin_net, nets, masters
 
 
 def module_pins(design):
-    """For each module of the block's SPICE: net name -> list of (flat instance path, pin)."""
+    """For each module of the block's SPICE: net name -> list of (flat instance path, pin); and
+    flat instance path -> cell type."""
     tops = [t for t in g2s.BLOCKS if t in design]
     if len(tops) != 1:
         die("expected one block of %s, found %s" % (sorted(g2s.BLOCKS), tops))
@@ -92,6 +97,7 @@ def module_pins(design):
     for iname, c in design[top]["cells"].items():
         inst_of[c["type"]] = iname.lstrip("\\")
     out = {}
+    types = {}
     for mname in g2s.BLOCKS[top]["supply"]:
         if mname not in inst_of:
             die("module %s is not instantiated in %s" % (mname, top))
@@ -103,9 +109,10 @@ def module_pins(design):
                 if len(bits) != 1 or isinstance(bits[0], str):
                     continue
                 path = inst_of[mname] + "/" + cname.lstrip("\\")
+                types[path] = c["type"]
                 nets.setdefault(names[bits[0]], []).append((path, pin))
         out[mname] = nets
-    return out
+    return out, types
 
 
 def main():
@@ -114,8 +121,12 @@ def main():
     src, spef, dst = sys.argv[1:]
     with open(src) as f:
         design = json.load(f)["modules"]
-    pin_net, routed = read_spef(spef)
-    mods = module_pins(design)
+    pin_net, routed, masters = read_spef(spef)
+    mods, types = module_pins(design)
+    resized = sorted(i for i in masters if i in types and masters[i] != {types[i]})
+    if resized:
+        die("the flow changed the netlist: %d cells of another type, e.g. %s %s -> %s"
+            % (len(resized), resized[0], types[resized[0]], " ".join(sorted(masters[resized[0]]))))
 
     # cell pins of each routed net, by module, for the shares of port nets
     pins_in = {}
