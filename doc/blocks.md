@@ -174,3 +174,54 @@ No block stops working. Two one-shots fall short of their own bounds where slow 
 (low) poly resistors: the timeout at 7.85 ns (bound 8; it only has to outlast the comparator's slowest
 good decision, 3.3 ns at 1.5 mV there) and the settle at 6.30 ns (bound 6.5 at ss; the DAC's largest
 half settles to 0.1 LSB in about 3 ns at ss_cold). Both are listed on signoff/pending (crossing_ss_passives_low).
+
+## Flow: the logic placed and routed (flow/)
+
+`bash flow/run.sh [--update]` takes each logic block (recsar_ctrl, recsar_enc) through the kit's stock
+OpenROAD flow (ORFS, platform sky130hd, flow/config.mk). The flow is handed the netlist of
+logic/synth.tcl itself (SYNTH_NETLIST_FILES, the Yosys JSON written as Verilog), and flow/keep.tcl marks
+every cell and net dont_touch before floorplanning, so no cell is resized, buffered, cloned or removed:
+the routed nets are the nets of the blocks' SPICE. logic/wireloads.py stops if the extraction holds a
+pin or a cell type that the synthesised netlist does not. Two flow traps met on the way: the grid
+script skips dont_touch instances when it joins the supply pins (keep.tcl joins them first), and the
+clock tree builder stops on a dont_touch clock net (ODB-0370), so the clocks are withheld from it
+(flow/cts_pre.tcl, cts_post.tcl): the clock nets (CLK to two pins in the control and eleven in the
+encoder, EOC to twelve) are routed as plain nets and timed as propagated. The flow has one supply: the
+two domains (VDDAI, VDDSW) are both its VDD.
+
+Timing (flow/report.tcl, one OpenSTA session with the final extraction): the slow kit view ss, -40 C,
+1.60 V (20 mV below the specification's least supply) and the fast one ff, 100 C, 1.95 V (the kit's
+nearest to ff_hot), every delay derated 5% (late x1.05, early x0.95). Each block's SDC says what is
+timed: in the control the PD synchroniser and SAMP (EN's rise within 5 ns of CLK rising); in the
+encoder its enable flops and their resets, DOUT, and the RAW register (clocked by EOC, modelled as a
+clock rising 30 ns before CLK rising, the least window at ss_cold) through the adder into the DOUT
+register on CLK. Not timed, and said so in the SDC: the self-timed loop (the comparator's verdict,
+RDY and TIMEOUT into the set latches, the latches and the CLKC latch, the outputs CLKC, CTLP, CTLN, EOC
+and RAW) and RAW into the encoder's RAW register, which the transistor benches' margin rows judge.
+An unconstrained endpoint counts as a violation unless it is one of these.
+
+`signoff sim signoff/recsar.toml flow` (commit 3141da9): worst setup slack 3.63 ns at the slow view
+(the control's SAMP; the encoder's adder arrives 14.3 ns after EOC and keeps 15.23 ns of the 30 ns
+window) and 4.49 ns at the fast one; worst hold slack 0.29 ns at the slow view and 0.036 ns at the fast
+one (SAMP against CLK falling); no failing or unconstrained endpoint (48 declared untimed), no routing
+DRC error, no antenna violation, no stale wire load. Dies of 2,880 um2 (control, 30% utilisation) and
+9,609 um2 (encoder). The whole run took 198 s of wall time and 198 CPU-s on one core.
+
+**Wire loads.** logic/wireloads.py reads each block's final extraction (OpenRCX, 6_final.spef: wiring
+and coupling capacitance, no pin capacitance), finds each net of the SPICE by its cell pins, and writes
+logic/recsar_ctrl.wireloads and logic/recsar_enc.wireloads; a port net crossing the two domains has its
+capacitance shared between their halves by their cell pins on it. logic/gates2spice.py writes each net's
+capacitor from these tables and stops on a net they miss or a line that matches no net, so a changed
+netlist needs a fresh `bash flow/run.sh --update`. Port nets include the route to the standalone block's
+edge pin; the macro's wiring between blocks is not in them. Against the estimate they replace (1.5 or
+2.5 fF a net plus 0.5 fF a further pin):
+
+| block | nets | estimate min / median / max (fF) | routed min / median / max (fF) | total estimate / routed (fF) |
+|---|---|---|---|---|
+| recsar_ctrl | 133 | 1.50 / 2.50 / 20.0 | 0.07 / 1.28 / 26.0 (rstb) | 344 / 279 |
+| recsar_enc | 340 | 2.50 / 3.50 / 13.0 | 0.11 / 1.08 / 27.1 (raw_q bits) | 1204 / 761 |
+
+The timeout bench with every decision timed out (`signoff sim signoff/recsar.toml timeout --corner
+ff_hot` and `--corner ss_cold`): with the estimate (commit 370d0cb) the conversion took 231.97 ns at
+ff_hot and 312.46 ns at ss_cold, leaving 118.03 and 37.54 ns of the window; with the routed loads
+(commit 88b546a) 231.91 and 312.78 ns, leaving 118.09 and 37.22 ns (at least 30 required).
