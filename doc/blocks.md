@@ -205,7 +205,10 @@ An unconstrained endpoint counts as a violation unless it is one of these.
 window) and 4.49 ns at the fast one; worst hold slack 0.29 ns at the slow view and 0.036 ns at the fast
 one (SAMP against CLK falling); no failing or unconstrained endpoint (48 declared untimed), no routing
 DRC error, no antenna violation, no stale wire load. Dies of 2,880 um2 (control, 30% utilisation) and
-9,609 um2 (encoder). The whole run took 198 s of wall time and 198 CPU-s on one core.
+9,609 um2 (encoder). The whole run took 198 s of wall time and 198 CPU-s on one core. The same routed
+blocks through flow/report.tcl with the kit views at the other ends of temperature (ss, 100 C, 1.60 V;
+ff, -40 C, 1.95 V; commit ebc8003, outside the bench): worst setup 3.66 ns, worst hold 0.028 ns at the
+fast view (SAMP again), the encoder's setup 17.09 ns.
 
 **Wire loads.** logic/wireloads.py reads each block's final extraction (OpenRCX, 6_final.spef: wiring
 and coupling capacitance, no pin capacitance), finds each net of the SPICE by its cell pins, and writes
