@@ -7,8 +7,10 @@
 //
 // Code (the package's comment): code = round(511.5 + sum_i (2 d_i - 1) c_i + (2 d_11 - 1) c_10 / 2),
 // clamped to 0..1023, d_i = RAW[11-i]. Since sum_i c_i + c_10 / 2 = 512, this is
-//     code = floor(2 V),   V = sum_{i<=10} d_i c_i + d_11 c_10 / 2   (V in LSB, 0 <= V <= 512),
-// and with the weights held as integers K_i = round(c_i 2^Q):  code = U >> (Q-1),  U = sum d_i K_i.
+//     code = min(floor(2 V), 1023),   V = sum_{i<=10} d_i c_i + d_11 c_10 / 2   (LSB, 0..512),
+// where 2V is a whole number only at the ends (the weights are whole multiples of 512 / 49785 LSB,
+// and 49785 is odd), and with the weights held as integers K_i = round(c_i 2^Q):
+//     code = U >> (Q-1),   U = sum d_i K_i   (clamped only if the rounded K_i can reach 1024).
 // The package's rounded copy (CODE_Q8, HALF_LAST_Q8) is too coarse for that: at Q = 8 twenty words
 // land exactly on a half, ten of them truly above it and ten below, so no rounding rule gives the
 // exact code. Here Q = 16: the K_i come from the package's unit counts (the design weights), each one

@@ -79,6 +79,62 @@ weak-PMOS detector trips later at ss_cold. No static path: R0 carries current on
 discharges. The timeout is shorter than the architecture plan's 12-18 ns: see the plan notes of
 doc/design_review.rst.
 
+## recsar_enc: output encoder (logic; registers on VDDSW, DOUT isolated on VDDAI)
+
+Ports: CLK PD EOC RAW11..RAW0 DOUT9..DOUT0 (rtl/recsar_enc.sv; gate level logic/recsar_enc.spice with
+supplies VDDAI VDDSW VSSA). RAW is registered at EOC rising; the code of that register is registered
+into DOUT at the next CLK rising edge, which ends the conversion window. The adder thus has from EOC
+to that edge (at least 30 ns at ss_cold, the timeout row's window) to settle, and DOUT never takes a
+word that the last decision is still carrying (plan review R6). DOUT holds the code of conversion j
+from the CLK rising edge after it for one whole period. A window without EOC leaves DOUT at the last
+code.
+
+Code. With d_i = RAW[11-i] and the code weights c_i of the package, code = round(511.5 + sum (2 d_i - 1)
+c_i + (2 d_11 - 1) c_10 / 2) is floor(2V) with V = sum d_i c_i + d_11 c_10 / 2, because the weights
+sum to 512 with c_10 / 2. The encoder adds integers K_i = round(c_i 2^16) and takes bits 24..15 of
+the sum. The package's 8-bit copy (CODE_Q8) is too coarse for an exact code: at 8 fraction bits
+twenty raw words land exactly on a half, ten truly above it and ten below, so no rounding rule gives
+every code of benches/codes.py; at 16 bits every one of the 4096 words is exact (the logic bench)
+and the sum of the K_i stays below 1024 codes, so no clamp is built. The K_i are computed at
+elaboration from the package's unit counts, and each is checked to round to CODE_Q8 (HALF_LAST_Q8).
+Each K_i is added in its non-adjacent signed-digit form, U = sum (d_i ? P_i : N_i) - sum N_i, so
+the adder tree holds about a third of the bits instead of a half.
+
+Size (Yosys and abc on the tt liberty, `make logic`, this commit): 298 cells and 2,970 transistors
+on VDDSW (22 flops: 12 RAW, 10 DOUT), 15 cells and 142 transistors on VDDAI (ten isolation cells,
+the two enable flops, two inverters and a tie cell), 2,766 um2 of cells. The plain binary sum took
+465 cells and 3,814 transistors on VDDSW.
+
+Power domains. The registers and the adder are on VDDSW: they leak nothing in power-down, and their
+state is worth nothing there. DOUT leaves through lpflow_inputiso0p cells on VDDAI (X = A AND NOT
+SLEEP), so it reads 0 in power-down. The enable EN is the encoder's own: a first flop repeats the
+control's PD synchroniser (set by the first CLK rising edge after PD is seen low, cleared at once by
+PD), and a second sets EN at the CLK falling edge after it, where the first conversion starts. So
+the registers leave reset at least 150 ns after release, once VDDSW is up, and well before the first
+EOC, whatever the phase of the release: DOUT reads 0 until the CLK rising edge after the first
+conversion, which brings its code. The port is PD, not the control's enable, so that recsar_ctrl and
+its netlist stay as they are. Should the two synchronisers resolve a release on different CLK edges
+(a release within a flop's metastability window of a rising edge), DOUT reads 0 one window longer.
+
+Benches.
+- The logic bench (tb/run.sh, rows logic_failures and logic_xreset_failures): tb_recsar_enc runs
+  every raw word 0..4095 in its own window against a table that tb/run.sh writes from
+  benches/codes.py, checks that DOUT changes only at a CLK rising edge or at PD, that a window
+  without EOC keeps the last code, and that DOUT is 0 at once when PD rises, through power-down and
+  through the first window after release. tb_xreset runs the gate-level netlists of the control and
+  the encoder in Icarus on the kit's functional models with supply pins (tb/power_pins.py gives each
+  cell its domain's supply), so the gated domain loses its state in power-down and comes back unknown
+  100 ns after release; it counts instants with an unknown output after reset and after releases at
+  many CLK phases.
+- The dout bench (benches/dout.sp, rows dout_mismatch and dout_pd_bits, at ss_cold and ff_hot): the
+  macro with the encoder's gate netlist wired as the macro will hold it, four conversions (vd = 0,
+  -VREF, +VREF, -1.5 LSB), DOUT against the code of RAW at every conversion, DOUT in power-down, the
+  adder's settling after EOC and the encoder's currents (benches/dout_post.py).
+- The encoder stays out of the long converter decks (dc, offset, wake, pdmid, ramp, timeout) for
+  their cost: about 3,100 more transistors than the control's 884 on every time point. Those decks
+  judge the code from RAW with the design weights (benches/codes.py), which the logic bench holds
+  the encoder to, word for word.
+
 ## Block benches (signoff/blocks.toml)
 
 One deck a block in benches/blocks/, run by signoff at tt, ss_cold (-40 C) and ff_hot (125 C), with the
