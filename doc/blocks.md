@@ -130,6 +130,24 @@ Benches.
   macro with the encoder's gate netlist wired as the macro will hold it, four conversions (vd = 0,
   -VREF, +VREF, -1.5 LSB), DOUT against the code of RAW at every conversion, DOUT in power-down, the
   adder's settling after EOC and the encoder's currents (benches/dout_post.py).
+Results.
+- Logic bench (`signoff sim signoff/recsar.toml logic`, commit 5248599): ctrl_failures 0,
+  enc_failures 0 (all 4096 raw words exact), so failures 0; xreset_failures 496, every one on the
+  control's outputs, none on DOUT. The 496 instants fall after 4 of the 25 releases, those 0.5, 5,
+  48.7 and 97.4 ns before a CLK rising edge: the control's synchroniser sets EN at that edge, which
+  opens the isolation of EOC and RAW while VDDSW is still coming up, so EOC, RAW (and CLKC, CTLP,
+  CTLN) read unknown until it is. An encoder whose enable was that synchroniser alone gave 4,000
+  such instants, DOUT among them (Design failures, recsar_enc).
+- dout bench (`signoff sim signoff/recsar.toml dout --corner ss_cold` and `--corner ff_hot`,
+  commit 1751c39; the netlist is unchanged since): dout_mismatch 0 and dout_pd_bits 0 at both
+  corners. Raw words 2150, 26, 4069, 1941 gave DOUT 511, 10, 1013, 510 at ss_cold; 2150, 0, 4095,
+  1941 gave 511, 0, 1023, 510 at ff_hot. EOC came 210-219 ns after CLK fell at ss_cold (128-134 ns
+  at ff_hot); the DOUT register's inputs settled 7.85 ns after EOC at the most at ss_cold (4.23 ns at
+  ff_hot), 124.7 ns (213.3 ns) before the CLK rising edge that took them. The encoder drew 7.2 uA
+  (ss_cold) and 11.7 uA (ff_hot) from VDDAI and VDDSW together, averaged over the four conversion
+  periods, and 0.14 uA (ss_cold) and 0.36 uA (ff_hot) from VDDAI in power-down. Each run took about
+  30 minutes on one thread (27 at ff_hot, 32 at ss_cold, beside other runs): about 7 CPU-minutes a
+  conversion with the encoder.
 - The encoder stays out of the long converter decks (dc, offset, wake, pdmid, ramp, timeout) for
   their cost: about 3,100 more transistors than the control's 884 on every time point. Those decks
   judge the code from RAW with the design weights (benches/codes.py), which the logic bench holds
