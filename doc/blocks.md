@@ -133,7 +133,7 @@ Benches.
 Results.
 - Logic bench (`signoff sim signoff/recsar.toml logic`, commit 5248599): ctrl_failures 0,
   enc_failures 0 (all 4096 raw words exact), so failures 0; xreset_failures 496, every one on the
-  control's outputs, none on DOUT. The 496 instants fall after 4 of the 25 releases, those 0.5, 5,
+  control's outputs, none on DOUT. The 496 instants fall after 4 of the 26 releases, those 0.5, 5,
   48.7 and 97.4 ns before a CLK rising edge: the control's synchroniser sets EN at that edge, which
   opens the isolation of EOC and RAW while VDDSW is still coming up, so EOC, RAW (and CLKC, CTLP,
   CTLN) read unknown until it is. An encoder whose enable was that synchroniser alone gave 4,000
