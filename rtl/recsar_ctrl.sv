@@ -64,10 +64,15 @@ module recsar_ctrl_aon
 
   assign SAMP = CLK & EN;   // no sampling while disabled; SAMP never starts mid-phase
 
-  // Isolation: X = A & !SLEEP, SLEEP = !EN, so EOC and RAW read 0 whenever the loop is disabled
-  // (and whatever VDDSW does then).
-  logic sleep;
-  assign sleep = ~EN;
+  // Isolation: X = A & !SLEEP, so EOC and RAW read 0 whenever the loop is disabled (and whatever
+  // VDDSW does then). SLEEP ends at the CLK falling edge after EN rose, not with EN: a release just
+  // before a CLK rising edge sets EN while VDDSW is still coming up (about 85 ns at ss_cold), and the
+  // 150 ns sampling phase covers that; PD clears it at once, with EN.
+  logic en_iso, sleep;
+  always_ff @(negedge CLK or negedge EN)
+    if (!EN) en_iso <= 1'b0;
+    else     en_iso <= 1'b1;
+  assign sleep = ~en_iso;
 
   sky130_fd_sc_hd__lpflow_inputiso0p_1 u_iso_eoc (.A(EOC_SW), .SLEEP(sleep), .X(EOC));
 
