@@ -1,7 +1,7 @@
 * recsar dout: the output encoder behind the macro, DOUT against the code of RAW
-* The macro (cells/recsar.spice, through the shared fixture) and the encoder's gate netlist
-* (logic/recsar_enc.spice) wired as the macro will hold it: CLK, PD, EOC and RAW from the macro's pins,
-* DOUT out; the encoder's always-on part on the die's VDDA node (VDDAI), its gated core on the macro's
+* The converter core (cells/recsar.spice, through the shared fixture) and the encoder's gate netlist
+* (logic/recsar_enc.spice) wired as the macro recsar joins them (tests/check_tied.py holds the two
+* alike): CLK, PD, EOC and RAW from the core's pins, DOUT out; the encoder's always-on part on the die's VDDA node (VDDAI), its gated core on the macro's
 * VDDSW, each through a 0 V source that reads its current. The long converter decks leave the encoder
 * out for their cost; this one runs at ss_cold and ff_hot, where the adder is slowest and fastest.
 * Operating point in power-down; PD released 5 ns after the first CLK rising edge (21 ns), so
@@ -20,7 +20,6 @@
 .param vdd=1.8 vref=1.5 clkdel=0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
-.include ../logic/recsar_enc.spice
 Vpd PD 0 pwl(0 {vdd} 25n {vdd} 27n 0 2599n 0 2601n {vdd})
 Vk kidx 0 pwl(0 7.5 680n 7.5 681n -0.5 1180n -0.5 1181n 15.5 1680n 15.5 1681n 7.4765625)
 Rk kidx 0 1meg
@@ -28,7 +27,7 @@ Bvinp vinp_s 0 V = {vref}/2 + (v(kidx) - 7.5)*{vref}/16
 Bvinn vinn_s 0 V = {vref}/2 - (v(kidx) - 7.5)*{vref}/16
 * the encoder, its supplies read through 0 V sources
 Vencai VDDA encai 0
-Vencsw xdut.vddsw encsw 0
+Vencsw VDDSW encsw 0
 XENC CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 encai encsw 0 recsar_enc
 * DOUT as a number, for one measure a conversion; reads only

@@ -1,5 +1,5 @@
 * recsar bench fixture, included by the converter benches: the bench's supplies behind 100 Ohm, the
-* 2 MHz clock (high 150 ns = sampling, 2 ns edges, first rising edge at 20 ns), the macro.
+* 2 MHz clock (high 150 ns = sampling, 2 ns edges, first rising edge at 20 ns), the converter core.
 * Inputs and PD are the including deck's: nodes vinp_s, vinn_s (ideal sources, behind 1 kOhm here) and PD.
 .include ../cells/recsar.spice
 * KLU: a third faster on this circuit. trtol=1: the comparator's latch regenerates within tens of ps after
@@ -27,8 +27,9 @@ Bword word 0 V = 2048*u(v(RAW11)-{vdd/2}) + 1024*u(v(RAW10)-{vdd/2}) + 512*u(v(R
 + + 16*u(v(RAW4)-{vdd/2}) + 8*u(v(RAW3)-{vdd/2}) + 4*u(v(RAW2)-{vdd/2}) + 2*u(v(RAW1)-{vdd/2})
 + + u(v(RAW0)-{vdd/2})
 Rword word 0 1meg
+* the converter core (the macro without its encoder: cells/recsar.spice); VDDSW, the gated supply, out
 XDUT VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
-+ VDDA VREF 0 recsar
++ VDDA VREF 0 VDDSW recsar_core
 * Step pacer (bench only: it reads CLK, EOC and the loop's enable and loads none of them). Two 1 pF
 * capacitors driven by quadrature sines of 1.6 ns period, switched on by pgate from CLK falling (90%) to
 * EOC rising while the loop is enabled: their truncation error holds every step of the decisions near

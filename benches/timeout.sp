@@ -4,7 +4,7 @@
 * discharges DP/DN and the latch stays held in reset, while CLKC still drives every gate it drives in
 * the converter. (Tied to a top plate instead, the schematic's exactly symmetric comparator resolves
 * from its metastable point at times the simulator's arithmetic sets, and some decisions then come
-* before the timeout: seen at ss_cold, raw word 735.) recsar_tied below is cells/recsar.spice with only
+* before the timeout: seen at ss_cold, raw word 735.) recsar_tied below is cells/recsar.spice's recsar_core with only
 * that change (tests/check_tied.py holds the copy to the top level). Starts in power-down, released 5 ns
 * after the first CLK rising edge; conversion 1 samples from 521 ns. Prints tconv_to_ns (CLK falling to
 * EOC), eoc_to (1 if EOC came before the next CLK rising edge), rawword_to (expected 0) and
@@ -14,7 +14,7 @@
 .include ../logic/recsar_ctrl.spice
 * ---- copy of the top level, comparator inputs tied ----
 .subckt recsar_tied VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
-+ VDDA VREF VSSA
++ VDDA VREF VSSA VDDSW
 
 * Sampling switches, one a side; always on VDDA (VDDAI), PD-isolated inside.
 XSWP VINP TOPP SAMP PD VDDA VSSA recsar_bootsw
@@ -68,7 +68,7 @@ Bword word 0 V = 2048*u(v(RAW11)-{vdd/2}) + 1024*u(v(RAW10)-{vdd/2}) + 512*u(v(R
 + + u(v(RAW0)-{vdd/2})
 Rword word 0 1meg
 XDUT VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
-+ VDDA VREF 0 recsar_tied
++ VDDA VREF 0 VDDSW recsar_tied
 .options klu trtol=1
 * the step pacer of benches/fixture.sp (see there)
 Bpgate pgate 0 V = 0.125*(1+tanh((0.9*{vdd}-v(CLK))/0.02))*(1+tanh(({vdd}/2-v(EOC))/0.05))*

@@ -21,11 +21,11 @@ Bvinp vinp_s 0 V = {vref}/2 + 5.5*{vref}/16
 Bvinn vinn_s 0 V = {vref}/2 - 5.5*{vref}/16
 .control
 set num_threads=1
-save v(clk) v(eoc) v(half) v(word) i(vdda) i(vref) v(pd) v(xdut.vddsw)
+save v(clk) v(eoc) v(half) v(word) i(vdda) i(vref) v(pd) v(VDDSW)
 tran 1n 12020n 0 5n
 let vh = v(half)[0]
 let isup = i(vdda) + i(vref)
-wrdata wake_wave.txt v(clk) v(pd) v(xdut.vddsw) v(eoc) isup
+wrdata wake_wave.txt v(clk) v(pd) v(VDDSW) v(eoc) isup
 meas tran ipd avg isup from=3010n to=4010n
 let ipd_ua = -ipd*1e6
 echo "ipd_ua = $&ipd_ua"

@@ -1,9 +1,24 @@
 * recsar: top level of the converter macro
 
 .include ../logic/recsar_ctrl.spice
+.include ../logic/recsar_enc.spice
 
+* The macro: the converter core and the output encoder. DOUT is the code of the last conversion,
+* registered at the CLK rising edge that ends its window; DOUT, EOC and RAW are low in power-down.
 .subckt recsar VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
-+ VDDA VREF VSSA
++ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VDDA VREF VSSA
+XCORE VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
++ VDDA VREF VSSA VDDSW recsar_core
+* the encoder: its always-on part (PD synchroniser, DOUT isolation) on VDDA, its core on the gated VDDSW
+XENC CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
++ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VDDA VDDSW VSSA recsar_enc
+.ends recsar
+
+* The converter core: everything but the encoder (the long converter decks simulate this level and
+* compute the code from RAW; benches/dout.sp adds the encoder as the macro does). VDDSW, the gated
+* supply, is a pin for the encoder's core.
+.subckt recsar_core VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
++ VDDA VREF VSSA VDDSW
 
 * Sampling switches, one a side; always on VDDA (VDDAI), PD-isolated inside.
 XSWP VINP TOPP SAMP PD VDDA VSSA recsar_bootsw
@@ -37,4 +52,4 @@ XCTL CLK PD VALIDB OUTP OUTN RDY TIMEOUT SAMP CLKC
 XCDR VSSA VREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=5 l=5 m=480
 * Cda: 200 pF on VDDA: holds VDDA through the header's inrush at wake-up and the comparator's peaks.
 XCDA VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=5 l=5 m=960
-.ends recsar
+.ends recsar_core

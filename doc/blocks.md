@@ -5,11 +5,15 @@ device in the cell's file; this page holds the rest.
 
 ## recsar (cells/recsar.spice): top level
 
-Ports: VINP VINN CLK PD EOC RAW11..RAW0 VDDA VREF VSSA. VDDA and VREF arrive through 100 Ohm on the
-bench; the ports are the on-die nodes (VDDAI and VREFI of the plan), each with its decap in this file.
-Benches `.include` the top level and the logic's gate-level netlist; signoff lists only the leaves.
-DOUT and its encoder come with the encoder: until then the benches compute the code from RAW with the
-design weights (benches/codes.py).
+Ports: VINP VINN CLK PD EOC RAW11..RAW0 DOUT9..DOUT0 VDDA VREF VSSA. VDDA and VREF arrive through
+100 Ohm on the bench; the ports are the on-die nodes (VDDAI and VREFI of the plan), each with its decap
+in this file. The macro `recsar` is two instances: the converter core `recsar_core` (every block but
+the encoder; VDDSW, its gated supply, is a pin of it for the encoder) and the encoder `recsar_enc`.
+Benches `.include` the top level and the logic's gate-level netlists; signoff lists only the leaves.
+The long converter decks (dc, offset, wake, timeout, pdmid, ramp) simulate `recsar_core` and compute the
+code from RAW with the design weights (benches/codes.py): the encoder's 3,100 transistors would
+more than double their cost. benches/dout.sp runs the core with the encoder joined as the macro joins
+them (tests/check_tied.py holds the two alike), at ss_cold and ff_hot.
 
 ## recsar_bootsw: bootstrapped sampling switch (on VDDAI, always on)
 

@@ -146,6 +146,25 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
 - **read_slang flattened the hierarchy, and the loop had two ports on one net.** Fix: `--keep-hierarchy`
   with a rename in logic/synth.tcl; the loop outputs only D11 and the top builds RAW from {CTLP, D11}.
 
+## recsar_ctrl and recsar_enc: power-down release
+
+- **EOC and RAW unknown after a release just before a CLK rising edge** (the gate-level reset test of
+  the logic bench, the logic's cells on the kit's Verilog models with their supply pins: 496 unknown
+  instants after 4 of 26 releases, 0.5 to 97 ns before an edge). Cause: the synchroniser sets EN at
+  that edge, and the isolation of EOC and RAW ended with EN while VDDSW was still coming up (about
+  85 ns). Fix: the isolation ends at the CLK falling edge after EN rose (one dfrtn flop on VDDAI),
+  150 ns later; PD still clears it at once. The test then gives 0.
+- **DOUT unknown after the same releases.** Cause: the encoder's registers left reset with the
+  synchroniser alone, while VDDSW was still off. Fix: a second flop sets the encoder's enable at the
+  next CLK falling edge, at least 150 ns after release; DOUT is then never unknown.
+
+## recsar_enc
+
+- **The package's 8-bit weights cannot give the benches' codes.** Cause: at 8 fraction bits twenty raw
+  words land exactly on a half LSB, ten truly above it and ten below, so either rounding rule misses
+  ten codes (the logic bench found 10 failures). Fix: weights at 16 fraction bits from the unit counts,
+  each checked at elaboration to round to the package's 8-bit copy; all 4096 words are exact.
+
 ## recsar_dac
 
 - **Input units' delayed phase had the wrong logic.** The first SAMPD was NOR(SAMP, PD) inverted, that is
