@@ -19,75 +19,41 @@ header power gate. Twelve raw decisions give ten bits; the redundancy absorbs ea
                         ▲ CLKC              [recsar_delay] ─TIMEOUT────────┤
  CLK, PD ──► [recsar_ctrl: PD synchroniser, isolation (VDDA); SAR loop (VDDSW)] ◄┘
                         ├─ SAMP ─► switches, DAC     ├─ CTLP/CTLN[10:0] ─► DAC drivers
-                        └─ EOC, RAW[11:0] (isolated outputs)
+                        └─ EOC, RAW[11:0] (isolated) ─► [recsar_enc: weighted sum] ─► DOUT[9:0]
 ```
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit f3d93b5: `signoff run
-signoff/recsar.toml` ended **SIGNOFF OPEN** (every failing item on signoff/pending) after 3771 s on 8
-cores and 419.0 CPU minutes, and `signoff run signoff/dac.toml` ended SIGNOFF PASS. Later commits change
-documents and signoff/pending only. Everything is on transistors: the logic as the kit's standard
-cells simulated from their extracted layout, the DAC core from its drawn layout, extracted (C only);
-the other own blocks from their hand-written SPICE. Figures are tt / ss_cold / ff_hot unless a corner
-is named.
+The table below is written by `make datasheet` from one sign-off run, which it names; doc/datasheet.md
+gives the same rows with their meaning, corner and source (transistors with the extracted DAC core,
+a block's schematic, the model, the flow), and the curves. Everything the converter decks simulate is
+on transistors: the logic as the kit's standard cells from their extracted layout with the routed wire
+loads of the flow, the DAC core from its drawn layout (C only), the other own blocks from their
+hand-written SPICE. The encoder (DOUT) runs on transistors only in its own short deck (dout, at
+ss_cold and ff_hot): the longer decks leave it out for cost and compute the code from RAW with the
+design weights (benches/codes.py), which the logic bench checks the encoder against for all 4096 raw
+words. The block benches' figures at the crossings of the specification's ranges are in doc/blocks.md.
 
-| row (specification) | limit | figure | bench |
-|---|---|---|---|
-| code error, sixteen DC inputs | <= 2 LSB | 0.579 / 0.437 / 0.463 | dc |
-| offset under mismatch, 30 draws at tt | within +-8 LSB | -1.0 ... +3.0 | offset |
-| conversion time (CLK falling to EOC), ss_cold | <= 320 ns | 217.8 ns | dc |
-| first conversion 1 us after release | <= 2 LSB | 0 / 0 / 0 | wake |
-| active current, VDDA + VREF, 2 MS/s, tt | <= 80 uA | 56.7 uA | dc |
-| power-down current, VDDA + VREF, ff_hot | <= 5 uA | 3.23 uA (2.5-2.7 of it the VCM divider) | wake |
-| SNDR near Nyquist, from the model | >= 58 dB | not built (pending) | - |
-| model against transistors | <= 1 LSB | not built (pending) | - |
-| stretch: first conversion 300 ns after release | <= 2 LSB | 0 / 0 / 0 | wake |
-| stretch: SFDR, from the model | >= 68 dB | not built | - |
-
-| row (project) | limit | figure | bench |
-|---|---|---|---|
-| dc conversions that missed EOC | 0 | 0 / 0 / 0 | dc |
-| +-VREF against the sixteen-point line | <= 2 LSB | 0.174 / 0.171 / 0.0 | dc |
-| +-1.13 VREF: exactly 0 and 1023; vd = 0 after them | 0; <= 2 LSB | 0 / 0 / 0; 0 / 0 / 0 | dc |
-| LSB nodes, lowest / highest | >= 0 V; <= 1.5 V | 0.214 / 0.180 / 0.042; 1.268 / 1.291 / 1.414 V | dc |
-| handshake margins: hold, set, freeze | >= 0.05 ns | 1.605 / 2.91 / 1.132; 0.257 / 0.485 / 0.166; 1.556 / 2.689 / 1.202 | dc |
-| margins: re-arm, reset, sampling | >= 1; >= 0.1; >= 0.1 ns | 7.82 / 9.79 / 7.77; 1.98 / 3.46 / 1.50; 2.60 / 4.76 / 2.03 | dc |
-| CTLP and CTLN of one weight together | <= 0.15 V | 0.012 / 0.009 / 0.015 | dc |
-| every decision timed out: EOC, word 0, time left | EOC; 0; >= 30 ns | yes; 0; 109.3 / 37.5 / 118.0 ns | timeout |
-| PD raised mid-conversion, ss_cold: first conversion; EOC held | <= 2 LSB; 0 | 0; 0 | pdmid |
-| supplies ramped from 0, ss_cold: conversion 2 us later | <= 2 LSB | 0 | ramp |
-| first conversion after release against the third, 30 draws | <= 2 LSB | 0 in every draw | offset |
-| comparator noise (.noise) | <= 0.45 mV | 0.278 / 0.214 / 0.362 | comp |
-| comparator decision at 1.5 mV | <= 5 ns | 2.10 / 3.34 / 1.60 | comp |
-| comparator offset, converter's loads; under mismatch (30 draws) | +-0.5 mV; sigma <= 4 mV | 0.008 at every corner; 3.31 mV | comp, comp_mm |
-| switch pair: Ron; track; droop | <= 300 Ohm; <= 0.25 LSB; <= 0.1 LSB | 102.7 / 106.3 / 119.4; 0.0006 / 0.0005 / 0.017; 0.017 / 0.008 / 0.028 | bootsw |
-| **sampled HD3 of the switch pair on the DAC** | <= -72 dBc | -81.7 / **-71.96** / -88.6 (pending; cause found) | bootsw_hd3 |
-| timeout one-shot | 8 ... 12 ns | 9.28-9.53 / 9.98-11.02 / 9.63-9.71 | delay |
-| settle one-shot after CLKC falls | >= 4 ns, >= 6.5 at ss_cold | 7.24 / 7.97 / 7.45 | ready |
-| VDDSW within 1% after release | <= 100 ns | 79.1 / 83.5 / 80.0 | pgate |
-| VCM after supplies ramped from 0 | <= 1% | 0.58 / 0.67 / 0.55 | vcm |
-| DAC weights, extracted core | <= 0.1 LSB | 0.052 / 0.043 / 0.066 | weights (dac.toml) |
-| DAC core area | <= 30000 um2 | 28004 um2 | dac.toml |
-| logic bench failures | 0 | 0 | logic |
-
-The sixteen codes at tt in the same run: 36, 99, 162, 226, 290, 353, 416, 480, 543, 607, 670, 734, 797,
-861, 924, 987 for vd_0 .. vd_15; fitted offset +0.06 LSB, gain 0.991 code/LSB. Planted faults caught:
-the DAC layout slip (by LVS, dac.toml) and the timeout-resistor slip (by the delay row). Own tests: 73
-passed, 0 failed. The block benches' figures at each corner and at the crossings of the specification's
-ranges are in doc/blocks.md.
+<!-- results: filled in by `make datasheet` -->
+<!-- results: end -->
 
 ## Use
 
     make typ      # the whole converter at tt: sixteen codes, offset, gain, code error
-    make test     # what CI runs: the builds, own tests, the logic bench, the DAC core's sign-off, signoff run
+    make test     # what CI runs: the builds, own tests, the logic bench, the DAC core's sign-off,
+                  # signoff run, and the datasheet from that run
 
 Both commands build what they need from the sources (the DAC netlist and GDS, the logic's gate-level
-netlist) on a fresh machine with the tools below; `.ci/run` also installs the Debian packages it needs.
-Other targets: `make corners` (dc at every corner, offset under 30 mismatch draws), `make wake`,
-`make comp`, `make logic` (synthesise the SAR logic and rewrite logic/recsar_ctrl.spice), `make dac`
-(rewrite cells/recsar_dac.spice from the weights in rtl/recsar_pkg.sv), `make layout` (draw the DAC
-core, run its DRC, LVS, extraction and weight row through signoff/dac.toml, redraw doc/dac_layout.png).
+netlists) on a fresh machine with the tools below; `.ci/run` also installs the Debian packages it needs
+(matplotlib for the datasheet's plots among them). Other targets: `make corners` (dc at every corner,
+offset under 30 mismatch draws), `make wake`, `make comp`, `make model` (fit the error model at tt from
+block simulations and print SNDR, SFDR and the fitted parameters), `make datasheet` (doc/datasheet.md,
+its plots and the results table below, from the last sign-off run; runs it first if there is none),
+`make logic` (synthesise the control and the encoder and rewrite their gate-level SPICE), `bash
+flow/run.sh --update` (the logic through the kit's OpenROAD flow; rewrites the routed wire loads),
+`make dac` (rewrite cells/recsar_dac.spice from the weights in rtl/recsar_pkg.sv), `make layout` (draw
+the DAC core, run its DRC, LVS, extraction and weight row through signoff/dac.toml, redraw
+doc/dac_layout.png).
 
 The project needs **signoff**, the sign-off tool on this machine's PATH (`signoff help`). It runs the
 benches at the locked corners and limits (signoff/recsar.limits.toml, an equal copy of the lock) and
@@ -119,22 +85,26 @@ gives the settings and where the time goes. In short (ngspice 45, one thread a r
 
 ```
 cells/     one leaf block a file, hand-written SPICE with each size's reason; recsar_dac.spice is written
-           by cells/recsar_dac.py from the weights; recsar.spice is the top level with the decaps
-rtl/       recsar_pkg.sv (the weights, once), recsar_ctrl.sv (SAR loop, PD synchroniser, isolation)
-logic/     synthesis (Yosys) and the generated gate-level SPICE of the logic, with its generator
+           by cells/recsar_dac.py from the weights; recsar.spice is the top level (the macro recsar and
+           its converter core recsar_core) with the decaps
+rtl/       recsar_pkg.sv (the weights, once), recsar_ctrl.sv (SAR loop, PD synchroniser, isolation),
+           recsar_enc.sv (the output encoder: RAW registered at EOC, DOUT at CLK rising)
+logic/     synthesis (Yosys), the generated gate-level SPICE of the control and the encoder with its
+           generator, and the routed wire loads (generated by the flow, with logic/wireloads.py)
+flow/      the kit's OpenROAD flow on the logic (run.sh, config.mk, SDC, reports)
+model/     the error model (recsar_model.py), its block fits (fit.py), the model bench and make model
 layout/    dac.tcl (Magic: the drawn DAC core), dac_png.py (the layout picture), layout.mk
-tb/        Verilator bench of the logic against a behavioural comparator (prints failures = N)
-benches/   converter decks (dc, offset, wake, timeout, pdmid, ramp; fixture.sp is shared), comp.sp,
+tb/        logic bench: Verilator runs of the control against a behavioural comparator and of the
+           encoder over every raw word, and an Icarus gate-level reset test (prints failures = N)
+benches/   converter decks (dc, offset, wake, timeout, pdmid, ramp, dout; fixture.sp is shared), comp.sp,
            post.py, codes.py and margins.py (codes from RAW with the design weights, handshake margins);
            blocks/ holds one deck a block bench
 signoff/   recsar.limits.toml (lock copy), recsar.toml (cells, converter benches, project rows),
            blocks.toml (block benches and rows), dac.toml (the drawn DAC core), pending
-doc/       blocks.md (how each block works, block-bench figures), design_review.rst (the review table),
-           failures.md (design failures, cause and fix), simulation.md (integration settings, cost)
+doc/       datasheet.md (generated by make datasheet with doc/datasheet.py, with its ds_*.png plots),
+           blocks.md (how each block works, block-bench figures, the flow), model.md (the model),
+           design_review.rst (the review table), failures.md (design failures, cause and fix),
+           simulation.md (integration settings, cost)
 tests/     own tests of the generated netlists and the measurement code (run_tests.py), cases/, and
            faults/ (planted bugs that signoff's [[fault]] entries apply to a copy)
 ```
-
-Not built yet (each on signoff/pending): the encoder and DOUT, the error model (`make model`) with its
-SNDR and model-agreement rows, the logic's OpenROAD flow, the datasheet (`make datasheet`). Until the
-encoder exists the benches compute the code from RAW with the design weights (benches/codes.py).
