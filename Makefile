@@ -42,6 +42,7 @@ unit-test:
 
 include logic/logic.mk
 include layout/layout.mk
+include model/model.mk
 
 # What CI runs (.ci/run): the builds that signoff compares or reads, the own tests, the logic bench, the
 # sign-off.

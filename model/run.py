@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""recsar model bench: SNDR and SFDR from the fitted model
+
+The command of the sign-off's `model` bench. At the corner and draw that signoff sets ($SIGNOFF_HEADER,
+$SIGNOFF_NETLIST, $SIGNOFF_SEED, in $SIGNOFF_DIR), it fits the blocks (model/fit.py), converts a 4096-point
+coherent sine at bin 2039 (-0.5 dBFS of +-VREF) with every error source on, and prints the fitted
+parameters, sndr_db and sfdr_db. The noise draws come from a fixed seed: the mismatch seed where set,
+else 0. Exits non-zero when a simulation or a figure fails.
+"""
+import json
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import fit  # noqa: E402
+import recsar_model  # noqa: E402
+import spectrum  # noqa: E402
+
+N, K = 4096, 2039
+
+
+def report(p):
+    lsb = 2 * p["vref"] / 1024
+    m = recsar_model.Model(p)
+    c = m.c
+    g = float(np.dot(m.steps / lsb, c) / np.dot(c, c))
+    print(f"dac_gain = {g:.5f}")
+    for i, s in enumerate(m.steps):
+        print(f"step_{i}_lsb = {s / lsb:.4f}")
+    print(f"ctop_ff = {p['ctop_f'] * 1e15:.1f}")
+    print(f"ktc_uv = {m.sigma_ktc * 1e6:.1f}")
+    for i, a in enumerate(p["samp_poly"]):
+        print(f"samp_a{i} = {a:.6g}")
+    print(f"samp_resid_uv = {p['samp_resid_v'] * 1e6:.2f}")
+    print(f"comp_vos_mv = {p['comp_vos_v'] * 1e3:.4f}")
+    print(f"comp_noise_mv = {p['comp_noise_v'] * 1e3:.4f}")
+    print(f"comp_tau_ps = {p['comp_tau_s'] * 1e12:.1f}")
+    print(f"timeout_ns = {p['timeout_s'] * 1e9:.3f}")
+    print(f"comp_vto_uv = {p['comp_vto_v'] * 1e6:.4g}")
+
+
+def main():
+    try:
+        env = fit.environment()
+        p = fit.fit(env, os.environ["SIGNOFF_DIR"])
+    except fit.SimError as e:
+        sys.exit(str(e))
+    report(p)
+    # the run's record of what it fitted (read by nothing in a later run)
+    (pathlib.Path(os.environ["SIGNOFF_DIR"]) / "params.json").write_text(json.dumps(p, indent=1))
+    seed = os.environ.get("SIGNOFF_SEED") or "0"
+    rng = np.random.default_rng(int(seed))
+    m = recsar_model.Model(p)
+    y = m.convert(recsar_model.sine_input(p["vref"], N, K), rng)
+    sndr, sfdr = spectrum.sndr_sfdr(y, K)
+    print(f"sndr_db = {sndr:.2f}")
+    print(f"sfdr_db = {sfdr:.2f}")
+
+
+if __name__ == "__main__":
+    main()
