@@ -15,7 +15,7 @@ call simulates again. Three ngspice runs, one thread each:
         20 ns after CLK falls (the input units back at their reset levels, where the first decision is
         taken). A cubic in the input at the sampling instant is fitted to them.
   comp  the comparator loaded as in the converter (as benches/blocks/comp_offset.sp): its offset in
-        this draw by bisection; its decision time at offset + 1.5 mV and offset + 15 uV (the
+        this draw by bisection; its decision time at offset + 1.5 mV and offset + 0.15 mV (the
         regeneration time constant); the timeout one-shot (recsar_delay) on the same CLKC; and the input
         noise from .noise of a copy held in its integrating phase, weighted by the integration time
         (as benches/comp.sp). The noise is an estimate from .noise: it leaves out the latch's own noise.
@@ -153,18 +153,19 @@ repeat 11
 end
 let vos = ($lo + $hi)/2
 echo "comp_vos = $&vos"
-* decision time (CLKC 50% to the winning output at 0.65 VDDSW) at vos + 1.5 mV and vos + 15 uV; the
+* decision time (CLKC 50% to the winning output at 0.65 VDDSW) at vos + 1.5 mV and vos + 0.15 mV; the
 * integration time (CLKC 50% to the DP/DN common mode at VDDSW/2); the timeout (CLKC to TIMEOUT, 50%)
 let k = 0
 while k < 2
-  let dv = 1.5e-3/100^k
+  let dv = 1.5e-3/10^k
   let vp = vref/2 + (vos + dv)/2
   let vn = vref/2 - (vos + dv)/2
   alter vsp dc = $&vp
   alter vsn dc = $&vn
   save v(clkc) v(outp) v(to) v(x1.dp) v(x1.dn)
   tran 20p 15.5n
-  meas tran td trig v(clkc) val={{vdd/2}} rise=1 targ v(outp) val={{0.65*vdd}} rise=1
+  let win = (v(outp) + v(outn) + abs(v(outp) - v(outn)))/2
+  meas tran td trig v(clkc) val={{vdd/2}} rise=1 targ win val={{0.65*vdd}} rise=1
   echo "comp_tdec_$&k = $&td"
   if k = 0
     let dcm = (v(x1.dp)+v(x1.dn))/2
@@ -302,9 +303,9 @@ def fit_comp(env, workdir):
                                    "comp")
     (vn,) = _need(_ngspice("noise", NOISE_DECK.format(tint=f"{tint:.6g}", **env), workdir), ["comp_noise"],
                   "noise")
-    tau = (t2 - t1) / math.log(100)         # regeneration: t = t1 + tau ln(1.5 mV / |v|)
+    tau = (t2 - t1) / math.log(10)          # regeneration: t = t1 + tau ln(1.5 mV / |v|)
     if not tau > 0:
-        raise SimError(f"fit: comp: decision at 15 uV ({t2}) not later than at 1.5 mV ({t1})")
+        raise SimError(f"fit: comp: decision at 0.15 mV ({t2}) not later than at 1.5 mV ({t1})")
     vto = 1.5e-3 * math.exp(-(tto - t1) / tau)
     return {"comp_vos_v": vos, "comp_noise_v": vn, "comp_tint_s": tint, "comp_tau_s": tau,
             "comp_tdec_s": t1, "timeout_s": tto, "comp_vto_v": vto}
