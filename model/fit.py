@@ -6,19 +6,21 @@ temperature, seed) and cells ($SIGNOFF_NETLIST: the drawn DAC's extraction where
 $SIGNOFF_DIR, and returns the parameters of model/recsar_model.py. Nothing is kept between runs: every
 call simulates again. Three ngspice runs, one thread each:
 
-  dac   the DAC alone (ideal sampling, 1 kOhm sources, VREF behind 100 Ohm with its 100 pF, 20 fF of
-        comparator gate a side), as benches/blocks/dac_weights.sp: each weight's differential step when
-        its CTLP rises (decision 1), and the top plate's total capacitance from a known charge (10 fC).
-  samp  the sampler: both switches (recsar_bootsw) from the 2 MHz bench clock through the logic's and2_1,
-        a -0.5 dBFS sine through 1 kOhm, onto the DAC in its reset pattern and the comparator in reset,
-        as benches/blocks/bootsw_hd3.sp; 16 samples of a coherent 875 kHz sine (bin 7 of 16), each read
-        20 ns after CLK falls (the input units back at their reset levels, where the first decision is
-        taken). A cubic in the input at the sampling instant is fitted to them.
-  comp  the comparator loaded as in the converter (as benches/blocks/comp_offset.sp): its offset in
-        this draw by bisection; its decision time at offset + 1.5 mV and offset + 0.15 mV (the
-        regeneration time constant); the timeout one-shot (recsar_delay) on the same CLKC; and the input
-        noise from .noise of a copy held in its integrating phase, weighted by the integration time
-        (as benches/comp.sp). The noise is an estimate from .noise: it leaves out the latch's own noise.
+  array  the switch pair (recsar_bootsw) on the DAC (recsar_dac) with the comparator (in reset) on the top
+         plates, SAMP from the logic's and2_1 on the 2 MHz bench clock (high 150 ns, 2 ns edges), VREF
+         behind 100 Ohm with its 100 pF, a -0.5 dBFS sine through 1 kOhm a side, as
+         benches/blocks/bootsw_hd3.sp loads them. The sampler: 8 samples of a coherent 750 kHz sine (bin 3
+         of 8) after one period, each read 20 ns after CLK falls (the input units back at their reset
+         levels, where the first decision is taken); a quintic in the input at the sampling instant is
+         fitted to them. The DAC: in the last hold phase each weight switches once, 22 ns apart, in the
+         direction a conversion of that sample takes (as benches/blocks/dac_weights.sp, with the real
+         switches and comparator on the top plates): its differential step. The top plate: its whole
+         capacitance from 10 fC injected after the last step.
+  comp   the comparator loaded as in the converter (as benches/blocks/comp_offset.sp): its offset in this
+         draw by bisection; its decision time at offset + 1.5 mV and offset + 0.15 mV (the regeneration
+         time constant); the timeout one-shot (recsar_delay) on the same CLKC.
+  noise  the input noise from .noise of a copy held in its integrating phase, weighted by the integration
+         time from comp (as benches/comp.sp). An estimate from .noise: it leaves out the latch's own noise.
 A simulation that fails, or a figure that is missing or not a number, raises SimError.
 """
 import math
@@ -37,6 +39,7 @@ NSAMP = 8         # sampler record: samples
 KSAMP = 3         # and the sine's bin (coprime with NSAMP: the fundamental, HD2 and HD3 on bins of their own)
 NSET = 1          # periods before the record (the first sample after the operating point is 0.07 LSB off)
 TPER = 500e-9     # bench clock period
+SAMP_ORDER = 5    # sampled transfer: a quintic (eight samples at four levels of each sign, two left over)
 TSTEP = 22e-9     # DAC weights: time between CTL edges
 TFALL0 = 171e-9   # first CLK falling 50% point
 TREAD = 20e-9     # sampled value read this long after CLK falls
@@ -64,8 +67,9 @@ VCLK CLK 0 pulse(0 {{vdd}} 20n 2n 2n 148n 500n)
 * SAMP as the logic makes it (and2_1, EN high), with the logic netlist's wire estimate
 XSA CLK VDDAI 0 0 VDDAI VDDAI SAMP sky130_fd_sc_hd__and2_1
 CWS SAMP 0 1.5f
-* the sine's phase puts the last sample 2 degrees past a zero crossing (about 17 LSB): the weights are then
-* measured on the path of a conversion near mid-scale, where the large weights' decisions change
+* the sine's phase puts the last sample 11.25 degrees past a zero crossing (0.2 of the amplitude, 94 LSB): the
+* eight samples then fall at 0.20, 0.56, 0.83 and 0.98 of it, both signs, and the weights are measured on
+* the path of a conversion near mid-scale, where the large weights' decisions change
 VSP SP 0 sin({{vref/2}} {{ain}} {fin} 0 0 {phase})
 VSN SN 0 sin({{vref/2}} {{-ain}} {fin} 0 0 {phase})
 RSP SP VINP 1k
@@ -261,7 +265,7 @@ def fit_array(env, workdir):
     # next edge (20 ns of settling; the plan's DAC settles to 0.1 LSB in 8 ns at ss_cold)
     t0 = tfall[-1] + TREAD + 5e-9
     edges = [t0 + TSTEP * i for i in range(12)]
-    phase = (2.0 / 360 - fin * tfall[-1]) % 1.0 * 360        # degrees, so the last sample sits at 2 degrees
+    phase = (11.25 / 360 - fin * tfall[-1]) % 1.0 * 360      # degrees: the last sample at 11.25 degrees
     x_last = 2 * ain * math.sin(2 * math.pi * (fin * (tfall[-1] + 1e-9) + phase / 360))
     d = _sar_path(x_last, 1.0, env["vref"])
     ctl = []
@@ -291,7 +295,7 @@ def fit_array(env, workdir):
     n = np.arange(NSAMP)
     z = np.sum(y * np.exp(-2j * np.pi * KSAMP * n / NSAMP))
     x = 2 * ain * np.cos(2 * np.pi * KSAMP * n / NSAMP + np.angle(z))
-    a = np.polyfit(x, y, 3)[::-1]           # y = a0 + a1 x + a2 x^2 + a3 x^3
+    a = np.polyfit(x, y, SAMP_ORDER)[::-1]  # y = a0 + a1 x + ... + a5 x^5
     resid = y - np.polyval(a[::-1], x)
     return {"steps_v": steps, "ctop_f": ctop, "samp_poly": [float(v) for v in a],
             "samp_resid_v": float(np.sqrt(np.mean(resid ** 2)))}

@@ -2,7 +2,7 @@
 
 Per sample n (differential voltages; LSB = 2 VREF/1024):
 
-  sampler      v_0 = a0 + a1 x + a2 x^2 + a3 x^3 + e_kTC,   e_kTC ~ N(0, 2 k T / C_top)
+  sampler      v_0 = a0 + a1 x + a2 x^2 + ... + a5 x^5 + e_kTC,   e_kTC ~ N(0, 2 k T / C_top)
                x the differential input at the sampling instant; a0..a3 fitted to the switch pair's
                sampled record on the DAC (model/fit.py, samp); C_top the top plate's whole capacitance
                from the extracted DAC (the weights and the top plate's parasitic), one per side, so the
@@ -48,7 +48,7 @@ class Model:
     def sample(self, x, rng=None):
         """The sampled differential top-plate voltage for inputs x (V)."""
         x = np.asarray(x, float)
-        v = self.a[0] + self.a[1] * x + self.a[2] * x ** 2 + self.a[3] * x ** 3
+        v = sum(a * x ** j for j, a in enumerate(self.a))
         if rng is not None:
             v = v + rng.normal(0.0, self.sigma_ktc, x.shape)
         return v

@@ -35,6 +35,13 @@ def report(p):
     print(f"ktc_uv = {m.sigma_ktc * 1e6:.1f}")
     for i, a in enumerate(p["samp_poly"]):
         print(f"samp_a{i} = {a:.6g}")
+    x = 0.5 * p["vref"] * 10 ** (-0.5 / 20) * 2
+    a = p["samp_poly"]
+    # the sampled transfer's harmonics at -0.5 dBFS, from its coefficients (a sine of amplitude x)
+    hd2 = (a[2] * x ** 2 / 2 + a[4] * x ** 4 / 2) / (a[1] * x)
+    hd3 = (a[3] * x ** 3 / 4 + a[5] * x ** 5 * 5 / 16) / (a[1] * x)
+    print(f"samp_hd2_dbc = {20 * np.log10(abs(hd2) + 1e-30):.1f}")
+    print(f"samp_hd3_dbc = {20 * np.log10(abs(hd3) + 1e-30):.1f}")
     print(f"samp_resid_uv = {p['samp_resid_v'] * 1e6:.2f}")
     print(f"comp_vos_mv = {p['comp_vos_v'] * 1e3:.4f}")
     print(f"comp_noise_mv = {p['comp_noise_v'] * 1e3:.4f}")
