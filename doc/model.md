@@ -1,0 +1,155 @@
+# recsar error model
+
+The Python model of errors and noise (model/recsar_model.py), the block simulations that fit it
+(model/fit.py), the sign-off's `model` bench (model/run.py) and the dc bench's agreement figure
+(model/agreement.py). `make model` fits at typical and prints SNDR, SFDR and every parameter.
+
+## Equations
+
+Per sample, in differential volts (LSB = 2 VREF/1024 = 2.93 mV):
+
+| block | equation | parameters |
+|---|---|---|
+| sampler | v_0 = a0 + a1 x + ... + a5 x^5 + e_kTC, e_kTC ~ N(0, 2kT/C_top) | a0..a5: quintic fitted to the switch pair's sampled record on the DAC; C_top: one top plate's whole capacitance (weights, parasitic, switch and comparator) |
+| comparator | d_i = [v_i - V_os + e_i > 0], e_i ~ N(0, sigma_n^2) a decision; d_i = 0 when \|v_i - V_os + e_i\| < V_to | V_os: offset in the draw; sigma_n: input noise from .noise (an estimate: the integrating stage only); V_to = 1.5 mV exp(-(T_to - t_1.5)/tau) |
+| DAC | v_{i+1} = v_i - (2 d_i - 1) s_i, i = 0..10; decision 11 switches nothing | s_i: each weight's differential step, measured on the extracted DAC at the corner and draw |
+| SAR | code = round(511.5 + sum (2 d_i - 1) c_i + (2 d_11 - 1) c_10/2), clamped to 0..1023 | c_i: the design weights of the weight package (benches/codes.py) |
+
+The code uses the design weights, so a step s_i that is not g c_i (g the common gain) is a code error:
+the model carries the weights' mismatch and the top plate's parasitic into INL, DNL and SNDR. The
+redundancy (the sub-radix-2 weights) absorbs a decision that is wrong by less than the later weights
+can recover (tests/test_model.py: the first decision taken wrong within 20 LSB of its threshold leaves
+every code within 1 LSB). The timeout forces a 0; the regeneration time constant puts V_to far below
+any noise (about 1e-20 V), so the timeout never decides a code here.
+
+SNDR and SFDR (model/spectrum.py): a 4096-point coherent record at bin 2039, -0.5 dBFS, no window;
+SNDR takes bins 0 and 1 (DC and its neighbour) and the signal out and sums every other bin up to N/2;
+SFDR is the signal against the largest of them. The noise draws are seeded by the mismatch seed (0 at a
+nominal corner).
+
+## Block simulations (model/fit.py)
+
+Every run simulates again through the corner's header and cells; nothing is kept between runs. Three
+ngspice runs, one thread each:
+
+- **array**: the switch pair on the extracted DAC with the comparator (in reset) on the top plates,
+  SAMP from the logic's and2_1 on the bench clock, VREF behind 100 Ohm with its 100 pF, a -0.5 dBFS
+  sine at 750 kHz (bin 3 of 8) through 1 kOhm a side. Eight samples after one period, read 20 ns after
+  CLK falls, give the quintic. In the last hold phase each weight switches once (22 ns apart), in the
+  direction a conversion of that sample takes: the steps s_i. Then 10 fC into TOPP gives C_top.
+- **comp**: the comparator with the ready block and the logic's gates on its outputs (as the comparator
+  mismatch bench): offset by bisection (11 transients, 0.023 mV), decision times at offset + 1.5 mV and
+  + 0.15 mV, the timeout one-shot on the same CLKC.
+- **noise**: .noise of a copy held in its integrating phase, weighted by sinc^2 of the integration
+  time from comp (as the comparator bench).
+
+## Figures
+
+All from the model's code at commit aa52606, with signoff's ngspice settings (its run folders' init).
+
+**SNDR and SFDR** (`signoff sim signoff/recsar.toml model -j 2`, 30 fixed-seed draws at each corner, and
+`signoff sim signoff/recsar.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2` for the nominal runs):
+
+| corner | SNDR nominal | SNDR worst of 30 (draw) | SNDR median | SFDR nominal | SFDR worst of 30 (draw) | SFDR median |
+|---|---|---|---|---|---|---|
+| tt | 59.96 | 59.18 (17) | 59.78 | 80.09 | 70.37 (17) | 77.55 |
+| ss_cold | 59.61 | 58.42 (17) | 59.47 | 71.47 | 65.60 (17) | 71.42 |
+| ff_hot | 59.70 | 58.88 (17) | 59.62 | 79.66 | 69.63 (17) | 78.48 |
+
+SNDR holds its 58 dB row in all 90 draws, with 0.42 dB to spare at ss_cold draw 17. SFDR (a stretch
+row) misses 68 dB in two draws at ss_cold (17: 65.60, 22: 67.01): there the sampler's distortion
+(about -72 dBc at the nominal corner, from the fitted quintic) adds to the weights' mismatch.
+
+**Fitted parameters, nominal** (same nominal run):
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DAC gain g (steps against the design weights; the top plate's parasitic) | 0.94469 | 0.95471 | 0.93143 |
+| step_0 .. step_10 (LSB) | 225.23 120.67 64.356 34.204 18.121 10.068 5.2968 2.8107 1.5144 0.8419 0.4576 | 227.62 121.95 65.034 34.565 18.319 10.170 5.3431 2.8423 1.5333 0.8479 0.4635 | 222.06 118.99 63.464 33.724 17.869 9.9317 5.2344 2.7679 1.4870 0.8373 0.4505 |
+| C_top (fF) | 1136.6 | 1401.8 | 913.0 |
+| kT/C, differential (uV rms) | 85.4 | 67.8 | 109.7 |
+| sampler a1 | 0.93621 | 0.93694 | 0.93641 |
+| sampler HD3 at -0.5 dBFS from a3, a5 (dBc) | -103.2 | -79.6 | -89.5 |
+| sampler fit residual (uV rms) | 0.22 | 0.84 | 2.29 |
+| comparator offset, no mismatch (mV) | -0.0117 | -0.0117 | -0.0117 |
+| comparator noise from .noise (mV rms) | 0.2779 | 0.2133 | 0.3622 |
+| regeneration tau (ps) | 96.7 | 141.2 | 51.1 |
+| timeout (ns) | 9.524 | 11.009 | 9.712 |
+| V_to (uV) | 7e-31 | 4e-21 | 2e-66 |
+
+Over the 30 draws: comparator offset -6.95 .. 5.43 mV (tt), -6.93 .. 5.50 (ss_cold), -7.00 .. 5.61
+(ff_hot); comparator noise 0.243 .. 0.344 mV (tt), 0.203 .. 0.222 (ss_cold), 0.354 .. 0.369 (ff_hot).
+
+**Cost**: 15.4 CPU-s a run on average over the 90 draws (1445 CPU-s in all, two at a time, signoff's
+own overhead included); 16.6 CPU-s (user and system) for ss_cold draw 17 alone, measured with
+/usr/bin/time, beside one other run. Budget: 20 CPU-s a run.
+
+**Model agreement** (model/agreement.py on the finished dc runs of the clean-clone CI run, each with
+that run's own cells netlist and header, the blocks simulated at its corner): 1 LSB at tt, 0 at ss_cold,
+1 at ff_hot (limit 1). Model code minus transistor code, k = 0..15:
+
+    tt       0  1  1  0  0  0  1  0  0  0  0 -1  0 -1 -1  0
+    ss_cold  0  0  0  0  0  0  0  0  0  0  0  0  0  0  0  0
+    ff_hot   1  1  1  1  0  1  0  0  0  0  0  0 -1 -1  0 -1
+
+At tt and ff_hot the model's gain is a little higher than the transistors' (positive at the low end,
+negative at the high end). The dc bench's post line now runs this script after benches/post.py, so the
+sign-off's own dc run prints model_agreement_lsb; the script costs about 16 CPU-s a corner.
+
+**Interface facts found**: a deck bench's post script gets $SIGNOFF_NETLIST (the run's cells.spice) and
+$SIGNOFF_VDD, $SIGNOFF_TEMP, $SIGNOFF_VREF, but $SIGNOFF_HEADER names a file that is not written for a
+deck bench; the script therefore takes the corner's header from the lines of the run's run.sp before
+`.include cells.spice`. signoff runs ngspice with an init of its own (SPICE_USERINIT_DIR: ngbehavior=hsa
+among others); the same deck run without it gave another mismatch draw (comparator offset 2.45 against
+2.10 mV at ss_cold draw 17), so figures are taken only from runs with signoff's init.
+
+**Planted fault** (tests/faults/comp_cint_short.patch: the comparator's integration capacitors at
+l = 0.15 um; `signoff sim signoff/recsar.toml comp model --corner ff_hot,tt --samples 0 -j 2` on a patched
+copy of commit aa52606): comp_noise_mv 0.525 at ff_hot (row: at most 0.45, fails) and 0.399 at tt; the
+model's SNDR 59.26 (ff_hot, 59.70 unpatched) and 59.63 (tt, 59.96), its noise 0.5252 and 0.3979 mV,
+the comparator bench's to four digits. The SNDR
+row does not catch this slip; an entry on the model's row would rerun 90 draws (about 24 CPU-minutes a
+sign-off) and is not made.
+
+## Design failures of the model
+
+- **Separate decks cost 76 CPU-s a run.** The first fit ran the DAC weights, the sampler and the
+  comparator (with its .noise copy) as three decks: 12.8, 21.3 and 41.9 CPU-s at tt. Cause: the noise
+  copy (DP/DN held through 1 kH inductors) sat in every transient of the comparator deck (33 s), the
+  offset bisection ran at a 20 ps step, and the DAC and the sampler each simulated the extracted DAC.
+  Fix: .noise in a deck of its own; a 0.1 ns step for the bisection (the offset moved by 0.02 mV, within
+  its resolution); the weights taken in the sampler's deck, in its last hold phase; a 10 ns step with
+  bypass for that deck (the samples moved by at most 10 uV). About 15 CPU-s a run now.
+- **A draw with no regeneration figure.** At ff_hot, draw 4 failed: the decision time at offset +
+  15 uV was read on OUTP, and the bisection's resolution (23 uV) had left that input on the other side,
+  so OUTN won and the measure found no crossing. Fix: 0.15 mV above the offset, and the winning output
+  (the larger of OUTP and OUTN).
+- **A first sample off by 0.07 LSB.** With no period before the record, the first sample differed from
+  the same phase one record later by 217 uV. Cause: the state at the operating point (top plates and
+  input units at the sine's start). Fix: one period before the record.
+- **Weights depend on the path they are measured on.** Draw 1 at tt gave SNDR 58.91 / SFDR 69.02 dB
+  with the weights switched from a sample at +0.95 V and 59.74 / 76.99 dB from a sample at +36 mV; the
+  weight errors (after the gain) moved by up to 0.06 LSB. Cause: the steps depend on the top plates'
+  levels (the switch junctions and comparator gates on them are not linear) and on what the switching
+  before left on VREF. Not fixed: the model takes one path, that of a conversion near mid-scale (the
+  last sample at 0.2 of the amplitude), where the large weights' decisions change.
+- **The cubic missed the sampler's higher orders at ss_cold.** With a cubic, the record's residual was
+  263 uV rms at ss_cold (18 at ff_hot) and the model's SFDR there 80.2 dB, against the switch bench's
+  -72 dBc HD3. Cause: the input units' bottom-plate error is confined to part of the range (Design
+  failures, recsar_bootsw), which a cubic cannot follow. Fix: a quintic on samples spread over four
+  levels a sign; residual 1.7 uV, SFDR 71.3 dB at ss_cold (nominal).
+
+- **Figures outside signoff did not repeat.** A timing run of ss_cold draw 17 outside signoff gave SNDR
+  58.90 dB where signoff's run gave 58.42, from the same header and netlist. Cause: signoff runs ngspice
+  with an init of its own (compatibility mode hsa and others), and the mismatch draw differs without it.
+  Fix: runs outside signoff point SPICE_USERINIT_DIR at the init that signoff wrote; the draw then
+  repeats signoff's (58.42 dB).
+
+## What the model leaves out
+
+- The steps' dependence on the top-plate level and on VREF's recovery (one path; see above).
+- The latch's own noise, and the noise of the input units' own sampling; kT/C is 2kT/C_top.
+- DAC settling at the decision instant: the steps are read 20 ns after each edge; a decision taken
+  before the DAC settles is absorbed by the redundancy in the converter and is not modelled.
+- The sampler's memory: the quintic is memoryless, fitted at 750 kHz (the record's bin nearest Nyquist
+  with eight samples), not at the 996 kHz of the SNDR row.
