@@ -94,7 +94,9 @@ that run's own cells netlist and header, the blocks simulated at its corner): 1 
 
 At tt and ff_hot the model's gain is a little higher than the transistors' (positive at the low end,
 negative at the high end). The dc bench's post line now runs this script after benches/post.py, so the
-sign-off's own dc run prints model_agreement_lsb; the script costs about 16 CPU-s a corner.
+sign-off's own dc run prints model_agreement_lsb; the script costs about 16 CPU-s a corner. Run as a post
+script under `signoff sim` (a stand-in deck that prints the tt run's sixteen records and instantiates each
+block the model simulates, so that the run's cells netlist holds them), it gave the same 1 LSB.
 
 **Interface facts found**: a deck bench's post script gets $SIGNOFF_NETLIST (the run's cells.spice) and
 $SIGNOFF_VDD, $SIGNOFF_TEMP, $SIGNOFF_VREF, but $SIGNOFF_HEADER names a file that is not written for a
