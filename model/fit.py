@@ -40,7 +40,9 @@ KSAMP = 3         # and the sine's bin (coprime with NSAMP: the fundamental, HD2
 NSET = 1          # periods before the record (the first sample after the operating point is 0.07 LSB off)
 TPER = 500e-9     # bench clock period
 SAMP_ORDER = 5    # sampled transfer: a quintic (eight samples at four levels of each sign, two left over)
-TSTEP = 22e-9     # DAC weights: time between CTL edges
+TSTEP = 20e-9     # DAC weights: time between CTL edges
+TEDGE = 0.3       # and each edge (ns), as the logic's cells drive CTL
+PATH_A = 5        # the sample (0.98 of the amplitude) whose conversion's first step gives the level term
 TFALL0 = 171e-9   # first CLK falling 50% point
 TREAD = 20e-9     # sampled value read this long after CLK falls
 
@@ -134,11 +136,11 @@ XT2 to clkc 0 0 vsw vsw t2y sky130_fd_sc_hd__nand2_1
 CWT to 0 2f
 .control
 set num_threads=1
-* offset: bisection over +-24 mV, 11 decisions (resolution 0.023 mV); a 0.1 ns step
-* gives the offset of a 20 ps step within that resolution
+* offset: bisection over +-24 mV, 10 decisions (resolution 0.047 mV, 0.016 LSB); a 0.1 ns step
+* gives the offset of a 20 ps step within 0.023 mV
 set lo = -24e-3
 set hi = 24e-3
-repeat 11
+repeat 10
   let mid = ($lo + $hi)/2
   let vp = vref/2 + mid/2
   let vn = vref/2 - mid/2
@@ -167,7 +169,7 @@ while k < 2
   alter vsp dc = $&vp
   alter vsn dc = $&vn
   save v(clkc) v(outp) v(to) v(x1.dp) v(x1.dn)
-  tran 20p 15.5n
+  tran 50p 15.5n
   let win = (v(outp) + v(outn) + abs(v(outp) - v(outn)))/2
   meas tran td trig v(clkc) val={{vdd/2}} rise=1 targ win val={{0.65*vdd}} rise=1
   echo "comp_tdec_$&k = $&td"
@@ -256,29 +258,48 @@ def _sar_path(x, gain, vref):
     return d
 
 
+def _level(v0, v1):
+    """Mean of v^2 over a linear move of the top-plate difference from v0 to v1."""
+    return (v0 * v0 + v0 * v1 + v1 * v1) / 3
+
+
 def fit_array(env, workdir):
-    """The sampler's fitted transfer, each weight's step and the top plate's capacitance (one run)."""
+    """The sampler's fitted transfer, each weight's step and its level term, the top plate's capacitance."""
     fin = KSAMP / NSAMP / TPER
     ain = 0.5 * env["vref"] * 10 ** (-0.5 / 20)
     tfall = [TFALL0 + (NSET + n) * TPER for n in range(NSAMP)]
-    # the last hold phase: the weights switch TSTEP apart from TREAD + 5 ns on, each read 2 ns before the
-    # next edge (20 ns of settling; the plan's DAC settles to 0.1 LSB in 8 ns at ss_cold)
-    t0 = tfall[-1] + TREAD + 5e-9
-    edges = [t0 + TSTEP * i for i in range(12)]
     phase = (11.25 / 360 - fin * tfall[-1]) % 1.0 * 360      # degrees: the last sample at 11.25 degrees
-    x_last = 2 * ain * math.sin(2 * math.pi * (fin * (tfall[-1] + 1e-9) + phase / 360))
-    d = _sar_path(x_last, 1.0, env["vref"])
+    # two conversions switch the weights: that of sample PATH_A (0.98 of the amplitude; the largest weight
+    # only, which it moves far from mid-scale) and that of the last sample (0.20; all eleven, as a
+    # conversion of that sample takes them). Weights switch TSTEP apart from TREAD + 5 ns after CLK falls,
+    # each read 2 ns before the next edge (18 ns of settling; the plan's DAC settles to 0.1 LSB in 8 ns at
+    # ss_cold); the first conversion's CTL falls 2 ns after the next CLK rising edge, as the loop resets.
+    paths = []
+    for n, nw in ((PATH_A, 1), (NSAMP - 1, 11)):
+        x_n = 2 * ain * math.sin(2 * math.pi * (fin * (tfall[n] + 1e-9) + phase / 360))
+        t0 = tfall[n] + TREAD + 5e-9
+        reset = tfall[n] + TPER - 150e-9 + 2e-9 if n != NSAMP - 1 else None
+        paths.append({"d": _sar_path(x_n, 1.0, env["vref"])[:nw], "edges": [t0 + TSTEP * i for i in range(nw + 1)],
+                      "reset": reset})
     ctl = []
     for i in range(11):
         k = 10 - i
-        up = f"pwl(0 0 {edges[i] * 1e9:.3f}n 0 {edges[i] * 1e9 + 0.3:.3f}n {{vdd}})"
-        ctl.append(f"VCP{k} CTLP{k} 0 " + (up if d[i] else "0"))
-        ctl.append(f"VCN{k} CTLN{k} 0 " + ("0" if d[i] else up))
+        for side, want in (("P", 1), ("N", 0)):
+            pts = ["0 0"]
+            for q in paths:
+                if i < len(q["d"]) and q["d"][i] == want:
+                    e = q["edges"][i] * 1e9
+                    pts += [f"{e:.3f}n 0", f"{e + TEDGE:.3f}n {{vdd}}"]
+                    if q["reset"]:
+                        r = q["reset"] * 1e9
+                        pts += [f"{r:.3f}n {{vdd}}", f"{r + TEDGE:.3f}n 0"]
+            ctl.append(f"VC{side}{k} CTL{side}{k} 0 " + (f"pwl({' '.join(pts)})" if len(pts) > 1 else "0"))
     reads = [f"meas tran y{n} find dd at={(tf + TREAD) * 1e9:.3f}n\necho \"samp_{n} = $&y{n}\""
              for n, tf in enumerate(tfall)]
-    reads += [f"meas tran w{i} find dd at={(e - 2e-9) * 1e9:.3f}n\necho \"w_{i} = $&w{i}\""
-              for i, e in enumerate(edges)]
-    tq0 = edges[-1] * 1e9 + 1
+    for j, q in enumerate(paths):
+        reads += [f"meas tran w{j}_{i} find dd at={(e - 2e-9) * 1e9:.3f}n\necho \"w{j}_{i} = $&w{j}_{i}\""
+                  for i, e in enumerate(q["edges"])]
+    tq0 = paths[-1]["edges"][-1] * 1e9 + 1
     deck = ARRAY_DECK.format(
         fin=f"{fin:.6g}", phase=f"{phase:.4f}", ctl="\n".join(ctl),
         ctlp=" ".join(f"CTLP{10 - i}" for i in range(11)), ctln=" ".join(f"CTLN{10 - i}" for i in range(11)),
@@ -286,19 +307,30 @@ def fit_array(env, workdir):
         tstop=f"{tq0 + 15:.3f}", **env)
     found = _ngspice("array", deck, workdir)
     y = np.array(_need(found, [f"samp_{n}" for n in range(NSAMP)], "array"))
-    w = _need(found, [f"w_{i}" for i in range(12)], "array")
     (ctop,) = _need(found, ["ctop"], "array")
-    # step i: the top-plate difference that weight i moves when it switches for a 1 (CTLP: down)
-    steps = [(w[i] - w[i + 1]) * (1 if d[i] else -1) for i in range(11)]
+    # step i: the top-plate difference that weight i moves when it switches for a 1 (CTLP: down), and
+    # the mean square level of the move
+    s, m = [], []
+    for j, q in enumerate(paths):
+        nw = len(q["d"])
+        w = _need(found, [f"w{j}_{i}" for i in range(nw + 1)], "array")
+        s.append(np.array([(w[i] - w[i + 1]) * (1 if q["d"][i] else -1) for i in range(nw)]))
+        m.append(np.array([_level(w[i], w[i + 1]) for i in range(nw)]))
+    # level term: s_i = s0_i (1 + beta m), one beta for the array (the top plates' junctions and gates),
+    # from the largest weight's two moves
+    beta = float((s[0][0] / s[1][0] - 1) / (m[0][0] - m[1][0] * s[0][0] / s[1][0]))
+    s0 = s[1] / (1 + beta * m[1])
+    s0[0] = (s0[0] + s[0][0] / (1 + beta * m[0][0])) / 2
     # the input at each sampling instant: the fundamental's phase read from the record, its amplitude
     # the source's (so the fitted gain holds the sampler's whole attenuation)
     n = np.arange(NSAMP)
-    z = np.sum(y * np.exp(-2j * np.pi * KSAMP * n / NSAMP))
-    x = 2 * ain * np.cos(2 * np.pi * KSAMP * n / NSAMP + np.angle(z))
+    zf = np.sum(y * np.exp(-2j * np.pi * KSAMP * n / NSAMP))
+    x = 2 * ain * np.cos(2 * np.pi * KSAMP * n / NSAMP + np.angle(zf))
     a = np.polyfit(x, y, SAMP_ORDER)[::-1]  # y = a0 + a1 x + ... + a5 x^5
     resid = y - np.polyval(a[::-1], x)
-    return {"steps_v": steps, "ctop_f": ctop, "samp_poly": [float(v) for v in a],
-            "samp_resid_v": float(np.sqrt(np.mean(resid ** 2)))}
+    return {"steps_v": [float(v) for v in s0], "step_beta": beta, "ctop_f": ctop,
+            "samp_poly": [float(v) for v in a], "samp_resid_v": float(np.sqrt(np.mean(resid ** 2))),
+            "steps_measured_v": [v.tolist() for v in s], "levels_v2": [v.tolist() for v in m]}
 
 
 def fit_comp(env, workdir):

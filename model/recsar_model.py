@@ -10,8 +10,10 @@ Per sample n (differential voltages; LSB = 2 VREF/1024):
   comparator   d_i = 1 if v_i - V_os + e_i > 0, else 0,   e_i ~ N(0, sigma_n^2), independent each decision
                timeout: |v_i - V_os + e_i| < V_to forces d_i = 0, where V_to = 1.5 mV exp(-(T_to - t_1.5)/tau)
                is the input whose regeneration just fills the timeout (t = t_1.5 + tau ln(1.5 mV / |v|))
-  DAC          v_{i+1} = v_i - (2 d_i - 1) s_i,   i = 0..10; decision 11 switches nothing
-               s_i the differential step of weight i measured on the extracted DAC at this corner and draw
+  DAC          v_{i+1} = v_i - (2 d_i - 1) s_i (1 + beta m_i),   i = 0..10; decision 11 switches nothing
+               s_i the differential step of weight i measured on the extracted DAC at this corner and draw;
+               m_i the mean of v^2 over the move (the top plates' junctions and gates are not linear:
+               the step grows with the level it is taken at); beta fitted on two conversions' paths
   SAR          code = round(511.5 + sum_{i<11} (2 d_i - 1) c_i + (2 d_11 - 1) c_10 / 2), clamped to 0..1023,
                with the design weights c_i of rtl/recsar_pkg.sv (benches/codes.py): the redundancy of
                the sub-radix-2 weights absorbs the difference between s_i and c_i, until a residue
@@ -38,6 +40,7 @@ class Model:
         self.vref = p["vref"]
         self.lsb = 2 * self.vref / 1024
         self.steps = np.asarray(p["steps_v"], float)
+        self.beta = p.get("step_beta", 0.0)
         self.a = np.asarray(p["samp_poly"], float)
         self.vos = p["comp_vos_v"]
         self.sigma_comp = p["comp_noise_v"]
@@ -64,7 +67,9 @@ class Model:
             di = np.where(np.abs(e) < self.vto, 0, e > 0).astype(int)   # timeout forces 0
             d[:, i] = di
             if i < NW:
-                v = v - (2 * di - 1) * self.steps[i]
+                move = (2 * di - 1) * self.steps[i]
+                level = (v * v + v * (v - move) + (v - move) ** 2) / 3
+                v = v - move * (1 + self.beta * level)
         return d
 
     def codes(self, d):

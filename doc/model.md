@@ -38,7 +38,7 @@ ngspice runs, one thread each:
   CLK falls, give the quintic. In the last hold phase each weight switches once (22 ns apart), in the
   direction a conversion of that sample takes: the steps s_i. Then 10 fC into TOPP gives C_top.
 - **comp**: the comparator with the ready block and the logic's gates on its outputs (as the comparator
-  mismatch bench): offset by bisection (11 transients, 0.023 mV), decision times at offset + 1.5 mV and
+  mismatch bench): offset by bisection (10 transients, 0.047 mV), decision times at offset + 1.5 mV and
   + 0.15 mV, the timeout one-shot on the same CLKC.
 - **noise**: .noise of a copy held in its integrating phase, weighted by sinc^2 of the integration
   time from comp (as the comparator bench).
