@@ -12,10 +12,11 @@ call simulates again. Three ngspice runs, one thread each:
          benches/blocks/bootsw_hd3.sp loads them. The sampler: 8 samples of a coherent 750 kHz sine (bin 3
          of 8) after one period, each read 20 ns after CLK falls (the input units back at their reset
          levels, where the first decision is taken); a quintic in the input at the sampling instant is
-         fitted to them. The DAC: in the last hold phase each weight switches once, 22 ns apart, in the
+         fitted to them. The DAC: in the last hold phase each weight switches once, 20 ns apart, in the
          direction a conversion of that sample takes (as benches/blocks/dac_weights.sp, with the real
-         switches and comparator on the top plates): its differential step. The top plate: its whole
-         capacitance from 10 fC injected after the last step.
+         switches and comparator on the top plates): its differential step; in an earlier hold phase the
+         largest weight switches alone from a sample at 0.98 of the amplitude: the steps' level term.
+         The top plate: its whole capacitance from 10 fC injected after the last step.
   comp   the comparator loaded as in the converter (as benches/blocks/comp_offset.sp): its offset in this
          draw by bisection; its decision time at offset + 1.5 mV and offset + 0.15 mV (the regeneration
          time constant); the timeout one-shot (recsar_delay) on the same CLKC.

@@ -13,7 +13,7 @@ Per sample n (differential voltages; LSB = 2 VREF/1024):
   DAC          v_{i+1} = v_i - (2 d_i - 1) s_i (1 + beta m_i),   i = 0..10; decision 11 switches nothing
                s_i the differential step of weight i measured on the extracted DAC at this corner and draw;
                m_i the mean of v^2 over the move (the top plates' junctions and gates are not linear:
-               the step grows with the level it is taken at); beta fitted on two conversions' paths
+               the step changes with the level it is taken at); beta fitted on two conversions' paths
   SAR          code = round(511.5 + sum_{i<11} (2 d_i - 1) c_i + (2 d_11 - 1) c_10 / 2), clamped to 0..1023,
                with the design weights c_i of rtl/recsar_pkg.sv (benches/codes.py): the redundancy of
                the sub-radix-2 weights absorbs the difference between s_i and c_i, until a residue

@@ -31,6 +31,7 @@ def report(p):
     print(f"dac_gain = {g:.5f}")
     for i, s in enumerate(m.steps):
         print(f"step_{i}_lsb = {s / lsb:.4f}")
+    print(f"step_beta_per_v2 = {p['step_beta']:.4g}")
     print(f"ctop_ff = {p['ctop_f'] * 1e15:.1f}")
     print(f"ktc_uv = {m.sigma_ktc * 1e6:.1f}")
     for i, a in enumerate(p["samp_poly"]):

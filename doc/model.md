@@ -12,7 +12,7 @@ Per sample, in differential volts (LSB = 2 VREF/1024 = 2.93 mV):
 |---|---|---|
 | sampler | v_0 = a0 + a1 x + ... + a5 x^5 + e_kTC, e_kTC ~ N(0, 2kT/C_top) | a0..a5: quintic fitted to the switch pair's sampled record on the DAC; C_top: one top plate's whole capacitance (weights, parasitic, switch and comparator) |
 | comparator | d_i = [v_i - V_os + e_i > 0], e_i ~ N(0, sigma_n^2) a decision; d_i = 0 when \|v_i - V_os + e_i\| < V_to | V_os: offset in the draw; sigma_n: input noise from .noise (an estimate: the integrating stage only); V_to = 1.5 mV exp(-(T_to - t_1.5)/tau) |
-| DAC | v_{i+1} = v_i - (2 d_i - 1) s_i, i = 0..10; decision 11 switches nothing | s_i: each weight's differential step, measured on the extracted DAC at the corner and draw |
+| DAC | v_{i+1} = v_i - (2 d_i - 1) s_i (1 + beta m_i), i = 0..10; decision 11 switches nothing | s_i: each weight's differential step, measured on the extracted DAC at the corner and draw; m_i: the mean of v^2 over the move; beta: the steps' level term (the top plates' junctions and comparator gates are not linear), from the largest weight switched at two levels |
 | SAR | code = round(511.5 + sum (2 d_i - 1) c_i + (2 d_11 - 1) c_10/2), clamped to 0..1023 | c_i: the design weights of the weight package (benches/codes.py) |
 
 The code uses the design weights, so a step s_i that is not g c_i (g the common gain) is a code error:
@@ -35,8 +35,11 @@ ngspice runs, one thread each:
 - **array**: the switch pair on the extracted DAC with the comparator (in reset) on the top plates,
   SAMP from the logic's and2_1 on the bench clock, VREF behind 100 Ohm with its 100 pF, a -0.5 dBFS
   sine at 750 kHz (bin 3 of 8) through 1 kOhm a side. Eight samples after one period, read 20 ns after
-  CLK falls, give the quintic. In the last hold phase each weight switches once (22 ns apart), in the
-  direction a conversion of that sample takes: the steps s_i. Then 10 fC into TOPP gives C_top.
+  CLK falls, give the quintic. In the last hold phase each weight switches once (20 ns apart), in the
+  direction a conversion of that sample takes: the steps s_i. In an earlier hold phase, that of a sample
+  at 0.98 of the amplitude, the largest weight switches alone, far from mid-scale (its CTL falls again
+  as the next sampling phase starts, as the loop resets): with its step in the last conversion, near
+  mid-scale, it gives beta. Then 10 fC into TOPP gives C_top.
 - **comp**: the comparator with the ready block and the logic's gates on its outputs (as the comparator
   mismatch bench): offset by bisection (10 transients, 0.047 mV), decision times at offset + 1.5 mV and
   + 0.15 mV, the timeout one-shot on the same CLKC.
@@ -132,9 +135,12 @@ sign-off) and is not made.
 - **Weights depend on the path they are measured on.** Draw 1 at tt gave SNDR 58.91 / SFDR 69.02 dB
   with the weights switched from a sample at +0.95 V and 59.74 / 76.99 dB from a sample at +36 mV; the
   weight errors (after the gain) moved by up to 0.06 LSB. Cause: the steps depend on the top plates'
-  levels (the switch junctions and comparator gates on them are not linear) and on what the switching
-  before left on VREF. Not fixed: the model takes one path, that of a conversion near mid-scale (the
-  last sample at 0.2 of the amplitude), where the large weights' decisions change.
+  level. Switched from samples at 0.28, -0.79 and 1.18 V (tt, draw 1), the largest weight's error was
+  0.012, -0.037 and -0.108 LSB: in proportion to the square of the level (the top plates' junctions
+  and comparator gates are not linear), so the step shrinks far from mid-scale, an odd error of the
+  converter's transfer. Fix: the level term beta (s_i (1 + beta m_i)), fitted from the largest weight
+  switched at two levels in the same run; the steps are read on the path of a conversion near
+  mid-scale. About -5e-4 per V^2: 0.2 LSB on the largest weight at full scale.
 - **The cubic missed the sampler's higher orders at ss_cold.** With a cubic, the record's residual was
   263 uV rms at ss_cold (18 at ff_hot) and the model's SFDR there 80.2 dB, against the switch bench's
   -72 dBc HD3. Cause: the input units' bottom-plate error is confined to part of the range (Design
@@ -149,9 +155,10 @@ sign-off) and is not made.
 
 ## What the model leaves out
 
-- The steps' dependence on the top-plate level and on VREF's recovery (one path; see above).
+- A level term of any other shape than beta m, one beta for every weight, and VREF's recovery between
+  decisions (each step is read 18 ns after its edge).
 - The latch's own noise, and the noise of the input units' own sampling; kT/C is 2kT/C_top.
-- DAC settling at the decision instant: the steps are read 20 ns after each edge; a decision taken
+- DAC settling at the decision instant: the steps are read 18 ns after each edge; a decision taken
   before the DAC settles is absorbed by the redundancy in the converter and is not modelled.
 - The sampler's memory: the quintic is memoryless, fitted at 750 kHz (the record's bin nearest Nyquist
   with eight samples), not at the 996 kHz of the SNDR row.
