@@ -38,8 +38,8 @@ ngspice runs, one thread each:
   CLK falls, give the quintic. In the last hold phase each weight switches once (20 ns apart), in the
   direction a conversion of that sample takes: the steps s_i. In an earlier hold phase, that of a sample
   at 0.98 of the amplitude, the largest weight switches alone, far from mid-scale (its CTL falls again
-  as the next sampling phase starts, as the loop resets): with its step in the last conversion, near
-  mid-scale, it gives beta. Then 10 fC into TOPP gives C_top.
+  as the next sampling phase starts, as the loop resets; the next sample follows a conversion, as every
+  sample does in the converter): with its step in the last conversion, near mid-scale, it gives beta. Then 10 fC into TOPP gives C_top.
 - **comp**: the comparator with the ready block and the logic's gates on its outputs (as the comparator
   mismatch bench): offset by bisection (10 transients, 0.047 mV), decision times at offset + 1.5 mV and
   + 0.15 mV, the timeout one-shot on the same CLKC.
@@ -48,52 +48,56 @@ ngspice runs, one thread each:
 
 ## Figures
 
-All from the model's code at commit aa52606, with signoff's ngspice settings (its run folders' init).
+All from the model's code at commit 14e6d1e (73aec14 only adds the printed level term and comments),
+run with signoff's ngspice settings.
 
 **SNDR and SFDR** (`signoff sim signoff/recsar.toml model -j 2`, 30 fixed-seed draws at each corner, and
 `signoff sim signoff/recsar.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2` for the nominal runs):
 
 | corner | SNDR nominal | SNDR worst of 30 (draw) | SNDR median | SFDR nominal | SFDR worst of 30 (draw) | SFDR median |
 |---|---|---|---|---|---|---|
-| tt | 59.96 | 59.18 (17) | 59.78 | 80.09 | 70.37 (17) | 77.55 |
-| ss_cold | 59.61 | 58.42 (17) | 59.47 | 71.47 | 65.60 (17) | 71.42 |
-| ff_hot | 59.70 | 58.88 (17) | 59.62 | 79.66 | 69.63 (17) | 78.48 |
+| tt | 59.84 | 59.23 (22) | 59.78 | 80.06 | 70.05 (27) | 77.97 |
+| ss_cold | 59.63 | 58.62 (17) | 59.47 | 71.10 | 65.56 (17) | 70.48 |
+| ff_hot | 59.76 | 58.90 (27) | 59.59 | 79.96 | 68.04 (27) | 76.88 |
 
-SNDR holds its 58 dB row in all 90 draws, with 0.42 dB to spare at ss_cold draw 17. SFDR (a stretch
-row) misses 68 dB in two draws at ss_cold (17: 65.60, 22: 67.01): there the sampler's distortion
-(about -72 dBc at the nominal corner, from the fitted quintic) adds to the weights' mismatch.
+SNDR holds its 58 dB row in all 90 draws, with 0.62 dB to spare at ss_cold draw 17. SFDR (a stretch
+row) misses 68 dB in three draws at ss_cold (worst 65.56 dB, draw 17): there the sampler's distortion
+(HD3 -79.6 dBc from the fitted quintic at the nominal corner, with higher orders besides) adds to the
+weights' mismatch.
 
-**Fitted parameters, nominal** (same nominal run):
+**Fitted parameters, nominal** (same nominal run, 73aec14):
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DAC gain g (steps against the design weights; the top plate's parasitic) | 0.94469 | 0.95471 | 0.93143 |
-| step_0 .. step_10 (LSB) | 225.23 120.67 64.356 34.204 18.121 10.068 5.2968 2.8107 1.5144 0.8419 0.4576 | 227.62 121.95 65.034 34.565 18.319 10.170 5.3431 2.8423 1.5333 0.8479 0.4635 | 222.06 118.99 63.464 33.724 17.869 9.9317 5.2344 2.7679 1.4870 0.8373 0.4505 |
-| C_top (fF) | 1136.6 | 1401.8 | 913.0 |
-| kT/C, differential (uV rms) | 85.4 | 67.8 | 109.7 |
-| sampler a1 | 0.93621 | 0.93694 | 0.93641 |
-| sampler HD3 at -0.5 dBFS from a3, a5 (dBc) | -103.2 | -79.6 | -89.5 |
-| sampler fit residual (uV rms) | 0.22 | 0.84 | 2.29 |
-| comparator offset, no mismatch (mV) | -0.0117 | -0.0117 | -0.0117 |
-| comparator noise from .noise (mV rms) | 0.2779 | 0.2133 | 0.3622 |
-| regeneration tau (ps) | 96.7 | 141.2 | 51.1 |
-| timeout (ns) | 9.524 | 11.009 | 9.712 |
-| V_to (uV) | 7e-31 | 4e-21 | 2e-66 |
+| DAC gain g (steps against the design weights; the top plate's parasitic) | 0.94462 | 0.95460 | 0.93137 |
+| step_0 .. step_10 (LSB) | 225.22 120.66 64.347 34.204 18.122 10.068 5.2954 2.8119 1.5152 0.8424 0.4573 | 227.60 121.94 65.021 34.549 18.328 10.165 5.3427 2.8438 1.5341 0.8489 0.4634 | 222.05 118.99 63.455 33.723 17.870 9.9312 5.2338 2.7691 1.4883 0.8368 0.4514 |
+| level term beta (1/V^2) | -5.83e-4 | -4.82e-4 | -7.62e-4 |
+| C_top (fF) | 1135.9 | 1400.1 | 912.4 |
+| kT/C, differential (uV rms) | 85.4 | 67.8 | 109.8 |
+| sampler a1 | 0.93619 | 0.93693 | 0.93638 |
+| sampler HD3 at -0.5 dBFS from a3, a5 (dBc) | -104.0 | -79.6 | -89.8 |
+| sampler fit residual (uV rms) | 3.07 | 2.44 | 4.28 |
+| comparator offset, no mismatch (mV) | -0.0234 | -0.0234 | -0.0234 |
+| comparator noise from .noise (mV rms) | 0.2777 | 0.2135 | 0.3622 |
+| regeneration tau (ps) | 96.6 | 145.1 | 47.6 |
+| timeout (ns) | 9.527 | 11.010 | 9.713 |
+| V_to (uV) | 7e-31 | 2e-20 | 2e-71 |
 
-Over the 30 draws: comparator offset -6.95 .. 5.43 mV (tt), -6.93 .. 5.50 (ss_cold), -7.00 .. 5.61
-(ff_hot); comparator noise 0.243 .. 0.344 mV (tt), 0.203 .. 0.222 (ss_cold), 0.354 .. 0.369 (ff_hot).
+Over the 30 draws: comparator offset -6.96 .. 5.41 mV (tt), -6.91 .. 5.51 (ss_cold), -7.01 .. 5.60
+(ff_hot); comparator noise 0.243 .. 0.344 mV (tt), 0.204 .. 0.222 (ss_cold), 0.354 .. 0.368 (ff_hot);
+DAC gain 0.9442 .. 0.9450, 0.9542 .. 0.9550, 0.9310 .. 0.9318.
 
-**Cost**: 15.4 CPU-s a run on average over the 90 draws (1445 CPU-s in all, two at a time, signoff's
-own overhead included); 16.6 CPU-s (user and system) for ss_cold draw 17 alone, measured with
-/usr/bin/time, beside one other run. Budget: 20 CPU-s a run.
+**Cost**: 17.4 CPU-s a run on average over the 90 draws (1569 CPU-s in all, two at a time on a loaded
+machine, signoff's own overhead included); 15.2 CPU-s (user and system) for ss_cold draw 17 alone,
+measured with /usr/bin/time. Budget: 20 CPU-s a run. The array deck is most of it (about 12 s at tt).
 
-**Model agreement** (model/agreement.py on the finished dc runs of the clean-clone CI run, each with
-that run's own cells netlist and header, the blocks simulated at its corner): 1 LSB at tt, 0 at ss_cold,
-1 at ff_hot (limit 1). Model code minus transistor code, k = 0..15:
+**Model agreement** (model/agreement.py at 73aec14 on the finished dc runs of the clean-clone CI run,
+each with that run's own cells netlist and header, the blocks simulated at its corner): 1 LSB at tt, 0
+at ss_cold, 1 at ff_hot (limit 1). Model code minus transistor code, k = 0..15:
 
-    tt       0  1  1  0  0  0  1  0  0  0  0 -1  0 -1 -1  0
+    tt       0  1  1  0  0  0  1  0  0  0  0 -1  0 -1  0  0
     ss_cold  0  0  0  0  0  0  0  0  0  0  0  0  0  0  0  0
-    ff_hot   1  1  1  1  0  1  0  0  0  0  0  0 -1 -1  0 -1
+    ff_hot   1  0  0  1  0  1  0  0  0  0  0  0 -1  0  0 -1
 
 At tt and ff_hot the model's gain is a little higher than the transistors' (positive at the low end,
 negative at the high end). The dc bench's post line now runs this script after benches/post.py, so the
@@ -110,9 +114,9 @@ among others); the same deck run without it gave another mismatch draw (comparat
 
 **Planted fault** (tests/faults/comp_cint_short.patch: the comparator's integration capacitors at
 l = 0.15 um; `signoff sim signoff/recsar.toml comp model --corner ff_hot,tt --samples 0 -j 2` on a patched
-copy of commit aa52606): comp_noise_mv 0.525 at ff_hot (row: at most 0.45, fails) and 0.399 at tt; the
-model's SNDR 59.26 (ff_hot, 59.70 unpatched) and 59.63 (tt, 59.96), its noise 0.5252 and 0.3979 mV,
-the comparator bench's to four digits. The SNDR
+copy of commit aa52606, before the level term): comp_noise_mv 0.525 at ff_hot (row: at most 0.45,
+fails) and 0.399 at tt; the model's SNDR 59.26 (ff_hot, 59.70 unpatched at that commit) and 59.63 (tt,
+59.96), its noise 0.5252 and 0.3979 mV, the comparator bench's to four digits. The SNDR
 row does not catch this slip; an entry on the model's row would rerun 90 draws (about 24 CPU-minutes a
 sign-off) and is not made.
 
@@ -145,10 +149,9 @@ sign-off) and is not made.
   263 uV rms at ss_cold (18 at ff_hot) and the model's SFDR there 80.2 dB, against the switch bench's
   -72 dBc HD3. Cause: the input units' bottom-plate error is confined to part of the range (Design
   failures, recsar_bootsw), which a cubic cannot follow. Fix: a quintic on samples spread over four
-  levels a sign; residual 1.7 uV, SFDR 71.3 dB at ss_cold (nominal).
-
+  levels a sign; residual 1.7 uV, SFDR 71.3 dB at ss_cold (nominal; commit aa52606).
 - **Figures outside signoff did not repeat.** A timing run of ss_cold draw 17 outside signoff gave SNDR
-  58.90 dB where signoff's run gave 58.42, from the same header and netlist. Cause: signoff runs ngspice
+  58.90 dB where signoff's run gave 58.42 (commit aa52606), from the same header and netlist. Cause: signoff runs ngspice
   with an init of its own (compatibility mode hsa and others), and the mismatch draw differs without it.
   Fix: runs outside signoff point SPICE_USERINIT_DIR at the init that signoff wrote; the draw then
   repeats signoff's (58.42 dB).
