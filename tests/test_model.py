@@ -145,6 +145,17 @@ class Sar(unittest.TestCase):
                 v = v - (2 * d[:, i] - 1) * m.steps[i]
         self.assertLessEqual(np.max(np.abs(m.codes(d) - (511.5 + x / lsb))), 1.0)
 
+    def test_level_term(self):
+        # a step that shrinks far from mid-scale (beta < 0) raises the code there, not near mid-scale
+        p = ideal_params()
+        m0 = recsar_model.Model(p)
+        p["step_beta"] = -5e-3
+        m1 = recsar_model.Model(p)
+        x = np.array([1.3, 0.01])
+        c0, c1 = m0.convert(x), m1.convert(x)
+        self.assertGreaterEqual(int(c1[0] - c0[0]), 1)
+        self.assertEqual(int(c1[1]), int(c0[1]))
+
     def test_offset_moves_codes(self):
         p = ideal_params()
         lsb = 2 * p["vref"] / 1024

@@ -117,7 +117,7 @@ l = 0.15 um; `signoff sim signoff/recsar.toml comp model --corner ff_hot,tt --sa
 copy of commit aa52606, before the level term): comp_noise_mv 0.525 at ff_hot (row: at most 0.45,
 fails) and 0.399 at tt; the model's SNDR 59.26 (ff_hot, 59.70 unpatched at that commit) and 59.63 (tt,
 59.96), its noise 0.5252 and 0.3979 mV, the comparator bench's to four digits. The SNDR
-row does not catch this slip; an entry on the model's row would rerun 90 draws (about 24 CPU-minutes a
+row does not catch this slip; an entry on the model's row would rerun 90 draws (about 26 CPU-minutes a
 sign-off) and is not made.
 
 ## Design failures of the model
