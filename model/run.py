@@ -65,6 +65,12 @@ def main():
     m = recsar_model.Model(p)
     y = m.convert(recsar_model.sine_input(p["vref"], N, K), rng)
     sndr, sfdr = spectrum.sndr_sfdr(y, K)
+    # the run's output spectrum, for the datasheet's plot: each bin in dBFS (a full-scale sine, 512 codes
+    # of amplitude, gives 0 dBFS in its bin), at 2 MS/s
+    p_fs = 512.0 ** 2 * N ** 2 / 2
+    rows = ["frequency_hz,dbfs"] + [f"{b * 2e6 / N:.1f},{10 * np.log10(pb / p_fs + 1e-30):.3f}"
+                                   for b, pb in enumerate(spectrum.powers(y))]
+    (pathlib.Path(os.environ["SIGNOFF_DIR"]) / "spectrum.csv").write_text("\n".join(rows) + "\n")
     print(f"sndr_db = {sndr:.2f}")
     print(f"sfdr_db = {sfdr:.2f}")
 
