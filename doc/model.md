@@ -122,39 +122,7 @@ sign-off) and is not made.
 
 ## Design failures of the model
 
-- **Separate decks cost 76 CPU-s a run.** The first fit ran the DAC weights, the sampler and the
-  comparator (with its .noise copy) as three decks: 12.8, 21.3 and 41.9 CPU-s at tt. Cause: the noise
-  copy (DP/DN held through 1 kH inductors) sat in every transient of the comparator deck (33 s), the
-  offset bisection ran at a 20 ps step, and the DAC and the sampler each simulated the extracted DAC.
-  Fix: .noise in a deck of its own; a 0.1 ns step for the bisection (the offset moved by 0.02 mV, within
-  its resolution); the weights taken in the sampler's deck, in its last hold phase; a 10 ns step with
-  bypass for that deck (the samples moved by at most 10 uV). About 15 CPU-s a run now.
-- **A draw with no regeneration figure.** At ff_hot, draw 4 failed: the decision time at offset +
-  15 uV was read on OUTP, and the bisection's resolution (23 uV) had left that input on the other side,
-  so OUTN won and the measure found no crossing. Fix: 0.15 mV above the offset, and the winning output
-  (the larger of OUTP and OUTN).
-- **A first sample off by 0.07 LSB.** With no period before the record, the first sample differed from
-  the same phase one record later by 217 uV. Cause: the state at the operating point (top plates and
-  input units at the sine's start). Fix: one period before the record.
-- **Weights depend on the path they are measured on.** Draw 1 at tt gave SNDR 58.91 / SFDR 69.02 dB
-  with the weights switched from a sample at +0.95 V and 59.74 / 76.99 dB from a sample at +36 mV; the
-  weight errors (after the gain) moved by up to 0.06 LSB. Cause: the steps depend on the top plates'
-  level. Switched from samples at 0.28, -0.79 and 1.18 V (tt, draw 1), the largest weight's error was
-  0.012, -0.037 and -0.108 LSB: in proportion to the square of the level (the top plates' junctions
-  and comparator gates are not linear), so the step shrinks far from mid-scale, an odd error of the
-  converter's transfer. Fix: the level term beta (s_i (1 + beta m_i)), fitted from the largest weight
-  switched at two levels in the same run; the steps are read on the path of a conversion near
-  mid-scale. About -5e-4 per V^2: 0.2 LSB on the largest weight at full scale.
-- **The cubic missed the sampler's higher orders at ss_cold.** With a cubic, the record's residual was
-  263 uV rms at ss_cold (18 at ff_hot) and the model's SFDR there 80.2 dB, against the switch bench's
-  -72 dBc HD3. Cause: the input units' bottom-plate error is confined to part of the range (Design
-  failures, recsar_bootsw), which a cubic cannot follow. Fix: a quintic on samples spread over four
-  levels a sign; residual 1.7 uV, SFDR 71.3 dB at ss_cold (nominal; commit aa52606).
-- **Figures outside signoff did not repeat.** A timing run of ss_cold draw 17 outside signoff gave SNDR
-  58.90 dB where signoff's run gave 58.42 (commit aa52606), from the same header and netlist. Cause: signoff runs ngspice
-  with an init of its own (compatibility mode hsa and others), and the mismatch draw differs without it.
-  Fix: runs outside signoff point SPICE_USERINIT_DIR at the init that signoff wrote; the draw then
-  repeats signoff's (58.42 dB).
+In doc/failures.md, section Error model.
 
 ## What the model leaves out
 
