@@ -66,7 +66,9 @@ meas tran tdec trig v(ck) val={vdd/2} rise=1 targ v(outp) val={0.65*vdd} rise=1
 let dcm = (v(x1.dp)+v(x1.dn))/2
 meas tran tint trig v(ck) val={vdd/2} rise=1 targ dcm val={vdd/2} fall=1
 let kb = abs(v(inp)-v(inn)-vd)*1e3
-meas tran kbpk max kb from=1n to=$&tdec
+* the decision's instant (CLK rises at 1.05 ns; tdec above is a duration, not an instant)
+meas tran tdat when v(outp)={0.65*vdd} rise=1
+meas tran kbpk max kb from=1n to=$&tdat
 meas tran kbres find kb at=40.9n
 meas tran q integ i(vdd) from=0.9n to=40.9n
 let e_pj = -q*vdd*1e12

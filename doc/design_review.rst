@@ -5,7 +5,8 @@ One table for every review case of the converter: the plan's design review (R1-R
 design review"), the review of the first converter (C1-C11, same document, section "Review of the first cut (second
 round)"), the second
 reading of the plan (S1-S3), the review of the lean SAR loop before it was built (L1-L6), and the
-findings of the review of the lean loop's first converter runs (F1-F16). For each: the failing case, its severity
+findings of the review of the lean loop's first converter runs (F1-F16), and the cases found while the
+encoder, the model and the flow were built (G1-G4). For each: the failing case, its severity
 (high: a binding row or the loop can fail; medium: a figure or a check is wrong or missing; low:
 form), the fix or the reason for none, the test or run that covers it, and its state. A figure names
 the run that made it; "dev run" is ``signoff sim signoff/recsar.toml BENCH --corner X`` on the commit
@@ -28,8 +29,12 @@ by easing a limit of the specification:
 - **Settle counted from CLKC falling** (recsar_ready). The plan's 8 ns at ss_cold counts from the CTL
   edge; the loop drives CTL at the take, before it lowers CLKC, and the settle one-shot starts at CLKC
   falling, so the block's own row counts from there (at least 6.5 ns at ss_cold).
-- **recsar_ready has no TIMEOUT port** (S2) and **recsar_dac has VINP and VINN ports** (S3); the top
-  level has no DOUT until the encoder exists.
+- **recsar_ready has no TIMEOUT port** (S2) and **recsar_dac has VINP and VINN ports** (S3).
+- **The macro is two instances** (cells/recsar.spice): the converter core ``recsar_core`` and the
+  encoder ``recsar_enc``. The long converter decks simulate the core and compute the code from RAW with
+  the design weights; the dout deck adds the encoder as the macro joins it (C10).
+- **A second isolation flop** (recsar_ctrl): EOC and RAW stay isolated until the CLK falling edge after
+  the synchroniser's EN rose, not only until EN (G1).
 
 Table
 -----
@@ -59,7 +64,8 @@ Table
      - high
      - last raw step 0.49 LSB; comparator below 0.45 mV rms at ff_hot.
      - comp bench at every corner (``comp_noise_mv``); the model's SNDR row.
-     - comparator part met; SNDR open until the model exists (signoff/pending).
+     - met: comparator 0.278 / 0.214 / 0.362 mV; SNDR 59.18 dB worst of 90 model runs (ff_hot draw 7),
+       SFDR 72.15 dB worst (ss_cold draw 28) (clean-clone CI run of 55b795e).
    * - R3
      - Weight errors break code error and SNDR; a fixed LSB-node parasitic moves the bridge scale.
      - high
@@ -86,7 +92,9 @@ Table
      - high
      - encoder from RAW registered at EOC, DOUT at the CLK edge ending the window.
      - a short transistor deck comparing DOUT with the code from RAW; the flow's timing.
-     - open: comes with the encoder (signoff/pending).
+     - met: ``dout_mismatch`` 0 at ss_cold and ff_hot (clean-clone CI run of 55b795e); the adder
+       settles 6.06 ns after EOC at ss_cold on transistors (same run), and the flow's
+       slow view leaves it 15.23 ns of slack in the 30 ns window.
    * - R7
      - A release on a CLK edge could strand the loop.
      - high
@@ -184,13 +192,14 @@ Table
      - medium
      - the figure is taken in the dc bench (locked).
      - ``model_agreement_lsb``.
-     - open: comes with the model.
+     - met: 1 / 0 / 1 LSB (clean-clone CI run of 55b795e).
    * - C10
      - An encoder kept out of the transistor decks leaves R6 untested.
      - high
      - one short deck with the encoder at ss_cold and ff_hot.
      - a DOUT-against-RAW row.
-     - open: comes with the encoder.
+     - met: see R6; the macro's top level joins the encoder as the dout deck does
+       (tests/check_tied.py).
    * - C11
      - The comparator's outputs carried unequal loads (25 fF against 1 fF): decided N at +12 mV at
        ff_hot.
@@ -282,8 +291,10 @@ Table
      - not met: 1.9-2.4 CPU-minutes a conversion (four-conversion cut of the dc deck, commit
        f97cabd) with a bench-only step pacer that holds the step near 0.1 ns only while the loop
        decides, 19-24% below the old setting; the sign-off took 419.0 CPU-minutes and 3771 s on 8
-       cores in the clean-clone CI run of f3d93b5, dc at ss_cold alone about 50 minutes. On signoff/pending
-       (``simulation_cost``); the README gives the last CI run's figures.
+       cores in the clean-clone CI run of f3d93b5, dc at ss_cold alone about 50 minutes; with the model,
+       the dout deck and the flow 460.3 CPU-minutes and 4598 s (clean-clone CI run of 55b795e). Three
+       recorded attempts and the analysis in doc/simulation.md (Attempts at the cost target); on
+       signoff/pending (``simulation_cost``).
    * - F7
      - = C6.
      - high
@@ -348,3 +359,34 @@ Table
      - a title line, sizes' reasons beside devices, the rest in doc/ or the README.
      - reading.
      - done for cells/, benches/ and the block descriptions (doc/blocks.md).
+   * - G1
+     - EOC and RAW unknown after a power-down release just before a CLK rising edge: the
+       synchroniser set EN at that edge and the isolation opened while VDDSW came up (gate-level
+       reset test: 496 unknown instants after 4 of 26 releases).
+     - high
+     - the isolation ends at the CLK falling edge after EN rose; PD clears it at once.
+     - ``logic_xreset_failures``; ``pdmid_eoc_isolated``; wake at every corner.
+     - met: 0; 0; 0 / 0 / 0 LSB (clean-clone CI run of 55b795e).
+   * - G2
+     - The encoder's registers left reset while VDDSW was still off (DOUT unknown), and the package's
+       8-bit code weights cannot give the benches' code for 20 raw words.
+     - high
+     - the encoder's enable is set at the CLK falling edge after release; weights at 16 fraction bits
+       from the unit counts, checked to round to the package's.
+     - ``logic_failures`` (the encoder over all 4096 raw words), ``logic_xreset_failures``.
+     - met: 0; 0 (clean-clone CI run of 55b795e).
+   * - G3
+     - Sampled HD3 at ss_cold -71.96 dBc on the extracted core: wiring on the input units' bottom
+       plates behind input-unit gates of up to 80 kOhm.
+     - high
+     - input-unit transmission gates at n 2.57 / p 3.43 um, schematic and layout.
+     - ``bootsw_hd3_dbc``; ``weight_error_lsb``.
+     - met: -88.7 / -79.0 / -87.2 dBc; weights 0.052 / 0.043 / 0.066 LSB (clean-clone CI run of 55b795e).
+   * - G4
+     - The comparator bench's kickback window ended at a duration, so a comparator faster than 1 ns
+       gave no value and the planted noise fault was not caught.
+     - medium
+     - the window ends at the decision's instant.
+     - the [[fault]] on ``comp_noise_mv``.
+     - mended after the clean-clone CI run of 55b795e; checked by the comp bench on the patched copy
+       (fails at ff_hot, 0.525 mV, a value at every corner); the full sign-off was not rerun.

@@ -3,7 +3,7 @@
 Per sample n (differential voltages; LSB = 2 VREF/1024):
 
   sampler      v_0 = a0 + a1 x + a2 x^2 + ... + a5 x^5 + e_kTC,   e_kTC ~ N(0, 2 k T / C_top)
-               x the differential input at the sampling instant; a0..a3 fitted to the switch pair's
+               x the differential input at the sampling instant; a0..a5 fitted to the switch pair's
                sampled record on the DAC (model/fit.py, samp); C_top the top plate's whole capacitance
                from the extracted DAC (the weights and the top plate's parasitic), one per side, so the
                difference carries twice kT/C

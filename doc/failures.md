@@ -83,6 +83,15 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
 
 ## recsar_comp, recsar_ready, recsar_delay
 
+- **The comparator bench's kickback window ended at a duration, not an instant** (found by the planted
+  integration-capacitor fault in the clean-clone CI run of 55b795e: at ff_hot the faulted comparator
+  decided in 0.84 ns, the window [1 ns, tdec] was empty, and the run gave no value instead of the
+  noise row's failure). Cause: kbpk took `to=tdec`, the decision time counted from CLKC rising at
+  1.05 ns. Fix: the window ends at the decision's instant (tdat). The rows are unchanged (noise, decision
+  time, offset: the same figures at every corner); the printed peak kickback, which no row judges, is now
+  0.045 / 0.047 / 0.042 mV at tt / ss_cold / ff_hot (`signoff sim signoff/recsar.toml comp`, this fix),
+  and with the fault the noise row fails at ff_hot (0.525 mV) with a value at every corner.
+
 - **Timeout one-shot too slow at ss_cold.** The first design (poly resistor, MIM capacitor, long weak PMOS
   detector) gave 26.0 ns at ss_cold against 15.4 ns at ff_hot. Cause: the MIM capacitor and the poly
   resistor are both high at ss_cold, and that detector trips lower there. Fix: an nfet gate capacitor and a

@@ -140,6 +140,12 @@ three recorded attempts, each kept because it passed the comparison above:
 3. Looser error control: trtol = 3 (run B, 31 % less CPU) and bypass = 1 (run C, 7 % less) each
    changed codes or raw words against the reference, so neither was taken.
 
+The clean-clone CI run of 55b795e, with the model, the encoder's dout deck and the flow, took 460.3
+CPU-minutes and 4598 s on 8 cores. CPU by bench there (each run's start of deck to end of log, summed):
+offset 164 minutes (30 draws), dc 121 (ss_cold alone 45), wake 60, dout 55 (ss_cold 30, ff_hot 25),
+model 24 (90 runs of 16 s), timeout 7, pdmid 6, ramp 6, flow 3.4, the block benches about 10. The dout
+deck started only after the longer benches had taken the cores, and its ss_cold run set the end.
+
 What stands in the way, from the figures above: the rows need about 204 transistor conversions a
 sign-off (dc 3 x 22, offset 30 x 3, wake 3 x 11, the timeout, pdmid and ramp decks about 15, the
 encoder's DOUT deck 2 x 4), and 94 % of a conversion's time steps fall in the decisions, where the
