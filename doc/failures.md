@@ -89,7 +89,7 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   noise row's failure). Cause: kbpk took `to=tdec`, the decision time counted from CLKC rising at
   1.05 ns. Fix: the window ends at the decision's instant (tdat). The rows are unchanged (noise, decision
   time, offset: the same figures at every corner); the printed peak kickback, which no row judges, is now
-  0.045 / 0.047 / 0.042 mV at tt / ss_cold / ff_hot (`signoff sim signoff/recsar.toml comp`, this fix),
+  0.045 / 0.047 / 0.042 mV at tt / ss_cold / ff_hot (`signoff sim signoff/recsar.toml comp`, commit 790d5e7),
   and with the fault the noise row fails at ff_hot (0.525 mV) with a value at every corner.
 
 - **Timeout one-shot too slow at ss_cold.** The first design (poly resistor, MIM capacitor, long weak PMOS
