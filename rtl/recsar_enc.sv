@@ -3,7 +3,7 @@
 // RAW (the twelve decisions) is registered at EOC rising; the design-weight sum of that register is
 // registered into DOUT at the next CLK rising edge, which ends the conversion window. The adder has
 // the rest of the window (EOC to CLK rising, at least 30 ns at ss_cold) to settle, so DOUT never
-// takes a word that the last decision is still carrying through (plan review R6).
+// takes a word that the last decision is still carrying through (review table, R6).
 //
 // Code (the package's comment): code = round(511.5 + sum_i (2 d_i - 1) c_i + (2 d_11 - 1) c_10 / 2),
 // clamped to 0..1023, d_i = RAW[11-i]. Since sum_i c_i + c_10 / 2 = 512, this is

@@ -89,7 +89,7 @@ Ports: CLK PD EOC RAW11..RAW0 DOUT9..DOUT0 (rtl/recsar_enc.sv; gate level logic/
 supplies VDDAI VDDSW VSSA). RAW is registered at EOC rising; the code of that register is registered
 into DOUT at the next CLK rising edge, which ends the conversion window. The adder thus has from EOC
 to that edge (at least 30 ns at ss_cold, the timeout row's window) to settle, and DOUT never takes a
-word that the last decision is still carrying (plan review R6). DOUT holds the code of conversion j
+word that the last decision is still carrying (review table, R6). DOUT holds the code of conversion j
 from the CLK rising edge after it for one whole period. A window without EOC leaves DOUT at the last
 code.
 
@@ -104,7 +104,7 @@ elaboration from the package's unit counts, and each is checked to round to CODE
 Each K_i is added in its non-adjacent signed-digit form, U = sum (d_i ? P_i : N_i) - sum N_i, so
 the adder tree holds about a third of the bits instead of a half.
 
-Size (Yosys and abc on the tt liberty, `make logic`, this commit): 298 cells and 2,970 transistors
+Size (Yosys and abc on the tt liberty, `make logic`, commit 1751c39; the netlist is unchanged since): 298 cells and 2,970 transistors
 on VDDSW (22 flops: 12 RAW, 10 DOUT), 15 cells and 142 transistors on VDDAI (ten isolation cells,
 the two enable flops, two inverters and a tie cell), 2,766 um2 of cells. The plain binary sum took
 465 cells and 3,814 transistors on VDDSW.
@@ -131,7 +131,7 @@ Benches.
   100 ns after release; it counts instants with an unknown output after reset and after releases at
   many CLK phases.
 - The dout bench (benches/dout.sp, rows dout_mismatch and dout_pd_bits, at ss_cold and ff_hot): the
-  macro with the encoder's gate netlist wired as the macro will hold it, four conversions (vd = 0,
+  converter core with the encoder's gate netlist joined as the macro recsar joins them, four conversions (vd = 0,
   -VREF, +VREF, -1.5 LSB), DOUT against the code of RAW at every conversion, DOUT in power-down, the
   adder's settling after EOC and the encoder's currents (benches/dout_post.py).
 Results.
@@ -141,7 +141,9 @@ Results.
   48.7 and 97.4 ns before a CLK rising edge: the control's synchroniser sets EN at that edge, which
   opens the isolation of EOC and RAW while VDDSW is still coming up, so EOC, RAW (and CLKC, CTLP,
   CTLN) read unknown until it is. An encoder whose enable was that synchroniser alone gave 4,000
-  such instants, DOUT among them (Design failures, recsar_enc).
+  such instants, DOUT among them (Design failures, recsar_ctrl and recsar_enc: power-down release).
+  Since the control's isolation ends at the CLK falling edge after EN rose: xreset_failures 0
+  (`make logic-test`, commit 2c373ee; 0 also in the clean-clone CI run of 55b795e).
 - dout bench (`signoff sim signoff/recsar.toml dout --corner ss_cold` and `--corner ff_hot`,
   commit 1751c39; the netlist is unchanged since): dout_mismatch 0 and dout_pd_bits 0 at both
   corners. Raw words 2150, 26, 4069, 1941 gave DOUT 511, 10, 1013, 510 at ss_cold; 2150, 0, 4095,
@@ -151,7 +153,10 @@ Results.
   (ss_cold) and 11.7 uA (ff_hot) from VDDAI and VDDSW together, averaged over the four conversion
   periods, and 0.14 uA (ss_cold) and 0.36 uA (ff_hot) from VDDAI in power-down. Each run took about
   30 minutes on one thread (27 at ff_hot, 32 at ss_cold, beside other runs): about 7 CPU-minutes a
-  conversion with the encoder.
+  conversion with the encoder. In the clean-clone CI run of 55b795e (after the control's isolation
+  flop and the routed wire loads): dout_mismatch 0 and dout_pd_bits 0 at both corners, the register's
+  inputs settled 6.06 ns (ss_cold) and 4.00 ns (ff_hot) after EOC, and the encoder drew 6.74 / 11.25 uA
+  converting and 0.14 / 0.35 uA in power-down.
 - The encoder stays out of the long converter decks (dc, offset, wake, pdmid, ramp, timeout) for
   their cost: about 3,100 more transistors than the control's 884 on every time point. Those decks
   judge the code from RAW with the design weights (benches/codes.py), which the logic bench holds

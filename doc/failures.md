@@ -226,6 +226,12 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
 
 ## Whole converter
 
+- **The wake deck read conversion 1 after power-down had begun** (rawword_1 = 0 and eocok_1 = 0 at every
+  corner in the clean-clone CI run of f3d93b5; no row reads it). Cause: each code was read 10 ns before
+  the next CLK rising edge, which for conversion 1 is 1011 ns, after PD rose at 1005 ns and isolated
+  EOC and RAW. Fix: codes are read 21 ns before the next rising edge; conversion 1 then reads its word
+  with EOC high (3494 at ss_cold, `signoff sim signoff/recsar.toml wake --corner ss_cold`, commit 81bb324).
+
 - **Two conversions of seventeen stall at ff_hot (open).** In CI's signoff run of commit f2ef362, the dc
   bench at ff_hot reached no EOC in the conversions of vd_0 and vd_7 (raw word 0, the next EOC 610 ns
   later), so code_error_lsb read 444.9 LSB; the other fifteen codes lie on the line as at tt and

@@ -65,6 +65,11 @@ row) misses 68 dB in three draws at ss_cold (worst 65.56 dB, draw 17): there the
 (HD3 -79.6 dBc from the fitted quintic at the nominal corner, with higher orders besides) adds to the
 weights' mismatch.
 
+These figures predate the wider input-unit gates of the DAC (commit b7816d7), which lowered the
+sampler's distortion at ss_cold. In the clean-clone CI run of 55b795e (the model bench of the sign-off,
+30 draws at each corner) the worst SNDR was 59.40 / 59.55 / 59.18 dB at tt / ss_cold / ff_hot (draws
+7, 26, 7) and the worst SFDR 73.89 / 72.15 / 72.83 dB (draws 9, 28, 9): every draw meets both rows.
+
 **Fitted parameters, nominal** (same nominal run, 73aec14):
 
 | parameter | tt | ss_cold | ff_hot |

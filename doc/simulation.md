@@ -133,7 +133,7 @@ core-minutes and 30 minutes on 8 cores, 210 and 35 with the model and the flow) 
 three recorded attempts, each kept because it passed the comparison above:
 
 1. A leaner loop (Design review, lean loop L1-L6; Design failures, Lean loop): 93 cells, about 700
-   transistors in place of 47 flops; the first cut's 2 to 4 CPU-minutes a conversion became 2.85 at tt
+   transistors in place of 47 flops; the 2 to 4 CPU-minutes a conversion of the first converter (recsar plan: design review, Review of the first cut, C5) became 2.85 at tt
    with the same settings (run base above).
 2. Integration settings: a largest step of 5 ns with the step pacer in place of a uniform 0.1 ns
    (runs t1, A and P above): 2.30 CPU-minutes at tt (run Q), 19-24 % less at every corner.
