@@ -154,11 +154,18 @@ XTPP LTP RSTB VCM VREFI sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 
 XTNN LTN RST VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 pd=2.99 ps=2.99
 XTPN LTN RSTB VCM VREFI sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 pd=2.99 ps=2.99
 * VCM: two equal res_high_po in series from VREFI, so the middle is VREFI/2 at every corner. Each
-* 0.35 x 300 um (about 0.27 MOhm): about 2.7 uA, which the power-down current carries too; with the
-* decoupling below it sets how fast VCM forgets what the supply ramp and the first samples left.
+* 0.35 x 300 um (about 0.27 MOhm): about 2.7 uA while converting; with the decoupling below it sets how
+* fast VCM forgets what the supply ramp and the first samples left.
 * The two long pfet diodes they replace carried under 1 nA at ss_cold (VREFI/2 is below their threshold)
 * and left VCM 24-35% low for microseconds after the supplies ramped up (vcm bench).
-XVC1 VREFI VCM VSSA sky130_fd_pr__res_high_po w=0.35 l=300
+* XVCS opens the divider's top in power-down (gate PD at the VDDA level, at or above VREFI: VSG <= 0),
+* so the divider draws no current in sleep (it was 2.8 uA of the macro's power-down current at ff_hot)
+* and XVC2 holds VCM, with the LSB nodes tied to it, at VSSA: a level that the DC solution defines after
+* a sleep of any length. At release VCM comes back through the divider (tau = 137 kOhm x 2.25 pF, about
+* 0.3 us); what is left at the first sampling edge is common to both LSB nodes and costs only their
+* headroom. w 1 / l 0.5: about 5 kOhm on, 2% of the divider, so VCM sits about 1% below VREFI/2.
+XVCS VCT PD VREFI VREFI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVC1 VCT VCM VSSA sky130_fd_pr__res_high_po w=0.35 l=300
 XVC2 VCM VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=300
 * VCM decoupling: four equal MiM caps of 11 x 25.6 um (about 0.56 pF each), top plates on VCM, half to
 * VSSA and half to VREFI, so VCM divides VREFI by two as the supply ramps whatever the corner (MOS caps
