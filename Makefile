@@ -5,23 +5,35 @@ CONFIG := signoff/recsar.toml
 PYTHON ?= python3
 
 .PHONY: typ corners wake comp test datasheet
+.DEFAULT_GOAL := typ
+
+include logic/logic.mk
+include layout/layout.mk
+
+# The built views that the simulations read, each made by a file rule from its sources: the DAC
+# netlist (for signoff's [[rebuilt]] check), the logic's gate-level netlists and kit cell list, and
+# the drawn blocks' GDS (layout/*.mk). A target that simulates depends on them, so that it reaches its
+# simulation from a fresh clone.
+VIEWS := build/recsar_dac.spice $(LOGIC_BUILT) $(LAYOUT_GDS)
+
+include model/model.mk
 
 # Sixteen codes, offset and gain at typical, 1.8 V, 27 C.
-typ:
+typ: $(VIEWS)
 	signoff sim $(CONFIG) dc --corner tt
 	@$(PYTHON) benches/post.py dc "$$(ls -d build/signoff/recsar.sim.dc/spec/dc/tt*/ | head -1)run.log"
 
 # The same set at every corner, then the offset under 30 fixed-seed mismatch draws at typical.
-corners:
+corners: $(VIEWS)
 	signoff sim $(CONFIG) dc --corner tt,ss_cold,ff_hot
 	signoff sim $(CONFIG) offset --samples 30
 
 # Power-down current and the first conversion after release, at every corner.
-wake:
+wake: $(VIEWS)
 	signoff sim $(CONFIG) wake --corner tt,ss_cold,ff_hot
 
 # The comparator's noise and decision time, at every corner.
-comp:
+comp: $(VIEWS)
 	signoff sim $(CONFIG) comp --corner tt,ss_cold,ff_hot
 
 # The DAC netlist is written from the weights in rtl/recsar_pkg.sv; dac-build writes a fresh copy into
@@ -29,9 +41,11 @@ comp:
 dac:
 	$(PYTHON) cells/recsar_dac.py > cells/recsar_dac.spice
 
-dac-build:
+dac-build: build/recsar_dac.spice
+
+build/recsar_dac.spice: cells/recsar_dac.py rtl/recsar_pkg.sv
 	@mkdir -p build
-	$(PYTHON) cells/recsar_dac.py > build/recsar_dac.spice
+	$(PYTHON) cells/recsar_dac.py > $@
 
 # Own tests: the netlist against the weights, the timeout deck's copy of the top level, and the
 # measurement code (benches/post.py, codes.py, margins.py) on cases with known answers.
@@ -53,14 +67,10 @@ build/signoff/recsar/report.json:
 build/signoff/recsar_dac/report.json:
 	$(MAKE) dac-signoff
 
-include logic/logic.mk
-include layout/layout.mk
-include model/model.mk
-
 # What CI runs (.ci/run): the builds that signoff compares or reads, the own tests, the logic bench, the
 # sign-off, the datasheet.
-test: dac-build logic-build dac-gds unit-test logic-test dac-signoff signoff-run datasheet
+test: $(VIEWS) unit-test logic-test dac-signoff signoff-run datasheet
 
 .PHONY: signoff-run dac dac-build unit-test
-signoff-run: dac-build logic-build dac-gds
+signoff-run: $(VIEWS)
 	signoff run $(CONFIG)

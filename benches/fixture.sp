@@ -29,7 +29,7 @@ Bword word 0 V = 2048*u(v(RAW11)-{vdd/2}) + 1024*u(v(RAW10)-{vdd/2}) + 512*u(v(R
 Rword word 0 1meg
 * the converter core (the macro without its encoder: cells/recsar.spice); VDDSW, the gated supply, out
 XDUT VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
-+ VDDA VREF 0 VDDSW recsar_core
++ VDDA VREF 0 VDDSW SLEEP AWAKE recsar_core
 * Step pacer (bench only: it reads CLK, EOC and the loop's enable and loads none of them). Two 1 pF
 * capacitors driven by quadrature sines of 1.6 ns period, switched on by pgate from CLK falling (90%) to
 * EOC rising while the loop is enabled: their truncation error holds every step of the decisions near

@@ -17,7 +17,8 @@ the design weights (benches/codes.py), fits the least-squares line of code again
     ramp:   ramp_error_lsb, the conversion ending 2 us after the supplies began to ramp (3) against the
             next (4)
     wake:   wake_error_lsb (conversion 9 against the settled conversion 17), wake300_error_lsb
-            (conversion 23 against 17); nan where the judged conversion never reached EOC
+            (conversion 23 against 17), wake_op_error_lsb (conversion 1, the first after the operating
+            point in power-down, against 17); nan where the judged conversion never reached EOC
 It exits non-zero when a conversion's record is missing, so a broken run is never a pass.
 """
 import os
@@ -44,16 +45,16 @@ def records(text):
 
 
 def wake(found, log):
-    first, settled, stretch = 9, 17, 23
-    if missing := [j for j in (first, settled, stretch) if {"rawword", "eocok"} - set(found.get(j, {}))]:
+    op, first, settled, stretch = 1, 9, 17, 23
+    if missing := [j for j in (op, first, settled, stretch) if {"rawword", "eocok"} - set(found.get(j, {}))]:
         sys.exit(f"post: no record of conversion(s) {missing} in {log}")
     c = codes.weights()
-    code = {j: codes.code(int(found[j]["rawword"]), c) for j in (first, settled, stretch)}
-    for j in (first, settled, stretch):
+    code = {j: codes.code(int(found[j]["rawword"]), c) for j in (op, first, settled, stretch)}
+    for j in (op, first, settled, stretch):
         print(f"code_{j} = {code[j]}")
     if found[settled]["eocok"] < 0.5:
         sys.exit(f"post: the settled conversion ({settled}) never reached EOC")
-    for name, j in (("wake_error_lsb", first), ("wake300_error_lsb", stretch)):
+    for name, j in (("wake_error_lsb", first), ("wake300_error_lsb", stretch), ("wake_op_error_lsb", op)):
         print(f"{name} = {abs(code[j] - code[settled]) if found[j]['eocok'] > 0.5 else float('nan')}")
 
 

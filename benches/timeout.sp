@@ -14,7 +14,7 @@
 .include ../logic/recsar_ctrl.spice
 * ---- copy of the top level, comparator inputs tied ----
 .subckt recsar_tied VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
-+ VDDA VREF VSSA VDDSW
++ VDDA VREF VSSA VDDSW SLEEP AWAKE
 
 * Sampling switches, one a side; always on VDDA (VDDAI), PD-isolated inside.
 XSWP VINP TOPP SAMP PD VDDA VSSA recsar_bootsw
@@ -38,7 +38,7 @@ XPG PD PDB VDDSW VDDA VSSA recsar_pgate
 XCTL CLK PD VALIDB OUTP OUTN RDY TIMEOUT SAMP CLKC
 + CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0
 + CTLN10 CTLN9 CTLN8 CTLN7 CTLN6 CTLN5 CTLN4 CTLN3 CTLN2 CTLN1 CTLN0
-+ EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
++ EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 SLEEP AWAKE
 + VDDA VDDSW VSSA recsar_ctrl
 
 * On-die decaps, thin-oxide nfet capacitors (about 8.4 fF/um2) in 5 x 5 um fingers so that the channel's
@@ -68,7 +68,7 @@ Bword word 0 V = 2048*u(v(RAW11)-{vdd/2}) + 1024*u(v(RAW10)-{vdd/2}) + 512*u(v(R
 + + u(v(RAW0)-{vdd/2})
 Rword word 0 1meg
 XDUT VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
-+ VDDA VREF 0 VDDSW recsar_tied
++ VDDA VREF 0 VDDSW SLEEP AWAKE recsar_tied
 .options klu trtol=1
 * the step pacer of benches/fixture.sp (see there)
 Bpgate pgate 0 V = 0.125*(1+tanh((0.9*{vdd}-v(CLK))/0.02))*(1+tanh(({vdd}/2-v(EOC))/0.05))*

@@ -8,17 +8,19 @@
 .subckt recsar VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VDDA VREF VSSA
 XCORE VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
-+ VDDA VREF VSSA VDDSW recsar_core
-* the encoder: its always-on part (PD synchroniser, DOUT isolation) on VDDA, its core on the gated VDDSW
-XENC CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
++ VDDA VREF VSSA VDDSW SLEEP AWAKE recsar_core
+* the encoder: its always-on part (DOUT isolation) on VDDA, its core on the gated VDDSW; SLEEP (its
+* isolation) and AWAKE (its registers' reset) come from the control's PD synchroniser, the macro's only one
+XENC CLK SLEEP AWAKE EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VDDA VDDSW VSSA recsar_enc
 .ends recsar
 
 * The converter core: everything but the encoder (the long converter decks simulate this level and
 * compute the code from RAW; benches/dout.sp adds the encoder as the macro does). VDDSW, the gated
-* supply, is a pin for the encoder's core.
+* supply, is a pin for the encoder's core, and SLEEP and AWAKE (the control's isolation and its inverse)
+* for the encoder.
 .subckt recsar_core VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
-+ VDDA VREF VSSA VDDSW
++ VDDA VREF VSSA VDDSW SLEEP AWAKE
 
 * Sampling switches, one a side; always on VDDA (VDDAI), PD-isolated inside.
 XSWP VINP TOPP SAMP PD VDDA VSSA recsar_bootsw
@@ -42,7 +44,7 @@ XPG PD PDB VDDSW VDDA VSSA recsar_pgate
 XCTL CLK PD VALIDB OUTP OUTN RDY TIMEOUT SAMP CLKC
 + CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0
 + CTLN10 CTLN9 CTLN8 CTLN7 CTLN6 CTLN5 CTLN4 CTLN3 CTLN2 CTLN1 CTLN0
-+ EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
++ EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 SLEEP AWAKE
 + VDDA VDDSW VSSA recsar_ctrl
 
 * On-die decaps, thin-oxide nfet capacitors (about 8.4 fF/um2) in 5 x 5 um fingers so that the channel's

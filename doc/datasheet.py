@@ -173,6 +173,24 @@ def readme_results(specs, table, vals, name, verdict):
     return "\n".join(out)
 
 
+def printed_in(run, bench, corner, fig):
+    """A figure that a bench printed at a corner (run.log of that run)."""
+    m = re.search(rf"(?m)^{fig} = (\S+)", read(run / f"spec/{bench}/{corner}/run.log"))
+    if not m:
+        die(f"{bench} at {corner} printed no {fig}")
+    return float(m[1])
+
+
+def sleep_figures(run, corner):
+    """The whole macro's sleep current (uA), a wake's charge and a conversion's charge (pC) at a corner:
+    the wake deck's ipd_ua and q_wake_vdda_pc + q_wake_vref_pc, and the dout deck's macro_iactive_ua
+    over one 500 ns period."""
+    i_sleep = printed_in(run, "wake", corner, "ipd_ua")
+    q_wake = printed_in(run, "wake", corner, "q_wake_vdda_pc") + printed_in(run, "wake", corner, "q_wake_vref_pc")
+    q_conv = printed_in(run, "dout", corner, "macro_iactive_ua") * 0.5     # uA x 500 ns = pC
+    return i_sleep, q_wake, q_conv
+
+
 def plots(run, name, corners_run):
     made = []
     # code error against input at each corner (dc)
@@ -216,6 +234,17 @@ def plots(run, name, corners_run):
     a1.set_title(f"Wake-up at tt: release 4.026 us, judged sampling edge 4.521 us ({name})", fontsize=8)
     fig.tight_layout(); fig.savefig(ROOT / "doc/ds_wake.png", dpi=90); plt.close(fig)
     made.append("ds_wake.png")
+
+    # average current against the sample rate, one wake a sample (wake and dout decks, every corner)
+    fig, ax = plt.subplots(figsize=(6.4, 3.4))
+    fs = [10 ** (2 + 0.05 * k) for k in range(81)]        # 100 S/s ... 1 MS/s
+    for corner in corners_run:
+        i_sleep, q_wake, q_conv = sleep_figures(run, corner)
+        ax.loglog(fs, [i_sleep + f * (q_wake + q_conv) * 1e-6 for f in fs], lw=0.9, label=corner)
+    ax.set_xlabel("sample rate f (S/s), one wake a sample"); ax.set_ylabel("average current (uA)")
+    ax.set_title(f"I_sleep + f (Q_wake + Q_conv), the whole macro ({name})", fontsize=8)
+    ax.legend(fontsize=7); ax.grid(alpha=0.3, which="both"); fig.tight_layout()
+    fig.savefig(ROOT / "doc/ds_average.png", dpi=90); plt.close(fig); made.append("ds_average.png")
 
     # the model's output spectrum at its worst corner and draw
     sndr = [r for r in values(run).get("sndr_db", []) if r["value"] not in ("", "nan")]
@@ -268,15 +297,23 @@ def main():
         return fmt(rs[0]["value"])
 
     def printed(bench, corner, fig):
-        m = re.search(rf"(?m)^{fig} = (\S+)", read(run / f"spec/{bench}/{corner}/run.log"))
-        if not m:
-            die(f"{bench} at {corner} printed no {fig}")
-        return fmt(m[1])
+        return fmt(printed_in(run, bench, corner, fig))
 
-    text = TEMPLATE.format(name=name, verdict=last, table="\n".join(table),
-                           enc_ipd=printed("dout", "ff_hot", "enc_ipd_ua"),
-                           enc_iact=printed("dout", "ss_cold", "enc_iactive_ua"),
-                           enc_iact_ff=printed("dout", "ff_hot", "enc_iactive_ua"),
+    corners = ["tt", "ss_cold", "ff_hot"]
+    sleep = ["| corner | sleep (uA): all / VDDA / VREF / encoder | wake charge (pC): VDDA / VREF "
+             "| conversion charge (pC) | average at 1 kS/s (uA) | at 10 kS/s (uA) | at 100 kS/s (uA) |",
+             "|---|---|---|---|---|---|---|"]
+    for c in corners:
+        i_sleep, q_wake, q_conv = sleep_figures(run, c)
+        avg = [fmt(i_sleep + f * (q_wake + q_conv) * 1e-6) for f in (1e3, 1e4, 1e5)]
+        sleep.append(f"| {c} | {printed('wake', c, 'ipd_ua')} / {printed('wake', c, 'ipd_vdda_ua')} / "
+                     f"{printed('wake', c, 'ipd_vref_ua')} / {printed('wake', c, 'ipd_enc_ua')} | "
+                     f"{printed('wake', c, 'q_wake_vdda_pc')} / {printed('wake', c, 'q_wake_vref_pc')} | "
+                     f"{fmt(q_conv)} | {avg[0]} | {avg[1]} | {avg[2]} |")
+    text = TEMPLATE.format(name=name, verdict=last, table="\n".join(table), sleep="\n".join(sleep),
+                           iact_macro=printed("dout", "tt", "macro_iactive_ua"),
+                           iact_macro_ss=printed("dout", "ss_cold", "macro_iactive_ua"),
+                           iact_macro_ff=printed("dout", "ff_hot", "macro_iactive_ua"),
                            conv=v("conv_time_ns", "ss_cold"), iact=v("active_current_ua", "tt"),
                            ipd=v("pd_current_ua", "ff_hot"), sndr=fmt(worst["value"]), sndr_where=worst["where"])
     (ROOT / "doc/datasheet.md").write_text(text)
@@ -300,9 +337,8 @@ named on the project's pending list (signoff/pending) is not met or not built; t
 ## What it is
 
 recsar converts a fully differential input to a 10-bit code once every 500 ns clock period. You may
-keep it in power-down (PD high) between samples: the converter core then draws {ipd} uA at ff_hot and
-the encoder's always-on part {enc_ipd} uA more, and the first conversion after release is already
-correct. Inside: two constant-VGS bootstrapped
+keep it in power-down (PD high) between samples: the whole macro then draws {ipd} uA at ff_hot, and
+the first conversion after release is already correct, after a sleep of any length. Inside: two constant-VGS bootstrapped
 sampling switches, a sub-radix-2 (1.86) bridge-split MIM DAC of about 1 pF a side with inverter
 drivers on VREF, a double-tail dynamic comparator, a NOR ready detector with settle and timeout
 one-shots, a header power gate, and asynchronous SAR logic on sky130_fd_sc_hd. Twelve raw decisions
@@ -344,9 +380,17 @@ The corners of every figure: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passi
 
 ## Current
 
-{iact} uA from VDDA and VREF together while converting at 2 MS/s (tt), without the encoder, which adds
-{enc_iact} uA at ss_cold and {enc_iact_ff} uA at ff_hot (dout deck); {ipd} uA in power-down (ff_hot), and
-the encoder's always-on part {enc_ipd} uA more.
+The whole macro draws {iact_macro} uA from VDDA and VREF together while converting at 2 MS/s at tt
+({iact_macro_ss} uA at ss_cold, {iact_macro_ff} uA at ff_hot; dout deck, four conversions); the
+converter core alone {iact} uA at tt (dc deck, sixteen conversions). In power-down it draws {ipd} uA
+at ff_hot. At a low sample rate f, with one wake a sample, the average current is
+I_sleep + f (Q_wake + Q_conv): Q_wake is the charge a wake draws above the sleep current, from release
+to the first sampling edge (VDDSW's refill through the header, VCM's recovery), and Q_conv that of one
+500 ns conversion period.
+
+{sleep}
+
+![average current](ds_average.png)
 
 ## Figures of the specification and of the blocks
 

@@ -5,7 +5,11 @@
 #   - the PD synchroniser u_aon EN flop (dfrtp, D tied high) on CLK rising;
 #   - SAMP = CLK & EN: EN's rise after CLK rising must reach SAMP within 5 ns, so that the first
 #     sampling phase after power-down loses at most 5 ns of its 150 ns (output delay 145 ns before
-#     CLK falling); SAMP must not lead CLK falling (output delay 0 for hold).
+#     CLK falling); SAMP must not lead CLK falling (output delay 0 for hold);
+#   - AWAKE, the isolation flop u_aon (dfrtn) on CLK falling, and SLEEP, its inverse, into the
+#     isolation cells and the encoder: each must settle within 10 ns of CLK falling (output delay
+#     340 ns before CLK rising; load about 50 fF: the encoder's ten isolation cells or its resets,
+#     with wiring).
 # Not timed (self-timed handshakes, judged by the transistor benches' margin rows margin_hold_ns
 # to margin_sampling_ns and ctl_both_v): the comparator's verdict (VALIDB, OUTP, OUTN), RDY and
 # TIMEOUT into the loop; the set latches (a22o / a2bb2o with their outputs fed back) and the CLKC
@@ -33,6 +37,9 @@ set_load 0.02 [all_outputs]
 
 set_output_delay -clock CLK -clock_fall -max 145 [get_ports SAMP]
 set_output_delay -clock CLK -clock_fall -min 0 [get_ports SAMP]
+set_load 0.05 [get_ports {SLEEP AWAKE}]
+set_output_delay -clock CLK -max 340 [get_ports {SLEEP AWAKE}]
+set_output_delay -clock CLK -min 0 [get_ports {SLEEP AWAKE}]
 
 set_false_path -from [get_ports $::untimed_inputs]
 set_false_path -to [get_ports $::untimed_outputs]

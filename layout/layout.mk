@@ -5,6 +5,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout dac-gds dac-signoff
 
+# The drawn blocks' GDS, which the converter configuration reads (the top Makefile's VIEWS).
+LAYOUT_GDS := build/layout/recsar_dac.gds
+
 # The GDS alone (what a configuration with recsar_dac's layout key needs before signoff runs).
 dac-gds: build/layout/recsar_dac.gds
 

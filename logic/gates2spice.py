@@ -27,7 +27,7 @@ BLOCKS = {
         "ports": (["CLK", "PD", "VALIDB", "OUTP", "OUTN", "RDY", "TIMEOUT", "SAMP", "CLKC"]
                   + ["CTLP%d" % k for k in range(10, -1, -1)]
                   + ["CTLN%d" % k for k in range(10, -1, -1)]
-                  + ["EOC"] + ["RAW%d" % k for k in range(11, -1, -1)]
+                  + ["EOC"] + ["RAW%d" % k for k in range(11, -1, -1)] + ["SLEEP", "AWAKE"]
                   + ["VDDAI", "VDDSW", "VSSA"]),
         "header": ["* GENERATED FILE, DO NOT EDIT: written by `make logic` (yosys -c logic/synth.tcl, then "
                    "python3 logic/gates2spice.py) from rtl/recsar_pkg.sv and rtl/recsar_ctrl.sv.",
@@ -37,7 +37,7 @@ BLOCKS = {
     },
     "recsar_enc": {
         "supply": {"recsar_enc_aon": ("VDDAI", "VSSA"), "recsar_enc_core": ("VDDSW", "VSSA")},
-        "ports": (["CLK", "PD", "EOC"] + ["RAW%d" % k for k in range(11, -1, -1)]
+        "ports": (["CLK", "SLEEP", "AWAKE", "EOC"] + ["RAW%d" % k for k in range(11, -1, -1)]
                   + ["DOUT%d" % k for k in range(9, -1, -1)]
                   + ["VDDAI", "VDDSW", "VSSA"]),
         "header": ["* GENERATED FILE, DO NOT EDIT: written by `make logic` (TOP=recsar_enc yosys -c "
@@ -192,7 +192,9 @@ def block_netlist(design, orders, used):
     # top level: the two domains
     tmod = design[top]
     tnames = bit_names(tmod)
-    if port_list(tmod) + ["VDDAI", "VDDSW", "VSSA"] != block["ports"]:
+    # the same ports as specified (Yosys may list them in another order); written in the specified order
+    got = port_list(tmod) + ["VDDAI", "VDDSW", "VSSA"]
+    if sorted(got) != sorted(block["ports"]) or len(set(got)) != len(got):
         die("%s: top port list differs from the specified one: %s" % (top, port_list(tmod)))
     if tmod["cells"] and any(c["type"] not in supply for c in tmod["cells"].values()):
         die("%s: the top module holds cells other than the two domains" % top)

@@ -2,8 +2,8 @@
 # repository root). Needs PDK_ROOT, yosys (read_slang built in), verilator and python3.
 #   logic        synthesise rtl/ to sky130_fd_sc_hd and write logic/recsar_ctrl.spice (the SAR
 #                control), logic/recsar_enc.spice (the output encoder) and logic/kit_cells.txt
-#   logic-build  regenerate into build/logic/ only (signoff's [[rebuilt]] compares it with the
-#                committed netlists)
+#   logic-build  regenerate into build/logic/ only, when a source is newer (signoff's [[rebuilt]]
+#                compares it with the committed netlists)
 #   logic-test   the logic bench, tb/run.sh (Verilator and Icarus; prints failures = N)
 
 LOGIC_YOSYS  ?= yosys
@@ -26,8 +26,12 @@ endef
 logic: $(LOGIC_SRC)
 	$(call logic_gen,build/logic-out,logic)
 
-logic-build: $(LOGIC_SRC)
+# the built netlists, remade when a source changes (the make targets that simulate depend on them)
+LOGIC_BUILT := build/logic/recsar_ctrl.spice build/logic/recsar_enc.spice build/logic/kit_cells.txt
+$(LOGIC_BUILT) &: $(LOGIC_SRC)
 	$(call logic_gen,build/logic,build/logic)
+
+logic-build: $(LOGIC_BUILT)
 
 logic-test:
 	tb/run.sh

@@ -3,55 +3,44 @@
 * standard-cell subcircuits (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice).
 * recsar_enc_aon on VDDAI (always on), recsar_enc_core on VDDSW (gated), both on VSSA.
 
-* recsar_enc_aon: 15 cells
-.subckt recsar_enc_aon CLK EN PD DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DOUT_SW9 DOUT_SW8 DOUT_SW7 DOUT_SW6 DOUT_SW5 DOUT_SW4 DOUT_SW3 DOUT_SW2 DOUT_SW1 DOUT_SW0 VDDAI VSSA
-X_2_ VSSA VSSA VDDAI VDDAI _0_ nc__2__LO sky130_fd_sc_hd__conb_1
-X_3_ EN VSSA VSSA VDDAI VDDAI sleep sky130_fd_sc_hd__inv_1
-X_4_ PD VSSA VSSA VDDAI VDDAI _1_ sky130_fd_sc_hd__inv_1
-X_5_ CLK _0_ en_r VSSA VSSA VDDAI VDDAI EN sky130_fd_sc_hd__dfrtn_1
-X_6_ CLK _0_ _1_ VSSA VSSA VDDAI VDDAI en_r sky130_fd_sc_hd__dfrtp_1
-Xg_iso_0__u_iso_dout DOUT_SW0 sleep VSSA VSSA VDDAI VDDAI DOUT0 sky130_fd_sc_hd__lpflow_inputiso0p_1
-Xg_iso_1__u_iso_dout DOUT_SW1 sleep VSSA VSSA VDDAI VDDAI DOUT1 sky130_fd_sc_hd__lpflow_inputiso0p_1
-Xg_iso_2__u_iso_dout DOUT_SW2 sleep VSSA VSSA VDDAI VDDAI DOUT2 sky130_fd_sc_hd__lpflow_inputiso0p_1
-Xg_iso_3__u_iso_dout DOUT_SW3 sleep VSSA VSSA VDDAI VDDAI DOUT3 sky130_fd_sc_hd__lpflow_inputiso0p_1
-Xg_iso_4__u_iso_dout DOUT_SW4 sleep VSSA VSSA VDDAI VDDAI DOUT4 sky130_fd_sc_hd__lpflow_inputiso0p_1
-Xg_iso_5__u_iso_dout DOUT_SW5 sleep VSSA VSSA VDDAI VDDAI DOUT5 sky130_fd_sc_hd__lpflow_inputiso0p_1
-Xg_iso_6__u_iso_dout DOUT_SW6 sleep VSSA VSSA VDDAI VDDAI DOUT6 sky130_fd_sc_hd__lpflow_inputiso0p_1
-Xg_iso_7__u_iso_dout DOUT_SW7 sleep VSSA VSSA VDDAI VDDAI DOUT7 sky130_fd_sc_hd__lpflow_inputiso0p_1
-Xg_iso_8__u_iso_dout DOUT_SW8 sleep VSSA VSSA VDDAI VDDAI DOUT8 sky130_fd_sc_hd__lpflow_inputiso0p_1
-Xg_iso_9__u_iso_dout DOUT_SW9 sleep VSSA VSSA VDDAI VDDAI DOUT9 sky130_fd_sc_hd__lpflow_inputiso0p_1
+* recsar_enc_aon: 10 cells
+.subckt recsar_enc_aon SLEEP DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DOUT_SW9 DOUT_SW8 DOUT_SW7 DOUT_SW6 DOUT_SW5 DOUT_SW4 DOUT_SW3 DOUT_SW2 DOUT_SW1 DOUT_SW0 VDDAI VSSA
+Xg_iso_0__u_iso_dout DOUT_SW0 SLEEP VSSA VSSA VDDAI VDDAI DOUT0 sky130_fd_sc_hd__lpflow_inputiso0p_1
+Xg_iso_1__u_iso_dout DOUT_SW1 SLEEP VSSA VSSA VDDAI VDDAI DOUT1 sky130_fd_sc_hd__lpflow_inputiso0p_1
+Xg_iso_2__u_iso_dout DOUT_SW2 SLEEP VSSA VSSA VDDAI VDDAI DOUT2 sky130_fd_sc_hd__lpflow_inputiso0p_1
+Xg_iso_3__u_iso_dout DOUT_SW3 SLEEP VSSA VSSA VDDAI VDDAI DOUT3 sky130_fd_sc_hd__lpflow_inputiso0p_1
+Xg_iso_4__u_iso_dout DOUT_SW4 SLEEP VSSA VSSA VDDAI VDDAI DOUT4 sky130_fd_sc_hd__lpflow_inputiso0p_1
+Xg_iso_5__u_iso_dout DOUT_SW5 SLEEP VSSA VSSA VDDAI VDDAI DOUT5 sky130_fd_sc_hd__lpflow_inputiso0p_1
+Xg_iso_6__u_iso_dout DOUT_SW6 SLEEP VSSA VSSA VDDAI VDDAI DOUT6 sky130_fd_sc_hd__lpflow_inputiso0p_1
+Xg_iso_7__u_iso_dout DOUT_SW7 SLEEP VSSA VSSA VDDAI VDDAI DOUT7 sky130_fd_sc_hd__lpflow_inputiso0p_1
+Xg_iso_8__u_iso_dout DOUT_SW8 SLEEP VSSA VSSA VDDAI VDDAI DOUT8 sky130_fd_sc_hd__lpflow_inputiso0p_1
+Xg_iso_9__u_iso_dout DOUT_SW9 SLEEP VSSA VSSA VDDAI VDDAI DOUT9 sky130_fd_sc_hd__lpflow_inputiso0p_1
 * routed wire load of each net (logic/recsar_enc.wireloads, from the flow's extraction)
-Cw_CLK CLK VSSA 1.894f
-Cw_DOUT0 DOUT0 VSSA 0.595f
-Cw_DOUT1 DOUT1 VSSA 0.959f
-Cw_DOUT2 DOUT2 VSSA 0.272f
-Cw_DOUT3 DOUT3 VSSA 0.324f
-Cw_DOUT4 DOUT4 VSSA 0.831f
-Cw_DOUT5 DOUT5 VSSA 0.324f
-Cw_DOUT6 DOUT6 VSSA 0.289f
-Cw_DOUT7 DOUT7 VSSA 1.422f
-Cw_DOUT8 DOUT8 VSSA 0.831f
-Cw_DOUT9 DOUT9 VSSA 1.676f
-Cw_DOUT_SW0 DOUT_SW0 VSSA 0.144f
-Cw_DOUT_SW1 DOUT_SW1 VSSA 0.188f
-Cw_DOUT_SW2 DOUT_SW2 VSSA 0.298f
-Cw_DOUT_SW3 DOUT_SW3 VSSA 0.117f
-Cw_DOUT_SW4 DOUT_SW4 VSSA 0.113f
-Cw_DOUT_SW5 DOUT_SW5 VSSA 0.116f
-Cw_DOUT_SW6 DOUT_SW6 VSSA 0.431f
-Cw_DOUT_SW7 DOUT_SW7 VSSA 0.231f
-Cw_DOUT_SW8 DOUT_SW8 VSSA 0.701f
-Cw_DOUT_SW9 DOUT_SW9 VSSA 0.429f
-Cw_EN EN VSSA 1.986f
-Cw_PD PD VSSA 0.387f
-Cw__0_ _0_ VSSA 0.775f
-Cw__1_ _1_ VSSA 0.417f
-Cw_en_r en_r VSSA 0.373f
-Cw_sleep sleep VSSA 9.152f
+Cw_DOUT0 DOUT0 VSSA 0.627f
+Cw_DOUT1 DOUT1 VSSA 0.718f
+Cw_DOUT2 DOUT2 VSSA 0.263f
+Cw_DOUT3 DOUT3 VSSA 0.246f
+Cw_DOUT4 DOUT4 VSSA 0.192f
+Cw_DOUT5 DOUT5 VSSA 0.193f
+Cw_DOUT6 DOUT6 VSSA 0.931f
+Cw_DOUT7 DOUT7 VSSA 0.989f
+Cw_DOUT8 DOUT8 VSSA 0.786f
+Cw_DOUT9 DOUT9 VSSA 0.249f
+Cw_DOUT_SW0 DOUT_SW0 VSSA 0.137f
+Cw_DOUT_SW1 DOUT_SW1 VSSA 0.172f
+Cw_DOUT_SW2 DOUT_SW2 VSSA 0.150f
+Cw_DOUT_SW3 DOUT_SW3 VSSA 0.115f
+Cw_DOUT_SW4 DOUT_SW4 VSSA 0.137f
+Cw_DOUT_SW5 DOUT_SW5 VSSA 0.220f
+Cw_DOUT_SW6 DOUT_SW6 VSSA 0.243f
+Cw_DOUT_SW7 DOUT_SW7 VSSA 0.268f
+Cw_DOUT_SW8 DOUT_SW8 VSSA 0.374f
+Cw_DOUT_SW9 DOUT_SW9 VSSA 0.314f
+Cw_SLEEP SLEEP VSSA 8.031f
 .ends recsar_enc_aon
 
 * recsar_enc_core: 298 cells
-.subckt recsar_enc_core CLK EN EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VDDSW VSSA
+.subckt recsar_enc_core CLK AWAKE EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VDDSW VSSA
 X_266_ raw_q_2 VSSA VSSA VDDSW VDDSW _243_ sky130_fd_sc_hd__inv_1
 X_267_ raw_q_3 VSSA VSSA VDDSW VDDSW _242_ sky130_fd_sc_hd__inv_1
 X_268_ raw_q_10 VSSA VSSA VDDSW VDDSW _241_ sky130_fd_sc_hd__inv_1
@@ -328,346 +317,346 @@ X_538_ _261_ _249_ _245_ _244_ VSSA VSSA VDDSW VDDSW code_9 sky130_fd_sc_hd__a31
 X_539_ _247_ _246_ VSSA VSSA VDDSW VDDSW code_8 sky130_fd_sc_hd__xnor2_1
 X_540_ _252_ _251_ VSSA VSSA VDDSW VDDSW code_7 sky130_fd_sc_hd__xor2_1
 X_541_ _19_ _18_ VSSA VSSA VDDSW VDDSW code_0 sky130_fd_sc_hd__xnor2_1
-X_542_ EOC RAW1 EN VSSA VSSA VDDSW VDDSW raw_q_1 sky130_fd_sc_hd__dfrtp_1
-X_543_ EOC RAW0 EN VSSA VSSA VDDSW VDDSW raw_q_0 sky130_fd_sc_hd__dfrtp_1
-X_544_ CLK code_7 EN VSSA VSSA VDDSW VDDSW DOUT7 sky130_fd_sc_hd__dfrtp_1
-X_545_ CLK code_6 EN VSSA VSSA VDDSW VDDSW DOUT6 sky130_fd_sc_hd__dfrtp_1
-X_546_ CLK code_5 EN VSSA VSSA VDDSW VDDSW DOUT5 sky130_fd_sc_hd__dfrtp_1
-X_547_ CLK code_4 EN VSSA VSSA VDDSW VDDSW DOUT4 sky130_fd_sc_hd__dfrtp_1
-X_548_ CLK code_3 EN VSSA VSSA VDDSW VDDSW DOUT3 sky130_fd_sc_hd__dfrtp_1
-X_549_ CLK code_2 EN VSSA VSSA VDDSW VDDSW DOUT2 sky130_fd_sc_hd__dfrtp_1
-X_550_ CLK code_1 EN VSSA VSSA VDDSW VDDSW DOUT1 sky130_fd_sc_hd__dfrtp_1
-X_551_ CLK code_0 EN VSSA VSSA VDDSW VDDSW DOUT0 sky130_fd_sc_hd__dfrtp_1
-X_552_ CLK code_8 EN VSSA VSSA VDDSW VDDSW DOUT8 sky130_fd_sc_hd__dfrtp_1
-X_553_ EOC RAW10 EN VSSA VSSA VDDSW VDDSW raw_q_10 sky130_fd_sc_hd__dfrtp_1
-X_554_ EOC RAW9 EN VSSA VSSA VDDSW VDDSW raw_q_9 sky130_fd_sc_hd__dfrtp_1
-X_555_ EOC RAW8 EN VSSA VSSA VDDSW VDDSW raw_q_8 sky130_fd_sc_hd__dfrtp_1
-X_556_ EOC RAW7 EN VSSA VSSA VDDSW VDDSW raw_q_7 sky130_fd_sc_hd__dfrtp_1
-X_557_ EOC RAW6 EN VSSA VSSA VDDSW VDDSW raw_q_6 sky130_fd_sc_hd__dfrtp_1
-X_558_ EOC RAW5 EN VSSA VSSA VDDSW VDDSW raw_q_5 sky130_fd_sc_hd__dfrtp_1
-X_559_ EOC RAW4 EN VSSA VSSA VDDSW VDDSW raw_q_4 sky130_fd_sc_hd__dfrtp_1
-X_560_ EOC RAW3 EN VSSA VSSA VDDSW VDDSW raw_q_3 sky130_fd_sc_hd__dfrtp_1
-X_561_ EOC RAW11 EN VSSA VSSA VDDSW VDDSW raw_q_11 sky130_fd_sc_hd__dfrtp_1
-X_562_ EOC RAW2 EN VSSA VSSA VDDSW VDDSW raw_q_2 sky130_fd_sc_hd__dfrtp_1
-X_563_ CLK code_9 EN VSSA VSSA VDDSW VDDSW DOUT9 sky130_fd_sc_hd__dfrtp_1
+X_542_ EOC RAW3 AWAKE VSSA VSSA VDDSW VDDSW raw_q_3 sky130_fd_sc_hd__dfrtp_1
+X_543_ EOC RAW2 AWAKE VSSA VSSA VDDSW VDDSW raw_q_2 sky130_fd_sc_hd__dfrtp_1
+X_544_ EOC RAW1 AWAKE VSSA VSSA VDDSW VDDSW raw_q_1 sky130_fd_sc_hd__dfrtp_1
+X_545_ EOC RAW0 AWAKE VSSA VSSA VDDSW VDDSW raw_q_0 sky130_fd_sc_hd__dfrtp_1
+X_546_ CLK code_5 AWAKE VSSA VSSA VDDSW VDDSW DOUT5 sky130_fd_sc_hd__dfrtp_1
+X_547_ CLK code_4 AWAKE VSSA VSSA VDDSW VDDSW DOUT4 sky130_fd_sc_hd__dfrtp_1
+X_548_ CLK code_3 AWAKE VSSA VSSA VDDSW VDDSW DOUT3 sky130_fd_sc_hd__dfrtp_1
+X_549_ CLK code_2 AWAKE VSSA VSSA VDDSW VDDSW DOUT2 sky130_fd_sc_hd__dfrtp_1
+X_550_ CLK code_1 AWAKE VSSA VSSA VDDSW VDDSW DOUT1 sky130_fd_sc_hd__dfrtp_1
+X_551_ CLK code_0 AWAKE VSSA VSSA VDDSW VDDSW DOUT0 sky130_fd_sc_hd__dfrtp_1
+X_552_ CLK code_8 AWAKE VSSA VSSA VDDSW VDDSW DOUT8 sky130_fd_sc_hd__dfrtp_1
+X_553_ CLK code_7 AWAKE VSSA VSSA VDDSW VDDSW DOUT7 sky130_fd_sc_hd__dfrtp_1
+X_554_ CLK code_6 AWAKE VSSA VSSA VDDSW VDDSW DOUT6 sky130_fd_sc_hd__dfrtp_1
+X_555_ EOC RAW10 AWAKE VSSA VSSA VDDSW VDDSW raw_q_10 sky130_fd_sc_hd__dfrtp_1
+X_556_ EOC RAW9 AWAKE VSSA VSSA VDDSW VDDSW raw_q_9 sky130_fd_sc_hd__dfrtp_1
+X_557_ EOC RAW8 AWAKE VSSA VSSA VDDSW VDDSW raw_q_8 sky130_fd_sc_hd__dfrtp_1
+X_558_ EOC RAW7 AWAKE VSSA VSSA VDDSW VDDSW raw_q_7 sky130_fd_sc_hd__dfrtp_1
+X_559_ EOC RAW6 AWAKE VSSA VSSA VDDSW VDDSW raw_q_6 sky130_fd_sc_hd__dfrtp_1
+X_560_ EOC RAW5 AWAKE VSSA VSSA VDDSW VDDSW raw_q_5 sky130_fd_sc_hd__dfrtp_1
+X_561_ EOC RAW11 AWAKE VSSA VSSA VDDSW VDDSW raw_q_11 sky130_fd_sc_hd__dfrtp_1
+X_562_ EOC RAW4 AWAKE VSSA VSSA VDDSW VDDSW raw_q_4 sky130_fd_sc_hd__dfrtp_1
+X_563_ CLK code_9 AWAKE VSSA VSSA VDDSW VDDSW DOUT9 sky130_fd_sc_hd__dfrtp_1
 * routed wire load of each net (logic/recsar_enc.wireloads, from the flow's extraction)
-Cw_CLK CLK VSSA 9.469f
-Cw_DOUT0 DOUT0 VSSA 0.144f
-Cw_DOUT1 DOUT1 VSSA 0.188f
-Cw_DOUT2 DOUT2 VSSA 0.298f
-Cw_DOUT3 DOUT3 VSSA 0.117f
-Cw_DOUT4 DOUT4 VSSA 0.113f
-Cw_DOUT5 DOUT5 VSSA 0.116f
-Cw_DOUT6 DOUT6 VSSA 0.431f
-Cw_DOUT7 DOUT7 VSSA 0.231f
-Cw_DOUT8 DOUT8 VSSA 0.701f
-Cw_DOUT9 DOUT9 VSSA 0.429f
-Cw_EN EN VSSA 21.850f
-Cw_EOC EOC VSSA 9.640f
-Cw_RAW0 RAW0 VSSA 0.420f
-Cw_RAW1 RAW1 VSSA 0.387f
-Cw_RAW10 RAW10 VSSA 0.869f
-Cw_RAW11 RAW11 VSSA 0.654f
-Cw_RAW2 RAW2 VSSA 0.984f
-Cw_RAW3 RAW3 VSSA 0.656f
-Cw_RAW4 RAW4 VSSA 1.072f
-Cw_RAW5 RAW5 VSSA 1.282f
-Cw_RAW6 RAW6 VSSA 0.669f
-Cw_RAW7 RAW7 VSSA 0.991f
-Cw_RAW8 RAW8 VSSA 1.008f
-Cw_RAW9 RAW9 VSSA 1.020f
-Cw__0_ _0_ VSSA 2.677f
-Cw__100_ _100_ VSSA 2.896f
-Cw__101_ _101_ VSSA 1.634f
-Cw__102_ _102_ VSSA 2.342f
-Cw__103_ _103_ VSSA 3.083f
-Cw__104_ _104_ VSSA 2.927f
-Cw__105_ _105_ VSSA 2.632f
-Cw__106_ _106_ VSSA 3.308f
-Cw__107_ _107_ VSSA 0.910f
-Cw__108_ _108_ VSSA 5.264f
-Cw__109_ _109_ VSSA 1.908f
-Cw__10_ _10_ VSSA 1.414f
-Cw__110_ _110_ VSSA 2.168f
-Cw__111_ _111_ VSSA 0.321f
-Cw__112_ _112_ VSSA 1.007f
-Cw__113_ _113_ VSSA 2.049f
-Cw__114_ _114_ VSSA 0.456f
-Cw__115_ _115_ VSSA 1.802f
-Cw__116_ _116_ VSSA 0.895f
-Cw__117_ _117_ VSSA 0.938f
-Cw__118_ _118_ VSSA 1.264f
-Cw__119_ _119_ VSSA 0.663f
-Cw__11_ _11_ VSSA 0.618f
-Cw__120_ _120_ VSSA 1.908f
-Cw__121_ _121_ VSSA 1.282f
-Cw__122_ _122_ VSSA 0.998f
-Cw__123_ _123_ VSSA 1.005f
-Cw__124_ _124_ VSSA 0.572f
-Cw__125_ _125_ VSSA 1.039f
-Cw__126_ _126_ VSSA 0.473f
-Cw__127_ _127_ VSSA 4.089f
-Cw__128_ _128_ VSSA 1.194f
-Cw__129_ _129_ VSSA 2.386f
-Cw__12_ _12_ VSSA 0.707f
-Cw__130_ _130_ VSSA 1.613f
-Cw__131_ _131_ VSSA 6.320f
-Cw__132_ _132_ VSSA 0.982f
-Cw__133_ _133_ VSSA 0.985f
-Cw__134_ _134_ VSSA 1.250f
-Cw__135_ _135_ VSSA 1.639f
-Cw__136_ _136_ VSSA 2.183f
-Cw__137_ _137_ VSSA 4.099f
-Cw__138_ _138_ VSSA 1.243f
-Cw__139_ _139_ VSSA 2.113f
-Cw__13_ _13_ VSSA 0.255f
-Cw__140_ _140_ VSSA 1.130f
-Cw__141_ _141_ VSSA 1.056f
-Cw__142_ _142_ VSSA 1.357f
-Cw__143_ _143_ VSSA 2.688f
-Cw__144_ _144_ VSSA 2.057f
-Cw__145_ _145_ VSSA 1.401f
-Cw__146_ _146_ VSSA 0.689f
-Cw__147_ _147_ VSSA 0.376f
-Cw__148_ _148_ VSSA 2.478f
-Cw__149_ _149_ VSSA 1.630f
-Cw__14_ _14_ VSSA 1.082f
-Cw__150_ _150_ VSSA 1.374f
-Cw__151_ _151_ VSSA 0.399f
-Cw__152_ _152_ VSSA 1.212f
-Cw__153_ _153_ VSSA 2.654f
-Cw__154_ _154_ VSSA 0.269f
+Cw_AWAKE AWAKE VSSA 22.497f
+Cw_CLK CLK VSSA 9.199f
+Cw_DOUT0 DOUT0 VSSA 0.137f
+Cw_DOUT1 DOUT1 VSSA 0.172f
+Cw_DOUT2 DOUT2 VSSA 0.150f
+Cw_DOUT3 DOUT3 VSSA 0.115f
+Cw_DOUT4 DOUT4 VSSA 0.137f
+Cw_DOUT5 DOUT5 VSSA 0.220f
+Cw_DOUT6 DOUT6 VSSA 0.243f
+Cw_DOUT7 DOUT7 VSSA 0.268f
+Cw_DOUT8 DOUT8 VSSA 0.374f
+Cw_DOUT9 DOUT9 VSSA 0.314f
+Cw_EOC EOC VSSA 9.781f
+Cw_RAW0 RAW0 VSSA 0.630f
+Cw_RAW1 RAW1 VSSA 0.501f
+Cw_RAW10 RAW10 VSSA 0.695f
+Cw_RAW11 RAW11 VSSA 1.746f
+Cw_RAW2 RAW2 VSSA 1.070f
+Cw_RAW3 RAW3 VSSA 0.548f
+Cw_RAW4 RAW4 VSSA 0.811f
+Cw_RAW5 RAW5 VSSA 0.357f
+Cw_RAW6 RAW6 VSSA 0.950f
+Cw_RAW7 RAW7 VSSA 1.071f
+Cw_RAW8 RAW8 VSSA 1.109f
+Cw_RAW9 RAW9 VSSA 0.697f
+Cw__0_ _0_ VSSA 1.192f
+Cw__100_ _100_ VSSA 3.550f
+Cw__101_ _101_ VSSA 0.917f
+Cw__102_ _102_ VSSA 1.621f
+Cw__103_ _103_ VSSA 2.840f
+Cw__104_ _104_ VSSA 4.294f
+Cw__105_ _105_ VSSA 3.917f
+Cw__106_ _106_ VSSA 4.003f
+Cw__107_ _107_ VSSA 2.061f
+Cw__108_ _108_ VSSA 3.504f
+Cw__109_ _109_ VSSA 1.637f
+Cw__10_ _10_ VSSA 1.081f
+Cw__110_ _110_ VSSA 1.925f
+Cw__111_ _111_ VSSA 0.338f
+Cw__112_ _112_ VSSA 0.166f
+Cw__113_ _113_ VSSA 3.077f
+Cw__114_ _114_ VSSA 0.427f
+Cw__115_ _115_ VSSA 2.530f
+Cw__116_ _116_ VSSA 1.588f
+Cw__117_ _117_ VSSA 0.816f
+Cw__118_ _118_ VSSA 1.616f
+Cw__119_ _119_ VSSA 0.740f
+Cw__11_ _11_ VSSA 0.177f
+Cw__120_ _120_ VSSA 1.976f
+Cw__121_ _121_ VSSA 0.978f
+Cw__122_ _122_ VSSA 0.512f
+Cw__123_ _123_ VSSA 1.272f
+Cw__124_ _124_ VSSA 1.362f
+Cw__125_ _125_ VSSA 0.669f
+Cw__126_ _126_ VSSA 0.467f
+Cw__127_ _127_ VSSA 2.203f
+Cw__128_ _128_ VSSA 2.583f
+Cw__129_ _129_ VSSA 1.546f
+Cw__12_ _12_ VSSA 1.032f
+Cw__130_ _130_ VSSA 2.528f
+Cw__131_ _131_ VSSA 5.819f
+Cw__132_ _132_ VSSA 0.353f
+Cw__133_ _133_ VSSA 0.837f
+Cw__134_ _134_ VSSA 1.056f
+Cw__135_ _135_ VSSA 1.379f
+Cw__136_ _136_ VSSA 2.410f
+Cw__137_ _137_ VSSA 1.572f
+Cw__138_ _138_ VSSA 2.271f
+Cw__139_ _139_ VSSA 1.856f
+Cw__13_ _13_ VSSA 0.487f
+Cw__140_ _140_ VSSA 1.986f
+Cw__141_ _141_ VSSA 1.283f
+Cw__142_ _142_ VSSA 1.395f
+Cw__143_ _143_ VSSA 1.736f
+Cw__144_ _144_ VSSA 2.488f
+Cw__145_ _145_ VSSA 1.793f
+Cw__146_ _146_ VSSA 0.461f
+Cw__147_ _147_ VSSA 0.403f
+Cw__148_ _148_ VSSA 2.231f
+Cw__149_ _149_ VSSA 1.663f
+Cw__14_ _14_ VSSA 0.412f
+Cw__150_ _150_ VSSA 1.224f
+Cw__151_ _151_ VSSA 0.340f
+Cw__152_ _152_ VSSA 2.162f
+Cw__153_ _153_ VSSA 3.494f
+Cw__154_ _154_ VSSA 0.195f
 Cw__155_ _155_ VSSA 0.265f
-Cw__156_ _156_ VSSA 1.265f
-Cw__157_ _157_ VSSA 1.347f
-Cw__158_ _158_ VSSA 2.198f
-Cw__159_ _159_ VSSA 4.144f
-Cw__15_ _15_ VSSA 1.919f
-Cw__160_ _160_ VSSA 3.030f
-Cw__161_ _161_ VSSA 0.398f
-Cw__162_ _162_ VSSA 3.495f
-Cw__163_ _163_ VSSA 3.265f
-Cw__164_ _164_ VSSA 1.132f
-Cw__165_ _165_ VSSA 0.191f
-Cw__166_ _166_ VSSA 0.978f
-Cw__167_ _167_ VSSA 0.463f
-Cw__168_ _168_ VSSA 3.515f
-Cw__169_ _169_ VSSA 0.989f
-Cw__16_ _16_ VSSA 0.467f
-Cw__170_ _170_ VSSA 6.156f
-Cw__171_ _171_ VSSA 0.299f
-Cw__172_ _172_ VSSA 2.657f
-Cw__173_ _173_ VSSA 2.549f
-Cw__174_ _174_ VSSA 0.159f
-Cw__175_ _175_ VSSA 10.226f
-Cw__176_ _176_ VSSA 1.570f
-Cw__177_ _177_ VSSA 0.832f
-Cw__178_ _178_ VSSA 0.250f
-Cw__179_ _179_ VSSA 1.469f
-Cw__17_ _17_ VSSA 2.173f
-Cw__180_ _180_ VSSA 0.397f
-Cw__181_ _181_ VSSA 1.126f
-Cw__182_ _182_ VSSA 1.571f
-Cw__183_ _183_ VSSA 0.372f
-Cw__184_ _184_ VSSA 1.071f
-Cw__185_ _185_ VSSA 0.549f
-Cw__186_ _186_ VSSA 6.344f
-Cw__187_ _187_ VSSA 0.639f
-Cw__188_ _188_ VSSA 0.961f
-Cw__189_ _189_ VSSA 0.414f
-Cw__18_ _18_ VSSA 0.931f
-Cw__190_ _190_ VSSA 1.835f
-Cw__191_ _191_ VSSA 0.641f
-Cw__192_ _192_ VSSA 0.625f
-Cw__193_ _193_ VSSA 0.533f
-Cw__194_ _194_ VSSA 0.889f
-Cw__195_ _195_ VSSA 0.154f
-Cw__196_ _196_ VSSA 1.686f
-Cw__197_ _197_ VSSA 0.431f
-Cw__198_ _198_ VSSA 0.806f
-Cw__199_ _199_ VSSA 0.909f
-Cw__19_ _19_ VSSA 2.702f
-Cw__1_ _1_ VSSA 0.179f
-Cw__200_ _200_ VSSA 1.788f
-Cw__201_ _201_ VSSA 0.242f
-Cw__202_ _202_ VSSA 2.085f
-Cw__203_ _203_ VSSA 0.759f
-Cw__204_ _204_ VSSA 0.760f
-Cw__205_ _205_ VSSA 1.177f
-Cw__206_ _206_ VSSA 0.567f
-Cw__207_ _207_ VSSA 0.565f
-Cw__208_ _208_ VSSA 0.912f
-Cw__209_ _209_ VSSA 1.558f
-Cw__20_ _20_ VSSA 0.428f
-Cw__210_ _210_ VSSA 1.851f
-Cw__211_ _211_ VSSA 1.417f
-Cw__212_ _212_ VSSA 0.253f
-Cw__213_ _213_ VSSA 1.117f
-Cw__214_ _214_ VSSA 1.598f
-Cw__215_ _215_ VSSA 0.576f
-Cw__216_ _216_ VSSA 1.611f
-Cw__217_ _217_ VSSA 1.081f
-Cw__218_ _218_ VSSA 0.984f
-Cw__219_ _219_ VSSA 0.254f
-Cw__21_ _21_ VSSA 0.470f
-Cw__220_ _220_ VSSA 0.632f
-Cw__221_ _221_ VSSA 0.571f
-Cw__222_ _222_ VSSA 2.717f
-Cw__223_ _223_ VSSA 0.233f
-Cw__224_ _224_ VSSA 1.431f
-Cw__225_ _225_ VSSA 1.680f
-Cw__226_ _226_ VSSA 1.192f
-Cw__227_ _227_ VSSA 0.531f
-Cw__228_ _228_ VSSA 0.195f
-Cw__229_ _229_ VSSA 2.843f
-Cw__22_ _22_ VSSA 0.925f
-Cw__230_ _230_ VSSA 3.406f
-Cw__231_ _231_ VSSA 0.227f
-Cw__232_ _232_ VSSA 0.575f
-Cw__233_ _233_ VSSA 3.715f
-Cw__234_ _234_ VSSA 3.693f
-Cw__235_ _235_ VSSA 0.905f
-Cw__236_ _236_ VSSA 2.290f
-Cw__237_ _237_ VSSA 0.291f
-Cw__238_ _238_ VSSA 0.291f
-Cw__239_ _239_ VSSA 0.914f
-Cw__23_ _23_ VSSA 1.356f
-Cw__240_ _240_ VSSA 0.766f
-Cw__241_ _241_ VSSA 9.326f
-Cw__242_ _242_ VSSA 11.816f
-Cw__243_ _243_ VSSA 5.681f
-Cw__244_ _244_ VSSA 2.245f
-Cw__245_ _245_ VSSA 1.505f
-Cw__246_ _246_ VSSA 0.562f
-Cw__247_ _247_ VSSA 0.838f
-Cw__248_ _248_ VSSA 0.482f
-Cw__249_ _249_ VSSA 2.499f
-Cw__24_ _24_ VSSA 1.498f
-Cw__250_ _250_ VSSA 1.905f
-Cw__251_ _251_ VSSA 2.242f
-Cw__252_ _252_ VSSA 2.629f
-Cw__253_ _253_ VSSA 0.990f
-Cw__254_ _254_ VSSA 0.987f
-Cw__255_ _255_ VSSA 0.274f
-Cw__256_ _256_ VSSA 1.802f
-Cw__257_ _257_ VSSA 0.491f
-Cw__258_ _258_ VSSA 2.053f
-Cw__259_ _259_ VSSA 2.518f
-Cw__25_ _25_ VSSA 0.870f
-Cw__260_ _260_ VSSA 0.523f
-Cw__261_ _261_ VSSA 0.531f
-Cw__262_ _262_ VSSA 1.804f
-Cw__263_ _263_ VSSA 2.208f
-Cw__264_ _264_ VSSA 1.702f
-Cw__265_ _265_ VSSA 0.266f
-Cw__26_ _26_ VSSA 0.498f
-Cw__27_ _27_ VSSA 1.556f
-Cw__28_ _28_ VSSA 1.647f
-Cw__29_ _29_ VSSA 1.152f
-Cw__2_ _2_ VSSA 1.644f
-Cw__30_ _30_ VSSA 2.725f
-Cw__31_ _31_ VSSA 2.368f
-Cw__32_ _32_ VSSA 3.363f
-Cw__33_ _33_ VSSA 0.987f
-Cw__34_ _34_ VSSA 3.733f
-Cw__35_ _35_ VSSA 1.511f
-Cw__36_ _36_ VSSA 1.713f
-Cw__37_ _37_ VSSA 0.944f
-Cw__38_ _38_ VSSA 1.263f
-Cw__39_ _39_ VSSA 2.106f
-Cw__3_ _3_ VSSA 0.461f
-Cw__40_ _40_ VSSA 0.644f
-Cw__41_ _41_ VSSA 0.660f
-Cw__42_ _42_ VSSA 1.817f
-Cw__43_ _43_ VSSA 2.618f
-Cw__44_ _44_ VSSA 1.126f
-Cw__45_ _45_ VSSA 0.684f
-Cw__46_ _46_ VSSA 5.009f
-Cw__47_ _47_ VSSA 1.043f
-Cw__48_ _48_ VSSA 1.003f
-Cw__49_ _49_ VSSA 0.721f
-Cw__4_ _4_ VSSA 1.148f
-Cw__50_ _50_ VSSA 0.909f
-Cw__51_ _51_ VSSA 1.844f
-Cw__52_ _52_ VSSA 0.423f
-Cw__53_ _53_ VSSA 0.396f
-Cw__54_ _54_ VSSA 3.375f
-Cw__55_ _55_ VSSA 1.504f
-Cw__56_ _56_ VSSA 0.924f
-Cw__57_ _57_ VSSA 2.254f
-Cw__58_ _58_ VSSA 1.236f
-Cw__59_ _59_ VSSA 1.547f
-Cw__5_ _5_ VSSA 1.610f
-Cw__60_ _60_ VSSA 2.910f
-Cw__61_ _61_ VSSA 0.560f
-Cw__62_ _62_ VSSA 1.937f
-Cw__63_ _63_ VSSA 0.913f
-Cw__64_ _64_ VSSA 0.916f
-Cw__65_ _65_ VSSA 0.577f
-Cw__66_ _66_ VSSA 0.653f
-Cw__67_ _67_ VSSA 1.142f
-Cw__68_ _68_ VSSA 0.842f
-Cw__69_ _69_ VSSA 0.266f
-Cw__6_ _6_ VSSA 1.926f
-Cw__70_ _70_ VSSA 0.250f
-Cw__71_ _71_ VSSA 1.692f
-Cw__72_ _72_ VSSA 1.127f
-Cw__73_ _73_ VSSA 0.662f
-Cw__74_ _74_ VSSA 1.147f
-Cw__75_ _75_ VSSA 0.554f
-Cw__76_ _76_ VSSA 1.390f
-Cw__77_ _77_ VSSA 1.089f
-Cw__78_ _78_ VSSA 2.277f
-Cw__79_ _79_ VSSA 1.222f
-Cw__7_ _7_ VSSA 1.873f
-Cw__80_ _80_ VSSA 1.203f
-Cw__81_ _81_ VSSA 3.102f
-Cw__82_ _82_ VSSA 2.867f
-Cw__83_ _83_ VSSA 1.254f
-Cw__84_ _84_ VSSA 0.633f
-Cw__85_ _85_ VSSA 2.562f
-Cw__86_ _86_ VSSA 1.211f
-Cw__87_ _87_ VSSA 1.042f
-Cw__88_ _88_ VSSA 1.486f
-Cw__89_ _89_ VSSA 1.371f
-Cw__8_ _8_ VSSA 1.262f
-Cw__90_ _90_ VSSA 1.569f
-Cw__91_ _91_ VSSA 4.376f
-Cw__92_ _92_ VSSA 0.380f
-Cw__93_ _93_ VSSA 1.673f
-Cw__94_ _94_ VSSA 0.850f
-Cw__95_ _95_ VSSA 1.211f
-Cw__96_ _96_ VSSA 0.569f
-Cw__97_ _97_ VSSA 0.942f
-Cw__98_ _98_ VSSA 1.288f
-Cw__99_ _99_ VSSA 0.863f
-Cw__9_ _9_ VSSA 0.106f
-Cw_code_0 code_0 VSSA 1.326f
-Cw_code_1 code_1 VSSA 0.667f
-Cw_code_2 code_2 VSSA 0.334f
-Cw_code_3 code_3 VSSA 0.447f
-Cw_code_4 code_4 VSSA 0.753f
-Cw_code_5 code_5 VSSA 0.715f
-Cw_code_6 code_6 VSSA 1.004f
-Cw_code_7 code_7 VSSA 0.338f
-Cw_code_8 code_8 VSSA 0.337f
-Cw_code_9 code_9 VSSA 1.337f
-Cw_raw_q_0 raw_q_0 VSSA 16.746f
-Cw_raw_q_1 raw_q_1 VSSA 18.740f
-Cw_raw_q_10 raw_q_10 VSSA 25.082f
-Cw_raw_q_11 raw_q_11 VSSA 16.564f
-Cw_raw_q_2 raw_q_2 VSSA 10.005f
-Cw_raw_q_3 raw_q_3 VSSA 19.692f
-Cw_raw_q_4 raw_q_4 VSSA 24.919f
-Cw_raw_q_5 raw_q_5 VSSA 24.302f
-Cw_raw_q_6 raw_q_6 VSSA 25.628f
-Cw_raw_q_7 raw_q_7 VSSA 27.142f
-Cw_raw_q_8 raw_q_8 VSSA 26.129f
-Cw_raw_q_9 raw_q_9 VSSA 21.198f
+Cw__156_ _156_ VSSA 1.206f
+Cw__157_ _157_ VSSA 1.808f
+Cw__158_ _158_ VSSA 2.154f
+Cw__159_ _159_ VSSA 6.407f
+Cw__15_ _15_ VSSA 1.921f
+Cw__160_ _160_ VSSA 2.840f
+Cw__161_ _161_ VSSA 1.031f
+Cw__162_ _162_ VSSA 6.065f
+Cw__163_ _163_ VSSA 2.342f
+Cw__164_ _164_ VSSA 0.696f
+Cw__165_ _165_ VSSA 0.218f
+Cw__166_ _166_ VSSA 0.941f
+Cw__167_ _167_ VSSA 0.606f
+Cw__168_ _168_ VSSA 2.053f
+Cw__169_ _169_ VSSA 0.567f
+Cw__16_ _16_ VSSA 0.564f
+Cw__170_ _170_ VSSA 5.219f
+Cw__171_ _171_ VSSA 1.013f
+Cw__172_ _172_ VSSA 2.916f
+Cw__173_ _173_ VSSA 3.276f
+Cw__174_ _174_ VSSA 0.247f
+Cw__175_ _175_ VSSA 8.255f
+Cw__176_ _176_ VSSA 1.416f
+Cw__177_ _177_ VSSA 0.526f
+Cw__178_ _178_ VSSA 0.319f
+Cw__179_ _179_ VSSA 3.774f
+Cw__17_ _17_ VSSA 1.643f
+Cw__180_ _180_ VSSA 0.370f
+Cw__181_ _181_ VSSA 1.265f
+Cw__182_ _182_ VSSA 1.384f
+Cw__183_ _183_ VSSA 0.603f
+Cw__184_ _184_ VSSA 1.676f
+Cw__185_ _185_ VSSA 0.698f
+Cw__186_ _186_ VSSA 5.463f
+Cw__187_ _187_ VSSA 0.246f
+Cw__188_ _188_ VSSA 1.142f
+Cw__189_ _189_ VSSA 0.510f
+Cw__18_ _18_ VSSA 0.686f
+Cw__190_ _190_ VSSA 1.461f
+Cw__191_ _191_ VSSA 0.617f
+Cw__192_ _192_ VSSA 0.586f
+Cw__193_ _193_ VSSA 0.627f
+Cw__194_ _194_ VSSA 0.918f
+Cw__195_ _195_ VSSA 0.484f
+Cw__196_ _196_ VSSA 1.199f
+Cw__197_ _197_ VSSA 0.348f
+Cw__198_ _198_ VSSA 0.695f
+Cw__199_ _199_ VSSA 0.580f
+Cw__19_ _19_ VSSA 2.340f
+Cw__1_ _1_ VSSA 0.151f
+Cw__200_ _200_ VSSA 2.949f
+Cw__201_ _201_ VSSA 0.939f
+Cw__202_ _202_ VSSA 0.993f
+Cw__203_ _203_ VSSA 0.699f
+Cw__204_ _204_ VSSA 0.699f
+Cw__205_ _205_ VSSA 0.903f
+Cw__206_ _206_ VSSA 0.800f
+Cw__207_ _207_ VSSA 0.501f
+Cw__208_ _208_ VSSA 0.746f
+Cw__209_ _209_ VSSA 2.046f
+Cw__20_ _20_ VSSA 0.662f
+Cw__210_ _210_ VSSA 3.128f
+Cw__211_ _211_ VSSA 1.565f
+Cw__212_ _212_ VSSA 0.365f
+Cw__213_ _213_ VSSA 1.264f
+Cw__214_ _214_ VSSA 1.034f
+Cw__215_ _215_ VSSA 0.896f
+Cw__216_ _216_ VSSA 1.926f
+Cw__217_ _217_ VSSA 0.627f
+Cw__218_ _218_ VSSA 0.832f
+Cw__219_ _219_ VSSA 0.142f
+Cw__21_ _21_ VSSA 0.391f
+Cw__220_ _220_ VSSA 0.574f
+Cw__221_ _221_ VSSA 1.258f
+Cw__222_ _222_ VSSA 3.247f
+Cw__223_ _223_ VSSA 0.143f
+Cw__224_ _224_ VSSA 3.264f
+Cw__225_ _225_ VSSA 1.460f
+Cw__226_ _226_ VSSA 0.943f
+Cw__227_ _227_ VSSA 1.214f
+Cw__228_ _228_ VSSA 0.191f
+Cw__229_ _229_ VSSA 2.274f
+Cw__22_ _22_ VSSA 0.847f
+Cw__230_ _230_ VSSA 2.883f
+Cw__231_ _231_ VSSA 0.212f
+Cw__232_ _232_ VSSA 1.043f
+Cw__233_ _233_ VSSA 3.219f
+Cw__234_ _234_ VSSA 2.467f
+Cw__235_ _235_ VSSA 0.718f
+Cw__236_ _236_ VSSA 2.917f
+Cw__237_ _237_ VSSA 0.479f
+Cw__238_ _238_ VSSA 0.276f
+Cw__239_ _239_ VSSA 0.760f
+Cw__23_ _23_ VSSA 1.915f
+Cw__240_ _240_ VSSA 1.832f
+Cw__241_ _241_ VSSA 7.045f
+Cw__242_ _242_ VSSA 10.267f
+Cw__243_ _243_ VSSA 7.301f
+Cw__244_ _244_ VSSA 2.439f
+Cw__245_ _245_ VSSA 1.288f
+Cw__246_ _246_ VSSA 0.503f
+Cw__247_ _247_ VSSA 0.324f
+Cw__248_ _248_ VSSA 0.484f
+Cw__249_ _249_ VSSA 1.300f
+Cw__24_ _24_ VSSA 1.747f
+Cw__250_ _250_ VSSA 1.412f
+Cw__251_ _251_ VSSA 2.466f
+Cw__252_ _252_ VSSA 3.426f
+Cw__253_ _253_ VSSA 1.690f
+Cw__254_ _254_ VSSA 2.086f
+Cw__255_ _255_ VSSA 0.350f
+Cw__256_ _256_ VSSA 0.879f
+Cw__257_ _257_ VSSA 0.609f
+Cw__258_ _258_ VSSA 3.424f
+Cw__259_ _259_ VSSA 5.034f
+Cw__25_ _25_ VSSA 0.582f
+Cw__260_ _260_ VSSA 0.497f
+Cw__261_ _261_ VSSA 1.655f
+Cw__262_ _262_ VSSA 0.903f
+Cw__263_ _263_ VSSA 2.699f
+Cw__264_ _264_ VSSA 0.281f
+Cw__265_ _265_ VSSA 0.440f
+Cw__26_ _26_ VSSA 0.421f
+Cw__27_ _27_ VSSA 0.918f
+Cw__28_ _28_ VSSA 1.712f
+Cw__29_ _29_ VSSA 1.877f
+Cw__2_ _2_ VSSA 0.877f
+Cw__30_ _30_ VSSA 2.545f
+Cw__31_ _31_ VSSA 1.690f
+Cw__32_ _32_ VSSA 6.418f
+Cw__33_ _33_ VSSA 0.424f
+Cw__34_ _34_ VSSA 7.282f
+Cw__35_ _35_ VSSA 1.166f
+Cw__36_ _36_ VSSA 1.309f
+Cw__37_ _37_ VSSA 1.043f
+Cw__38_ _38_ VSSA 1.341f
+Cw__39_ _39_ VSSA 1.653f
+Cw__3_ _3_ VSSA 0.348f
+Cw__40_ _40_ VSSA 0.512f
+Cw__41_ _41_ VSSA 1.031f
+Cw__42_ _42_ VSSA 2.492f
+Cw__43_ _43_ VSSA 4.849f
+Cw__44_ _44_ VSSA 1.690f
+Cw__45_ _45_ VSSA 0.707f
+Cw__46_ _46_ VSSA 3.817f
+Cw__47_ _47_ VSSA 1.168f
+Cw__48_ _48_ VSSA 1.313f
+Cw__49_ _49_ VSSA 0.985f
+Cw__4_ _4_ VSSA 1.292f
+Cw__50_ _50_ VSSA 1.452f
+Cw__51_ _51_ VSSA 0.933f
+Cw__52_ _52_ VSSA 0.223f
+Cw__53_ _53_ VSSA 0.543f
+Cw__54_ _54_ VSSA 5.787f
+Cw__55_ _55_ VSSA 0.157f
+Cw__56_ _56_ VSSA 0.930f
+Cw__57_ _57_ VSSA 0.829f
+Cw__58_ _58_ VSSA 0.834f
+Cw__59_ _59_ VSSA 3.174f
+Cw__5_ _5_ VSSA 1.735f
+Cw__60_ _60_ VSSA 1.887f
+Cw__61_ _61_ VSSA 0.436f
+Cw__62_ _62_ VSSA 2.088f
+Cw__63_ _63_ VSSA 0.868f
+Cw__64_ _64_ VSSA 0.353f
+Cw__65_ _65_ VSSA 0.735f
+Cw__66_ _66_ VSSA 0.624f
+Cw__67_ _67_ VSSA 1.250f
+Cw__68_ _68_ VSSA 0.859f
+Cw__69_ _69_ VSSA 0.839f
+Cw__6_ _6_ VSSA 2.250f
+Cw__70_ _70_ VSSA 0.302f
+Cw__71_ _71_ VSSA 0.917f
+Cw__72_ _72_ VSSA 0.695f
+Cw__73_ _73_ VSSA 1.344f
+Cw__74_ _74_ VSSA 1.073f
+Cw__75_ _75_ VSSA 1.691f
+Cw__76_ _76_ VSSA 0.577f
+Cw__77_ _77_ VSSA 1.399f
+Cw__78_ _78_ VSSA 2.346f
+Cw__79_ _79_ VSSA 0.911f
+Cw__7_ _7_ VSSA 0.818f
+Cw__80_ _80_ VSSA 0.691f
+Cw__81_ _81_ VSSA 2.596f
+Cw__82_ _82_ VSSA 1.941f
+Cw__83_ _83_ VSSA 1.101f
+Cw__84_ _84_ VSSA 1.536f
+Cw__85_ _85_ VSSA 1.500f
+Cw__86_ _86_ VSSA 1.323f
+Cw__87_ _87_ VSSA 0.233f
+Cw__88_ _88_ VSSA 2.024f
+Cw__89_ _89_ VSSA 5.164f
+Cw__8_ _8_ VSSA 1.059f
+Cw__90_ _90_ VSSA 1.447f
+Cw__91_ _91_ VSSA 4.317f
+Cw__92_ _92_ VSSA 0.664f
+Cw__93_ _93_ VSSA 4.514f
+Cw__94_ _94_ VSSA 0.493f
+Cw__95_ _95_ VSSA 1.021f
+Cw__96_ _96_ VSSA 0.284f
+Cw__97_ _97_ VSSA 1.498f
+Cw__98_ _98_ VSSA 0.928f
+Cw__99_ _99_ VSSA 0.394f
+Cw__9_ _9_ VSSA 0.407f
+Cw_code_0 code_0 VSSA 0.767f
+Cw_code_1 code_1 VSSA 1.376f
+Cw_code_2 code_2 VSSA 0.622f
+Cw_code_3 code_3 VSSA 0.279f
+Cw_code_4 code_4 VSSA 0.450f
+Cw_code_5 code_5 VSSA 0.479f
+Cw_code_6 code_6 VSSA 0.393f
+Cw_code_7 code_7 VSSA 0.358f
+Cw_code_8 code_8 VSSA 0.512f
+Cw_code_9 code_9 VSSA 3.594f
+Cw_raw_q_0 raw_q_0 VSSA 16.025f
+Cw_raw_q_1 raw_q_1 VSSA 19.262f
+Cw_raw_q_10 raw_q_10 VSSA 22.003f
+Cw_raw_q_11 raw_q_11 VSSA 14.413f
+Cw_raw_q_2 raw_q_2 VSSA 11.311f
+Cw_raw_q_3 raw_q_3 VSSA 15.079f
+Cw_raw_q_4 raw_q_4 VSSA 20.861f
+Cw_raw_q_5 raw_q_5 VSSA 25.955f
+Cw_raw_q_6 raw_q_6 VSSA 26.716f
+Cw_raw_q_7 raw_q_7 VSSA 27.408f
+Cw_raw_q_8 raw_q_8 VSSA 27.533f
+Cw_raw_q_9 raw_q_9 VSSA 25.859f
 .ends recsar_enc_core
 
-* top: 313 cells in all
-.subckt recsar_enc CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VDDAI VDDSW VSSA
-Xu_aon CLK en PD DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 dout_sw_9 dout_sw_8 dout_sw_7 dout_sw_6 dout_sw_5 dout_sw_4 dout_sw_3 dout_sw_2 dout_sw_1 dout_sw_0 VDDAI VSSA recsar_enc_aon
-Xu_core CLK en EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 dout_sw_9 dout_sw_8 dout_sw_7 dout_sw_6 dout_sw_5 dout_sw_4 dout_sw_3 dout_sw_2 dout_sw_1 dout_sw_0 VDDSW VSSA recsar_enc_core
+* top: 308 cells in all
+.subckt recsar_enc CLK SLEEP AWAKE EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VDDAI VDDSW VSSA
+Xu_aon SLEEP DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 dout_sw_9 dout_sw_8 dout_sw_7 dout_sw_6 dout_sw_5 dout_sw_4 dout_sw_3 dout_sw_2 dout_sw_1 dout_sw_0 VDDAI VSSA recsar_enc_aon
+Xu_core CLK AWAKE EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 dout_sw_9 dout_sw_8 dout_sw_7 dout_sw_6 dout_sw_5 dout_sw_4 dout_sw_3 dout_sw_2 dout_sw_1 dout_sw_0 VDDSW VSSA recsar_enc_core
 .ends recsar_enc

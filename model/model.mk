@@ -3,6 +3,6 @@
 MODEL_OUT := build/signoff/recsar.model
 
 .PHONY: model
-model:
+model: $(VIEWS)
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(MODEL_OUT)
 	@cat $(MODEL_OUT)/spec/model/tt/command.log

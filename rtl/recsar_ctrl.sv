@@ -1,8 +1,11 @@
 // recsar_ctrl: asynchronous SAR control with power-down sequencing
 //
 // Two power domains, one submodule each (the hierarchy is kept through synthesis):
-//   recsar_ctrl_aon  (VDDAI, always on): PD synchroniser EN, SAMP = CLK & EN, and the isolation
-//                    cells (lpflow_inputiso0p) on EOC and RAW, which leave the gated domain.
+//   recsar_ctrl_aon  (VDDAI, always on): the macro's one PD synchroniser EN, SAMP = CLK & EN, the
+//                    isolation control SLEEP and its inverse AWAKE, and the isolation cells
+//                    (lpflow_inputiso0p) on EOC and RAW, which leave the gated domain. SLEEP is also
+//                    the encoder's DOUT isolation and AWAKE its registers' reset (active low), so one
+//                    flop decides for the whole macro which CLK edge ends a sleep.
 //   recsar_ctrl_loop (VDDSW, gated):     the self-timed SAR loop, reset while CLK is high or EN low.
 // Kit cells instantiated by name: the isolation cells, the set latches of the loop (an AND-OR cell
 // with its output fed back), the CLKC latch and one delay buffer; the rest is synthesised.
@@ -24,7 +27,10 @@ module recsar_ctrl
   output logic [NW-1:0]   CTLP,     // DAC drivers, P side; CTLP[10-i] carries weight i
   output logic [NW-1:0]   CTLN,     // DAC drivers, N side
   output logic            EOC,      // twelve decisions done (isolated)
-  output logic [NDEC-1:0] RAW       // raw decisions, RAW[11-i] = decision i (isolated)
+  output logic [NDEC-1:0] RAW,      // raw decisions, RAW[11-i] = decision i (isolated)
+  output logic            SLEEP,    // isolation: high from PD until the CLK falling edge after
+                                    //   the synchroniser saw PD low
+  output logic            AWAKE     // NOT SLEEP: the encoder's registers' reset (active low)
 );
   logic            en;
   logic            eoc_sw;
@@ -33,7 +39,7 @@ module recsar_ctrl
   recsar_ctrl_aon u_aon (
     // RAW[11-i] = decision i = CTLP[10-i] for i <= 10, RAW[0] = decision 11
     .CLK, .PD, .EOC_SW(eoc_sw), .RAW_SW({CTLP, d11_sw}),
-    .EN(en), .SAMP, .EOC, .RAW
+    .EN(en), .SAMP, .EOC, .RAW, .SLEEP, .AWAKE
   );
 
   recsar_ctrl_loop u_loop (
@@ -53,7 +59,9 @@ module recsar_ctrl_aon
   output logic            EN,       // loop enabled
   output logic            SAMP,
   output logic            EOC,
-  output logic [NDEC-1:0] RAW
+  output logic [NDEC-1:0] RAW,
+  output logic            SLEEP,
+  output logic            AWAKE
 );
   // PD synchroniser: cleared at once by PD, set by the first CLK rising edge after PD is seen
   // low. A conversion (CLK falling with EN = 1) therefore always follows a whole sampling phase
@@ -67,17 +75,18 @@ module recsar_ctrl_aon
   // Isolation: X = A & !SLEEP, so EOC and RAW read 0 whenever the loop is disabled (and whatever
   // VDDSW does then). SLEEP ends at the CLK falling edge after EN rose, not with EN: a release just
   // before a CLK rising edge sets EN while VDDSW is still coming up (about 85 ns at ss_cold), and the
-  // 150 ns sampling phase covers that; PD clears it at once, with EN.
-  logic en_iso, sleep;
+  // 150 ns sampling phase covers that; PD sets it at once, with EN's clear. The encoder takes SLEEP
+  // for its DOUT isolation and AWAKE as its registers' reset (they leave reset where the first
+  // conversion starts).
   always_ff @(negedge CLK or negedge EN)
-    if (!EN) en_iso <= 1'b0;
-    else     en_iso <= 1'b1;
-  assign sleep = ~en_iso;
+    if (!EN) AWAKE <= 1'b0;
+    else     AWAKE <= 1'b1;
+  assign SLEEP = ~AWAKE;
 
-  sky130_fd_sc_hd__lpflow_inputiso0p_1 u_iso_eoc (.A(EOC_SW), .SLEEP(sleep), .X(EOC));
+  sky130_fd_sc_hd__lpflow_inputiso0p_1 u_iso_eoc (.A(EOC_SW), .SLEEP(SLEEP), .X(EOC));
 
   for (genvar k = 0; k < NDEC; k++) begin : g_iso
-    sky130_fd_sc_hd__lpflow_inputiso0p_1 u_iso_raw (.A(RAW_SW[k]), .SLEEP(sleep), .X(RAW[k]));
+    sky130_fd_sc_hd__lpflow_inputiso0p_1 u_iso_raw (.A(RAW_SW[k]), .SLEEP(SLEEP), .X(RAW[k]));
   end
 endmodule
 

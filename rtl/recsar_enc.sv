@@ -18,65 +18,46 @@
 // bench checks all 4096 raw words against the benches' code computation.
 //
 // Power domains, one submodule each (the hierarchy is kept through synthesis):
-//   recsar_enc_aon  (VDDAI, always on): the enable EN, and the isolation cells (lpflow_inputiso0p,
-//                   X = A & !SLEEP) on DOUT, so DOUT reads 0 in power-down.
+//   recsar_enc_aon  (VDDAI, always on): the isolation cells (lpflow_inputiso0p, X = A & !SLEEP) on
+//                   DOUT, so DOUT reads 0 in power-down; nothing else.
 //   recsar_enc_core (VDDSW, gated): both registers and the adder, about all of the encoder's cells,
-//                   held in reset while EN is low.
-// Why: on VDDSW the encoder's cells leak nothing in power-down, where the macro's limit is 5 uA at
-// ff_hot; their state is worth nothing there (DOUT is 0 in power-down). Only the ten isolation
-// cells, two inverters, a tie cell and two flops stay on VDDAI.
-// EN: the port is PD, not the control's enable, so the encoder is a block of the macro's own pins
-// and recsar_ctrl stays as it is. A first flop is the control's synchroniser again (set by the first
-// CLK rising edge after PD is seen low, cleared at once by PD), which opens the first conversion's
-// sampling phase; a second flop sets EN at the CLK falling edge after it, where that conversion
-// starts. So the registers leave reset at least 150 ns after release, once VDDSW is up (the plan's
-// 100 ns), whatever the phase of the release, and well before the first EOC; DOUT reads 0 until the
-// CLK rising edge after the first conversion, which brings its code. Should the two synchronisers
-// ever resolve a release on different CLK edges (a release within a flop's metastability window of
-// a rising edge), DOUT reads 0 one window longer.
+//                   held in reset while AWAKE is low.
+// Why: on VDDSW the encoder's cells leak nothing in power-down; their state is worth nothing there
+// (DOUT is 0 in power-down). Only the ten isolation cells stay on VDDAI.
+// SLEEP and AWAKE (its inverse) come from the control (recsar_ctrl), whose PD synchroniser is the
+// macro's only one: it decides which CLK rising edge ends a sleep, and SLEEP falls at the CLK falling
+// edge after it, where
+// the first conversion starts. So the registers leave reset at least 150 ns after release, once VDDSW
+// is up (the plan's 100 ns), whatever the phase of the release, and before the first EOC; DOUT reads
+// 0 until the CLK rising edge after the first conversion, which brings its code. With a flop of its
+// own on PD, the encoder could resolve a release near a CLK edge one edge later than the control and
+// still be in reset at the first EOC: the first DOUT after that wake would read 0.
 
 module recsar_enc
   import recsar_pkg::*;
 (
   input  logic            CLK,      // conversion clock: rising edge ends a conversion window
-  input  logic            PD,       // power-down request, asynchronous
+  input  logic            SLEEP,    // from recsar_ctrl: DOUT isolation, high in power-down
+  input  logic            AWAKE,    // from recsar_ctrl: NOT SLEEP, the registers' reset (active low)
   input  logic            EOC,      // twelve decisions done (from recsar_ctrl, isolated)
   input  logic [NDEC-1:0] RAW,      // raw decisions, RAW[11-i] = decision i (isolated)
   output logic [9:0]      DOUT      // code of the last conversion (isolated)
 );
-  logic       en;
   logic [9:0] dout_sw;
 
-  recsar_enc_aon u_aon (.CLK, .PD, .DOUT_SW(dout_sw), .EN(en), .DOUT);
+  recsar_enc_aon u_aon (.SLEEP, .DOUT_SW(dout_sw), .DOUT);
 
-  recsar_enc_core u_core (.CLK, .EN(en), .EOC, .RAW, .DOUT(dout_sw));
+  recsar_enc_core u_core (.CLK, .AWAKE, .EOC, .RAW, .DOUT(dout_sw));
 endmodule
 
 // Always-on part (VDDAI).
 module recsar_enc_aon (
-  input  logic       CLK,
-  input  logic       PD,
+  input  logic       SLEEP,
   input  logic [9:0] DOUT_SW,   // from the gated domain: mid-rail while VDDSW is off
-  output logic       EN,        // encoder enabled
   output logic [9:0] DOUT
 );
-  // PD synchroniser, as the control's: cleared at once by PD, set by the first CLK rising edge
-  // after PD is seen low.
-  logic en_r;
-  always_ff @(posedge CLK or posedge PD)
-    if (PD) en_r <= 1'b0;
-    else    en_r <= 1'b1;
-
-  // EN: set at the CLK falling edge after en_r, where the first conversion starts; cleared with en_r.
-  always_ff @(negedge CLK or negedge en_r)
-    if (!en_r) EN <= 1'b0;
-    else       EN <= 1'b1;
-
-  logic sleep;
-  assign sleep = ~EN;
-
   for (genvar k = 0; k < 10; k++) begin : g_iso
-    sky130_fd_sc_hd__lpflow_inputiso0p_1 u_iso_dout (.A(DOUT_SW[k]), .SLEEP(sleep), .X(DOUT[k]));
+    sky130_fd_sc_hd__lpflow_inputiso0p_1 u_iso_dout (.A(DOUT_SW[k]), .SLEEP(SLEEP), .X(DOUT[k]));
   end
 endmodule
 
@@ -85,7 +66,7 @@ module recsar_enc_core
   import recsar_pkg::*;
 (
   input  logic            CLK,
-  input  logic            EN,       // from the always-on part; low resets both registers
+  input  logic            AWAKE,    // from the control; low resets both registers
   input  logic            EOC,
   input  logic [NDEC-1:0] RAW,
   output logic [9:0]      DOUT
@@ -138,8 +119,8 @@ module recsar_enc_core
 
   // RAW register, at EOC rising
   logic [NDEC-1:0] raw_q;
-  always_ff @(posedge EOC or negedge EN)
-    if (!EN) raw_q <= '0;
+  always_ff @(posedge EOC or negedge AWAKE)
+    if (!AWAKE) raw_q <= '0;
     else     raw_q <= RAW;
 
   // U = sum d_i K_i, d_i = raw_q[11-i], with each K_i in its non-adjacent form K_i = P_i - N_i
@@ -191,7 +172,7 @@ module recsar_enc_core
   end
 
   // DOUT register, at the CLK rising edge that ends the window
-  always_ff @(posedge CLK or negedge EN)
-    if (!EN) DOUT <= '0;
+  always_ff @(posedge CLK or negedge AWAKE)
+    if (!AWAKE) DOUT <= '0;
     else     DOUT <= code;
 endmodule

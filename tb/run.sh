@@ -4,9 +4,11 @@
 #   2. tb_recsar_enc (Verilator): the encoder over all 4096 raw words, against the code computation of
 #      the converter benches (benches/codes.py), written here as a table;
 #   3. tb_xreset (Icarus): the gate-level netlists of both blocks (synthesised here as in logic/), with
-#      their domains' supplies, checked for unknown outputs after reset and after power-down release.
+#      their domains' supplies, checked for unknown outputs after reset and after power-down release,
+#      and for the first DOUT after each release (releases 0.05 ns apart about a CLK rising edge).
 # Prints each bench's lines, then the figures: ctrl_failures, enc_failures and failures (their sum,
-# the project row logic_failures), xreset_failures (the row logic_xreset_failures). Exits 0 when every
+# the project row logic_failures), xreset_failures (the row logic_xreset_failures), release_checks and
+# release_failures (the rows logic_release_checks and logic_release_failures). Exits 0 when every
 # bench ran (whatever the failure counts), non-zero when one cannot be built or run.
 set -e
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -41,7 +43,7 @@ print('\n'.join('%03x' % codes.code(w, c) for w in range(4096)))
 " > "$out/enc_codes.mem" || { echo "tb/run.sh: code table failed" >&2; exit 2; }
 [ "$(wc -l < "$out/enc_codes.mem")" -eq 4096 ] || { echo "tb/run.sh: code table not 4096 lines" >&2; exit 2; }
 $vl --top-module tb_recsar_enc -Mdir "$out/obj_enc" -o tb_recsar_enc \
-  tb/kit_models.sv rtl/recsar_pkg.sv rtl/recsar_enc.sv tb/tb_recsar_enc.sv \
+  tb/kit_models.sv rtl/recsar_pkg.sv rtl/recsar_ctrl.sv rtl/recsar_enc.sv tb/tb_recsar_enc.sv \
   > "$out/build_enc.log" 2>&1 || { cat "$out/build_enc.log"; echo "tb/run.sh: enc build failed" >&2; exit 2; }
 "$out/obj_enc/tb_recsar_enc" +CODES="$out/enc_codes.mem" > "$out/run_enc.log" 2>&1 \
   || { cat "$out/run_enc.log"; echo "tb/run.sh: enc run failed" >&2; exit 3; }
@@ -59,8 +61,11 @@ iverilog -g2012 -DFUNCTIONAL -DUSE_POWER_PINS -DUNIT_DELAY=#1 -o "$out/gl/xreset
   "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" "$out/gl/recsar_ctrl_pp.v" "$out/gl/recsar_enc_pp.v" \
   tb/tb_xreset.sv > "$out/gl/iverilog.log" 2>&1 \
   || { cat "$out/gl/iverilog.log"; echo "tb/run.sh: xreset build failed" >&2; exit 2; }
-vvp -n "$out/gl/xreset.vvp" > "$out/run_xreset.log" 2>&1 || { cat "$out/run_xreset.log"; echo "tb/run.sh: xreset run failed" >&2; exit 3; }
+vvp -n "$out/gl/xreset.vvp" +CODES="$out/enc_codes.mem" > "$out/run_xreset.log" 2>&1 || { cat "$out/run_xreset.log"; echo "tb/run.sh: xreset run failed" >&2; exit 3; }
 n_x=$(figure tb_xreset "$out/run_xreset.log")
+n_rel=$(sed -n 's/^release_failures = \([0-9][0-9]*\)$/\1/p' "$out/run_xreset.log" | tail -1)
+n_relc=$(sed -n 's/^release_checks = \([0-9][0-9]*\)$/\1/p' "$out/run_xreset.log" | tail -1)
+[ -n "$n_rel" ] && [ -n "$n_relc" ] || { cat "$out/run_xreset.log"; echo "tb/run.sh: tb_xreset printed no release counts" >&2; exit 4; }
 
 for f in run.log run_enc.log run_xreset.log; do
   grep -v '^failures = ' "$out/$f" | grep -v '^- ' || true
@@ -68,5 +73,7 @@ done
 echo "ctrl_failures = $n_ctrl"
 echo "enc_failures = $n_enc"
 echo "xreset_failures = $n_x"
+echo "release_checks = $n_relc"
+echo "release_failures = $n_rel"
 echo "failures = $((n_ctrl + n_enc))"
 exit 0

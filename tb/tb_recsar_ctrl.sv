@@ -31,7 +31,7 @@ module tb_recsar_ctrl;
   logic [NDEC-1:0] RAW;
 
   recsar_ctrl dut (.CLK, .PD, .VALIDB, .OUTP, .OUTN, .RDY, .TIMEOUT,
-                   .SAMP, .CLKC, .CTLP, .CTLN, .EOC, .RAW);
+                   .SAMP, .CLKC, .CTLP, .CTLN, .EOC, .RAW, .SLEEP(), .AWAKE());
 
   // ------------------------------------------------------------------ weights
   real weff [NW];

@@ -9,6 +9,8 @@
 //   2. a window without EOC leaves DOUT at the code of the last word;
 //   3. power-down: DOUT is 0 at once when PD rises, stays 0 through PD and through the first window
 //      after release (its conversion ends a window later), then the codes return.
+// The encoder's SLEEP and AWAKE come from the control's always-on part (recsar_ctrl_aon, the macro's one PD
+// synchroniser), driven here by the bench's CLK and PD as in the macro.
 // Prints a line per failing check, then `failures = N`.
 `timescale 1ns/1ps
 
@@ -22,7 +24,10 @@ module tb_recsar_enc;
   logic [NDEC-1:0] RAW = '0;
   logic [9:0]      DOUT;
 
-  recsar_enc dut (.CLK, .PD, .EOC, .RAW, .DOUT);
+  logic            SLEEP, AWAKE;
+  recsar_ctrl_aon u_sync (.CLK, .PD, .EOC_SW(1'b0), .RAW_SW('0), .EN(), .SAMP(), .EOC(), .RAW(),
+                          .SLEEP, .AWAKE);
+  recsar_enc dut (.CLK, .SLEEP, .AWAKE, .EOC, .RAW, .DOUT);
 
   logic [9:0] codes [4096];
   int failures = 0;

@@ -16,6 +16,12 @@
 // control's EOC and RAW, as in the macro.
 // Prints the first instant of each stretch with an unknown output (the first 20), the conversions
 // seen, then `failures = N` (N instants, 0.5 ns apart, with an unknown output).
+// Release check (one PD synchroniser for the whole macro): after every release, the raw word of the
+// first EOC must be the DOUT code (CODES, the benches' code computation, as in tb_recsar_enc) 20 ns
+// after the CLK rising edge that ends its window. Releases sweep the neighbourhood of a CLK rising
+// edge in 0.05 ns steps, finer than the models' unit delay and a flop's setup window, and spread over
+// the period. Prints `release_checks = N` and `release_failures = N` (a wrong DOUT, or a release
+// with no EOC checked before the next power-down).
 `timescale 1ns/1ps
 
 module tb_xreset;
@@ -34,11 +40,12 @@ module tb_xreset;
   wire [10:0] CTLP, CTLN;
   wire [11:0] RAW;
   wire [9:0]  DOUT;
+  wire SLEEP, AWAKE;
 
   recsar_ctrl u_ctrl (.CLK(CLK), .PD(PD), .VALIDB(VALIDB), .OUTP(OUTP), .OUTN(OUTN), .RDY(RDY),
                       .TIMEOUT(TIMEOUT), .SAMP(SAMP), .CLKC(CLKC), .CTLP(CTLP), .CTLN(CTLN),
-                      .EOC(EOC), .RAW(RAW));
-  recsar_enc u_enc (.CLK(CLK), .PD(PD), .EOC(EOC), .RAW(RAW), .DOUT(DOUT));
+                      .EOC(EOC), .RAW(RAW), .SLEEP(SLEEP), .AWAKE(AWAKE));
+  recsar_enc u_enc (.CLK(CLK), .SLEEP(SLEEP), .AWAKE(AWAKE), .EOC(EOC), .RAW(RAW), .DOUT(DOUT));
 
   // ------------------------------------------------------------------ surroundings
   integer gen = 0;
@@ -110,6 +117,48 @@ module tb_xreset;
     end
   end
 
+  // ------------------------------------------------------------------ DOUT after each release
+  reg [9:0] codes [0:4095];
+  initial begin : load
+    reg [8*256-1:0] path;
+    if (!$value$plusargs("CODES=%s", path)) begin
+      $display("FAIL no +CODES=file");
+      $finish;
+    end
+    $readmemh(path, codes);
+  end
+  integer releases = 0, rel_checks = 0, rel_failures = 0;
+  reg first_pending = 1'b0;
+  always @(negedge PD) begin releases = releases + 1; first_pending = 1'b1; end
+  always @(posedge PD) begin
+    if (first_pending && releases > 0) begin
+      rel_failures = rel_failures + 1;
+      $display("FAIL release at %0.2f ns: no EOC before PD rose again", t_rel);
+    end
+    first_pending = 1'b0;
+  end
+  always @(posedge EOC) begin : first_eoc
+    reg [11:0] w;
+    if (first_pending && !PD) begin
+      first_pending = 1'b0;
+      #1.0;
+      w = RAW;
+      @(posedge CLK);
+      #20.0;
+      if (!PD) begin
+        rel_checks = rel_checks + 1;
+        if (DOUT !== codes[w]) begin
+          rel_failures = rel_failures + 1;
+          $display("FAIL release at %0.2f ns (%0.2f ns from a CLK rising edge): first DOUT %0d, code of RAW %b is %0d",
+                   t_rel, t_rel - TPER * $floor(t_rel / TPER + 0.5), DOUT, w, codes[w]);
+        end
+      end else begin
+        rel_failures = rel_failures + 1;
+        $display("FAIL release at %0.2f ns: PD rose before the first DOUT", t_rel);
+      end
+    end
+  end
+
   // ------------------------------------------------------------------ CLK and PD
   always begin
     CLK = 1'b1; #(THIGH);
@@ -144,6 +193,8 @@ module tb_xreset;
     cycle(0.0);    cycle(0.5);    cycle(499.5);  cycle(THIGH); cycle(THIGH - 0.5);
     cycle(THIGH + 0.5); cycle(THIGH - 60.0); cycle(THIGH - 5.0); cycle(495.0);
     for (k = 0; k < 10; k = k + 1) cycle(13.0 + 48.7 * k);
+    // releases within +-2 ns of a CLK rising edge, 0.05 ns apart
+    for (k = 0; k <= 80; k = k + 1) cycle(498.0 + 0.05 * k);
     // power-down raised mid-conversion, and at other phases, each released at another phase
     for (k = 0; k < 6; k = k + 1) begin
       #(160.0 + 37.0 * k);
@@ -153,6 +204,8 @@ module tb_xreset;
       #(3.0 * TPER);
     end
     $display("conversions = %0d", eocs);
+    $display("release_checks = %0d", rel_checks);
+    $display("release_failures = %0d", rel_failures);
     $display("failures = %0d", failures);
     $finish;
   end

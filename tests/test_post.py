@@ -115,6 +115,7 @@ class PairCases(unittest.TestCase):
         self.assertEqual(p.returncode, 0, p.stderr)
         self.assertEqual(float(f["wake_error_lsb"]), 2)       # |866 - 864|
         self.assertEqual(float(f["wake300_error_lsb"]), 3)    # |861 - 864|
+        self.assertEqual(float(f["wake_op_error_lsb"]), 1)    # |863 - 864|
 
     def test_wake_judged_without_eoc_is_nan(self):
         p, f = run("wake", "wake_noeoc")

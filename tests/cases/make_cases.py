@@ -49,7 +49,7 @@ DC_TCONV = [120.0 + j for j in range(1, 23)]      # largest over 1..17: 137
 # offset: +x, -x, +x with x = 4.5 * 64 = 288 LSB; (first, second, third) codes
 OFFSET_X = 288.0
 OFFSET_CASES = {"offset_pos": (806, 229, 803), "offset_neg": (790, 219, 795)}
-WAKE_CODES = {9: 866, 17: 864, 23: 861}
+WAKE_CODES = {1: 863, 9: 866, 17: 864, 23: 861}
 PDMID_CODES = {1: 864, 2: 864, 3: 500, 5: 862}
 RAMP_CODES = {3: 859, 4: 864}
 
@@ -111,7 +111,7 @@ def main():
     write("wake_nosettled", lines(wake_noset), "the wake case, the settled conversion 17 without EOC")
     write("wake_missing", lines({j: r for j, r in wake.items() if j != 17}), "the wake case without conversion 17")
     old = {j + 1: dict(r) for j, r in wake.items()}
-    write("wake_old_order", lines(old), "the wake case numbered as conversions 10, 18, 24")
+    write("wake_old_order", lines(old), "the wake case numbered as conversions 2, 10, 18, 24")
     write("pdmid", lines({j: dict(code=c, eocok=1) for j, c in PDMID_CODES.items()}), f"codes {PDMID_CODES}")
     write("ramp", lines({j: dict(code=c, eocok=1) for j, c in RAMP_CODES.items()}), f"codes {RAMP_CODES}")
     write("ramp_missing", lines({3: dict(code=859, eocok=1)}), "no record of conversion 4")
