@@ -38,12 +38,13 @@ HEAD = """\
 * near VREF/2 (an odd weight moves it by half a unit).
 *
 * Isolation: CTL come from the gated domain; every driver gate takes PDB (made here from PD), so in
-* power-down the array holds its reset pattern whatever CTL do, and the inputs are never left to float.
+* power-down the array holds its reset pattern whatever CTL do (but for the input units, on VIN), and the
+* inputs are never left to float.
 * The LSB nodes are tied to VCM (about VREFI/2, from a divider here) while SAMP or PD is high, so they
 * have a DC path, start each conversion at mid-rail and stay between the rails at any input.
 *
 * Input units (range): 8 units of the A half and 8 of the B half of the largest weight, on each side,
-* have their bottom plates on that side's input (VINP, VINN) while SAMP is high, and return to their
+* have their bottom plates on that side's input (VINP, VINN) while SAMP or PD is high, and return to their
 * half's reset level just after the sampling edge (SAMPD, SAMP delayed here). They hold no charge at the
 * sampling instant, so their return attenuates the sampled difference by (Ct - 16)/Ct while the switched
 * weights stay whole: the range grows from sum(w)/Ct (about 0.97 VREF with the top plate's parasitic) to
@@ -117,17 +118,15 @@ XTP OUT SAMPDB VIN VREFI sky130_fd_pr__pfet_01v8_lvt w=3.43 l=0.5
 """
 
 SUPPORT = """\
-* SAMPD: SAMP AND NOT PD, delayed on its falling edge by about 1.5 ns at tt (a NAND and three inverters,
-* two of them slow on that edge) so that the input units leave VIN only after the sampling switches have
-* opened (about 0.3 ns after SAMP falls). SAMPDB is its inverse.
-* SD1 = NAND(SAMP, PDB)
-XSD1N SD1 SAMP SD1A VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XSD1M SD1A PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XSD1P SD1 SAMP VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XSD1Q SD1 PDB VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* the next two stages are slow (L = 1.5 um) on the edges that follow SAMP falling
-XSD2N SD2 SD1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
-XSD2P SD2 SD1 VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* SAMPD: SAMP OR PD, delayed on its falling edge by about 1.5 ns at tt (RSTB = NOR(SAMP, PD), shared with the
+* LSB-node reset below, and three inverters, two of them slow on that edge) so that the input units leave VIN
+* only after the sampling switches have opened (about 0.3 ns after SAMP falls). SAMPDB is its inverse. High in
+* power-down: the input units' bottom plates then sit on VIN with their output stages open, so no lvt
+* transmission gate holds VIN against a rail (at ff_hot those gates leaked about 0.4 uA from VREFI and VIN
+* when the plates were held at their reset levels in power-down).
+* the first two stages are slow (L = 1.5 um) on the edges that follow SAMP falling
+XSD2N SD2 RSTB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
+XSD2P SD2 RSTB VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XSD3N SD3 SD2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSD3P SD3 SD2 VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=1.5
 XSD4N SAMPD SD3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
