@@ -1,0 +1,19 @@
+# The drawn comparator. layout/comp.tcl (Magic) writes build/layout/recsar_comp.mag and .gds;
+# signoff/comp.toml runs DRC (KLayout and Magic), LVS, the C-only extraction and the comparator's row
+# on it; layout/dac_png.py (KLayout) draws doc/comp_layout.png from the GDS.
+.PHONY: comp-gds comp-signoff
+
+comp-gds: build/layout/recsar_comp.gds
+
+build/layout/recsar_comp.gds: layout/comp.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comp.tcl
+
+# DRC, LVS, extraction, the layout-offset row and the planted layout slip (signoff/comp.toml).
+comp-signoff: build/layout/recsar_comp.gds
+	signoff run signoff/comp.toml
+
+doc/comp_layout.png: build/layout/recsar_comp.gds layout/dac_png.py
+	klayout -zz -r layout/dac_png.py -rd gds=build/layout/recsar_comp.gds -rd png=doc/comp_layout.png
+
+# `make layout` (layout/layout.mk) draws and signs off the comparator too.
+layout: comp-signoff doc/comp_layout.png
