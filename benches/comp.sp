@@ -97,7 +97,13 @@ echo kickback_res_mv = $&tran1.kbres
 echo energy_pj = $&tran1.e_pj
 echo comp_i24_ua = $&tran1.i24
 * offset under these loads: bisection on the differential input (common mode VREF/2); the bounds
-* are control variables, since each transient starts a plot of its own
+* are control variables, since each transient starts a plot of its own. The noise copy X2 served the
+* .noise analysis only: it is powered down here (its own supply and sources), since in its held state
+* it stopped these transients at their first step (time step too small at X2's CLKB, tt, on the drawn
+* comparator's extraction)
+alter vdd2 dc = 0
+alter vcm2 dc = 0
+alter vlin dc = 0
 set lo = -8e-3
 set hi = 8e-3
 repeat 10

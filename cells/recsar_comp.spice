@@ -1,4 +1,8 @@
 * recsar_comp: double-tail dynamic comparator with buffered outputs
+* Drawn by layout/comp.tcl (mirror halves; LVS merges the parallel pieces): each input device as two
+* 3/0.6 fingers in a cross-quad, XT1, XT2, XIP and XIN as two halves, XCP/XCN as nf 2. Its extraction
+* (C only) brings the junctions and the wiring; the schematic carries neither for the devices below
+* that have no ad/as.
 .subckt recsar_comp INP INN CLKC OUTP OUTN VDDSW VSSA
 * ---- first stage: integrating preamp
 * tail switch: 4/0.15, a switch only (deep triode), so the 0.75 V input common mode keeps the
@@ -13,10 +17,12 @@ XM2 DN INN TAIL VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 
 * precharge: 1/0.15 recharges DP/DN (about 45 fF) in well under 1 ns of reset
 XP1 DP CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2 DN CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* integration capacitors: 4/1 nfet gates (about 30 fF, in inversion over the integration) lengthen
-* the integration so the noise is 0.28 mV at tt, 0.36 mV at ff_hot (0.45 mV budget)
-XCP VSSA DP VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1
-XCN VSSA DN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1
+* integration capacitors: nfet gates in inversion over the integration, which they lengthen for noise.
+* 3.2/1 (about 27 fF): the drawn DP/DN carry about 7 fF of wiring and junctions besides, so DP/DN hold
+* about 49 fF in all (.ac into DP at 1.2 V, tt), as the 4/1 gates alone gave the undrawn schematic;
+* 4/1 on the extraction took the decision to 5.1 ns at ss_cold (budget 5)
+XCP VSSA DP VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.2 l=1
+XCN VSSA DN VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.2 l=1
 * ---- clock inverter for the latch tail: drives one 2 um PMOS gate
 XIP CLKB CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XIN CLKB CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15

@@ -72,26 +72,28 @@ proc sd1 {x l side} { expr {$x + $side * ($l / 2.0 + 0.145)} }
 # ---------------------------------------------------------------- floorplan (um)
 set W2 11.4                     ;# half width of the cell
 # input pair block
-set XU 1.3                      ;# unit centres at -+XU
-set XD 3.9                      ;# dummy centres at -+XD
-set YPB 3.175; set YPT 6.875    ;# diffusion centres of the bottom and top rows (w 1.5)
-set PBB [expr {$YPB - 0.75}]; set PBT [expr {$YPB + 0.75}]
-set PTB [expr {$YPT - 0.75}]; set PTT [expr {$YPT + 0.75}]
+set WU 3.0                      ;# unit finger width
+set XU 1.3                      ;# unit centres at -+XU: drain stripe inside, source stripe outside
+set XDU [expr {$XU - 0.445}]; set XSU [expr {$XU + 0.445}]
+set XD 3.2                      ;# dummy centres at -+XD
+set PBB 2.425; set PBT [expr {$PBB + $WU}]          ;# bottom row diffusion
+set PTB [expr {$PBT + 2.2}]; set PTT [expr {$PTB + $WU}]   ;# top row, 2.2 um of channel between
+set YPB [expr {($PBB + $PBT) / 2.0}]; set YPT [expr {($PTB + $PTT) / 2.0}]
 set YPBG [expr {$PBB - 0.275}]  ;# bottom-row gate pads
 set YPTG [expr {$PTT + 0.275}]  ;# top-row gate pads
 # channel of the pair: TAIL, DP, DN, TAIL tracks (met2)
-set YTA 5.775; set YDP 5.275; set YDN 4.775; set YTB 4.275
+set YTB [expr {$PBT + 0.35}]; set YDN [expr {$PBT + 0.85}]; set YDP [expr {$PBT + 1.35}]; set YTA [expr {$PBT + 1.85}]
 set YBI1 1.6; set YBI2 1.1      ;# bottom-row gate lines: INP, INN
-set XIN 2.55                    ;# INP/INN met3 at -+XIN
+set XIN 2.2                     ;# INP/INN met3 at -+XIN
 set XT1 7.0                     ;# tail halves
-set XDR 5.4                     ;# DP/DN risers (met3)
+set XDR 4.4                     ;# DP/DN risers (met3)
 # rails
-set YR0 0.35; set YR1 8.8; set YR2 18.52
-# NMOS row (diffusion tops at YNT) and PMOS row (diffusion bottoms at YPB4)
-set YNT 11.55; set YPR 15.77
+set YR0 0.35; set YR1 [expr {$PTT + 1.175}]; set YR2 [expr {$YR1 + 9.72}]
+# NMOS row (diffusion tops at YNT) and PMOS row (diffusion bottoms at YPR)
+set YNT [expr {$YR1 + 2.75}]; set YPR [expr {$YNT + 4.22}]
 set YNG [expr {$YNT + 0.275}]; set YPG [expr {$YPR - 0.32}]
 # channel lines (met2)
-set YA 12.45; set YB 12.95; set YC 13.45; set YD 13.95; set YE 14.45; set YF 14.95
+foreach v {YA YB YC YD YE YF} k {0 1 2 3 4 5} { set $v [expr {$YNT + 0.9 + 0.5 * $k}] }
 # columns of the NMOS/PMOS rows
 set D1 0.8; set D2 2.4; set D3 4.0; set D4 5.6; set D5 7.2; set D6 9.6
 set JG 0.6                      ;# drain jog: the drain's channel wire runs 0.6 um outside the gate's
@@ -114,37 +116,34 @@ r mcon -9.9 [expr {$YR2 - 0.085}] 9.9 [expr {$YR2 + 0.085}]
 r m1 -10.0 [expr {$YR2 - 0.15}] 10.0 [expr {$YR2 + 0.15}]
 
 # ---------------------------------------------------------------- input pair (cross-quad)
-# units: nf 2, w 1.5, l 0.6; stripes at xc - 0.89 (source), xc (drain), xc + 0.89 (source)
+# units: nf 1, 3/0.6 (the kit's model bin at 1.5 um fingers gave 24% less current at ss_cold than at 6,
+# 3 um fingers 13% less); stripes at xc -+ 0.445
 foreach s {-1 1} {
     set xu [expr {$s * $XU}]; set xd [expr {$s * $XD}]
-    dev nfet 1.5 0.6 2 t $xu $YPT
-    dev nfet 1.5 0.6 2 b $xu $YPB
-    dev nfet 1.5 0.6 2 t $xd $YPT
-    dev nfet 1.5 0.6 2 b $xd $YPB
-    # gate pads of each unit joined
-    hw m1 $YPTG [expr {$xu - 0.725}] [expr {$xu + 0.725}] 0.23
-    hw m1 $YPBG [expr {$xu - 0.725}] [expr {$xu + 0.725}] 0.23
-    # dummies: every terminal on VSSA, one met1 sheet from the diffusion over the gate pads to the rail
-    r m1 [expr {$xd - 1.005}] $PTB [expr {$xd + 1.005}] $YR1
-    r m1 [expr {$xd - 1.005}] $PBT [expr {$xd + 1.005}] $YR0
-    # sources to the TAIL tracks: top row down to YTA, bottom row up to YTB
-    foreach dx {-0.89 0.89} {
-        set x [expr {$xu + $dx}]
-        vw m1 $x [expr {$YTA - 0.13}] $PTB 0.23; v1 $x $YTA
-        vw m1 $x $PBT [expr {$YTB + 0.13}] 0.23; v1 $x $YTB
-    }
+    dev nfet $WU 0.6 1 t $xu $YPT
+    dev nfet $WU 0.6 1 b $xu $YPB
+    dev nfet $WU 0.6 1 t $xd $YPT
+    dev nfet $WU 0.6 1 b $xd $YPB
+    # dummies: every terminal on VSSA, one met1 sheet from the diffusion over the gate pad to the rail
+    r m1 [expr {$xd - 0.6}] $PTB [expr {$xd + 0.6}] $YR1
+    r m1 [expr {$xd - 0.6}] $PBT [expr {$xd + 0.6}] $YR0
+    # sources (outer stripes) to the TAIL tracks: top row down to YTA, bottom row up to YTB
+    set x [expr {$s * $XSU}]
+    vw m1 $x [expr {$YTA - 0.13}] $PTB 0.23; v1 $x $YTA
+    vw m1 $x $PBT [expr {$YTB + 0.13}] 0.23; v1 $x $YTB
     # drains: the top unit's by met3 down to its own side's track (DP left, DN right), the bottom
     # unit's by met1 up to the other side's track; both reach over both tracks, alike on both sides
     set yown [expr {$s < 0 ? $YDP : $YDN}]
     set yoth [expr {$s < 0 ? $YDN : $YDP}]
-    v13 $xu [expr {$PTB + 0.225}]
-    vw m3 $xu [expr {$YDN - 0.2}] [expr {$PTB + 0.425}] 0.3
-    v2 $xu $yown
-    vw m1 $xu $PBT [expr {$YDP + 0.13}] 0.23
-    v1 $xu $yoth
+    set xdu [expr {$s * $XDU}]
+    v13 $xdu [expr {$PTB + 0.225}]
+    vw m3 $xdu [expr {$YDN - 0.2}] [expr {$PTB + 0.425}] 0.3
+    v2 $xdu $yown
+    vw m1 $xdu $PBT [expr {$YDP + 0.13}] 0.23
+    v1 $xdu $yoth
     # gates: the top unit to its own side's input riser, the bottom unit to the other side's line
     set xi [expr {$s * $XIN}]
-    hw m1 $YPTG [expr {$xu - 0.725 * $s}] $xi 0.26
+    hw m1 $YPTG $xu $xi 0.26
     v13 $xi $YPTG h
     vw m1 $xu [expr {$YBI2 - 0.13}] $YPBG 0.26
     v1 $xu [expr {$s < 0 ? $YBI2 : $YBI1}]
@@ -165,8 +164,8 @@ foreach s {-1 1} {
 # pair tracks (met2)
 hw m2 $YTA [expr {-$XT1 + 0.22 - 0.2}] [expr {$XT1 - 0.22 + 0.2}]
 hw m2 $YTB [expr {-$XT1 + 0.22 - 0.2}] [expr {$XT1 - 0.22 + 0.2}]
-hw m2 $YDP [expr {-$XDR - 0.2}] [expr {$XU + 0.2}]
-hw m2 $YDN [expr {-$XU - 0.2}] [expr {$XDR + 0.2}]
+hw m2 $YDP [expr {-$XDR - 0.2}] [expr {$XDU + 0.2}]
+hw m2 $YDN [expr {-$XDU - 0.2}] [expr {$XDR + 0.2}]
 hw m2 $YBI1 [expr {-$XIN - 0.2}] [expr {$XU + 0.2}]
 hw m2 $YBI2 [expr {-$XU - 0.2}] [expr {$XIN + 0.2}]
 
@@ -179,7 +178,7 @@ foreach s {-1 1} {
     foreach {d w l} [list $D1 1 0.3  $D2 2 0.3  $D3 0.42 0.15  $D4 1 0.15  $D5 0.5 0.15] {
         dev nfet $w $l 1 t [expr {$s * $d}] [expr {$YNT - $w / 2.0}]
     }
-    dev nfet 2 1 2 t [expr {$s * $D6}] [expr {$YNT - 1.0}]
+    dev nfet 1.6 1 2 t [expr {$s * $D6}] [expr {$YNT - 0.8}]
     # PMOS row (diffusion bottoms at YPR, gate pads below)
     foreach {d w l} [list $D1 1 0.3  $D2 1 0.15  $D3 0.84 0.15  $D4 2 0.15  $D5 1 0.15  $D6 1 0.15] {
         dev pfet $w $l 1 b [expr {$s * $d}] [expr {$YPR + $w / 2.0}]
@@ -188,7 +187,7 @@ foreach s {-1 1} {
     foreach {d l side w} [list $D1 0.3 -1 1  $D3 0.15 -1 0.42  $D4 0.15 -1 1  $D5 0.15 -1 0.5  $D2 0.3 1 2] {
         vw m1 [sd1 [expr {$s * $d}] $l [expr {$side * $s}]] $YR1 [expr {$YNT - $w}] 0.23
     }
-    foreach dx {-1.29 0 1.29} { vw m1 [expr {$s * $D6 + $dx}] $YR1 [expr {$YNT - 2.0}] 0.23 }
+    foreach dx {-1.29 0 1.29} { vw m1 [expr {$s * $D6 + $dx}] $YR1 [expr {$YNT - 1.6}] 0.23 }
     # PMOS rail stripes up to the VDDSW rail: XT2h outer; XBP1, XBP2, XIPh, XP1 inner
     foreach {d l side w} [list $D2 0.15 1 1  $D3 0.15 -1 0.84  $D4 0.15 -1 2  $D5 0.15 -1 1  $D6 0.15 -1 1] {
         vw m1 [sd1 [expr {$s * $d}] $l [expr {$side * $s}]] [expr {$YPR + $w}] $YR2 0.23
