@@ -53,6 +53,33 @@ tt). With the kit's mismatch model the expected sigma is 2.96 mV, 2.80 of it fro
 the offset row's 30 draws (`signoff sim signoff/recsar.toml comp_mm --samples 30`, commit 49f93fc). The
 pair's area is what the offset costs at the top plates: 7.9 fF a side in reset, 26.6 fF decided (.ac into one input, the other held, tt).
 
+Layout. layout/comp.tcl (Magic, `make comp-gds`) draws the cell in 22.8 x 22.7 um (518.5 um2) from the
+kit's device generators, joined by fixed straight tracks. From the bottom: VSSA tap rail; the input
+pair with the tail halves beside it; VSSA tap rail; the NMOS row; a channel where each column's gate
+and drain joins run in met1 and the nets between columns in met2; the PMOS row in one n-well; the VDDSW
+tap rail. The cell is a mirror image about its vertical axis, the P half (INP, DP, LP, BP, OUTP) on
+the left, device for device and wire for wire; XT1, XT2, XIP and XIN, one device on the axis in the
+schematic, are two mirrored halves that LVS merges. Each input device is two 3/0.6 fingers in a
+cross-quad (top row INP INN, bottom row INN INP), every finger's drain on the inner side, with a dummy
+finger (all terminals on VSSA) at each row end; the top fingers' drains reach their tracks in met3 and
+the bottom ones' in met1, alike on both sides, so DP and DN carry the same wiring. OUTP and OUTN leave on
+mirrored met3 risers to the top edge beside CLKC on the axis; INP and INN leave on met3 at the bottom
+edge. The one place the halves cannot mirror is the latch cross-coupling: LP crosses on one met2 line,
+LN on the next. Extracted wiring (C only, `signoff run signoff/comp.toml`, commit 290a955): 58.8 fF in
+all; DP / DN 7.553 / 7.551 fF, LP / LN 4.61 / 4.66 fF (CLKC couples 0.44 / 0.54 fF to them), BP / BN 2.30
+/ 2.30 fF, OUTP / OUTN 2.60 / 2.60 fF. The offset that this asymmetry leaves, with no mismatch and the
+converter's loads (comp_layout_offset_mv, signoff/comp.toml, bound 0.5 mV): 0.018 / 0.006 / 0.018 mV at
+tt / ss_cold / ff_hot (bisection step 0.012 mV). Under mismatch on the extraction: sigma 3.00 mV over the
+offset row's 30 draws (`signoff sim signoff/recsar.toml comp_mm --samples 30`, tt, commit 290a955).
+
+On the extraction, in the converter's configuration (`signoff sim signoff/recsar.toml comp --corner C`,
+one corner a run, commit 290a955), tt / ss_cold / ff_hot: decision 2.58 / 4.28 / 1.86 ns (the same
+design's schematic: 3.33 ns at ss_cold), noise 0.263 / 0.209 / 0.361 mV, offset 0.023 / 0.023 / 0.008
+mV, peak kickback 0.086 / 0.082 / 0.083 mV, energy 0.74 / 0.58 / 1.03 pJ a decision. The decision is
+slower than the schematic's for two reasons that the schematic does not carry: the kit's model bin of
+a 3 um finger gives 13% less current at ss_cold than one 6 um device, and the latch nodes carry about
+4.6 fF of wiring each (see Design failures, recsar_comp).
+
 ## recsar_ready: decision flag and settle one-shot (on VDDSW)
 
 VALIDB (active low) falls only once OUTP and OUTN have split, one a threshold above the other, never

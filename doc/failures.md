@@ -138,6 +138,20 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
 - **Bench traps.** 1 MH inductors (for a DC-only bias in .noise) abort the transient: 1 kH is still open at
   noise frequencies. After `save all` a node named vdd shadows a `.csparam vdd` in `meas`. A DC sweep of a
   dynamic node gives its level from leakage: thresholds are checked by transient.
+- **The drawn comparator decided in 5.10 ns at ss_cold** (budget 5; `signoff sim signoff/recsar.toml
+  comp --corner ss_cold` on the first extraction, commit 559eec7; 3.34 ns on the schematic in the
+  clean-clone CI run of 55b795e). Causes: the input devices drawn as 1.5 um fingers, where the kit's
+  model bin gives 24% less drain current at ss, -40 C, VGS 0.75 V than one 6 um device (3 um fingers:
+  13% less; one operating point each, scratch deck); DP/DN at 48.6 fF against the schematic's 42.4 fF
+  (.ac into DP at 1.2 V, CLKC high), the difference the drawn wiring; and the latch nodes' wiring.
+  Fix: 3/0.6 fingers (nf 1, two a device), and XCP/XCN 3.2/1 (was 4/1) so that DP/DN hold about the
+  capacitance the schematic's integration had: 4.28 ns at ss_cold, noise 0.361 mV at ff_hot (0.362 on
+  the schematic before), commit 290a955.
+- **The comp bench's offset bisection stopped at tt on the drawn comparator** ("Timestep too small" at
+  X2's CLKB at the first step of each `tran 20p 20n`, in ngspice's hs compatibility mode that signoff
+  runs; the same deck passes without it). Cause: the noise copy X2, held mid-decision by its 1 kH
+  inductors, stays in every transient of the deck. Fix: X2's supply and sources are set to 0 for the
+  bisection, which X2 takes no part in; the ss_cold run fell from 246 to 76 CPU-s with it.
 
 ## recsar_ctrl (logic)
 
