@@ -13,9 +13,9 @@
 #   VSSA tap rail | input pair (cross-quad, two rows, dummies at the row ends) with the tail halves
 #   beside it | VSSA tap rail | NMOS row | channel (gate and drain joins in met1, nets across in met2)
 #   | PMOS row | VDDSW tap rail.
-# Input pair: four units of nf 2 x 1.5/0.6 (two a side of the schematic's 6/0.6) in a cross-quad:
-# top row A B, bottom row B A (A = INP/DP, B = INN/DN), so both devices share one centroid, and the
-# mirror maps A onto B. A dummy unit (all terminals on VSSA) ends each row.
+# Input pair: four fingers of 3/0.6 (two a side of the schematic's 6/0.6) in a cross-quad: top row
+# A B, bottom row B A (A = INP/DP, B = INN/DN), so both devices share one centroid, and the mirror maps
+# A onto B. A dummy finger (all terminals on VSSA) ends each row.
 set ROOT [pwd]
 drc off
 snap internal
