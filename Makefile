@@ -9,6 +9,7 @@ PYTHON ?= python3
 
 include logic/logic.mk
 include layout/layout.mk
+include layout/comp.mk
 
 # The built views that the simulations read, each made by a file rule from its sources: the DAC
 # netlist (for signoff's [[rebuilt]] check), the logic's gate-level netlists and kit cell list, and
@@ -68,8 +69,8 @@ build/signoff/recsar_dac/report.json:
 	$(MAKE) dac-signoff
 
 # What CI runs (.ci/run): the builds that signoff compares or reads, the own tests, the logic bench, the
-# sign-off, the datasheet.
-test: $(VIEWS) unit-test logic-test dac-signoff signoff-run datasheet
+# drawn blocks' own sign-offs, the converter's sign-off, the datasheet.
+test: $(VIEWS) unit-test logic-test dac-signoff comp-signoff signoff-run datasheet
 
 .PHONY: signoff-run dac dac-build unit-test
 signoff-run: $(VIEWS)
