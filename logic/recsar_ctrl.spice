@@ -3,14 +3,15 @@
 * standard-cell subcircuits (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice).
 * recsar_ctrl_aon on VDDAI (always on), recsar_ctrl_loop on VDDSW (gated), both on VSSA.
 
-* recsar_ctrl_aon: 19 cells
+* recsar_ctrl_aon: 20 cells
 .subckt recsar_ctrl_aon CLK EN SLEEP PD SAMP EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 AWAKE EOC_SW RAW_SW11 RAW_SW10 RAW_SW9 RAW_SW8 RAW_SW7 RAW_SW6 RAW_SW5 RAW_SW4 RAW_SW3 RAW_SW2 RAW_SW1 RAW_SW0 VDDAI VSSA
 X_2_ VSSA VSSA VDDAI VDDAI _0_ nc__2__LO sky130_fd_sc_hd__conb_1
-X_3_ AWAKE VSSA VSSA VDDAI VDDAI SLEEP sky130_fd_sc_hd__inv_1
-X_4_ PD VSSA VSSA VDDAI VDDAI _1_ sky130_fd_sc_hd__inv_1
+X_3_ PD VSSA VSSA VDDAI VDDAI _1_ sky130_fd_sc_hd__inv_1
+X_4_ AWAKE VSSA VSSA VDDAI VDDAI SLEEP sky130_fd_sc_hd__inv_1
 X_5_ CLK EN VSSA VSSA VDDAI VDDAI SAMP sky130_fd_sc_hd__and2_1
-X_6_ CLK _0_ _1_ VSSA VSSA VDDAI VDDAI EN sky130_fd_sc_hd__dfrtp_1
-X_7_ CLK _0_ EN VSSA VSSA VDDAI VDDAI AWAKE sky130_fd_sc_hd__dfrtn_1
+X_6_ CLK PD VSSA VSSA VDDAI VDDAI clks sky130_fd_sc_hd__or2_1
+X_7_ clks _0_ EN VSSA VSSA VDDAI VDDAI AWAKE sky130_fd_sc_hd__dfrtn_1
+X_8_ clks _0_ _1_ VSSA VSSA VDDAI VDDAI EN sky130_fd_sc_hd__dfrtp_1
 Xg_iso_0__u_iso_raw RAW_SW0 SLEEP VSSA VSSA VDDAI VDDAI RAW0 sky130_fd_sc_hd__lpflow_inputiso0p_1
 Xg_iso_10__u_iso_raw RAW_SW10 SLEEP VSSA VSSA VDDAI VDDAI RAW10 sky130_fd_sc_hd__lpflow_inputiso0p_1
 Xg_iso_11__u_iso_raw RAW_SW11 SLEEP VSSA VSSA VDDAI VDDAI RAW11 sky130_fd_sc_hd__lpflow_inputiso0p_1
@@ -25,40 +26,41 @@ Xg_iso_8__u_iso_raw RAW_SW8 SLEEP VSSA VSSA VDDAI VDDAI RAW8 sky130_fd_sc_hd__lp
 Xg_iso_9__u_iso_raw RAW_SW9 SLEEP VSSA VSSA VDDAI VDDAI RAW9 sky130_fd_sc_hd__lpflow_inputiso0p_1
 Xu_iso_eoc EOC_SW SLEEP VSSA VSSA VDDAI VDDAI EOC sky130_fd_sc_hd__lpflow_inputiso0p_1
 * routed wire load of each net (logic/recsar_ctrl.wireloads, from the flow's extraction)
-Cw_AWAKE AWAKE VSSA 0.916f
-Cw_CLK CLK VSSA 1.108f
-Cw_EN EN VSSA 1.206f
-Cw_EOC EOC VSSA 2.021f
-Cw_EOC_SW EOC_SW VSSA 0.929f
-Cw_PD PD VSSA 0.436f
-Cw_RAW0 RAW0 VSSA 1.331f
-Cw_RAW1 RAW1 VSSA 0.604f
-Cw_RAW10 RAW10 VSSA 0.642f
-Cw_RAW11 RAW11 VSSA 0.727f
-Cw_RAW2 RAW2 VSSA 0.734f
-Cw_RAW3 RAW3 VSSA 0.665f
-Cw_RAW4 RAW4 VSSA 0.604f
-Cw_RAW5 RAW5 VSSA 0.604f
-Cw_RAW6 RAW6 VSSA 0.222f
-Cw_RAW7 RAW7 VSSA 0.672f
-Cw_RAW8 RAW8 VSSA 0.737f
-Cw_RAW9 RAW9 VSSA 0.823f
-Cw_RAW_SW0 RAW_SW0 VSSA 0.438f
-Cw_RAW_SW1 RAW_SW1 VSSA 0.775f
-Cw_RAW_SW10 RAW_SW10 VSSA 0.520f
-Cw_RAW_SW11 RAW_SW11 VSSA 0.495f
-Cw_RAW_SW2 RAW_SW2 VSSA 0.716f
-Cw_RAW_SW3 RAW_SW3 VSSA 0.655f
-Cw_RAW_SW4 RAW_SW4 VSSA 0.431f
-Cw_RAW_SW5 RAW_SW5 VSSA 0.515f
-Cw_RAW_SW6 RAW_SW6 VSSA 1.025f
-Cw_RAW_SW7 RAW_SW7 VSSA 0.645f
-Cw_RAW_SW8 RAW_SW8 VSSA 0.995f
-Cw_RAW_SW9 RAW_SW9 VSSA 0.549f
-Cw_SAMP SAMP VSSA 0.925f
-Cw_SLEEP SLEEP VSSA 21.413f
-Cw__0_ _0_ VSSA 1.234f
-Cw__1_ _1_ VSSA 0.778f
+Cw_AWAKE AWAKE VSSA 2.412f
+Cw_CLK CLK VSSA 1.654f
+Cw_EN EN VSSA 1.122f
+Cw_EOC EOC VSSA 1.554f
+Cw_EOC_SW EOC_SW VSSA 0.385f
+Cw_PD PD VSSA 0.922f
+Cw_RAW0 RAW0 VSSA 1.726f
+Cw_RAW1 RAW1 VSSA 0.426f
+Cw_RAW10 RAW10 VSSA 0.766f
+Cw_RAW11 RAW11 VSSA 0.857f
+Cw_RAW2 RAW2 VSSA 0.314f
+Cw_RAW3 RAW3 VSSA 0.793f
+Cw_RAW4 RAW4 VSSA 0.652f
+Cw_RAW5 RAW5 VSSA 0.881f
+Cw_RAW6 RAW6 VSSA 0.458f
+Cw_RAW7 RAW7 VSSA 0.349f
+Cw_RAW8 RAW8 VSSA 0.620f
+Cw_RAW9 RAW9 VSSA 0.831f
+Cw_RAW_SW0 RAW_SW0 VSSA 0.238f
+Cw_RAW_SW1 RAW_SW1 VSSA 0.770f
+Cw_RAW_SW10 RAW_SW10 VSSA 0.458f
+Cw_RAW_SW11 RAW_SW11 VSSA 0.486f
+Cw_RAW_SW2 RAW_SW2 VSSA 0.885f
+Cw_RAW_SW3 RAW_SW3 VSSA 0.472f
+Cw_RAW_SW4 RAW_SW4 VSSA 0.413f
+Cw_RAW_SW5 RAW_SW5 VSSA 0.500f
+Cw_RAW_SW6 RAW_SW6 VSSA 0.419f
+Cw_RAW_SW7 RAW_SW7 VSSA 0.416f
+Cw_RAW_SW8 RAW_SW8 VSSA 0.827f
+Cw_RAW_SW9 RAW_SW9 VSSA 0.430f
+Cw_SAMP SAMP VSSA 0.950f
+Cw_SLEEP SLEEP VSSA 19.134f
+Cw__0_ _0_ VSSA 0.647f
+Cw__1_ _1_ VSSA 0.914f
+Cw_clks clks VSSA 0.857f
 .ends recsar_ctrl_aon
 
 * recsar_ctrl_loop: 93 cells
@@ -157,109 +159,109 @@ Xu_rstb rstb_n VSSA VSSA VDDSW VDDSW rstb sky130_fd_sc_hd__buf_4
 Xu_rstbd rstb VSSA VSSA VDDSW VDDSW rstbd sky130_fd_sc_hd__dlymetal6s6s_1
 Xu_tseen tset tset tseen CLKC VSSA VSSA VDDSW VDDSW tseen sky130_fd_sc_hd__a22o_1
 * routed wire load of each net (logic/recsar_ctrl.wireloads, from the flow's extraction)
-Cw_CLK CLK VSSA 0.369f
-Cw_CLKC CLKC VSSA 6.381f
-Cw_CTLN0 CTLN0 VSSA 2.330f
-Cw_CTLN1 CTLN1 VSSA 1.796f
-Cw_CTLN10 CTLN10 VSSA 1.354f
-Cw_CTLN2 CTLN2 VSSA 1.720f
-Cw_CTLN3 CTLN3 VSSA 2.441f
-Cw_CTLN4 CTLN4 VSSA 2.903f
-Cw_CTLN5 CTLN5 VSSA 3.308f
-Cw_CTLN6 CTLN6 VSSA 2.104f
-Cw_CTLN7 CTLN7 VSSA 3.482f
-Cw_CTLN8 CTLN8 VSSA 1.663f
-Cw_CTLN9 CTLN9 VSSA 1.410f
-Cw_CTLP0 CTLP0 VSSA 2.324f
-Cw_CTLP1 CTLP1 VSSA 2.148f
-Cw_CTLP10 CTLP10 VSSA 1.484f
-Cw_CTLP2 CTLP2 VSSA 1.965f
-Cw_CTLP3 CTLP3 VSSA 1.292f
-Cw_CTLP4 CTLP4 VSSA 1.545f
-Cw_CTLP5 CTLP5 VSSA 3.076f
-Cw_CTLP6 CTLP6 VSSA 1.936f
-Cw_CTLP7 CTLP7 VSSA 2.986f
-Cw_CTLP8 CTLP8 VSSA 1.648f
-Cw_CTLP9 CTLP9 VSSA 1.559f
-Cw_D11 D11 VSSA 1.313f
-Cw_EN EN VSSA 0.402f
-Cw_EOC EOC VSSA 3.717f
-Cw_OUTN OUTN VSSA 2.430f
-Cw_OUTP OUTP VSSA 1.347f
-Cw_RDY RDY VSSA 2.312f
-Cw_TIMEOUT TIMEOUT VSSA 1.371f
-Cw_VALIDB VALIDB VSSA 2.048f
-Cw__0_ _0_ VSSA 0.647f
-Cw__10_ _10_ VSSA 0.999f
-Cw__11_ _11_ VSSA 0.627f
-Cw__12_ _12_ VSSA 0.868f
-Cw__13_ _13_ VSSA 0.654f
-Cw__14_ _14_ VSSA 0.679f
-Cw__15_ _15_ VSSA 0.378f
-Cw__16_ _16_ VSSA 1.724f
-Cw__1_ _1_ VSSA 0.706f
-Cw__2_ _2_ VSSA 3.837f
-Cw__3_ _3_ VSSA 2.093f
-Cw__4_ _4_ VSSA 2.930f
-Cw__5_ _5_ VSSA 0.581f
-Cw__6_ _6_ VSSA 0.508f
-Cw__7_ _7_ VSSA 0.446f
-Cw__8_ _8_ VSSA 0.763f
-Cw__9_ _9_ VSSA 0.640f
-Cw_act_0 act_0 VSSA 2.882f
-Cw_act_1 act_1 VSSA 0.968f
-Cw_act_10 act_10 VSSA 0.846f
-Cw_act_11 act_11 VSSA 0.806f
-Cw_act_2 act_2 VSSA 1.905f
-Cw_act_3 act_3 VSSA 1.225f
-Cw_act_4 act_4 VSSA 1.980f
-Cw_act_5 act_5 VSSA 2.198f
-Cw_act_6 act_6 VSSA 0.640f
-Cw_act_7 act_7 VSSA 2.042f
-Cw_act_8 act_8 VSSA 1.440f
-Cw_act_9 act_9 VSSA 1.724f
-Cw_arm arm VSSA 0.646f
-Cw_clkc_q clkc_q VSSA 0.480f
+Cw_CLK CLK VSSA 0.827f
+Cw_CLKC CLKC VSSA 5.470f
+Cw_CTLN0 CTLN0 VSSA 2.851f
+Cw_CTLN1 CTLN1 VSSA 3.040f
+Cw_CTLN10 CTLN10 VSSA 1.863f
+Cw_CTLN2 CTLN2 VSSA 2.406f
+Cw_CTLN3 CTLN3 VSSA 2.091f
+Cw_CTLN4 CTLN4 VSSA 1.779f
+Cw_CTLN5 CTLN5 VSSA 1.608f
+Cw_CTLN6 CTLN6 VSSA 1.708f
+Cw_CTLN7 CTLN7 VSSA 4.262f
+Cw_CTLN8 CTLN8 VSSA 2.376f
+Cw_CTLN9 CTLN9 VSSA 1.402f
+Cw_CTLP0 CTLP0 VSSA 2.311f
+Cw_CTLP1 CTLP1 VSSA 2.654f
+Cw_CTLP10 CTLP10 VSSA 1.459f
+Cw_CTLP2 CTLP2 VSSA 1.415f
+Cw_CTLP3 CTLP3 VSSA 1.240f
+Cw_CTLP4 CTLP4 VSSA 1.500f
+Cw_CTLP5 CTLP5 VSSA 1.257f
+Cw_CTLP6 CTLP6 VSSA 1.247f
+Cw_CTLP7 CTLP7 VSSA 2.481f
+Cw_CTLP8 CTLP8 VSSA 1.289f
+Cw_CTLP9 CTLP9 VSSA 1.375f
+Cw_D11 D11 VSSA 0.713f
+Cw_EN EN VSSA 0.374f
+Cw_EOC EOC VSSA 1.539f
+Cw_OUTN OUTN VSSA 2.508f
+Cw_OUTP OUTP VSSA 1.704f
+Cw_RDY RDY VSSA 2.592f
+Cw_TIMEOUT TIMEOUT VSSA 1.151f
+Cw_VALIDB VALIDB VSSA 2.287f
+Cw__0_ _0_ VSSA 1.151f
+Cw__10_ _10_ VSSA 0.768f
+Cw__11_ _11_ VSSA 0.469f
+Cw__12_ _12_ VSSA 1.475f
+Cw__13_ _13_ VSSA 1.011f
+Cw__14_ _14_ VSSA 0.331f
+Cw__15_ _15_ VSSA 1.031f
+Cw__16_ _16_ VSSA 1.018f
+Cw__1_ _1_ VSSA 2.254f
+Cw__2_ _2_ VSSA 4.976f
+Cw__3_ _3_ VSSA 2.454f
+Cw__4_ _4_ VSSA 4.161f
+Cw__5_ _5_ VSSA 0.326f
+Cw__6_ _6_ VSSA 0.442f
+Cw__7_ _7_ VSSA 0.327f
+Cw__8_ _8_ VSSA 0.784f
+Cw__9_ _9_ VSSA 0.707f
+Cw_act_0 act_0 VSSA 2.806f
+Cw_act_1 act_1 VSSA 1.295f
+Cw_act_10 act_10 VSSA 1.573f
+Cw_act_11 act_11 VSSA 0.839f
+Cw_act_2 act_2 VSSA 1.645f
+Cw_act_3 act_3 VSSA 0.938f
+Cw_act_4 act_4 VSSA 1.482f
+Cw_act_5 act_5 VSSA 0.979f
+Cw_act_6 act_6 VSSA 1.242f
+Cw_act_7 act_7 VSSA 0.923f
+Cw_act_8 act_8 VSSA 1.284f
+Cw_act_9 act_9 VSSA 1.637f
+Cw_arm arm VSSA 1.312f
+Cw_clkc_q clkc_q VSSA 0.329f
 Cw_clkcd clkcd VSSA 0.112f
-Cw_clr_b clr_b VSSA 0.739f
-Cw_cn_11 cn_11 VSSA 0.403f
-Cw_db_0 db_0 VSSA 1.215f
-Cw_db_1 db_1 VSSA 1.800f
-Cw_db_10 db_10 VSSA 1.240f
-Cw_db_11 db_11 VSSA 3.211f
-Cw_db_2 db_2 VSSA 1.005f
-Cw_db_3 db_3 VSSA 0.586f
-Cw_db_4 db_4 VSSA 1.123f
-Cw_db_5 db_5 VSSA 0.924f
-Cw_db_6 db_6 VSSA 1.826f
-Cw_db_7 db_7 VSSA 1.210f
-Cw_db_8 db_8 VSSA 2.246f
-Cw_db_9 db_9 VSSA 1.444f
-Cw_e_0 e_0 VSSA 0.341f
-Cw_e_1 e_1 VSSA 1.609f
-Cw_e_10 e_10 VSSA 2.461f
-Cw_e_11 e_11 VSSA 1.886f
-Cw_e_2 e_2 VSSA 2.056f
-Cw_e_3 e_3 VSSA 2.420f
-Cw_e_4 e_4 VSSA 3.524f
-Cw_e_5 e_5 VSSA 2.299f
-Cw_e_6 e_6 VSSA 2.279f
-Cw_e_7 e_7 VSSA 1.833f
-Cw_e_8 e_8 VSSA 3.330f
-Cw_e_9 e_9 VSSA 3.398f
-Cw_freeze freeze VSSA 12.801f
-Cw_pseen pseen VSSA 1.716f
-Cw_pset pset VSSA 0.479f
-Cw_rstb rstb VSSA 25.575f
-Cw_rstb_n rstb_n VSSA 0.394f
-Cw_rstbd rstbd VSSA 0.124f
-Cw_tkn tkn VSSA 17.666f
-Cw_tkp tkp VSSA 18.874f
-Cw_tseen tseen VSSA 2.024f
-Cw_tset tset VSSA 0.398f
+Cw_clr_b clr_b VSSA 1.245f
+Cw_cn_11 cn_11 VSSA 0.546f
+Cw_db_0 db_0 VSSA 1.356f
+Cw_db_1 db_1 VSSA 0.835f
+Cw_db_10 db_10 VSSA 1.843f
+Cw_db_11 db_11 VSSA 3.886f
+Cw_db_2 db_2 VSSA 1.560f
+Cw_db_3 db_3 VSSA 1.060f
+Cw_db_4 db_4 VSSA 1.029f
+Cw_db_5 db_5 VSSA 1.013f
+Cw_db_6 db_6 VSSA 2.193f
+Cw_db_7 db_7 VSSA 1.821f
+Cw_db_8 db_8 VSSA 1.389f
+Cw_db_9 db_9 VSSA 0.958f
+Cw_e_0 e_0 VSSA 0.417f
+Cw_e_1 e_1 VSSA 1.507f
+Cw_e_10 e_10 VSSA 1.939f
+Cw_e_11 e_11 VSSA 2.022f
+Cw_e_2 e_2 VSSA 2.132f
+Cw_e_3 e_3 VSSA 2.432f
+Cw_e_4 e_4 VSSA 3.440f
+Cw_e_5 e_5 VSSA 1.788f
+Cw_e_6 e_6 VSSA 4.072f
+Cw_e_7 e_7 VSSA 3.240f
+Cw_e_8 e_8 VSSA 3.362f
+Cw_e_9 e_9 VSSA 2.143f
+Cw_freeze freeze VSSA 15.965f
+Cw_pseen pseen VSSA 1.638f
+Cw_pset pset VSSA 0.432f
+Cw_rstb rstb VSSA 27.747f
+Cw_rstb_n rstb_n VSSA 0.448f
+Cw_rstbd rstbd VSSA 0.126f
+Cw_tkn tkn VSSA 20.574f
+Cw_tkp tkp VSSA 21.661f
+Cw_tseen tseen VSSA 1.531f
+Cw_tset tset VSSA 0.449f
 .ends recsar_ctrl_loop
 
-* top: 112 cells in all
+* top: 113 cells in all
 .subckt recsar_ctrl CLK PD VALIDB OUTP OUTN RDY TIMEOUT SAMP CLKC CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0 CTLN10 CTLN9 CTLN8 CTLN7 CTLN6 CTLN5 CTLN4 CTLN3 CTLN2 CTLN1 CTLN0 EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 SLEEP AWAKE VDDAI VDDSW VSSA
 Xu_aon CLK en SLEEP PD SAMP EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 AWAKE eoc_sw CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0 d11_sw VDDAI VSSA recsar_ctrl_aon
 Xu_loop CLK en VALIDB OUTP OUTN RDY TIMEOUT CLKC CTLP10 CTLP9 CTLP8 CTLP7 CTLP6 CTLP5 CTLP4 CTLP3 CTLP2 CTLP1 CTLP0 CTLN10 CTLN9 CTLN8 CTLN7 CTLN6 CTLN5 CTLN4 CTLN3 CTLN2 CTLN1 CTLN0 eoc_sw d11_sw VDDSW VSSA recsar_ctrl_loop

@@ -63,10 +63,17 @@ module recsar_ctrl_aon
   output logic            SLEEP,
   output logic            AWAKE
 );
+  // The always-on flops' clock, held high in power-down: CLKS = CLK | PD. In sleep no flop of the
+  // macro toggles (clocked, the two flops drew about 0.2 uA at ff_hot, more than their leakage). At a
+  // release CLKS either falls with PD (CLK low) or stays high (CLK high); either way its next rising
+  // edge is a CLK rising edge, so EN still rises only at the start of a whole sampling phase.
+  logic clks;
+  assign clks = CLK | PD;
+
   // PD synchroniser: cleared at once by PD, set by the first CLK rising edge after PD is seen
   // low. A conversion (CLK falling with EN = 1) therefore always follows a whole sampling phase
   // that began after PD went low: EN rises just after a CLK rising edge, and SAMP with it.
-  always_ff @(posedge CLK or posedge PD)
+  always_ff @(posedge clks or posedge PD)
     if (PD) EN <= 1'b0;
     else    EN <= 1'b1;
 
@@ -78,7 +85,7 @@ module recsar_ctrl_aon
   // 150 ns sampling phase covers that; PD sets it at once, with EN's clear. The encoder takes SLEEP
   // for its DOUT isolation and AWAKE as its registers' reset (they leave reset where the first
   // conversion starts).
-  always_ff @(negedge CLK or negedge EN)
+  always_ff @(negedge clks or negedge EN)
     if (!EN) AWAKE <= 1'b0;
     else     AWAKE <= 1'b1;
   assign SLEEP = ~AWAKE;
