@@ -55,6 +55,7 @@ build/signoff/recsar_dac/report.json:
 
 include logic/logic.mk
 include layout/layout.mk
+include layout/bootsw.mk
 include model/model.mk
 
 # What CI runs (.ci/run): the builds that signoff compares or reads, the own tests, the logic bench, the

@@ -89,7 +89,9 @@ set d [nmos $C(10) 0.84 0.15]; set P(10) [pmos $C(10) 0.84 0.25]       ;# MNX2 (
 set d [nmos $C(11) 1 0.15];   set P(11) [pmos $C(11) 2 0.25]           ;# MNB (G) / MPT (G), T well
 # MS: two 4 um fingers, VIN on the outer diffusions, VOUT on the shared middle one
 set XS $C(12)
-dev nfet_01v8 $XS [expr {$YN + 2.0}] w 4 l 0.15 nf 2 topc 1 botc 1
+# met1 on the VOUT diffusion (the generator's source) only at its foot (viasrc +10), on the VIN ones only
+# over their top 30% (viadrn -30), so that no VIN met1 runs beside VOUT's
+dev nfet_01v8 $XS [expr {$YN + 2.0}] w 4 l 0.15 nf 2 topc 1 botc 1 viasrc +10 viadrn -30
 set DN 0.22                   ;# NMOS strip offset (l = 0.15)
 
 # ---------------------------------------------------------------- rails, taps and wells
@@ -203,10 +205,12 @@ set YCB 13.8                  ;# bottom edge of CB's bottom plate
 r m4 [expr {$XT - 0.3}] [expr {$YT - 0.3}] [expr {$XT + 0.3}] [expr {$YCB + 1.0}]
 
 # ---------------------------------------------------------------- MS: VIN strap, VOUT drop
-set YS [expr {$YN + 0.75}]
-v1 [expr {$C(11) + $DN}] $YS; v1 [expr {$XS - 0.48}] $YS; v1 [expr {$XS + 0.48}] $YS
+# VIN: MNB's right strip up a met2 jog to the strap across MS's VIN strips, near their top
+set YS [expr {$YN + 0.75}]; set YS2 [expr {$YN + 3.6}]
+v1 [expr {$C(11) + $DN}] $YS; v1 [expr {$XS - 0.48}] $YS2; v1 [expr {$XS + 0.48}] $YS2
+r m2 [expr {$C(11) + $DN - 0.16}] [expr {$YS - 0.14}] [expr {$C(11) + $DN + 0.16}] [expr {$YS2 + 0.14}]
 set XVIN 20.3
-r m2 [expr {$C(11) + $DN - 0.16}] [expr {$YS - 0.14}] [expr {$XVIN + 0.2}] [expr {$YS + 0.14}]
+r m2 [expr {$C(11) + $DN - 0.16}] [expr {$YS2 - 0.14}] [expr {$XVIN + 0.2}] [expr {$YS2 + 0.14}]
 # VOUT: via1 on the middle diffusion's strip, met2 straight down to the bottom edge
 rc m1 $XS [expr {$YN + 0.19}] 0.26 0.38; rc via1 $XS [expr {$YN + 0.19}] 0.26 0.26
 r m2 [expr {$XS - 0.13}] -0.3 [expr {$XS + 0.13}] [expr {$YN + 0.4}]
@@ -220,8 +224,8 @@ m3v $XB $YB [expr {$YCB + 0.5}]
 set XCI [expr {21.9 + 11.93}]
 dev cap_mim_m3_1 $XCI [expr {-0.3 + 11.2}] w 22 l 22
 # VIN: the strap's end up to met4 and onto CIN's top plate
-rc via2 $XVIN $YS 0.28 0.28; rc m3 $XVIN $YS 0.5 0.5; rc via3 $XVIN $YS 0.32 0.32
-r m4 [expr {$XVIN - 0.25}] [expr {$YS - 0.3}] 22.9 [expr {$YS + 0.3}]
+rc via2 $XVIN $YS2 0.28 0.28; rc m3 $XVIN $YS2 0.5 0.5; rc via3 $XVIN $YS2 0.32 0.32
+r m4 [expr {$XVIN - 0.25}] [expr {$YS2 - 0.3}] 22.9 [expr {$YS2 + 0.3}]
 # VSSA: the rail up to CIN's bottom plate under its bottom-plate contact strip
 set XCV [expr {$XCI + 11.67}]
 r m1 20.0 -0.25 [expr {$XCV + 0.3}] 0.25   ;# the VSSA rail runs on under CIN to its bottom-plate contact
@@ -236,7 +240,7 @@ proc pin {name layer x y} {
     lappend PORTS $name
     port make [llength $PORTS]
 }
-pin VIN m4 21.2 $YS
+pin VIN m4 21.2 $YS2
 pin VOUT m2 $XS -0.2
 pin SAMP m2 0.1 $T1
 pin PD m2 0.1 $T0

@@ -1,0 +1,19 @@
+# The drawn sampling switch. layout/bootsw.tcl (Magic) writes build/layout/recsar_bootsw.mag and .gds;
+# signoff/bootsw.toml runs DRC (KLayout and Magic), LVS, the C-only extraction and the switch's HD3 row on
+# it (its load, the drawn DAC core, comes from dac-gds); layout/dac_png.py (KLayout) draws
+# doc/bootsw_layout.png from the GDS.
+.PHONY: bootsw-gds bootsw-signoff
+
+bootsw-gds: build/layout/recsar_bootsw.gds
+
+build/layout/recsar_bootsw.gds: layout/bootsw.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bootsw.tcl
+
+# DRC, LVS, extraction, the HD3 row and the planted layout slip (signoff/bootsw.toml).
+bootsw-signoff: build/layout/recsar_bootsw.gds build/layout/recsar_dac.gds
+	signoff run signoff/bootsw.toml
+
+doc/bootsw_layout.png: build/layout/recsar_bootsw.gds layout/dac_png.py
+	klayout -zz -r layout/dac_png.py -rd gds=build/layout/recsar_bootsw.gds -rd png=doc/bootsw_layout.png
+
+layout: bootsw-signoff doc/bootsw_layout.png
