@@ -60,8 +60,8 @@ include model/model.mk
 
 # What CI runs (.ci/run): the builds that signoff compares or reads, the own tests, the logic bench, the
 # sign-off, the datasheet.
-test: dac-build logic-build dac-gds unit-test logic-test dac-signoff signoff-run datasheet
+test: dac-build logic-build dac-gds bootsw-gds unit-test logic-test dac-signoff bootsw-signoff signoff-run datasheet
 
 .PHONY: signoff-run dac dac-build unit-test
-signoff-run: dac-build logic-build dac-gds
+signoff-run: dac-build logic-build dac-gds bootsw-gds
 	signoff run $(CONFIG)
