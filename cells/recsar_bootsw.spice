@@ -59,11 +59,14 @@ XMNG2 NG SB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 XMPNG NG SB VDDAI VDDAI sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --- sampling switch -----------------------------------------------------------------------
-* W=8 (two 4 um fingers, VOUT on the shared middle diffusion): Ron 126 ohm at VIN = 1.5 V,
-* ss, -40 C (budget 300; margin for layout and a lower VGS), off leakage ~50 pA at ff_hot (droop
-* budget ~0.8 nA on 1 pF). Load on VOUT when off: 3.8-5.5 fF (junction + overlap; budget 30 fF
-* with comparator gates and routing).
-XMS VOUT G VIN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* W=8 in two 4 um fingers, VOUT on the shared middle diffusion: written as the two fingers, since the
+* kit's models are binned by finger width and a 4 um finger leaks more than an 8 um device. L=0.18: at
+* L=0.15 the two 4 um fingers leak about 1 nA at ff_hot with VGS = 0 and VDS = 0.63 V, a hold droop of
+* 0.127 LSB in 350 ns (budget 0.1); L=0.18 gives 0.056 LSB. Ron ~ 120 ohm at VIN = 1.5 V, ss, -40 C
+* (budget 300). Load on VOUT when off: the middle diffusion (1.2 um2, 8.6 um) and overlap; wiring
+* 1.1 fF in the drawn cell (budget 30 fF with comparator gates and routing).
+XMS1 VOUT G VIN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=0.6 as=1.18 pd=4.3 ps=8.59
+XMS2 VOUT G VIN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=0.6 as=1.18 pd=4.3 ps=8.59
 
 * --- input kick absorber ------------------------------------------------------------------
 * 22 x 22 um MIM = 1.0 pF on VIN: at the sampling instant G's fall kicks T, B and VIN (MNB still on);

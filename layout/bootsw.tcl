@@ -89,9 +89,12 @@ set d [nmos $C(10) 0.84 0.15]; set P(10) [pmos $C(10) 0.84 0.25]       ;# MNX2 (
 set d [nmos $C(11) 1 0.15];   set P(11) [pmos $C(11) 2 0.25]           ;# MNB (G) / MPT (G), T well
 # MS: two 4 um fingers, VIN on the outer diffusions, VOUT on the shared middle one
 set XS $C(12)
+set LS 0.18                   ;# MS gate length (the schematic's reason: hold leakage at ff_hot)
+set GS [expr {$LS / 2.0 + 0.165}]   ;# centre of each gate finger from the middle diffusion
+set DS [expr {$LS + 0.33}]          ;# outer (VIN) strips from the middle one
 # met1 on the VOUT diffusion (the generator's source) only at its foot (viasrc +10), on the VIN ones only
 # over their top 30% (viadrn -30), so that no VIN met1 runs beside VOUT's
-dev nfet_01v8 $XS [expr {$YN + 2.0}] w 4 l 0.15 nf 2 topc 1 botc 1 viasrc +10 viadrn -30
+dev nfet_01v8 $XS [expr {$YN + 2.0}] w 4 l $LS nf 2 topc 1 botc 1 viasrc +10 viadrn -30
 set DN 0.22                   ;# NMOS strip offset (l = 0.15)
 
 # ---------------------------------------------------------------- rails, taps and wells
@@ -133,7 +136,7 @@ v2 $XB $YB
 # ---------------------------------------------------------------- gate tracks
 trk 0.25 $C(1) $T0                                  ;# PD (port at the left edge)
 trk [expr {$C(2) + 0.27}] $C(6) $T0                ;# SB
-trk [expr {$C(7) + $DN}] [expr {$XS + 0.24}] $T0   ;# G
+trk [expr {$C(7) + $DN}] [expr {$XS + $GS}] $T0   ;# G
 trk 0.25 $C(3) $T1                                  ;# SAMP (port at the left edge)
 trk [expr {$C(5) + $DN}] $C(8) $T1                 ;# SBD
 trk [expr {$C(1) + 0.245}] $C(2) $T2               ;# PDB
@@ -156,11 +159,11 @@ foreach {c t} [list 8 $T3 10 $T2] {
 # MNG1's gate to the VDDAI rail, straight up through the empty PMOS slot
 r m1 [expr {$C(7) - 0.13}] [npad 4] [expr {$C(7) + 0.13}] $YVD
 # MS: the two gate fingers joined by poly above the diffusion; the top contact up to the G track
-r poly [expr {$XS - 0.315}] [expr {$YN + 4.1}] [expr {$XS + 0.2}] [expr {$YN + 4.46}]
-r m1 [expr {$XS + 0.11}] [npad 4] [expr {$XS + 0.37}] [expr {$T0 + 0.19}]
+r poly [expr {$XS - $GS - $LS / 2.0}] [expr {$YN + 4.1}] [expr {$XS + $GS}] [expr {$YN + 4.46}]
+r m1 [expr {$XS + $GS - 0.13}] [npad 4] [expr {$XS + $GS + 0.13}] [expr {$T0 + 0.19}]
 # the bottom contact of the first finger carries no wire: enough met1 on it for the minimum area
-r m1 [expr {$XS - 0.385}] [expr {$YN - 0.52}] [expr {$XS - 0.095}] [expr {$YN - 0.16}]
-v1 [expr {$XS + 0.24}] $T0
+r m1 [expr {$XS - $GS - 0.145}] [expr {$YN - 0.52}] [expr {$XS - $GS + 0.145}] [expr {$YN - 0.16}]
+v1 [expr {$XS + $GS}] $T0
 
 # ---------------------------------------------------------------- drain joins over the gate tracks (met3)
 # PDB: MNI1 right to MPI1 right, via2 on its track
@@ -207,7 +210,7 @@ r m4 [expr {$XT - 0.3}] [expr {$YT - 0.3}] [expr {$XT + 0.3}] [expr {$YCB + 1.0}
 # ---------------------------------------------------------------- MS: VIN strap, VOUT drop
 # VIN: MNB's right strip up a met2 jog to the strap across MS's VIN strips, near their top
 set YS [expr {$YN + 0.75}]; set YS2 [expr {$YN + 3.6}]
-v1 [expr {$C(11) + $DN}] $YS; v1 [expr {$XS - 0.48}] $YS2; v1 [expr {$XS + 0.48}] $YS2
+v1 [expr {$C(11) + $DN}] $YS; v1 [expr {$XS - $DS}] $YS2; v1 [expr {$XS + $DS}] $YS2
 r m2 [expr {$C(11) + $DN - 0.16}] [expr {$YS - 0.14}] [expr {$C(11) + $DN + 0.16}] [expr {$YS2 + 0.14}]
 set XVIN 20.3
 r m2 [expr {$C(11) + $DN - 0.16}] [expr {$YS2 - 0.14}] [expr {$XVIN + 0.2}] [expr {$YS2 + 0.14}]
