@@ -81,6 +81,31 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   MNG1 at 2.19 V, MND and MNBL at 2.18 V (SBD overshoot at the start of track); MS at most 1.91 V. No
   row of the specification judges it; not mended yet.
 
+- **Hold droop over budget on the drawn switch.** The extraction gave a hold droop of 0.127 LSB in
+  350 ns at ff_hot (budget 0.1) where the schematic gave 0.028 (`signoff sim signoff/recsar.toml bootsw
+  --corner ff_hot`, commit 526882b). Cause: the schematic's MS was one 8 um device, the layout's two 4 um
+  fingers fall in another bin of the kit's model, which leaks about 4.6 times as much at VGS = 0 and
+  VDS = 0.63 V (the schematic with two 4 um devices gave the same 0.127; ngspice on signoff's ff_hot
+  deck, run by hand). Fix: the schematic writes MS as its two fingers, at L = 0.18 um: droop 0.049 LSB
+  at ff_hot on the extraction, Ron 128 Ohm at ss_cold and 143 at ff_hot (commit 33f9645).
+- **Input coupled to the held top plate by the generator's full-length contacts.** With met1 along
+  the whole of MS's three diffusions, the extraction put 1.33 fF between VIN and VOUT, 1.3e-3 of the
+  1 pF top plate (estimate: a full-scale input move during a conversion would shift the held plate by
+  about 2 mV, 0.7 LSB). Fix: met1 only at the foot of VOUT's diffusion and over the top 30% of VIN's
+  (the generator's via coverage), and the VIN strap near the top: 0.6 fF. The rest is the two li
+  strips side by side (open: no row judges an input that moves during the hold).
+- **The two MIMs too close.** DRC (KLayout and Magic): CIN's plate 0.57 um from CB's (capm.11, MiM to
+  other met3 at least 1.34 um; capm.2b, bottom plate to met3 1.2 um). Fix: CIN moved to 1.47 um. The
+  VSSA rail then ended short of CIN's bottom-plate contact, and LVS found that plate a net of its own;
+  the rail's end now follows the contact.
+- **An unused gate contact under the minimum met1 area.** The generator alternates the gate contacts
+  of a two-finger device at these lengths; MS's bottom contact carries no wire, and its 0.067 um2 of
+  met1 failed met1.6 (0.083 um2). Fix: more met1 on it.
+- **The block's HD3 row could not hold the comparator.** In signoff/bootsw.toml the row on
+  benches/blocks/bootsw_hd3.sp failed: "recsar_comp has no layout yet; met on the schematic". Fix: the
+  block's own deck (benches/blocks/bootsw_hd3_block.sp) loads the top plates with the comparator's input
+  capacitance in reset, 7.9 fF a side; the converter's configuration keeps the real comparator.
+
 ## recsar_comp, recsar_ready, recsar_delay
 
 - **The comparator bench's kickback window ended at a duration, not an instant** (found by the planted
