@@ -2,6 +2,8 @@
 # signoff/bootsw.toml runs DRC (KLayout and Magic), LVS, the C-only extraction and the switch's HD3 row on
 # it (its load, the drawn DAC core, comes from dac-gds); layout/dac_png.py (KLayout) draws
 # doc/bootsw_layout.png from the GDS.
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 .PHONY: bootsw-gds bootsw-signoff
 
 bootsw-gds: build/layout/recsar_bootsw.gds
