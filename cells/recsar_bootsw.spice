@@ -17,11 +17,12 @@ XMPS S SB VDDAI VDDAI sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25 ad=0.29 as=0.29 pd=
 XMNS S SB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * --- bootstrap capacitor -----------------------------------------------------------------------
-* 14 x 14 um MIM = 0.40 pF: about 10x the ~40 fF on T and G (switch gate 14 fF, MNB, MNX2, MPT
-* gates, junctions, well), so VGS(MS) = 0.93 VDDAI. The M3 bottom plate (the larger parasitic) goes
-* on B, which is always driven (VSSA or VIN). The cell is drawn (layout/bootsw.tcl): the plate and
+* 196 um2 MIM = 0.40 pF: about 10x the ~40 fF on T and G (switch gate 14 fF, MNB, MNX2, MPT gates,
+* junctions, well), so VGS(MS) = 0.93 VDDAI; 20 x 9.8 um, as wide as the devices it lies over (a
+* square one left the cell 4.4 um taller). The M3 bottom plate (the larger parasitic) goes on B, which
+* is always driven (VSSA or VIN). The cell is drawn (layout/bootsw.tcl): the plate and
 * wiring parasitics of B and T, once estimated here as 6 fF and 3 fF, come from its extraction.
-XCB T B sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCB T B sky130_fd_pr__cap_mim_m3_1 w=20 l=9.8
 
 * --- precharge (SB high): T to VDDAI, B to VSSA -----------------------------------------------
 * MPT: on while G is low; off once G = T in track (VGS = 0). Its n-well is tied to T so the

@@ -12,7 +12,7 @@
 # columns), the S inverter, the SBD inverter, the gate pull-down MNG2/MPNG and its cascode MNG1, MNBL/MPX,
 # MNX1, MNX2/MPG, MNB/MPT, and the switch MS at the right end. The bootstrap MIM CB lies over the band,
 # its top plate T reached by one met4 strap from the T devices below it; the kick absorber CIN stands to
-# the right of the band, its top plate on VIN a short strap from the switch.
+# the right of both, its top plate on VIN a short strap from the switch.
 # Kept short: G (the boosted gate) runs on one gate track from MNG1 to MS, above the NMOS row, and never
 # beside VOUT; T is one met2 bar between MPG and MPT and one met4 strap to CB. VOUT is the switch's middle
 # diffusion and a 2.8 um met2 drop to the bottom edge, with no other wire beside it. MPG and MPT sit in
@@ -219,16 +219,19 @@ rc m1 $XS [expr {$YN + 0.19}] 0.26 0.38; rc via1 $XS [expr {$YN + 0.19}] 0.26 0.
 r m2 [expr {$XS - 0.13}] -0.3 [expr {$XS + 0.13}] [expr {$YN + 0.4}]
 
 # ---------------------------------------------------------------- capacitors
-# CB: 14 x 14 um over the band (top plate T, bottom plate B); its bottom plate drops to the B track at XB
-set XCB 12.5
-dev cap_mim_m3_1 $XCB [expr {$YCB + 7.2}] w 14 l 14
+# CB: 20 x 9.8 um over the band, as wide as the band (top plate T, bottom plate B); its bottom plate
+# drops to the B track at XB
+set CBW 20.0; set CBL 9.8
+set XCB [expr {$CBW / 2.0 + 0.93}]
+dev cap_mim_m3_1 $XCB [expr {$YCB + $CBL / 2.0 + 0.2}] w $CBW l $CBL
 m3v $XB $YB [expr {$YCB + 0.5}]
-# CIN: 22 x 22 um right of the band (top plate VIN, bottom plate VSSA), 1.4 um from CB's plate (capm.11)
-set XCI [expr {21.9 + 11.93}]
+# CIN: 22 x 22 um right of the band (top plate VIN, bottom plate VSSA)
+set XCL [expr {2.0 * $XCB + 1.5}]   ;# CIN's left edge, 1.5 um from CB's plate (capm.11, capm.2b)
+set XCI [expr {$XCL + 11.93}]
 dev cap_mim_m3_1 $XCI [expr {-0.3 + 11.2}] w 22 l 22
 # VIN: the strap's end up to met4 and onto CIN's top plate
 rc via2 $XVIN $YS2 0.28 0.28; rc m3 $XVIN $YS2 0.5 0.5; rc via3 $XVIN $YS2 0.32 0.32
-r m4 [expr {$XVIN - 0.25}] [expr {$YS2 - 0.3}] 22.9 [expr {$YS2 + 0.3}]
+r m4 [expr {$XVIN - 0.25}] [expr {$YS2 - 0.3}] [expr {$XCL + 1.0}] [expr {$YS2 + 0.3}]
 # VSSA: the rail up to CIN's bottom plate under its bottom-plate contact strip
 set XCV [expr {$XCI + 11.67}]
 r m1 20.0 -0.25 [expr {$XCV + 0.3}] 0.25   ;# the VSSA rail runs on under CIN to its bottom-plate contact
@@ -243,7 +246,7 @@ proc pin {name layer x y} {
     lappend PORTS $name
     port make [llength $PORTS]
 }
-pin VIN m4 21.2 $YS2
+pin VIN m4 [expr {$XCL - 0.5}] $YS2
 pin VOUT m2 $XS -0.2
 pin SAMP m2 0.1 $T1
 pin PD m2 0.1 $T0
