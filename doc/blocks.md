@@ -38,33 +38,33 @@ onto the real DAC and comparator. It prints hd3_dbc from the top plates as the f
 them, and hd3_sw_dbc from the top plates as the switches left them, before the DAC's input units leave
 VIN. The switches are not what limits it: see Design failures, recsar_bootsw (sampled HD3).
 
-Layout (layout/bootsw.tcl, `make bootsw-gds`; doc/bootsw_layout.png). 45.0 x 28.5 um, 1315 um2. A
+Layout (layout/bootsw.tcl, `make bootsw-gds`; doc/bootsw_layout.png). 47.4 x 24.4 um, 1157 um2. A
 device band of 20.6 x 13.3 um in twelve columns, each an NMOS (gate contact on top) under a PMOS (gate
 contact below) where the circuit pairs them, with four met2 gate tracks between the rows, the VSSA rail
 on a p-tap below and the VDDAI rail on an n-tap above; met3 joins NMOS and PMOS drains over the gate
-tracks. CB (14 x 14 um) lies over the band, CIN (22 x 22 um) to its right, 1.47 um from CB's plate.
-MPG and MPT sit in an n-well of their own, tied to T. Kept short: G is one gate track from MNG1 over
-MNX2 and MNB to MS, whose two gate fingers are joined in poly; T is one met2 bar from MPG and MPT to the
-T-well tap and one met4 strap up to CB's top plate; B is one met3 drop from CB's bottom plate to the B
-track. VOUT is MS's middle diffusion, with met1 only at its foot and a met2 drop to the bottom edge,
-where the DAC's top plate is to be joined; no other wire runs beside it. MS is drawn at L = 0.18 um
-(Design failures, recsar_bootsw: hold droop). In the extraction VOUT carries 1.10 fF of wiring (0.60 fF
-to VIN, 0.35 to VSSA, 0.14 to G) and 1.2 um2 and 8.6 um of junction; the whole VOUT node, switch off,
-is 6.7 / 5.5 / 5.0 fF at VOUT = 0 / 0.75 / 1.5 V (tt, .ac at 1 MHz on the extracted cell alone, by
-hand). The cell's wiring is 113 fF (recsar_bootsw.wiring_fF), most of it on VSSA, VIN and the fringes
-of CB's plates (B to T 18 fF, beside CB's 400 fF). Figures on the extraction, commit 33f9645 (the
-comparator still its schematic in the converter's configuration):
+tracks. CB (20 x 9.8 um, as wide as the band) lies above it, CIN (22 x 22 um) to the right of both,
+1.5 um from CB's plate. MPG and MPT sit in an n-well of their own, tied to T. Kept short: G is one gate
+track from MNG1 over MNX2 and MNB to MS, whose two gate fingers are joined in poly; T is one met2 bar
+from MPG and MPT to the T-well tap and one met4 strap up to CB's top plate; B is one met3 drop from
+CB's bottom plate to the B track. VOUT is MS's middle diffusion, with met1 only at its foot and a met2
+drop to the bottom edge, where the DAC's top plate is to be joined; no other wire runs beside it. MS is
+drawn at L = 0.18 um (Design failures, recsar_bootsw: hold droop). In the extraction VOUT carries
+1.09 fF of wiring (0.59 fF to VIN, 0.34 to VSSA, 0.14 to G) and 1.2 um2 and 8.6 um of junction; the
+whole VOUT node, switch off, is 6.7 / 5.5 / 5.0 fF at VOUT = 0 / 0.75 / 1.5 V (tt, .ac at 1 MHz on the
+extracted cell alone, by hand). The cell's wiring is 113 fF (recsar_bootsw.wiring_fF), most of it on
+VSSA, VIN and the fringes of CB's plates (B to T 18 fF, beside CB's 400 fF). Figures on the
+extraction, commit 13b7aeb (the comparator still its schematic in the converter's configuration):
 
 | figure | bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Ron, largest over 0 ... 1.5 V (Ohm) | <= 300 | 126.9 | 128.2 | 143.0 |
+| Ron, largest over 0 ... 1.5 V (Ohm) | <= 300 | 127.0 | 128.3 | 144.3 |
 | tracking error, 150 ns, 1 kOhm (LSB) | <= 0.25 | 0.0008 | 0.0006 | 0.0174 |
-| hold droop over 350 ns (LSB) | <= 0.1 | 0.0171 | 0.0091 | 0.0492 |
+| hold droop over 350 ns (LSB) | <= 0.1 | 0.0171 | 0.0095 | 0.0491 |
 | pair's VDDAI current in power-down (uA) | <= 0.5 | 0.00004 | 0.00003 | 0.0020 |
 | switch gate in power-down (V) | <= 0.1 | 1.4e-9 | 1.0e-9 | 1.0e-8 |
-| sampled HD3, converter's load (dBc) | <= -72 | -86.1 | -79.8 | -88.1 |
-| the same, as the switches left the plates (dBc) | - | -83.2 | -77.0 | -82.1 |
-| sampled HD3, block sign-off deck (dBc) | <= -72 | -90.4 | -79.2 | -91.3 |
+| sampled HD3, converter's load (dBc) | <= -72 | -86.6 | -80.9 | -87.8 |
+| the same, as the switches left the plates (dBc) | - | -82.5 | -77.5 | -82.4 |
+| sampled HD3, block sign-off deck (dBc) | <= -72 | -91.3 | -82.8 | -91.6 |
 
 The first five rows are `signoff sim signoff/recsar.toml bootsw --corner C`, the next two `signoff sim
 signoff/recsar.toml bootsw_hd3 --corner C`, the last `signoff run signoff/bootsw.toml` (SIGNOFF PASS:

@@ -87,7 +87,8 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   fingers fall in another bin of the kit's model, which leaks about 4.6 times as much at VGS = 0 and
   VDS = 0.63 V (the schematic with two 4 um devices gave the same 0.127; ngspice on signoff's ff_hot
   deck, run by hand). Fix: the schematic writes MS as its two fingers, at L = 0.18 um: droop 0.049 LSB
-  at ff_hot on the extraction, Ron 128 Ohm at ss_cold and 143 at ff_hot (commit 33f9645).
+  at ff_hot on the extraction, Ron 128 Ohm at ss_cold and 143 at ff_hot (commit 33f9645; 0.049 and 144
+  Ohm with CB redrawn, commit 13b7aeb).
 - **Input coupled to the held top plate by the generator's full-length contacts.** With met1 along
   the whole of MS's three diffusions, the extraction put 1.33 fF between VIN and VOUT, 1.3e-3 of the
   1 pF top plate (estimate: a full-scale input move during a conversion would shift the held plate by
@@ -95,7 +96,7 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   (the generator's via coverage), and the VIN strap near the top: 0.6 fF. The rest is the two li
   strips side by side (open: no row judges an input that moves during the hold).
 - **The two MIMs too close.** DRC (KLayout and Magic): CIN's plate 0.57 um from CB's (capm.11, MiM to
-  other met3 at least 1.34 um; capm.2b, bottom plate to met3 1.2 um). Fix: CIN moved to 1.47 um. The
+  other met3 at least 1.34 um; capm.2b, bottom plate to met3 1.2 um). Fix: CIN 1.5 um away. The
   VSSA rail then ended short of CIN's bottom-plate contact, and LVS found that plate a net of its own;
   the rail's end now follows the contact.
 - **An unused gate contact under the minimum met1 area.** The generator alternates the gate contacts
