@@ -64,7 +64,7 @@ XMPNG NG SB VDDAI VDDAI sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25 ad=0.12 as=0.1
 * kit's models are binned by finger width and a 4 um finger leaks more than an 8 um device. L=0.18: at
 * L=0.15 the two 4 um fingers leak about 1 nA at ff_hot with VGS = 0 and VDS = 0.63 V, a hold droop of
 * 0.127 LSB in 350 ns (budget 0.1); L=0.18 gives 0.049 LSB (extracted). Ron at most 128 ohm at ss_cold
-* and 143 at ff_hot (budget 300). Load on VOUT when off: the middle diffusion (1.2 um2, 8.6 um) and
+* and 144 at ff_hot (budget 300). Load on VOUT when off: the middle diffusion (1.2 um2, 8.6 um) and
 * overlap; wiring 1.1 fF in the drawn cell (budget 30 fF with comparator gates and routing).
 XMS1 VOUT G VIN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=0.6 as=1.18 pd=4.3 ps=8.59
 XMS2 VOUT G VIN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=0.6 as=1.18 pd=4.3 ps=8.59
