@@ -10,6 +10,7 @@ PYTHON ?= python3
 include logic/logic.mk
 include layout/layout.mk
 include layout/comp.mk
+include layout/bootsw.mk
 
 # The built views that the simulations read, each made by a file rule from its sources: the DAC
 # netlist (for signoff's [[rebuilt]] check), the logic's gate-level netlists and kit cell list, and
@@ -70,8 +71,11 @@ build/signoff/recsar_dac/report.json:
 
 # What CI runs (.ci/run): the builds that signoff compares or reads, the own tests, the logic bench, the
 # drawn blocks' own sign-offs, the converter's sign-off, the datasheet.
-test: $(VIEWS) unit-test logic-test dac-signoff comp-signoff signoff-run datasheet
+test: $(VIEWS) unit-test logic-test dac-signoff comp-signoff bootsw-signoff signoff-run datasheet
 
-.PHONY: signoff-run dac dac-build unit-test
+.PHONY: signoff-run dac dac-build unit-test views
+# the built views alone (.ci/run's first step)
+views: $(VIEWS)
+
 signoff-run: $(VIEWS)
 	signoff run $(CONFIG)

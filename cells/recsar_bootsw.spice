@@ -17,13 +17,12 @@ XMPS S SB VDDAI VDDAI sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25 ad=0.29 as=0.29 pd=
 XMNS S SB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * --- bootstrap capacitor -----------------------------------------------------------------------
-* 14 x 14 um MIM = 0.40 pF: about 10x the ~40 fF on T and G (switch gate 14 fF, MNB, MNX2, MPT
-* gates, junctions, well), so VGS(MS) = 0.93 VDDAI. The M3 bottom plate (the larger parasitic) goes
-* on B, which is always driven (VSSA or VIN); the kit model has no plate parasitic, CPB stands for it.
-XCB T B sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* estimate: M3 bottom plate to substrate (196 um2), and wiring on the boosted node T.
-CPB B VSSA 6f
-CPT T VSSA 3f
+* 196 um2 MIM = 0.40 pF: about 10x the ~40 fF on T and G (switch gate 14 fF, MNB, MNX2, MPT gates,
+* junctions, well), so VGS(MS) = 0.93 VDDAI; 20 x 9.8 um, as wide as the devices it lies over (a
+* square one left the cell 4.4 um taller). The M3 bottom plate (the larger parasitic) goes on B, which
+* is always driven (VSSA or VIN). The cell is drawn (layout/bootsw.tcl): the plate and
+* wiring parasitics of B and T, once estimated here as 6 fF and 3 fF, come from its extraction.
+XCB T B sky130_fd_pr__cap_mim_m3_1 w=20 l=9.8
 
 * --- precharge (SB high): T to VDDAI, B to VSSA -----------------------------------------------
 * MPT: on while G is low; off once G = T in track (VGS = 0). Its n-well is tied to T so the
@@ -61,11 +60,14 @@ XMNG2 NG SB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 XMPNG NG SB VDDAI VDDAI sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --- sampling switch -----------------------------------------------------------------------
-* W=8 (two 4 um fingers, VOUT on the shared middle diffusion): Ron 126 ohm at VIN = 1.5 V,
-* ss, -40 C (budget 300; margin for layout and a lower VGS), off leakage ~50 pA at ff_hot (droop
-* budget ~0.8 nA on 1 pF). Load on VOUT when off: 3.8-5.5 fF (junction + overlap; budget 30 fF
-* with comparator gates and routing).
-XMS VOUT G VIN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* W=8 in two 4 um fingers, VOUT on the shared middle diffusion: written as the two fingers, since the
+* kit's models are binned by finger width and a 4 um finger leaks more than an 8 um device. L=0.18: at
+* L=0.15 the two 4 um fingers leak about 1 nA at ff_hot with VGS = 0 and VDS = 0.63 V, a hold droop of
+* 0.127 LSB in 350 ns (budget 0.1); L=0.18 gives 0.049 LSB (extracted). Ron at most 128 ohm at ss_cold
+* and 144 at ff_hot (budget 300). Load on VOUT when off: the middle diffusion (1.2 um2, 8.6 um) and
+* overlap; wiring 1.1 fF in the drawn cell (budget 30 fF with comparator gates and routing).
+XMS1 VOUT G VIN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=0.6 as=1.18 pd=4.3 ps=8.59
+XMS2 VOUT G VIN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=0.6 as=1.18 pd=4.3 ps=8.59
 
 * --- input kick absorber ------------------------------------------------------------------
 * 22 x 22 um MIM = 1.0 pF on VIN: at the sampling instant G's fall kicks T, B and VIN (MNB still on);
