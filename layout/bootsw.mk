@@ -1,6 +1,6 @@
 # The drawn sampling switch. layout/bootsw.tcl (Magic) writes build/layout/recsar_bootsw.mag and .gds;
 # signoff/bootsw.toml runs DRC (KLayout and Magic), LVS, the C-only extraction and the switch's HD3 row on
-# it (its load, the drawn DAC core, comes from dac-gds); layout/dac_png.py (KLayout) draws
+# it (its loads, the drawn DAC core and comparator, come from dac-gds and comp-gds); layout/dac_png.py (KLayout) draws
 # doc/bootsw_layout.png from the GDS.
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -13,7 +13,7 @@ build/layout/recsar_bootsw.gds: layout/bootsw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bootsw.tcl
 
 # DRC, LVS, extraction, the HD3 row and the planted layout slip (signoff/bootsw.toml).
-bootsw-signoff: build/layout/recsar_bootsw.gds build/layout/recsar_dac.gds
+bootsw-signoff: build/layout/recsar_bootsw.gds build/layout/recsar_dac.gds build/layout/recsar_comp.gds
 	signoff run signoff/bootsw.toml
 
 doc/bootsw_layout.png: build/layout/recsar_bootsw.gds layout/dac_png.py

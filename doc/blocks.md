@@ -68,9 +68,9 @@ extraction, commit 13b7aeb (the comparator still its schematic in the converter'
 
 The first five rows are `signoff sim signoff/recsar.toml bootsw --corner C`, the next two `signoff sim
 signoff/recsar.toml bootsw_hd3 --corner C`, the last `signoff run signoff/bootsw.toml` (SIGNOFF PASS:
-DRC clean in KLayout and Magic, LVS matched, the planted layout slip caught). The block deck
-(benches/blocks/bootsw_hd3_block.sp) replaces the comparator, which is not drawn yet, by its input
-capacitance in reset.
+DRC clean in KLayout and Magic, LVS matched, the planted layout slip caught). That block deck replaced
+the comparator, then not drawn, by its input capacitance in reset; signoff/bootsw.toml now holds the
+drawn comparator and runs benches/blocks/bootsw_hd3.sp, the converter configuration's deck.
 
 ## recsar_comp: double-tail dynamic comparator
 

@@ -104,8 +104,9 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   met1 failed met1.6 (0.083 um2). Fix: more met1 on it.
 - **The block's HD3 row could not hold the comparator.** In signoff/bootsw.toml the row on
   benches/blocks/bootsw_hd3.sp failed: "recsar_comp has no layout yet; met on the schematic". Fix: the
-  block's own deck (benches/blocks/bootsw_hd3_block.sp) loads the top plates with the comparator's input
-  capacitance in reset, 7.9 fF a side; the converter's configuration keeps the real comparator.
+  block's own deck loaded the top plates with the comparator's input capacitance in reset, 7.9 fF a
+  side, until the comparator was drawn; signoff/bootsw.toml now holds the drawn comparator too and runs
+  benches/blocks/bootsw_hd3.sp itself, as the converter's configuration does.
 
 ## recsar_comp, recsar_ready, recsar_delay
 
