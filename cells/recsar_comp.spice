@@ -27,7 +27,8 @@ XCN VSSA DN VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.2 l=1
 XIP CLKB CLKC VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XIN CLKB CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * ---- second stage: latch
-* latch tail: 2/0.15, enough current for a 3.3 ns decision at ss_cold
+* latch tail: 2/0.15, enough current for a 3.3 ns decision at ss_cold on this schematic (4.3 ns on the
+* drawn layout's extraction, budget 5 ns)
 XT2 TL CLKB VDDSW VDDSW sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * cross-coupled pair: 1/0.3; L = 0.3 showed no offset gain over 0.15 (3.02 vs 3.00 mV, 40 draws)
 * and costs some speed (decision still 3.3 ns at ss_cold): a candidate to shorten. The PMOS reach the

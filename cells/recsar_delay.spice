@@ -9,7 +9,7 @@ XN0 XR CLKC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * R0: 0.35 x 23 um res_high_po, 66 squares of 325 ohm plus heads (about 22 k): sets the delay with C0.
 * Cut from 38 um so that twelve timeouts and their settles end 30 ns before the next sampling phase at
 * ss_cold: 9.5 / 11.0 / 9.7 ns at tt / ss_cold / ff_hot (delay block bench), against the comparator's
-* 3.3 ns at 1.5 mV at ss_cold. Its positive TC and C0's gate capacitance pull against the detector below.
+* 4.3 ns at 1.5 mV at ss_cold (drawn, extracted). Its positive TC and C0's gate capacitance pull against the detector below.
 XR0 X XR VSSA sky130_fd_pr__res_high_po w=0.35 l=23
 * C0: 7 x 7 um nfet gate capacitor, about 0.4 pF in inversion (49 um2 of gate oxide)
 XC0 VSSA X VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=7 ad=1.015 as=2.03 pd=7.58 ps=15.16
