@@ -208,6 +208,30 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   synchroniser alone, while VDDSW was still off. Fix: a second flop sets the encoder's enable at the
   next CLK falling edge, at least 150 ns after release; DOUT is then never unknown.
 
+## Sleep (the whole macro in power-down)
+
+- **The VCM divider ran in sleep** (review table, D2): two res_high_po of about 274 kOhm from VREFI
+  drew 2.8 uA at ff_hot, 78% of the core's power-down current. Fix: a pfet (XVCS, gate PD) opens the
+  divider's top in power-down; VCM and the LSB nodes rest at VSSA, a level the DC solution defines, and
+  come back through the divider at release.
+- **The input units' lvt transmission gates held VIN against a rail in sleep.** With the divider
+  off, VREF still drew 0.45 uA at ff_hot (operating point, schematic, commit 1a3301a's parent): the
+  input units' bottom plates sat at their reset levels (VREFI and VSSA) in power-down, and their lvt
+  gates to VIN (off at VGS = 0) leaked from VREFI into VIN and from VIN into VSSA. Fix: SAMPD = SAMP OR PD,
+  so in power-down the plates sit on VIN with their output stages open; 0.12 uA from VREF there.
+- **The always-on flops toggled in sleep.** The transient's VDDA current at ff_hot was 0.33 uA against
+  0.11 uA at the operating point: the PD synchroniser and the isolation flop, clocked by CLK at 2 MHz,
+  drew about 0.2 uA. Fix: they are clocked by CLK OR PD, held high in power-down; EN still rises only
+  at a CLK rising edge. The macro's power-down current at ff_hot then came to 0.289 uA (VDDA 0.130,
+  VREF 0.158, the encoder's isolation cells 0.011; wake deck on the schematics, commit 1a3301a).
+- **A reset of the opposite polarity cost an inverter a flop.** The encoder's registers first took the
+  control's SLEEP (active high) as their reset: Yosys gave each of the 22 kit flops (RESET_B active low)
+  an inverter of its own and abc restructured the adder, 298 to 332 cells. Fix: the control also gives
+  AWAKE (= NOT SLEEP), which the flops take directly (298 cells).
+- **Yosys listed the control's new port out of order.** gates2spice required the top's ports in the
+  specified order and stopped; it now requires the same set of ports and writes them in the specified
+  order (connections are by name).
+
 ## recsar_enc
 
 - **The package's 8-bit weights cannot give the benches' codes.** Cause: at 8 fraction bits twenty raw
