@@ -215,10 +215,11 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   divider's top in power-down; VCM and the LSB nodes rest at VSSA, a level the DC solution defines, and
   come back through the divider at release.
 - **The input units' lvt transmission gates held VIN against a rail in sleep.** With the divider
-  off, VREF still drew 0.45 uA at ff_hot (operating point, schematic, commit 1a3301a's parent): the
+  off, VREF still drew 0.45 uA at ff_hot (the wake deck's operating point on the schematics, commit 6e49dd4): the
   input units' bottom plates sat at their reset levels (VREFI and VSSA) in power-down, and their lvt
   gates to VIN (off at VGS = 0) leaked from VREFI into VIN and from VIN into VSSA. Fix: SAMPD = SAMP OR PD,
-  so in power-down the plates sit on VIN with their output stages open; 0.12 uA from VREF there.
+  so in power-down the plates sit on VIN with their output stages open; 0.12 uA from VREF there (the
+  same operating point with the change, commit 9754f04).
 - **The always-on flops toggled in sleep.** The transient's VDDA current at ff_hot was 0.33 uA against
   0.11 uA at the operating point: the PD synchroniser and the isolation flop, clocked by CLK at 2 MHz,
   drew about 0.2 uA. Fix: they are clocked by CLK OR PD, held high in power-down; EN still rises only
