@@ -221,5 +221,53 @@ def main():
     sys.stdout.write("\n".join(out) + "\n")
 
 
+def devices():
+    """The transistors of recsar_dac, flattened, for the layout script (layout/dac.tcl), which draws each
+    from the kit's device generator: one line each, `instance model w l drain gate source body`; a
+    driver's inner nets are named INSTANCE_NET. The sizes are those of the netlist this script writes."""
+    import io, contextlib
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        main()
+    subs, body, cur = {}, [], None
+    for line in buf.getvalue().splitlines():
+        t = line.split()
+        if not t or line.startswith("*"):
+            continue
+        if t[0] == ".subckt":
+            cur = t[1]
+            subs[cur] = ([x for x in t[2:] if "=" not in x], dict(x.split("=") for x in t[2:] if "=" in x), [])
+        elif t[0] == ".ends":
+            cur = None
+        elif cur == "recsar_dac":
+            body.append(t)
+        elif cur:
+            subs[cur][2].append(t)
+    out = []
+    for t in body:
+        if t[-1] in subs or (len(t) > 2 and any(x in subs for x in t if "=" not in x)):
+            name = next(x for x in t[1:] if x in subs)
+            ports, params, lines = subs[name]
+            nets = t[1:t.index(name)]
+            params = dict(params, **dict(x.split("=") for x in t[t.index(name) + 1:]))
+            conn = dict(zip(ports, nets))
+            for d in lines:
+                if "fet" not in d[5]:
+                    continue
+                v = {k: params.get(w.strip("{}"), w) for k, w in (x.split("=") for x in d[6:])}
+                n = [conn.get(x, f"{t[0]}_{x}") for x in d[1:5]]
+                out.append(f"{t[0]}_{d[0]} {d[5]} {v['w']} {v['l']} {' '.join(n)}")
+        elif "fet" in t[5]:
+            v = dict(x.split("=") for x in t[6:])
+            out.append(f"{t[0]} {t[5]} {v['w']} {v['l']} {' '.join(t[1:5])}")
+    return out
+
+
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["--devices"]:
+        print("\n".join(devices()))
+    elif sys.argv[1:] == ["--units"]:
+        units, n_msb, term, bridge, cpl, n_in = package()
+        print(" ".join(map(str, units)), "|", n_msb, term, bridge, n_in)
+    else:
+        main()

@@ -1,27 +1,18 @@
 # recsar_dac: the drawn DAC core (both arrays, their bottom-plate drivers and the support devices).
-# Run from the project root:
+# Run from the project root (layout/layout.mk does):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dac.tcl
-# Writes build/layout/recsar_dac.mag and build/layout/recsar_dac.gds. The cell is recsar_dac of
-# cells/recsar_dac.spice, port for port (TOPP TOPN CTLP10..CTLP0 CTLN10..CTLN0 SAMP PD VINP VINN VREFI VSSA).
+# Writes build/layout/recsar_dac.mag and .gds: the cell recsar_dac of cells/recsar_dac.spice, port for
+# port. The transistors, their sizes and connections come from cells/recsar_dac.py --devices (the
+# generator of that netlist), the unit counts from its --units; each transistor is the kit's Magic
+# device generator's (magic::gencell). The unit capacitors are drawn here (1.3 um; the generator
+# stops at 2 um, capm.1 allows 1 um).
 #
-# Floorplan (y up):   top ring, TOPP bus | P array | P bus region | P drivers | VSSA tap |
-#                     N drivers | N bus region | N array (the P array mirrored in y) | TOPN bus, ring
-# Right of the arrays, past the drivers' last slot: the VCM divider (two res_high_po meanders) above
-# the P drivers, and the VCM decoupling (four MiM caps, half to VSSA, half to VREFI) below the N drivers,
-# joined to VCM, VSSA and VREFI by met3 risers through the driver rows.
-#
-# Array (each side): 40 columns x 13 rows of sites. Columns 0 and 39 and rows 0 and 12 are the ring of
-# dummy units (both plates on VSSA); columns 2..12 and 27..37 hold the MSB weights (top plates on TOP),
-# columns 15..24 the LSB group (weights 6..10, termination and bridge; top plates on the LSB node);
-# columns 14 and 25 are dummy columns on VSSA that keep the LSB node's strips away from the TOP strips,
-# and columns 1, 13, 26 and 38 hold no units, only a TOP strip, so that every MSB unit has a TOP strip
-# on both sides, as in mid-array (without them the units beside a VSSA strip coupled about 20 aF less to
-# TOP, enough to move a weight by 0.2 LSB). Every capacitor is one unit: cap_mim_m3_1 of 1.3 x 1.3 um,
-# drawn here because Magic's generator stops at 2 um (capm.1 allows 1 um). Each unit's top plate is
-# reached by one MiM contact under a 0.5 um met4 strip that runs along its column; its bottom plate
-# (met3, 2.0 um wide) drops through via2/via1 onto one of up to five met1 tracks that run under the
-# plates of its own column to the bus region, and wherever a track leaves the plates (row gaps, bottom
-# gap) a VSSA met2 shield lies over it, so that no bottom-plate wire sees a TOP strip.
+# Floorplan (y up): TOPP bus, P array, switch area, P bus region, P driver block, VSSA tap rail (y = 0),
+# N driver block, N bus region, switch area, N array, TOPN bus: the N half is the P half mirrored in y
+# except for the driver rows' contents (a slot holds XDAPk above the rail and XDBNk below it, both on
+# CTLPk, so a CTL line is one straight met3 wire). TOPP and TOPN leave side by side on the mirror axis
+# at the left edge, where the comparator sits, by mirror-image routes. Right of the arrays: the VCM
+# divider above the P block and its decoupling below the N block.
 set ROOT [pwd]
 drc off
 snap internal
@@ -29,7 +20,7 @@ cellname rename (UNNAMED) recsar_dac
 
 # ---------------------------------------------------------------- drawing helpers
 # All coordinates in um. A block is drawn in local coordinates (x, y); (OX, OY, FY) maps them to the
-# cell: X = OX + x, Y = OY + FY * y, so the N array is the P array mirrored in y.
+# cell: X = OX + x, Y = OY + FY * y, so the N half is the P half mirrored in y.
 set OX 0.0; set OY 0.0; set FY 1
 proc r {layer x1 y1 x2 y2} {
     global OX OY FY
@@ -39,74 +30,133 @@ proc r {layer x1 y1 x2 y2} {
     box [format %.3fum $X1] [format %.3fum $Y1] [format %.3fum $X2] [format %.3fum $Y2]
     paint $layer
 }
-# centred square or rectangle
 proc rc {layer x y w h} { r $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}] }
-proc lab {net layer x y {port 0}} {
+proc lab {net layer x y} {
     global OX OY FY
     set X [expr {$OX + $x}]; set Y [expr {$OY + $FY * $y}]
     box [format %.3fum $X] [format %.3fum $Y] [format %.3fum $X] [format %.3fum $Y]
     label $net FreeSans 0.2 0 0 0 c $layer
 }
+# via stack from met1 up to met3 at (x, y): via1, met2 pad, via2, met3 pad
+proc up13 {x y} { rc via1 $x $y 0.26 0.26; rc m2 $x $y 0.32 0.48; rc via2 $x $y 0.28 0.28; rc m3 $x $y 0.4 0.6 }
+# A kit transistor from the device generator (magic::gencell). Its diffusion is centred at local x;
+# ydb is the local y of the diffusion's edge nearest the VSSA rail, and the gate contact is on the far
+# side (facing the block's channel). With contact "both" (and a guard ring: the LSB-node switches),
+# ydb is the diffusion's centre. The generator places the cell at the box; it is moved so that its
+# diffusion lands where asked, from the cell's bounding box (the offsets below, diffusion edge to box
+# edge, are the generator's for each contact side).
+set NDEV 0
+proc gdev {model w l x ydb {contact far}} {
+    global OX OY FY NDEV
+    set isn [string match *nfet* $model]
+    if {$contact eq "both"} { set topc 1; set botc 1; set guard 1 } \
+    elseif {($FY > 0) == $isn} { set topc 1; set botc 0; set guard 0 } \
+    else { set topc 0; set botc 1; set guard 0 }
+    box 0 0 0 0
+    set name d[incr NDEV]
+    magic::gencell sky130::$model $name w $w l $l nf 1 guard $guard topc $topc botc $botc full_metal 1
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    foreach v {x1 y1 x2 y2} { set $v [expr {[set $v] * 0.005}] }
+    # the diffusion's bottom edge in the generator's placement, and where it must go
+    if {$guard} { set db [expr {($y1 + $y2 - $w) / 2.0}]; set YB [expr {$OY + $FY * $ydb - $w / 2.0}] } else {
+        if {$isn} { set db [expr {$topc ? $y2 - 0.46 - $w : $y1 + 0.46}] } \
+        else      { set db [expr {$botc ? $y1 + 0.505 : $y2 - 0.505 - $w}] }
+        set YB [expr {$FY > 0 ? $OY + $ydb : $OY - $ydb - $w}]
+    }
+    move to [format %.3fum [expr {$OX + $x - ($x2 - $x1) / 2.0}]] [format %.3fum [expr {$y1 + $YB - $db}]]
+    select clear
+}
+
+# ---------------------------------------------------------------- unit counts, from the netlist's generator
+# weight i (decision order) has UNITS(i) units, in halves A (ceil) and B (floor); weight 0's halves
+# each give INPUT/2 units to the input units. Map codes: upper case half A, lower case half B.
+lassign [split [exec python3 $ROOT/cells/recsar_dac.py --units] |] UNITS REST
+lassign $REST NMSB TERM BRIDGE INPUT
+set LETTERS {A B C D E F G H J K L}
+for {set i 0} {$i < [llength $UNITS]} {incr i} {
+    set n [lindex $UNITS $i]; set c [lindex $LETTERS $i]
+    set WEIGHT($c) $i; set WEIGHT([string tolower $c]) $i
+    set WANT($c) [expr {($n + 1) / 2}]; set WANT([string tolower $c]) [expr {$n / 2}]
+}
+set WEIGHT(I) 0; set WEIGHT(i) 0
+set WANT(I) [expr {$INPUT / 2}]; set WANT(i) [expr {$INPUT / 2}]
+incr WANT(A) -$WANT(I); incr WANT(a) -$WANT(i)
+set WANT(T) $TERM; set WANT(R) $BRIDGE
 
 # ---------------------------------------------------------------- placement map
-# One character a site, top row (11) first, columns 1..34; '|' marks the dummy columns 12 and 23.
-# MSB weights: A/a = weight 0 (CTL10) halves A/B, I/i its input units, B/b weight 1, C/c 2, D/d 3,
-# E/e 4, F/f 5. LSB group: G/g weight 6, H/h 7, J/j 8, K/k 9, L/l 10, T termination, R bridge.
-# '.' is a spare site: in the LSB group a dummy with both plates on the LSB node; among the MSB units
-# an empty site, in the array's corners (a plate tied to TOP there coupled to its neighbours' bottom
-# plates and moved weight 1 by 0.2 LSB). The map is point-symmetric about the array centre for every
-# pair of units: site (c, r) of the MSB or LSB block carries the same net as (last - c, 10 - r), except
-# the single odd unit of weights 3, 4, 5, 6, 8 and 9 (paired with a spare) and the bridge, which sits in
-# the top row of the LSB group (mirror-symmetric about the centre column) so that no track runs under a
-# bottom plate that is on TOP. Each column carries at most five nets.
+# One character a site, top row (11) first; the bars part the left MSB block (array columns 2..12), the
+# LSB group (15..25) and the right MSB block (28..38). MSB: A/a weight 0's halves A/B, I/i its input
+# units, B/b weight 1, C/c 2, D/d 3, E/e 4, F/f 5. LSB group: G/g weight 6, H/h 7, J/j 8, K/k 9, L/l 10,
+# T termination, R bridge. '.' an empty site (no plate); '+' a plate-only site (met3, no MiM) of the
+# LSB group, on a bottom plate of its column. Every net's centroid is the array's centre (column 20,
+# row 6), which the script checks: units come in pairs point-symmetric about the centre, and an odd
+# count ends in three units whose centroid is the centre (weights 3-5 in the MSB blocks, 8 and 9's B
+# half in the LSB group; weight 6's B half and 8's A half are such triads mirrored into each other).
+# The bridge and the termination share the centre column: bridge at rows 2-4 and 8-10, termination at
+# 1, 5, 7 and 11, the centre itself empty, so that every bridge plate (on TOP) has a termination plate
+# (on VSSA) or another bridge plate above and below it, and a VSSA met3 line in the wide column gap on
+# either side: no LSB bottom plate sees the bridge's TOP plate.
 set MAP {
-    "AbBcaAdaiBb|GRRRhgRRRG|aAcabAaEBb."
-    "AbBcaAdaiBC|Gjg.hgKghG|aAcabAaEBb."
-    "AbBcaAdaiBC|Gjg.hHKghG|CAcabAaeBb."
-    "AbBcaAdaiBC|GjgTHHkghG|CAIaDAaeBb."
-    "AbBcaADaIAC|GJgTHHLgJG|CAIaDAaFBb."
-    "AbBfaADaIAC|GJglHHlgJG|CAIaDAafBbA"
-    "FbBFaADaIAC|GJgLHHTgJG|CAIaDAacBbA"
-    "EbBeaADaIAC|GhgkHHTgjG|CBiadAacBbA"
-    "DbBeaAbacAC|GhgKHh.gjG|CBiadAacBbA"
-    ".bBEaAbacAa|GhgKgh.gjG|CBiadAacBbA"
-    ".bBEaAbacAa|GGJkgh...G|bBiadAacBbA"
+    "AaBbAaCcBA.|GjgHHTHggGG|eABcCaAbBaA"
+    "AaBbAaCcBie|GgJHgRKkhGK|DiBcCaAbBaA"
+    "Aa.bAaCcIdD|+jhhGRjggGL|fdIcCaAbDaA"
+    "AaBbAaCcIdF|GGgJHRghg+l|.dIcCaAbBaA"
+    "AaBbAaBbaiF|+JJg+THhhGG|EiabBaAbBaA"
+    "AaEbAaBbEbD|+++++.+++++|DbEbBaAb.aA"
+    "AaBbAaBbaiD|GGhhHTGgGJ+|EiabBaAbBaA"
+    "AaBbAaCcIdD|lkghgRHkg+G|.dIcCaAbBaA"
+    "Aa.bAaCcIdf|LGggjRGhhjJ|DdIcCaAbFaA"
+    "AaBbAaCcBiD|KGh+KRgHJgG|eiBcCaAbBaA"
+    "AaBbAaCcBAe|GGggHTHHgjG|.ABcCaAbBaA"
 }
-# weight index (decision order) and half of each code; the CTL index is 10 - weight
-array set WEIGHT {A 0 a 0 I 0 i 0 B 1 b 1 C 2 c 2 D 3 d 3 E 4 e 4 F 5 f 5 G 6 g 6 H 7 h 7 J 8 j 8 K 9 k 9 L 10 l 10}
+proc sitecol {c} { expr {$c < 11 ? $c + 2 : ($c < 22 ? $c + 4 : $c + 6)} }
+set r 0
+foreach row $MAP {
+    set c 0
+    foreach ch [split [string map {| ""} $row] ""] {
+        foreach v {GOT SX SY} { if {![info exists ${v}($ch)]} { set ${v}($ch) 0 } }
+        incr GOT($ch); incr SX($ch) [expr {[sitecol $c] - 20}]; incr SY($ch) [expr {5 - $r}]
+        set CODE([sitecol $c],[expr {11 - $r}]) $ch
+        incr c
+    }
+    incr r
+}
+foreach k [array names WANT] {
+    if {$GOT($k) != $WANT($k)} { puts stderr "map: $k has $GOT($k) units, want $WANT($k)"; exit 1 }
+    if {$SX($k) != 0 || $SY($k) != 0} { puts stderr "map: the centroid of $k is off the centre ($SX($k), $SY($k) sites)"; exit 1 }
+}
 # bottom-plate net of a site code on side S (P or N)
 proc bnet {code S} {
     global WEIGHT
     if {$code eq "T"} { return VSSA }
+    if {$code eq "R"} { return TOP }
     set k [expr {10 - $WEIGHT($code)}]
     if {$code eq "I"} { return BAI${S}$k }
     if {$code eq "i"} { return BBI${S}$k }
     if {[string is upper $code]} { return BA${S}$k }
     return BB${S}$k
 }
-# check the unit counts against the schematic (cells/recsar_dac.spice is generated from the package)
-array set WANT {A 48 a 48 I 8 i 8 B 30 b 30 C 16 c 16 D 9 d 8 E 5 e 4 F 3 f 2 G 23 g 22 H 12 h 12 J 7 j 6 K 4 k 3 L 2 l 2 T 4 R 6}
-foreach row $MAP { foreach ch [split [string map {| ""} $row] ""] { incr GOT($ch) } }
-foreach k [array names WANT] {
-    if {$GOT($k) != $WANT($k)} { puts stderr "map: $k has $GOT($k) units, want $WANT($k)"; exit 1 }
-}
 
 # ---------------------------------------------------------------- array geometry (local um)
 set PX 3.2                ;# column pitch: plate 2.0 + capm.2b 1.2
 set PW 2.0                ;# plate width (five track slots under it)
-set PH 1.89               ;# plate height: 0.45 via extension, 1.3 capm, 0.14 (capm.3)
-set NCOL 40
+set NCOL 41
 # row origins (bottom of the plate): ring row 0, active rows 1..11, ring row 12
 set Y0(0) 0.0
 for {set i 1} {$i <= 11} {incr i} { set Y0($i) [expr {3.69 + ($i - 1) * 3.09}] }
 set Y0(12) [expr {$Y0(11) + 6.3}]
-proc x0 {j} { global PX; expr {$j * $PX} }
-set LTPY1 2.0; set LTPY2 2.5                                ;# LSB-node bus in the bottom gap
+# the centre column (20) has a 3.0 um gap on each side (1.2 elsewhere): room for a VSSA met3 line
+# 1.34 um (capm.11) from the MiMs on either side
+set GX 3.0
+proc x0 {j} { global PX GX; expr {$j * $PX + ($j >= 20 ? $GX : 0) + ($j > 20 ? $GX : 0)} }
 set TOPY1 [expr {$Y0(11) + 3.9}]; set TOPY2 [expr {$Y0(11) + 4.9}]   ;# TOP bus, 2 um above the plates
 set SLOT {0.2 0.6 1.0 1.4 1.8}                         ;# track centres under the plate
-set BUS0 -1.5; set BUSP 0.45                                ;# bus region: first bus, pitch
+set BUS0 -1.55; set BUSP 0.42                           ;# bus region: first bus, pitch
+set LBY [expr {$Y0(1) - 0.9}]                          ;# the LSB node's bar, in the bottom gap
+set YCS 0.6                                            ;# the LSB-node switches' centre (switch area)
 
-# one unit: plate, capm, MiM contact; tie = 1 adds a via3 from the plate to the strip above it
+# one unit: plate, capm, MiM contact; tie = 1 adds a via3 from the plate to a strip piece above it
 proc unit {j i {tie 0}} {
     global Y0 PW
     set x [x0 $j]; set y $Y0($i)
@@ -118,279 +168,320 @@ proc unit {j i {tie 0}} {
         r m4 [expr {$x + 0.75}] [expr {$y - 0.03}] [expr {$x + 1.25}] [expr {$y + 1.35}]
     }
 }
-# a column strip (met4) from y1 to y2
 proc strip {j y1 y2} { set x [x0 $j]; r m4 [expr {$x + 0.75}] $y1 [expr {$x + 1.25}] $y2 }
+proc via12 {x y} { rc via2 $x $y 0.28 0.28; rc m2 $x $y 0.32 0.48; rc via1 $x $y 0.26 0.26 }
+proc lsbcol {j} { expr {$j >= 15 && $j <= 25} }
 
-# Draw one array of side S (P or N) in local coordinates; returns the list of {net x} track feet
-# (x of each track at the bus region) as TRACKS(S).
+# Draw one array of side S (P or N) in local coordinates; TRACKS(S) gets the {net x} of every track
+# that reaches the bus region.
 proc array_side {S} {
-    global MAP Y0 NCOL PW SLOT BUS0 BUSP LTPY1 LTPY2 TOPY1 TOPY2 TRACKS BUSNETS
-    set TOPN TOP$S; set LTN LT$S
+    global Y0 NCOL PW SLOT BUS0 BUSP TOPY1 TOPY2 TRACKS BUSNETS CODE LBY YCS
+    set TOPS TOP$S; set LTS LT$S
     set TRACKS($S) {}
-    # ring rows 0 and 12: dummies on VSSA, plates joined, a horizontal strip
+    # ring rows 0 and 12: dummies on VSSA, plates joined, a strip; ring row 0 leaves the LSB group's
+    # width to the switch area
     foreach i {0 12} {
         for {set j 0} {$j < $NCOL} {incr j} {
+            if {$i == 0 && [lsbcol $j]} continue
             unit $j $i 1
-            if {$j < $NCOL - 1} { r m3 [expr {[x0 $j] + $PW}] $Y0($i) [x0 [expr {$j + 1}]] [expr {$Y0($i) + 1.89}] }
+            if {$j < $NCOL - 1 && !($i == 0 && [lsbcol [expr {$j + 1}]])} {
+                r m3 [expr {[x0 $j] + $PW}] $Y0($i) [x0 [expr {$j + 1}]] [expr {$Y0($i) + 1.89}]
+            }
         }
-        r m4 [expr {[x0 0] + 0.75}] [expr {$Y0($i) + 0.85}] [expr {[x0 [expr {$NCOL - 1}]] + 1.25}] [expr {$Y0($i) + 1.35}]
+        if {$i == 12} { r m4 [expr {[x0 0] + 0.75}] [expr {$Y0(12) + 0.85}] [expr {[x0 40] + 1.25}] [expr {$Y0(12) + 1.35}] } \
+        else { foreach {a b} {0 14 26 40} { r m4 [expr {[x0 $a] + 0.75}] 0.85 [expr {[x0 $b] + 1.25}] 1.35 } }
     }
-    # ring columns 0 and 35, dummy columns 12 and 23: dummies on VSSA, plates joined vertically
-    foreach j [list 0 14 25 [expr {$NCOL - 1}]] {
-        set top [expr {($j == 0 || $j == $NCOL - 1) ? 12 : 11}]
+    # ring columns 0 and 40, dummy columns 14 and 26 (between the LSB group and the guard columns):
+    # dummies on VSSA, plates joined vertically; column 0's strip leaves the top gap to the TOP bus
+    foreach j {0 14 26 40} {
+        set top [expr {($j == 0 || $j == 40) ? 12 : 11}]
         for {set i 1} {$i <= $top} {incr i} {
             if {$i <= 11} { unit $j $i 1 }
-            set yb [expr {$Y0([expr {$i - 1}]) + 1.89}]
-            r m3 [x0 $j] $yb [expr {[x0 $j] + $PW}] $Y0($i)
+            r m3 [x0 $j] [expr {$Y0([expr {$i - 1}]) + 1.89}] [expr {[x0 $j] + $PW}] $Y0($i)
         }
-        if {$top == 12} { strip $j [expr {$Y0(0) + 0.85}] [expr {$Y0(12) + 1.35}] } \
-        else            { strip $j [expr {$Y0(0) + 0.85}] [expr {$Y0(11) + 1.6}] }
-    }
-    # active sites
-    for {set i 11} {$i >= 1} {incr i -1} {
-        set row [string map {| ""} [lindex $MAP [expr {11 - $i}]]]
-        for {set c 0} {$c < 32} {incr c} {
-            set code [string index $row $c]
-            set j [expr {$c < 11 ? $c + 2 : ($c < 21 ? $c + 4 : $c + 6)}]
-            set CODE($j,$i) $code
-        }
-    }
-    # guard columns 1, 13, 26, 38: no units, only a TOP strip and the shields, so that every MSB unit
-    # has a TOP strip in both neighbouring columns, as in mid-array
-    foreach j {1 13 26 38} {
-        strip $j [expr {$Y0(1) - 0.6}] $TOPY2
+        if {$j == 0} { strip $j 0.85 [expr {$Y0(11) + 2.49}]; strip $j [expr {$Y0(12) - 0.6}] [expr {$Y0(12) + 1.35}] } \
+        elseif {$j == 40} { strip $j 0.85 [expr {$Y0(12) + 1.35}] } \
+        else { strip $j 0.85 [expr {$Y0(11) + 3.35}] }
+        # the shields' VSSA: via2 into the joined plates in every gap
         for {set i 0} {$i <= 10} {incr i} {
-            set ya [expr {$i == 0 ? 0.6 : $Y0($i) + 0.6}]
-            r m2 [expr {[x0 $j] - 0.6}] $ya [expr {[x0 $j] + $PW + 0.6}] [expr {$Y0([expr {$i + 1}]) - 0.2}]
-        }
-    }
-    for {set j 2} {$j < $NCOL - 2} {incr j} {
-        if {$j == 13 || $j == 14 || $j == 25 || $j == 26} continue
-        set lsb [expr {$j >= 15 && $j <= 24}]
-        # the column's nets, in the order met from the top, and their slots
-        set nets {}
-        for {set i 11} {$i >= 1} {incr i -1} {
-            set code $CODE($j,$i)
-            if {$code eq "." || $code eq "R"} continue
-            set n [bnet $code $S]
-            if {[lsearch $nets $n] < 0} { lappend nets $n; set TOPROW($n) $i }
-        }
-        if {[llength $nets] > 5} { puts stderr "column $j has [llength $nets] nets"; exit 1 }
-        for {set i 11} {$i >= 1} {incr i -1} {
-            set code $CODE($j,$i)
-            set x [x0 $j]; set y $Y0($i)
-            # a spare site: in the LSB group a dummy tied to the LSB node; among the MSB units left
-            # empty, since a plate tied to TOP would couple to its neighbours' bottom plates
-            if {$code eq "."} { if {$lsb} { unit $j $i 1 }; continue }
-            unit $j $i 0
-            if {$code eq "R"} {
-                # bridge: bottom plate on TOP through a tab above the plate and a via3 into the TOP bus
-                r m3 [expr {$x + 0.65}] [expr {$y + 1.8}] [expr {$x + 1.35}] [expr {$y + 2.3}]
-                rc via3 [expr {$x + 1.0}] [expr {$y + 2.05}] 0.32 0.32
-                r m4 [expr {$x + 0.775}] [expr {$y + 1.83}] [expr {$x + 1.225}] $TOPY1
-                continue
-            }
-            set n [bnet $code $S]
-            set xs [expr {$x + [lindex $SLOT [lsearch $nets $n]]}]
-            rc via2 $xs [expr {$y + 0.2}] 0.28 0.28
-            rc m2 $xs [expr {$y + 0.2}] 0.32 0.48
-            rc via1 $xs [expr {$y + 0.2}] 0.26 0.26
-        }
-        foreach n $nets {
-            set xs [expr {$x + [lindex $SLOT [lsearch $nets $n]]}]
-            set k [lsearch $BUSNETS($S) $n]
-            set yb [expr {$BUS0 - $k * $BUSP}]
-            r m1 [expr {$xs - 0.13}] [expr {$yb - 0.2}] [expr {$xs + 0.13}] [expr {$Y0($TOPROW($n)) + 0.4}]
-            rc via1 $xs $yb 0.26 0.26
-            lappend TRACKS($S) [list $n $xs]
-        }
-        # the column's top-plate strip: over every plate and half the gap beyond it, as in mid-column
-        # (a bridge column's strip stops at its MiM contact, clear of the bridge's TOP contact)
-        if {$lsb} { strip $j $LTPY1 [expr {$Y0(11) + ($CODE($j,11) eq "R" ? 1.35 : 2.49)}] } \
-        else      { strip $j [expr {$Y0(1) - 0.6}] $TOPY2 }
-        # MSB columns: a VSSA met2 shield over the tracks wherever they leave the plates (row gaps,
-        # bottom gap), so that no track sees the TOP strip; it stops short of the via stacks
-        if {!$lsb} {
-            for {set i 0} {$i <= 10} {incr i} {
-                set ya [expr {$i == 0 ? 0.6 : $Y0($i) + 0.6}]
-                r m2 [expr {$x - 0.6}] $ya [expr {$x + $PW + 0.6}] [expr {$Y0([expr {$i + 1}]) - 0.2}]
-            }
-        }
-    }
-    # the shields' VSSA: via2 into the joined plates of the ring and dummy columns in every gap
-    foreach j [list 0 14 25 [expr {$NCOL - 1}]] {
-        for {set i 0} {$i <= 10} {incr i} {
-            set ya [expr {$i == 0 ? 0.6 : $Y0($i) + 0.6}]
             set ym [expr {($Y0($i) + 1.89 + $Y0([expr {$i + 1}])) / 2.0}]
-            r m2 [expr {[x0 $j] - 0.6}] $ya [expr {[x0 $j] + $PW + 0.6}] [expr {$Y0([expr {$i + 1}]) - 0.2}]
+            r m2 [expr {[x0 $j] - 0.6}] [expr {$i == 0 ? 0.6 : $Y0($i) + 0.6}] [expr {[x0 $j] + $PW + 0.6}] [expr {$Y0([expr {$i + 1}]) - 0.2}]
             rc via2 [expr {[x0 $j] + 1.0}] $ym 0.28 0.28
         }
     }
-    # LSB-node bus (bottom gap) and TOP bus (top gap)
-    r m4 [expr {[x0 15] + 0.75}] $LTPY1 [expr {[x0 24] + 1.25}] $LTPY2
-    r m4 [x0 1] $TOPY1 [expr {[x0 38] + $PW}] $TOPY2
-    lab $TOPN m4 [expr {[x0 19] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]
-    lab $LTN m4 [expr {[x0 16] + 1.5}] [expr {($LTPY1 + $LTPY2) / 2}]
-}
-
-# ---------------------------------------------------------------- transistors (drawn by hand)
-# Two rows a side around the shared VSSA tap rail (local y = 0): nfets above it (diffusion from
-# NY0 up, gate contact above the diffusion), a channel of met1 tracks, pfets (diffusion from PY0 up,
-# gate contact below it) in one n-well, and the VREFI tap rail. Every device is a single finger of the
-# schematic's w and l; its source and drain contacts lie 0.35 um beyond the gate edges. A terminal
-# reaches its track by a vertical li stub (nfets) or met2 stub (pfets), and the rails by li. A device
-# with vt = lvt has its gate painted nfetlvt or pfetlvt, from which Magic writes the LVTN implant (the
-# gate grown by 0.18 um); its neighbours' gates lie 1.26 um away, beyond lvtn.3a and lvtn.3b.
-set NY0 0.65
-set TR0 4.1; set TRP 0.4
-set NWMAX 2.57; set PWMAX 3.43
-proc devw {l} { expr {$l + 0.99} }
-# place one device; append its signal pins to PINS(block): {net x row ypad}
-proc dev {B row x w l d g s} {
-    global NY0 PY0 PINS RAILY
-    # vt: the flag of this device's entry in draw_block's list (lvt for a low-Vt device)
-    upvar 1 d entry
-    set vt [lindex $entry 6]
-    set xg [expr {$x + $l / 2.0 + 0.495}]
-    set xs [expr {$xg - $l / 2.0 - 0.35}]; set xd [expr {$xg + $l / 2.0 + 0.35}]
-    set x2 [expr {$x + [devw $l]}]
-    if {$row eq "n"} {
-        set y0 $NY0; set y1 [expr {$NY0 + $w}]
-        r ndiff $x $y0 $x2 $y1
-        set yp [expr {$y1 + 0.3}]
-        r poly [expr {$xg - $l / 2.0}] [expr {$y0 - 0.13}] [expr {$xg + $l / 2.0}] $yp
-        if {$vt eq "lvt"} { r nfetlvt [expr {$xg - $l / 2.0}] $y0 [expr {$xg + $l / 2.0}] $y1 }
-    } else {
-        set y0 $PY0; set y1 [expr {$PY0 + $w}]
-        r pdiff $x $y0 $x2 $y1
-        set yp [expr {$y0 - 0.35}]
-        r poly [expr {$xg - $l / 2.0}] $yp [expr {$xg + $l / 2.0}] [expr {$y1 + 0.13}]
-        if {$vt eq "lvt"} { r pfetlvt [expr {$xg - $l / 2.0}] $y0 [expr {$xg + $l / 2.0}] $y1 }
+    # the dummy columns' plates reach the VSSA bus by a track each
+    foreach j {14 26} {
+        set xs [expr {[x0 $j] + 1.8}]
+        via12 $xs [expr {$Y0(1) + 0.2}]
+        set yb [expr {$BUS0 - [lsearch $BUSNETS($S) VSSA] * $BUSP}]
+        r m1 [expr {$xs - 0.13}] [expr {$yb - 0.2}] [expr {$xs + 0.13}] [expr {$Y0(1) + 0.4}]
+        rc via1 $xs $yb 0.26 0.26
+        lappend TRACKS($S) [list VSSA $xs]
     }
-    set hw [expr {$l / 2.0 > 0.135 ? $l / 2.0 : 0.135}]
-    r poly [expr {$xg - $hw}] [expr {$yp - 0.165}] [expr {$xg + $hw}] [expr {$yp + 0.165}]
-    rc pc $xg $yp 0.17 0.17
-    rc li $xg $yp 0.17 0.33
-    lappend PINS($B) [list $g $xg $row $yp]
-    foreach {t xt} [list $s $xs $d $xd] {
-        r [expr {$row eq "n" ? "ndc" : "pdc"}] [expr {$xt - 0.085}] [expr {$y0 + 0.06}] [expr {$xt + 0.085}] [expr {$y1 - 0.06}]
-        r li [expr {$xt - 0.085}] [expr {$y0 - 0.02}] [expr {$xt + 0.085}] [expr {$y1 + 0.02}]
-        if {($row eq "n" && $t eq "VSSA") || ($row eq "p" && $t eq "VREFI")} {
-            r li [expr {$xt - 0.085}] $RAILY($row) [expr {$xt + 0.085}] [expr {($y0 + $y1) / 2.0}]
-        } elseif {$row eq "n"} {
-            lappend PINS($B) [list $t $xt n $y1]
-        } else {
-            r li [expr {$xt - 0.085}] [expr {$yp - 0.165}] [expr {$xt + 0.085}] $y0
-            lappend PINS($B) [list $t $xt p $yp]
+    # guard columns 1, 13, 27, 39: no units, only a TOP strip and the shields, so that every MSB unit
+    # has a TOP strip in both neighbouring columns, as in mid-array
+    foreach j {1 13 27 39} {
+        strip $j [expr {$Y0(1) - 0.6}] $TOPY2
+        for {set i 0} {$i <= 10} {incr i} {
+            r m2 [expr {[x0 $j] - 0.6}] [expr {$i == 0 ? 0.6 : $Y0($i) + 0.6}] [expr {[x0 $j] + $PW + 0.6}] [expr {$Y0([expr {$i + 1}]) - 0.2}]
         }
     }
+    for {set j 2} {$j <= 38} {incr j} {
+        if {$j in {13 14 26 27}} continue
+        set lsb [lsbcol $j]
+        set x [x0 $j]
+        # the column's nets, in the order met from the top, and their rows
+        set nets {}
+        for {set i 11} {$i >= 1} {incr i -1} {
+            set code $CODE($j,$i)
+            if {$code in {. +}} continue
+            set n [bnet $code $S]
+            if {$n ni $nets} { lappend nets $n; set TOPROW($n) $i }
+            set LOWROW($n) $i
+        }
+        if {[llength $nets] > 5} { puts stderr "column $j has [llength $nets] nets"; exit 1 }
+        # the centre column keeps TOP (bridge) and VSSA (termination) two slots apart
+        set slots [expr {$j == 20 ? [list [lindex $SLOT 2] [lindex $SLOT 0]] : $SLOT}]
+        set n0 [lindex $nets 0]
+        for {set i 11} {$i >= 1} {incr i -1} {
+            set code $CODE($j,$i)
+            set y $Y0($i)
+            if {$code eq "."} continue
+            # a plate-only site: met3 on the column's first net, so that the LSB node's strip sees a
+            # bottom plate of its own group here, as over a unit
+            if {$code eq "+"} { r m3 $x $y [expr {$x + $PW}] [expr {$y + 1.89}]; set n $n0 } \
+            else { unit $j $i 0; set n [bnet $code $S] }
+            via12 [expr {$x + [lindex $slots [lsearch $nets $n]]}] [expr {$y + 0.2}]
+        }
+        foreach n $nets {
+            set xs [expr {$x + [lindex $slots [lsearch $nets $n]]}]
+            if {$n eq "TOP"} {
+                # the bridge's TOP track: up from its lowest plate, under the termination plates, to a
+                # via stack into the TOP bus
+                set yt [expr {($TOPY1 + $TOPY2) / 2.0}]
+                r m1 [expr {$xs - 0.13}] $Y0($LOWROW(TOP)) [expr {$xs + 0.13}] [expr {$yt + 0.2}]
+                up13 $xs $yt; rc via3 $xs $yt 0.32 0.32
+            } elseif {$j == 20} {
+                # the termination's VSSA: down to the guard ring of the switch below
+                r m1 [expr {$xs - 0.13}] [expr {$YCS + 1.14}] [expr {$xs + 0.13}] [expr {$Y0($TOPROW($n)) + 0.4}]
+                rc mcon $xs [expr {$YCS + 1.285}] 0.17 0.17
+            } else {
+                set yb [expr {$BUS0 - [lsearch $BUSNETS($S) $n] * $BUSP}]
+                set ytop [expr {$Y0($TOPROW($n)) + 0.4}]
+                r m1 [expr {$xs - 0.13}] [expr {$yb - 0.2}] [expr {$xs + 0.13}] $ytop
+                rc via1 $xs $yb 0.26 0.26
+                lappend TRACKS($S) [list $n $xs]
+            }
+        }
+        if {$lsb} {
+            # LSB group: the strip from the LSB node's bar to half a gap above the top plate, and under
+            # it, in every gap, a met2 patch on the column's first net, so that the strip sees a bottom
+            # plate of its own group in the gaps too, never the substrate or VSSA (the centre column
+            # has none: its gaps lie between bridge and termination plates)
+            strip $j $LBY [expr {$Y0(11) + 2.0}]
+            if {$j != 20} {
+                set xs [expr {$x + [lindex $slots 0]}]
+                set xr [expr {$j == 19 ? [x0 21] - 1.95 : $x + 2.45}]
+                for {set i 0} {$i <= 10} {incr i} {
+                    set ya [expr {$i == 0 ? $LBY - 0.5 : $Y0($i) + 0.6}]
+                    set yb [expr {$Y0([expr {$i + 1}]) - 0.2}]
+                    r m2 [expr {$j == 21 ? $x : $x - 0.4}] $ya [expr {$i == 0 ? $xr : ($j == 19 ? $x + $PW : $x + 2.45)}] $yb
+                    rc via1 $xs [expr {($ya + $yb) / 2.0}] 0.26 0.26
+                }
+            }
+        } else {
+            strip $j [expr {$Y0(1) - 0.6}] $TOPY2
+            # MSB columns: a VSSA met2 shield over the tracks wherever they leave the plates, so that
+            # no track sees the TOP strip; it stops short of the via stacks
+            for {set i 0} {$i <= 10} {incr i} {
+                r m2 [expr {$x - 0.6}] [expr {$i == 0 ? 0.6 : $Y0($i) + 0.6}] [expr {$x + $PW + 0.6}] [expr {$Y0([expr {$i + 1}]) - 0.2}]
+            }
+        }
+    }
+    # the bridge's shield lines, in the centre column's wide gaps, from row 1 to ring row 12
+    foreach xl [list [expr {[x0 20] - 3.15}] [expr {[x0 20] + $PW + 1.05}]] {
+        r m3 $xl [expr {$Y0(1) + 0.3}] [expr {$xl + 2.1}] [expr {$Y0(12) + 1.0}]
+    }
+    # the LSB node: its strips joined by a met4 bar in the bottom gap (over the met2 patches)
+    r m4 [expr {[x0 15] + 0.75}] $LBY [expr {[x0 25] + 1.25}] [expr {$LBY + 0.3}]
+    lab $LTS m4 [expr {[x0 17] + 1.0}] [expr {$LBY + 0.15}]
+    # a VSSA line between the LSB node's strip ends and the TOP bus, dummy column to dummy column
+    r m4 [expr {[x0 14] + 0.75}] [expr {$Y0(11) + 2.95}] [expr {[x0 26] + 1.25}] [expr {$Y0(11) + 3.35}]
+    # TOP bus (top gap), from the exit corridor left of the array to the last guard column
+    r m4 $::XCORL $TOPY1 [expr {[x0 39] + $PW}] $TOPY2
+    lab $TOPS m4 [expr {[x0 10] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]
+    switches $S
 }
 
-# The drivers of cells/recsar_dac.spice, device by device: {row w l d g s ?flag?} (bulk: VSSA for n,
-# VREFI for p; flag lvt for a low-Vt device). I is the instance name, which prefixes its inner nets.
-proc drva {I ctl out wn wp} {
-    list [list n $wn 0.15 $out $ctl ${I}_N1] [list n $wn 0.15 ${I}_N1 PDB VSSA] \
-         [list p $wp 0.15 $out $ctl VREFI] [list p $wp 0.15 $out PDB VREFI]
-}
-proc drvb {I ctl out wn wp} {
-    list [list n 0.42 0.15 ${I}_CTLB $ctl VSSA] [list n $wn 0.15 $out ${I}_CTLB VSSA] [list n $wn 0.15 $out PD VSSA] \
-         [list p 0.42 0.15 ${I}_CTLB $ctl VREFI] [list p $wp 0.15 ${I}_N1 PD VREFI] [list p $wp 0.15 $out ${I}_CTLB ${I}_N1]
-}
-proc drvai {I ctl vin out} {
-    list [list n 0.42 0.15 $out $ctl ${I}_N1] [list n 0.42 0.15 ${I}_N1 PDB ${I}_N2] [list n 0.42 0.15 ${I}_N2 SAMPDB VSSA] \
-         [list n 2.57 0.5 $out SAMPD $vin lvt] \
-         [list p 0.84 0.15 $out $ctl ${I}_P1] [list p 0.84 0.15 $out PDB ${I}_P1] [list p 0.84 0.15 ${I}_P1 SAMPD VREFI] \
-         [list p 3.43 0.5 $out SAMPDB $vin lvt]
-}
-proc drvbi {I ctl vin out} {
-    list [list n 0.42 0.15 ${I}_CTLB $ctl VSSA] [list n 0.42 0.15 $out ${I}_CTLB ${I}_N1] [list n 0.42 0.15 $out PD ${I}_N1] \
-         [list n 0.42 0.15 ${I}_N1 SAMPDB VSSA] [list n 2.57 0.5 $out SAMPD $vin lvt] \
-         [list p 0.42 0.15 ${I}_CTLB $ctl VREFI] [list p 0.84 0.15 ${I}_P1 PD ${I}_P2] [list p 0.84 0.15 $out ${I}_CTLB ${I}_P1] \
-         [list p 0.84 0.15 ${I}_P2 SAMPD VREFI] [list p 3.43 0.5 $out SAMPDB $vin lvt]
-}
-# output-stage widths of a half of n units (cells/recsar_dac.py: 3 um / 4 um at 56 units, 0.42 minimum)
-proc sz {n} {
-    set wn [expr {round(3.0 * $n / 56 * 100) / 100.0}]; set wp [expr {round(4.0 * $n / 56 * 100) / 100.0}]
-    list [expr {$wn < 0.42 ? 0.42 : $wn}] [expr {$wp < 0.42 ? 0.42 : $wp}]
-}
-set UNITS {112 60 32 17 9 5 45 24 13 7 4}
-# support devices of the P block (input-unit phase, PDB, LSB-node reset and the P side's switches)
-set SUPP_P {
-    {n 0.42 0.15 SD1 SAMP SD1A} {n 0.42 0.15 SD1A PDB VSSA} {n 0.42 1.5 SD2 SD1 VSSA} {n 0.42 0.15 SD3 SD2 VSSA}
-    {n 0.42 0.15 SAMPD SD3 VSSA} {n 0.42 0.15 SAMPDB SAMPD VSSA} {n 0.84 0.15 PDB PD VSSA}
-    {n 0.42 0.15 RSTB SAMP VSSA} {n 0.42 0.15 RSTB PD VSSA} {n 0.42 0.15 RST RSTB VSSA} {n 1 0.5 LTP RST VCM lvt}
-    {p 0.42 0.15 SD1 SAMP VREFI} {p 0.42 0.15 SD1 PDB VREFI} {p 0.42 0.15 SD2 SD1 VREFI} {p 0.42 1.5 SD3 SD2 VREFI}
-    {p 0.84 0.15 SAMPD SD3 VREFI} {p 0.84 0.15 SAMPDB SAMPD VREFI} {p 1.68 0.15 PDB PD VREFI}
-    {p 0.84 0.15 RN1 SAMP VREFI} {p 0.84 0.15 RSTB PD RN1} {p 0.84 0.15 RST RSTB VREFI} {p 1 0.5 LTP RSTB VCM lvt}
-}
-set SUPP_N {
-    {n 1 0.5 LTN RST VCM lvt} {p 1 0.5 LTN RSTB VCM lvt}
+# The LSB node's reset switches (XTN, XTP), under the LSB group between its centre column's
+# neighbours, where no track passes: gate contacts both sides, guard rings. The nfet's drain and the
+# pfet's drain face each other and join in met1 (LSB node), up to met4 and the LSB node's bar; their
+# sources (VCM) join in met2; RST, RSTB, VCM, VSSA and VREFI arrive as met3 lines from the driver
+# block's support slot at x = XN - 0.7 (VCM), XN (RST), + 0.7 (RSTB), + 1.4 (VSSA), + 2.1 (VREFI).
+proc switches {S} {
+    global YCS DEV USED
+    set xn [expr {[x0 20] + 0.5}]; set xp [expr {$xn + 3.4}]
+    foreach {inst x} [list XTN$S $xn XTP$S $xp] {
+        lassign $DEV($inst) model w l
+        gdev $model $w $l $x $YCS both
+        set USED($inst) 1
+    }
+    # LSB node
+    r m1 [expr {$xn + 0.28}] [expr {$YCS + 0.17}] [expr {$xp - 0.28}] [expr {$YCS + 0.43}]
+    set xl [expr {$xn + 1.67}]
+    up13 $xl [expr {$YCS + 0.3}]; rc via3 $xl [expr {$YCS + 0.3}] 0.32 0.32
+    r m4 [expr {$xl - 0.25}] [expr {$YCS + 0.05}] [expr {$xl + 0.25}] [expr {$::LBY + 0.3}]
+    # VCM: the outer source stripes, a met2 bar, the VCM line
+    foreach x [list [expr {$xn - 0.395}] [expr {$xp + 0.395}]] {
+        rc m1 $x [expr {$YCS - 0.3}] 0.26 0.32; rc via1 $x [expr {$YCS - 0.3}] 0.26 0.26; rc m2 $x [expr {$YCS - 0.3}] 0.26 0.32
+    }
+    r m2 [expr {$xn - 0.86}] [expr {$YCS - 0.46}] [expr {$xp + 0.525}] [expr {$YCS - 0.14}]
+    set x [expr {$xn - 0.7}]; rc via2 $x [expr {$YCS - 0.3}] 0.28 0.28; rc m2 $x [expr {$YCS - 0.3}] 0.32 0.48; rc m3 $x [expr {$YCS - 0.3}] 0.4 0.6
+    # RST: the nfet's lower gate contact, down in met2 to its line
+    set y [expr {$YCS - 0.775}]; rc m1 $xn $y 0.26 0.32; rc via1 $xn $y 0.26 0.26; rc m2 $xn $y 0.26 0.32
+    set y2 [expr {$YCS - 1.2}]; r m2 [expr {$xn - 0.13}] $y2 [expr {$xn + 0.13}] $y
+    rc via2 $xn $y2 0.28 0.28; rc m2 $xn $y2 0.32 0.48; rc m3 $xn $y2 0.4 0.6
+    # RSTB: the pfet's lower gate contact, by a met2 jog to its line
+    set y [expr {$YCS - 0.82}]; rc m1 $xp $y 0.26 0.32; rc via1 $xp $y 0.26 0.26; rc m2 $xp $y 0.26 0.32
+    set yj [expr {$YCS - 1.6}]
+    r m2 [expr {$xn + 0.54}] [expr {$yj - 0.16}] [expr {$xp + 0.13}] [expr {$yj + 0.16}]
+    r m2 [expr {$xp - 0.13}] $yj [expr {$xp + 0.13}] $y
+    set x [expr {$xn + 0.7}]; rc via2 $x $yj 0.28 0.28; rc m2 $x $yj 0.32 0.48; rc m3 $x $yj 0.4 0.6
+    # VSSA: the nfet's guard ring; VREFI: the pfet's guard ring (n-well tap)
+    foreach {x xr} [list [expr {$xn + 1.4}] [expr {$xn + 0.965}] [expr {$xn + 2.1}] [expr {$xp - 0.965}]] {
+        set y [expr {$YCS - 0.9}]
+        up13 $x $y
+        r m1 [expr {min($x, $xr) - 0.13}] [expr {$y - 0.16}] [expr {max($x, $xr) + 0.13}] [expr {$y + 0.16}]
+        rc mcon $xr $y 0.17 0.17
+    }
 }
 
-# ---------------------------------------------------------------- the driver rows
-# Slots, left to right, the same in both blocks so that a CTL line is one straight met3 wire: for each
-# weight k the P block holds XDAPk and XDBPk and the N block below them XDBNk (also on CTLPk) and XDANk
-# (also on CTLNk). The middle slot holds the support devices and the lines common to both blocks.
-# A slot's specials: {net kind}; kind conn = met3 line to the other block, out = met3 riser to the
-# bus of that net under the array, ltp = met5 up to the LSB-node bus, vssa / vrefi = the rails.
-set SL(P) {}; set SL(N) {}
-proc slotw {devs nsp} {
-    set wn 0.0; set wp 0.0
-    foreach d $devs {
-        set w [expr {[devw [lindex $d 2]] + 0.27}]
-        if {[lindex $d 0] eq "n"} { set wn [expr {$wn + $w}] } else { set wp [expr {$wp + $w}] }
-    }
-    expr {($wn > $wp ? $wn : $wp) + 0.7 * $nsp + 0.25}
+# ---------------------------------------------------------------- the driver blocks
+# Transistors: every one of cells/recsar_dac.spice, with its size and nets, from its generator.
+foreach line [split [exec python3 $ROOT/cells/recsar_dac.py --devices] \n] {
+    lassign $line inst model w l d g s
+    set DEV($inst) [list $model $w $l $d $g $s]
 }
-foreach i {0 1 2 3 4 5 6 7 8 9 10} {
-    set k [expr {10 - $i}]; set n [lindex $UNITS $i]
-    set na [expr {($n + 1) / 2}]; set nb [expr {$n / 2}]; set ni [expr {$i == 0 ? 8 : 0}]
-    lassign [sz [expr {$na - $ni}]] wna wpa
-    lassign [sz [expr {$nb - $ni}]] wnb wpb
-    foreach S {P N} O {N P} {
-        set A($S) [drva XDA$S$k CTL$S$k BA$S$k $wna $wpa]
-        set Bd($S) [drvb XDB$S$k CTL$O$k BB$S$k $wnb $wpb]
-    }
-    # slot for CTLPk: XDAPk over XDBNk; slot for CTLNk: XDBPk over XDANk
-    lappend SL(P) [list $A(P) [list [list CTLP$k conn] [list BAP$k out]]]
-    lappend SL(N) [list $Bd(N) [list [list CTLP$k conn] [list BBN$k out]]]
-    lappend SL(P) [list $Bd(P) [list [list CTLN$k conn] [list BBP$k out]]]
-    lappend SL(N) [list $A(N) [list [list CTLN$k conn] [list BAN$k out]]]
-    if {$i == 0} {
-        lappend SL(P) [list [drvai XDAIP10 CTLP10 VINP BAIP10] [list [list CTLP10 conn] [list BAIP10 out]]]
-        lappend SL(N) [list [drvbi XDBIN10 CTLP10 VINN BBIN10] [list [list CTLP10 conn] [list BBIN10 out]]]
-        lappend SL(P) [list [drvbi XDBIP10 CTLN10 VINP BBIP10] [list [list CTLN10 conn] [list BBIP10 out]]]
-        lappend SL(N) [list [drvai XDAIN10 CTLN10 VINN BAIN10] [list [list CTLN10 conn] [list BAIN10 out]]]
-    }
-    if {$i == 5} {
-        # the middle: common lines, then the support devices
-        set common {{VREFI vrefi} {VSSA vssa} {PD conn} {PDB conn} {SAMPD conn} {SAMPDB conn} {RST conn} {RSTB conn} {VCM conn}}
-        lappend SL(P) [list $SUPP_P [concat $common {{LTP ltp}}]]
-        lappend SL(N) [list $SUPP_N [concat $common {{LTN ltp}}]]
-    }
+proc group {prefix} { global DEV; lsort [array names DEV ${prefix}_*] }
+# Slots, left to right, the same in both blocks: for each weight k the P block holds XDAPk and XDBPk,
+# the N block below them XDBNk (also on CTLPk) and XDANk (also on CTLNk); weight 0 adds the input-unit
+# drivers; the middle slot holds the support devices (input-unit phase and PDB above the rail; the LSB
+# nodes' reset phase below it). The LSB nodes' switches (XTNP, XTPP, XTNN, XTPN) sit in the arrays.
+set SUPP(P) {XSD1N XSD1M XSD2N XSD3N XSD4N XSD5N XIPD XSD1P XSD1Q XSD2P XSD3P XSD4P XSD5P XIPDP XVCS}
+set SUPP(N) {XRN1 XRN2 XRN3 XRP1 XRP2 XRP3}
+set SLOTS {}
+foreach k {10 9 8 7 6 5 4 3 2 1 0} {
+    lappend SLOTS [list [group XDAP$k] [group XDBN$k]] [list [group XDBP$k] [group XDAN$k]]
+    if {$k == 10} { lappend SLOTS [list [group XDAIP10] [group XDBIN10]] [list [group XDBIP10] [group XDAIN10]] }
+    if {$k == 6} { lappend SLOTS [list $SUPP(P) $SUPP(N)]; set SUPSLOT [expr {[llength $SLOTS] - 1}] }
 }
-set NSLOT [llength $SL(P)]
+# Block geometry (P block, local y up from the VSSA rail at 0; the N block is its mirror): n-row
+# (diffusions from NY0), n-channel, p-channel, p-row (diffusions from PY0), VREFI rail at YT. A device
+# reaches a track of its own row's channel: its gate by an li stub from the gate contact, its source
+# and drain by met2 stubs from a via1 on the generator's met1 stripe; a rail terminal's stripe runs on
+# in met1 to the rail. Tracks are fixed: in each channel the global nets have fixed tracks (GL), a
+# slot's own nets the next ones in order of appearance; a net met in both channels, or in both blocks,
+# or leaving the block (outputs to the buses, lines to the arrays) has a met3 line at the slot's right
+# end, 0.7 apart, joining its tracks by via stacks.
+set GL(n) {PD PDB SAMPD SAMPDB VIN}
+set GL(p) {PD PDB SAMPD SAMPDB VIN VCM VCT}
+set NY0 0.65; set TRP 0.4; set CP 0.7
+set NWMAX 0; set PWMAX 0
+foreach inst [array names DEV] {
+    lassign $DEV($inst) model w
+    if {[string match *nfet* $model]} { set NWMAX [expr {max($NWMAX, $w)}] } else { set PWMAX [expr {max($PWMAX, $w)}] }
+}
+proc gindex {ch net} {
+    global GL
+    set k [lsearch $GL($ch) [expr {$net in {VINP VINN} ? "VIN" : $net}]]
+    return $k
+}
+proc isout {net} { regexp {^B[AB]I?[PN]\d+$} $net }
+proc israil {row net} { expr {($row eq "n" && $net eq "VSSA") || ($row eq "p" && $net eq "VREFI")} }
+
+# Pass 1: devices' places, pins, tracks and the slots' met3 lines.
 set X 2.0
-for {set s 0} {$s < $NSLOT} {incr s} {
-    set wmax 0
-    foreach S {P N} {
-        lassign [lindex $SL($S) $s] devs sp
-        set w [slotw $devs [llength $sp]]
-        if {$w > $wmax} { set wmax $w }
-    }
+set NTN [llength $GL(n)]; set NTP [llength $GL(p)]
+for {set s 0} {$s < [llength $SLOTS]} {incr s} {
     set SX($s) $X
-    set X [expr {$X + $wmax}]
+    set wdev 0
+    foreach B {P N} insts [lindex $SLOTS $s] {
+        set xc(n) [expr {$X + 0.3}]; set xc(p) [expr {$X + 0.3}]
+        set PL($s,$B) {}; set PINS($s,$B) {}
+        foreach inst $insts {
+            lassign $DEV($inst) model w l d g so
+            set row [expr {[string match *nfet* $model] ? "n" : "p"}]
+            set half [expr {$l / 2.0 + 0.29}]; set dx [expr {$l / 2.0 + 0.145}]
+            set x [expr {$xc($row) + $half}]
+            set xc($row) [expr {$x + $half + 0.35}]
+            lappend PL($s,$B) [list $inst $row $x]
+            set USED($inst) 1
+            foreach {net xp kind} [list $g $x g $d [expr {$x - $dx}] sd $so [expr {$x + $dx}] sd] {
+                if {[israil $row $net]} { lappend RAILS($s,$B) [list $row $xp $w]; continue }
+                lappend PINS($s,$B) [list $net $xp $kind $row $w $l]
+            }
+        }
+        set wdev [expr {max($wdev, $xc(n) - $X, $xc(p) - $X)}]
+        # the slot's nets in each channel, and its own tracks
+        foreach ch {n p} { set NETS($s,$B,$ch) {} }
+        foreach p $PINS($s,$B) {
+            lassign $p net xp kind row
+            if {$net ni $NETS($s,$B,$row)} { lappend NETS($s,$B,$row) $net }
+        }
+        foreach ch {n p} {
+            set k [llength $GL($ch)]
+            foreach net $NETS($s,$B,$ch) {
+                if {[gindex $ch $net] >= 0} { set TI($s,$B,$ch,$net) [gindex $ch $net]; continue }
+                set TI($s,$B,$ch,$net) $k; incr k
+            }
+            if {$ch eq "n"} { set NTN [expr {max($NTN, $k)}] } else { set NTP [expr {max($NTP, $k)}] }
+        }
+    }
+    # the slot's met3 lines, right to left: {net-in-P net-in-N}, "" where a block has none
+    set cols {}
+    if {$s == $SUPSLOT} {
+        set cols {{VREFI VREFI} {VSSA VSSA} {RSTB RSTB} {RST RST} {VCM VCM} {SAMP SAMP} {SAMPDB SAMPDB} {SAMPD SAMPD} {PDB PDB} {PD PD}}
+    }
+    set done [concat {*}$cols]
+    set both {}
+    foreach net [concat $NETS($s,P,n) $NETS($s,P,p)] {
+        if {($net in $NETS($s,N,n) || $net in $NETS($s,N,p)) && [gindex n $net] < 0 && $net ni $done && $net ni $both} { lappend both $net }
+    }
+    foreach net $both { lappend cols [list $net $net] }
+    foreach B {P N} {
+        set own($B) {}
+        foreach net [concat $NETS($s,$B,n) $NETS($s,$B,p)] {
+            if {$net in $done || $net in $both || $net in $own($B)} continue
+            set inn [expr {$net in $NETS($s,$B,n)}]; set inp [expr {$net in $NETS($s,$B,p)}]
+            set gl [expr {[gindex n $net] >= 0 || [gindex p $net] >= 0}]
+            if {[isout $net] || ($inn && $inp && !$gl)} { lappend own($B) $net }
+            # the input units' VIN: global tracks, joined where weight 0's input drivers sit
+            if {$net in {VINP VINN} && ![info exists VINCOL($net)]} { lappend own($B) $net; set VINCOL($net) $s }
+        }
+    }
+    for {set k 0} {$k < max([llength $own(P)], [llength $own(N)])} {incr k} {
+        lappend cols [list [lindex $own(P) $k] [lindex $own(N) $k]]
+    }
+    set COLS($s) $cols
+    set X [expr {$X + $wdev + $CP * [llength $cols] + 0.3}]
     set SXE($s) $X
+    for {set k 0} {$k < [llength $cols]} {incr k} { set CX($s,$k) [expr {$X - 0.45 - $CP * $k}] }
+}
+foreach inst [array names DEV] {
+    if {![info exists USED($inst)] && ![string match XT* $inst]} { puts stderr "device $inst has no place"; exit 1 }
 }
 set XEND $X
-set NTR 12
-set TRMAX 0
-set PY0 [expr {$TR0 + ($NTR - 1) * $TRP + 0.8}]
+set NT [expr {$NTN + $NTP}]
+set YN0 [expr {$NY0 + $NWMAX + 0.76}]
+set YPT [expr {$YN0 + $TRP * ($NT - 1)}]
+set PY0 [expr {$YPT + 0.8}]
 set YT [expr {$PY0 + $PWMAX + 0.45}]
-set RAILY(n) 0.0; set RAILY(p) [expr {$YT + 0.25}]
-proc ytr {t} { global TR0 TRP; expr {$TR0 + $t * $TRP} }
-# via stack from met1 up to met3 at (x, y): via1, met2 pad, via2
-proc up13 {x y} { rc via1 $x $y 0.26 0.26; rc m2 $x $y 0.32 0.48; rc via2 $x $y 0.28 0.28; rc m3 $x $y 0.4 0.6 }
+set RAILY(p) [expr {$YT + 0.25}]
+proc ty {ch k} { global YN0 YPT TRP; expr {$ch eq "n" ? $YN0 + $TRP * $k : $YPT - $TRP * $k} }
+set YA [expr {$YT + 1.2 - $BUS0 + 24 * $BUSP}]
+# the arrays: the support slot's RST line under the nfet switch, 0.5 um right of column 20's left edge
+set XA [expr {$CX($SUPSLOT,[lsearch -index 0 $COLS($SUPSLOT) RST]) - ([x0 20] + 0.5)}]
+set XEND [expr {max($XEND, $XA + [x0 40] + $PW)}]
 
 # ---------------------------------------------------------------- the VCM divider (geometry)
 # XVC1 (VREFI to VCM) and XVC2 (VCM to VSSA): two equal res_high_po of w = 0.35, each a meander of
@@ -411,6 +502,7 @@ set YRH [expr {$YRB + $RHD}]; set YRT [expr {$YRH + $RLEG}]
 proc rx {k} { global XR0 RP; expr {$XR0 + $k * $RP} }
 proc rxc {k} { global RP RW; expr {[rx $k] + ($RP + $RW) / 2.0} }   ;# centre between legs k and k+1
 set XRV [rxc $KV]; set XRS [rxc $KS]        ;# the VCM and VSSA risers
+set XRT [expr {[rx 1] + $RW / 2.0}]         ;# the VCT riser (XVC1's top head, to XVCS)
 # VCM decoupling (XVCA1, XVCA2 to VSSA; XVCB1, XVCB2 to VREFI): four MiM caps of CW x CL (capm), top
 # plates on VCM, in two columns in the free corner right of the N array, below the N block: column A
 # (bottom plates on VSSA) under the divider, column B (VREFI) beside it. XC is a plate's left edge,
@@ -421,80 +513,103 @@ set YCT [expr {-($YT + 2.4)}]
 # the rails reach the VSSA riser and the VREFI straps of column B
 set XEND [expr {$XC(B) + $CW + 0.8}]
 
-# Draw block B (P above the rail, N mirrored below it): devices, pins, tracks. Records the track y of
-# every channel net in TRY(B,net) and the x of every special in SPX(B,net,kind).
+
+# Pass 2: draw both blocks.
+# a met3 line's extent beyond its block: out nets to their bus, the support slot's lines to the array
+proc busy {B net} { global YA BUS0 BUSP BUSNETS; expr {$YA + $BUS0 - [lsearch $BUSNETS($B) $net] * $BUSP} }
+set SWY(VCM) [expr {$YCS - 0.3}]; set SWY(RST) [expr {$YCS - 1.2}]; set SWY(RSTB) [expr {$YCS - 1.6}]
+set SWY(VSSA) [expr {$YCS - 0.9}]; set SWY(VREFI) [expr {$YCS - 0.9}]
 proc draw_block {B} {
-    global SL NSLOT SX SXE PINS NY0 PY0 YT NTR TRY SPX FY OY OX XEND
+    global SLOTS PL PINS RAILS NETS TI COLS CX SX SXE NY0 PY0 YT XEND DEV OX OY FY GL SUPSLOT SWY YA TRACKEXT
     set OX 0.0; set OY 0.0; set FY [expr {$B eq "P" ? 1 : -1}]
-    set PINS($B) {}
-    for {set s 0} {$s < $NSLOT} {incr s} {
-        lassign [lindex $SL($B) $s] devs sp
-        set xn [expr {$SX($s) + 0.2}]; set xp $xn
-        foreach d $devs {
-            lassign $d row w l dn g sn
-            if {$row eq "n"} { dev $B n $xn $w $l $dn $g $sn; set xn [expr {$xn + [devw $l] + 0.27}] } \
-            else {
-                dev $B p $xp $w $l $dn $g $sn; set xp [expr {$xp + [devw $l] + 0.27}]
+    # devices and their stubs
+    for {set s 0} {$s < [llength $SLOTS]} {incr s} {
+        foreach d $PL($s,$B) {
+            lassign $d inst row x
+            lassign $DEV($inst) model w l
+            gdev $model $w $l $x [expr {$row eq "n" ? $NY0 : $PY0}]
+        }
+        foreach p $PINS($s,$B) {
+            lassign $p net x kind row w l
+            set yt [ty $row $TI($s,$B,$row,$net)]
+            lappend TRACKEXT($B,$row,[track $s $B $row $net]) $x
+            if {$kind eq "g"} {
+                # (met1 over the generator's gate contact, which alone is under met1's minimum area)
+                if {$row eq "n"} {
+                    set yg [expr {$NY0 + $w + 0.275}]; r li [expr {$x - 0.085}] $yg [expr {$x + 0.085}] [expr {$yt + 0.17}]
+                    r m1 [expr {$x - 0.145}] [expr {$NY0 + $w + 0.16}] [expr {$x + 0.145}] [expr {$NY0 + $w + 0.45}]
+                } else {
+                    set yg [expr {$PY0 - 0.32}]; r li [expr {$x - 0.085}] [expr {$yt - 0.17}] [expr {$x + 0.085}] $yg
+                    r m1 [expr {$x - 0.145}] [expr {$PY0 - 0.48}] [expr {$x + 0.145}] [expr {$PY0 - 0.19}]
+                }
+                rc mcon $x $yt 0.17 0.17
+            } else {
+                set yv [expr {($row eq "n" ? $NY0 : $PY0) + $w / 2.0}]
+                rc m1 $x $yv 0.26 0.32; rc via1 $x $yv 0.26 0.26; rc m2 $x $yv 0.26 0.32
+                r m2 [expr {$x - 0.1}] [expr {min($yv, $yt)}] [expr {$x + 0.1}] [expr {max($yv, $yt)}]
+                rc via1 $x $yt 0.26 0.26; rc m2 $x $yt 0.26 0.32
             }
         }
-        set k 0
-        foreach spec $sp {
-            lassign $spec net kind
-            set x [expr {$SXE($s) - 0.4 - 0.7 * $k}]
-            set SPX($B,$net,$kind) $x
-            if {$kind ne "vrefi" && $kind ne "vssa"} { lappend PINS($B) [list $net $x s 0] }
-            incr k
+        if {[info exists RAILS($s,$B)]} {
+            foreach rr $RAILS($s,$B) {
+                lassign $rr row x w
+                if {$row eq "n"} { r m1 [expr {$x - 0.115}] 0.0 [expr {$x + 0.115}] [expr {$NY0 + 0.1}] } \
+                else { r m1 [expr {$x - 0.115}] [expr {$PY0 + $w - 0.1}] [expr {$x + 0.115}] [expr {$YT + 0.25}] }
+            }
         }
-    }
-    # the VCM divider's riser lands on the P block's VCM track
-    if {$B eq "P"} { lappend PINS(P) [list VCM $::XRV s 0] }
-    # tracks: each channel net one met1 track, by the left-edge rule
-    foreach p $PINS($B) {
-        lassign $p net x
-        if {![info exists XMIN($net)] || $x < $XMIN($net)} { set XMIN($net) $x }
-        if {![info exists XMAX($net)] || $x > $XMAX($net)} { set XMAX($net) $x }
-    }
-    set order [lsort -real -index 1 [lmap n [array names XMIN] {list $n $XMIN($n)}]]
-    for {set t 0} {$t < $NTR} {incr t} { set LAST($t) -1e9 }
-    foreach e $order {
-        set net [lindex $e 0]
-        for {set t 0} {$t < $NTR} {incr t} { if {$LAST($t) < $XMIN($net) - 0.6} break }
-        if {$t == $NTR} { puts stderr "block $B: more than $NTR tracks"; exit 1 }
-        set LAST($t) $XMAX($net); set TRY($B,$net) [ytr $t]
-        r m1 [expr {$XMIN($net) - 0.25}] [expr {[ytr $t] - 0.13}] [expr {$XMAX($net) + 0.25}] [expr {[ytr $t] + 0.13}]
-    }
-    foreach p $PINS($B) {
-        lassign $p net x row yp
-        set yt $TRY($B,$net)
-        if {$yt > $::TRMAX} { set ::TRMAX $yt }
-        if {$row eq "n"} {
-            r li [expr {$x - 0.085}] $yp [expr {$x + 0.085}] [expr {$yt + 0.17}]
-            rc mcon $x $yt 0.17 0.17
-        } elseif {$row eq "p"} {
-            rc mcon $x $yp 0.17 0.17; rc m1 $x $yp 0.26 0.38; rc via1 $x $yp 0.26 0.26
-            r m2 [expr {$x - 0.13}] [expr {$yt - 0.19}] [expr {$x + 0.13}] [expr {$yp + 0.19}]
-            rc via1 $x $yt 0.26 0.26
-        } else {
-            up13 $x $yt
+        # the slot's met3 lines in this block
+        set k 0
+        foreach col $COLS($s) {
+            set net [lindex $col [expr {$B eq "P" ? 0 : 1}]]
+            set x $CX($s,$k); incr k
+            if {$net eq ""} continue
+            set ys {}
+            foreach ch {n p} {
+                if {$net ni $NETS($s,$B,$ch) && !($s == $SUPSLOT && [gindex $ch $net] >= 0 && $net ni {VIN})} continue
+                set yt [ty $ch [expr {[info exists TI($s,$B,$ch,$net)] ? $TI($s,$B,$ch,$net) : [gindex $ch $net]}]]
+                up13 $x $yt; lappend ys $yt
+                lappend TRACKEXT($B,$ch,[track $s $B $ch $net]) $x
+            }
+            if {[isout $net]} {
+                set yb [busy $B $net]; lappend ys $yb
+                rc via2 $x $yb 0.28 0.28; rc m3 $x $yb 0.4 0.4
+                lappend ::RISER($B,$net) $x
+            }
+            if {$s == $SUPSLOT && [info exists SWY($net)]} { lappend ys [expr {$YA + $SWY($net)}] }
+            if {$net eq "VSSA"} { up13 $x 0.0; lappend ys 0.0; set yb [busy $B VSSA]; rc via2 $x $yb 0.28 0.28; lappend ::RISER($B,VSSA) $x }
+            if {$net eq "VREFI"} { up13 $x [expr {$YT + 0.25}]; lappend ys [expr {$YT + 0.25}] }
+            # a line that crosses the rail (on nets in both blocks) starts at the axis
+            if {[lindex $col 0] eq [lindex $col 1]} { lappend ys 0.0 }
+            if {[llength $ys]} {
+                set ys [lsort -real $ys]
+                r m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
+            }
         }
     }
     # rails: VSSA tap (shared, at y = 0) and the VREFI tap in the block's n-well
     r psd 0.0 -0.3 $XEND 0.3; r psc 0.3 -0.085 [expr {$XEND - 0.3}] 0.085
     r li 0.2 -0.1 [expr {$XEND - 0.2}] 0.1; r mcon 0.3 -0.085 [expr {$XEND - 0.3}] 0.085; r m1 0.2 -0.15 [expr {$XEND - 0.2}] 0.15
-    set xw $XEND
-    r nwell -0.4 [expr {$PY0 - 0.6}] [expr {$xw - 0.2}] [expr {$YT + 0.7}]
-    r nsd 0.0 $YT [expr {$xw - 0.6}] [expr {$YT + 0.5}]; r nsc 0.3 [expr {$YT + 0.165}] [expr {$xw - 0.9}] [expr {$YT + 0.335}]
-    r li 0.2 [expr {$YT + 0.15}] [expr {$xw - 0.8}] [expr {$YT + 0.35}]; r mcon 0.3 [expr {$YT + 0.165}] [expr {$xw - 0.9}] [expr {$YT + 0.335}]
-    r m1 0.2 [expr {$YT + 0.1}] [expr {$xw - 0.8}] [expr {$YT + 0.4}]
+    r nwell -0.4 [expr {$PY0 - 0.6}] [expr {$XEND - 0.2}] [expr {$YT + 0.7}]
+    r nsd 0.0 $YT [expr {$XEND - 0.6}] [expr {$YT + 0.5}]; r nsc 0.3 [expr {$YT + 0.165}] [expr {$XEND - 0.9}] [expr {$YT + 0.335}]
+    r li 0.2 [expr {$YT + 0.15}] [expr {$XEND - 0.8}] [expr {$YT + 0.35}]; r mcon 0.3 [expr {$YT + 0.165}] [expr {$XEND - 0.9}] [expr {$YT + 0.335}]
+    r m1 0.2 [expr {$YT + 0.1}] [expr {$XEND - 0.8}] [expr {$YT + 0.4}]
+}
+# a track's key: a global net's track is the block's, a slot's own track is the slot's
+proc track {s B ch net} { expr {[gindex $ch $net] >= 0 ? "g:$net" : "$s:$net"} }
+proc draw_tracks {B} {
+    global TRACKEXT TI OX OY FY
+    set OX 0.0; set OY 0.0; set FY [expr {$B eq "P" ? 1 : -1}]
+    foreach key [array names TRACKEXT $B,*] {
+        lassign [split $key ,] b ch tk
+        lassign [split $tk :] s net
+        set k [expr {$s eq "g" ? [gindex $ch $net] : $TI($s,$B,$ch,$net)}]
+        set xs [lsort -real $TRACKEXT($key)]
+        set y [ty $ch $k]
+        r m1 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.13}]
+    }
 }
 
 # ---------------------------------------------------------------- assembly
-draw_block P
-draw_block N
-set OX 0.0; set OY 0.0; set FY 1
-set YA [expr {$YT + 0.7 + 1.0 - $BUS0 + 24 * $BUSP}]
-# the array sits over the middle slot, its LSB-node bus over the met5 drop
-set XA [expr {$SPX(P,LTP,ltp) - ([x0 19] + 1.6)}]
 foreach S {P N} {
     set BUSNETS($S) {}
     foreach k {10 9 8 7 6 5 4 3 2 1 0} {
@@ -504,53 +619,57 @@ foreach S {P N} {
         if {$k == 10} { lappend BUSNETS($S) BBI${S}10 }
     }
     lappend BUSNETS($S) VSSA
+}
+draw_block P
+draw_block N
+# the VCM divider's risers reach the P block's VCM and VCT tracks
+set OX 0.0; set OY 0.0; set FY 1
+foreach {net x} [list VCM $XRV VCT $XRT] {
+    up13 $x [ty p [gindex p $net]]
+    lappend TRACKEXT(P,p,g:$net) $x
+}
+draw_tracks P
+draw_tracks N
+# a CTL line in two slots (weight 0's drivers and its input units' drivers): joined by met2 beside the rail
+set OX 0.0; set OY 0.0; set FY 1
+foreach net {CTLP10 CTLN10} y {0.4 -0.4} {
+    set xs {}
+    foreach key [array names COLS] {
+        set k [lsearch -index 0 $COLS($key) $net]
+        if {$k >= 0} { lappend xs $CX($key,$k); rc via2 $CX($key,$k) $y 0.28 0.28; rc m2 $CX($key,$k) $y 0.48 0.32; rc m3 $CX($key,$k) $y 0.4 0.6 }
+    }
+    set xs [lsort -real $xs]
+    r m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.13}]
+}
+# TOPP and TOPN leave side by side on the mirror axis (y = 0) at the left edge, where the comparator
+# sits: each TOP bus runs left past its array to a corridor at x = XCOR, down (up) to the axis, and
+# out to the edge; the N route is the P route mirrored.
+set XCOR -3.0
+set XCORL [expr {$XCOR - 0.25 - $XA}]
+foreach S {P N} {
     set OX $XA; set FY [expr {$S eq "P" ? 1 : -1}]; set OY [expr {$FY * $YA}]
     array_side $S
-    # LSB-node drop: a met4 pad on the bus, via4, met5 down to the driver row
-    set xl [expr {[x0 19] + 1.6}]
-    r m4 [expr {$xl - 0.8}] 1.7 [expr {$xl + 0.8}] 3.3
-    rc via4 $xl 2.5 1.18 1.18
     set OX 0.0; set OY 0.0; set FY 1
     set s [expr {$S eq "P" ? 1 : -1}]
-    set x $SPX($S,LT$S,ltp)
-    set yt [expr {$s * $TRY($S,LT$S)}]
-    r m5 [expr {$x - 0.8}] [expr {$s * ($YA + 3.3)}] [expr {$x + 0.8}] [expr {$yt - $s * 0.8}]
-    rc via3 $x $yt 0.32 0.32; rc m4 $x $yt 1.6 1.6; rc via4 $x $yt 1.18 1.18
+    # the TOP route: corridor and exit
+    r m4 [expr {$XCOR - 0.25}] [expr {$s * 0.35}] [expr {$XCOR + 0.25}] [expr {$s * ($YA + $TOPY2)}]
+    r m4 [expr {$XCOR - 1.5}] [expr {$s * 0.35}] [expr {$XCOR + 0.25}] [expr {$s * 0.85}]
     # buses: one met2 line a net, from its tracks (under the array) to its driver's riser
     foreach {n xs} [join $TRACKS($S)] { lappend FEET($S,$n) [expr {$XA + $xs}] }
     foreach n $BUSNETS($S) {
-        set k [lsearch $BUSNETS($S) $n]
-        set yb [expr {$s * ($YA + $BUS0 - $k * $BUSP)}]
-        set xs $FEET($S,$n)
-        if {$n eq "VSSA"} { lappend xs $SPX(P,VSSA,vssa) }
-        if {[info exists SPX($S,$n,out)]} {
-            set xr $SPX($S,$n,out); lappend xs $xr
-            r m3 [expr {$xr - 0.2}] [expr {$s * $TRY($S,$n)}] [expr {$xr + 0.2}] $yb
-            rc via2 $xr $yb 0.28 0.28; rc m3 $xr $yb 0.4 0.4
-        }
+        set yb [expr {$s * [busy $S $n]}]
+        set xs [concat $FEET($S,$n) $RISER($S,$n)]
         set xs [lsort -real $xs]
         r m2 [expr {[lindex $xs 0] - 0.25}] [expr {$yb - 0.14}] [expr {[lindex $xs end] + 0.25}] [expr {$yb + 0.14}]
     }
 }
-# lines between the blocks
-foreach key [array names SPX P,*] {
-    lassign [split $key ,] B net kind
-    set x $SPX($key)
-    switch $kind {
-        conn  { r m3 [expr {$x - 0.2}] [expr {-$TRY(N,$net)}] [expr {$x + 0.2}] $TRY(P,$net) }
-        vrefi { up13 $x $RAILY(p); up13 $x [expr {-$RAILY(p)}]
-                r m3 [expr {$x - 0.2}] [expr {-$RAILY(p)}] [expr {$x + 0.2}] $RAILY(p) }
-        vssa  { up13 $x 0.0
-                r m3 [expr {$x - 0.2}] [expr {-$YA - 0.5}] [expr {$x + 0.2}] [expr {$YA + 0.5}]
-                foreach s {1 -1} {
-                    set yb [expr {$s * ($YA + $BUS0 - 24 * $BUSP)}]
-                    rc via2 $x $yb 0.28 0.28
-                } }
-    }
+foreach inst [array names DEV] {
+    if {![info exists USED($inst)]} { puts stderr "device $inst has no place"; exit 1 }
 }
+
 # ---------------------------------------------------------------- the VCM divider (drawing)
 set OX 0.0; set OY 0.0; set FY 1
-if {$XR0 < $XA + [x0 [expr {$NCOL - 1}]] + $PW + 1.0} { puts stderr "VCM divider overlaps the P array"; exit 1 }
+if {$XR0 < $XA + [x0 [expr {$NCOL - 1}]] + $PW + 1.0} { puts stderr "VCM divider overlaps the P array: XR0 $XR0 array end [expr {$XA + [x0 [expr {$NCOL - 1}]] + $PW}]"; exit 1 }
 # one resistor: RNL legs from leg k0, bends alternately at the top and the bottom, a head on each end leg
 proc meander {k0} {
     global RW RNL YRB YRH YRT
@@ -582,9 +701,13 @@ proc dummy {k ybot} {
 proc lm3 {x y} { rc mcon $x $y 0.17 0.17; rc m1 $x $y 0.4 0.38; up13 $x $y }
 meander 1
 meander [expr {$KV + 1}]
-# VREFI: the heads of legs 0 and 1 drop in li onto the P block's VREFI rail
-r li [rx 0] [expr {$YT + 0.15}] [expr {[rx 1] + $RW}] $YRB
+# VREFI: the heads of dummy leg 0 drop in li onto the P block's VREFI rail; VCT: XVC1's head (leg 1)
+# up to met3 and down to the P block's VCT track, to XVCS, which opens the divider in power-down
+r li [rx 0] [expr {$YT + 0.15}] [expr {[rx 0] + $RW}] $YRB
 dummy 0 [expr {$YRB - 0.45}]
+r li [rx 1] [expr {$YRB - 0.5}] [expr {[rx 1] + $RW}] $YRB
+lm3 $XRT [expr {$YRB - 0.3}]
+r m3 [expr {$XRT - 0.2}] [ty p [gindex p VCT]] [expr {$XRT + 0.2}] [expr {$YRB - 0.3}]
 # VCM: the heads of legs KV and KV+1, joined in li, up to met3, down to the P block's VCM track and on
 # to the decoupling's top plates (via3 to met4 above column A)
 set yv [expr {$YRB - 0.3}]; set yc [expr {-($YT + 1.0)}]
@@ -622,7 +745,8 @@ foreach dx {2.0 9.4} {
     r m3 [expr {$x - 0.2}] [expr {$YCT - 0.1}] [expr {$x + 0.2}] [expr {-$RAILY(p)}]
 }
 
-# ports, in the order of the subcircuit
+
+# ---------------------------------------------------------------- ports, in the order of the subcircuit
 set PORTS {}
 proc pin {name layer x y} {
     global PORTS
@@ -631,23 +755,28 @@ proc pin {name layer x y} {
     port make [llength $PORTS]
 }
 set OX 0.0; set OY 0.0; set FY 1
-set xt [expr {$XA + [x0 17] + 1.5}]
-set OX $XA; set OY $YA; pin TOPP m4 [expr {[x0 19] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]
-set FY -1; set OY [expr {-$YA}]; pin TOPN m4 [expr {[x0 19] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]
-set OX 0.0; set OY 0.0; set FY 1
-foreach S {P N} { foreach k {10 9 8 7 6 5 4 3 2 1 0} { pin CTL$S$k m3 $SPX(P,CTL$S$k,conn) 0.0 } }
-foreach {net B} {SAMP P PD P VINP P VINN N} {
-    set s [expr {$B eq "P" ? 1 : -1}]
-    if {[info exists SPX(P,$net,conn)]} { pin $net m3 $SPX(P,$net,conn) 0.0; continue }
-    set x [lindex [lsort -real [lmap p $PINS($B) {expr {[lindex $p 0] eq $net ? [lindex $p 1] : 1e9}}]] 0]
-    pin $net m1 [expr {$x - 0.2}] [expr {$s * $TRY($B,$net)}]
+proc colx {net} {
+    global COLS CX
+    foreach key [array names COLS] {
+        set k [lsearch -index 0 $COLS($key) $net]
+        if {$k < 0} { set k [lsearch -index 1 $COLS($key) $net] }
+        if {$k >= 0} { return $CX($key,$k) }
+    }
+    error "no line for $net"
 }
-pin VREFI m3 $SPX(P,VREFI,vrefi) 0.0
-pin VSSA m1 1.0 0.12
+pin TOPP m4 [expr {$XCOR - 1.2}] 0.6
+pin TOPN m4 [expr {$XCOR - 1.2}] -0.6
+foreach S {P N} { foreach k {10 9 8 7 6 5 4 3 2 1 0} { pin CTL$S$k m3 [colx CTL$S$k] 0.0 } }
+pin SAMP m3 [colx SAMP] 0.0
+pin PD m3 [colx PD] 0.0
+pin VINP m3 [colx VINP] [ty n [gindex n VINP]]
+pin VINN m3 [colx VINN] [expr {-[ty n [gindex n VINN]]}]
+pin VREFI m3 [colx VREFI] [expr {$YT + 0.25}]
+pin VSSA m1 1.0 0.0
 file mkdir $ROOT/build/layout
 cd $ROOT/build/layout
 save recsar_dac
 gds write recsar_dac.gds
 cd $ROOT
-puts "recsar_dac: [box values] highest track $TRMAX"
+puts "recsar_dac: [llength [array names DEV]] transistors, $NT tracks a block ($NTN n, $NTP p), XA $XA XEND $XEND rows end [lindex [array get SXE [expr {[llength $SLOTS] - 1}]] 1] YA $YA [box values]"
 quit -noprompt
