@@ -230,28 +230,34 @@ proc array_side {S} {
         if {$j in {13 14 26 27}} continue
         set lsb [lsbcol $j]
         set x [x0 $j]
-        # the column's nets, in the order met from the top, and their rows
+        # each site's bottom-plate net SN: a unit's own; a plate-only site (LSB group) takes the unit's
+        # below it (above it at the foot of a column), so that no net gathers more of them than its units
+        array unset SN; array unset TOPROW; array unset LOWROW
         set nets {}
         for {set i 11} {$i >= 1} {incr i -1} {
-            set code $CODE($j,$i)
-            if {$code in {. +}} continue
-            set n [bnet $code $S]
-            if {$n ni $nets} { lappend nets $n; set TOPROW($n) $i }
-            set LOWROW($n) $i
+            if {$CODE($j,$i) in {. +}} continue
+            set SN($i) [bnet $CODE($j,$i) $S]
+            if {$SN($i) ni $nets} { lappend nets $SN($i) }
+        }
+        for {set i 1} {$i <= 11} {incr i} {
+            if {$CODE($j,$i) ne "+"} continue
+            for {set k [expr {$i - 1}]} {$k >= 1 && ![info exists SN($k)]} {incr k -1} {}
+            if {$k < 1} { for {set k [expr {$i + 1}]} {$CODE($j,$k) in {. +}} {incr k} {} }
+            set SN($i) $SN($k)
+        }
+        foreach i [array names SN] {
+            set n $SN($i)
+            if {![info exists TOPROW($n)] || $i > $TOPROW($n)} { set TOPROW($n) $i }
+            if {![info exists LOWROW($n)] || $i < $LOWROW($n)} { set LOWROW($n) $i }
         }
         if {[llength $nets] > 5} { puts stderr "column $j has [llength $nets] nets"; exit 1 }
-        # the centre column keeps TOP (bridge) and VSSA (termination) two slots apart
-        set slots [expr {$j == 20 ? [list [lindex $SLOT 2] [lindex $SLOT 0]] : $SLOT}]
-        set n0 [lindex $nets 0]
+        # the centre column: VSSA (termination) in slot 0, TOP (bridge) in slot 2
+        set slots [expr {$j == 20 ? [list [lindex $SLOT 0] [lindex $SLOT 2]] : $SLOT}]
         for {set i 11} {$i >= 1} {incr i -1} {
-            set code $CODE($j,$i)
+            if {![info exists SN($i)]} continue
             set y $Y0($i)
-            if {$code eq "."} continue
-            # a plate-only site: met3 on the column's first net, so that the LSB node's strip sees a
-            # bottom plate of its own group here, as over a unit
-            if {$code eq "+"} { r m3 $x $y [expr {$x + $PW}] [expr {$y + 1.89}]; set n $n0 } \
-            else { unit $j $i 0; set n [bnet $code $S] }
-            via12 [expr {$x + [lindex $slots [lsearch $nets $n]]}] [expr {$y + 0.2}]
+            if {$CODE($j,$i) eq "+"} { r m3 $x $y [expr {$x + $PW}] [expr {$y + 1.89}] } else { unit $j $i 0 }
+            via12 [expr {$x + [lindex $slots [lsearch $nets $SN($i)]]}] [expr {$y + 0.2}]
         }
         foreach n $nets {
             set xs [expr {$x + [lindex $slots [lsearch $nets $n]]}]
@@ -261,32 +267,42 @@ proc array_side {S} {
                 set yt [expr {($TOPY1 + $TOPY2) / 2.0}]
                 r m1 [expr {$xs - 0.13}] $Y0($LOWROW(TOP)) [expr {$xs + 0.13}] [expr {$yt + 0.2}]
                 up13 $xs $yt; rc via3 $xs $yt 0.32 0.32
+                # shielded on its way: a VSSA guard track in slot 4, joined to slot 0's under row 1, and a
+                # VSSA met2 strip over it between the bridge plates' via stacks
+                set xg [expr {$x + [lindex $SLOT 4]}]
+                r m1 [expr {$xg - 0.13}] [expr {$Y0(1) + 0.87}] [expr {$xg + 0.13}] [expr {$Y0(11) + 2.4}]
+                r m1 [expr {$x + 0.07}] [expr {$Y0(1) + 0.87}] [expr {$xg + 0.13}] [expr {$Y0(1) + 1.13}]
+                set ya [expr {$Y0(2) - 0.6}]
+                foreach yb [concat [lmap i {2 3 4 8 9 10} {expr {$Y0($i) - 0.2}}] [expr {$Y0(11) + 2.4}]] {
+                    if {$yb - $ya > 0.5} { r m2 [expr {$x + 0.6}] $ya [expr {$xg + 0.16}] $yb; rc via1 $xg [expr {($ya + $yb) / 2.0}] 0.26 0.26 }
+                    set ya [expr {$yb + 0.84}]
+                }
             } elseif {$j == 20} {
                 # the termination's VSSA: down to the guard ring of the switch below
                 r m1 [expr {$xs - 0.13}] [expr {$YCS + 1.14}] [expr {$xs + 0.13}] [expr {$Y0($TOPROW($n)) + 0.4}]
                 rc mcon $xs [expr {$YCS + 1.285}] 0.17 0.17
             } else {
                 set yb [expr {$BUS0 - [lsearch $BUSNETS($S) $n] * $BUSP}]
-                set ytop [expr {$Y0($TOPROW($n)) + 0.4}]
+                set ytop [expr {$Y0($TOPROW($n)) + ($lsb && $TOPROW($n) < 11 ? 2.2 : 0.4)}]
                 r m1 [expr {$xs - 0.13}] [expr {$yb - 0.2}] [expr {$xs + 0.13}] $ytop
                 rc via1 $xs $yb 0.26 0.26
                 lappend TRACKS($S) [list $n $xs]
             }
         }
         if {$lsb} {
-            # LSB group: the strip from the LSB node's bar to half a gap above the top plate, and under
-            # it, in every gap, a met2 patch on the column's first net, so that the strip sees a bottom
-            # plate of its own group in the gaps too, never the substrate or VSSA (the centre column
-            # has none: its gaps lie between bridge and termination plates)
+            # LSB group: the strip from the LSB node's bar to just above the top plate, and under it, in
+            # every gap, a met2 patch on the bottom plate's net below the gap, so that the strip sees a
+            # bottom plate of its own group in the gaps too, never the substrate or VSSA, and every unit
+            # gains the same (the centre column has none: its gaps lie between bridge and termination)
             strip $j $LBY [expr {$Y0(11) + 2.0}]
             if {$j != 20} {
-                set xs [expr {$x + [lindex $slots 0]}]
                 set xr [expr {$j == 19 ? [x0 21] - 1.95 : $x + 2.45}]
                 for {set i 0} {$i <= 10} {incr i} {
+                    set n $SN([expr {max($i, 1)}])
                     set ya [expr {$i == 0 ? $LBY - 0.5 : $Y0($i) + 0.6}]
                     set yb [expr {$Y0([expr {$i + 1}]) - 0.2}]
                     r m2 [expr {$j == 21 ? $x : $x - 0.4}] $ya [expr {$i == 0 ? $xr : ($j == 19 ? $x + $PW : $x + 2.45)}] $yb
-                    rc via1 $xs [expr {($ya + $yb) / 2.0}] 0.26 0.26
+                    rc via1 [expr {$x + [lindex $slots [lsearch $nets $n]]}] [expr {$i == 0 ? ($ya + $yb) / 2.0 : $Y0($i) + 2.0}] 0.26 0.26
                 }
             }
         } else {
@@ -305,8 +321,13 @@ proc array_side {S} {
     # the LSB node: its strips joined by a met4 bar in the bottom gap (over the met2 patches)
     r m4 [expr {[x0 15] + 0.75}] $LBY [expr {[x0 25] + 1.25}] [expr {$LBY + 0.3}]
     lab $LTS m4 [expr {[x0 17] + 1.0}] [expr {$LBY + 0.15}]
-    # a VSSA line between the LSB node's strip ends and the TOP bus, dummy column to dummy column
+    # a VSSA line between the LSB node's strip ends and the TOP bus, dummy column to dummy column, and a
+    # VSSA met3 sheet under the TOP bus (1.34 um from the top row's MiMs, capm.11), so that the LSB group's
+    # top plates do not see the bus; it leaves room for the bridge's via stack
     r m4 [expr {[x0 14] + 0.75}] [expr {$Y0(11) + 2.95}] [expr {[x0 26] + 1.25}] [expr {$Y0(11) + 3.35}]
+    foreach {xa xb} [list [x0 14] [expr {[x0 20] + 0.5}] [expr {[x0 20] + 1.5}] [expr {[x0 26] + $PW}]] {
+        r m3 $xa [expr {$Y0(11) + 3.09}] $xb [expr {$Y0(11) + 5.0}]
+    }
     # TOP bus (top gap), from the exit corridor left of the array to the last guard column
     r m4 $::XCORL $TOPY1 [expr {[x0 39] + $PW}] $TOPY2
     lab $TOPS m4 [expr {[x0 10] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]

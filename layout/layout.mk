@@ -1,6 +1,7 @@
-# The drawn DAC core. layout/dac.tcl (Magic) writes build/layout/recsar_dac.mag and .gds;
-# signoff/dac.toml runs DRC (KLayout and Magic), LVS, the C-only extraction and the weight row on it;
-# layout/dac_png.py (KLayout) draws doc/dac_layout.png from the GDS.
+# The drawn DAC core. layout/dac.tcl (Magic) writes build/layout/recsar_dac.mag and .gds from the
+# netlist's generator (cells/recsar_dac.py, which reads rtl/recsar_pkg.sv); signoff/dac.toml runs DRC
+# (KLayout and Magic), LVS, the C-only extraction and the rows on it; layout/png.py (KLayout) draws each
+# drawn block's doc/BLOCK_layout.png from its GDS (other blocks add `layout: doc/BLOCK_layout.png`).
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout dac-gds dac-signoff
@@ -8,12 +9,14 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # The GDS alone (what a configuration with recsar_dac's layout key needs before signoff runs).
 dac-gds: build/layout/recsar_dac.gds
 
-build/layout/recsar_dac.gds: layout/dac.tcl
+build/layout/recsar_dac.gds: layout/dac.tcl cells/recsar_dac.py rtl/recsar_pkg.sv
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl
 
-# DRC, LVS, extraction, the weight row and the planted layout slip (signoff/dac.toml); CI runs this.
+# DRC, LVS, extraction, the rows and the planted layout slip (signoff/dac.toml); CI runs this.
 dac-signoff: build/layout/recsar_dac.gds
 	signoff run signoff/dac.toml
 
-layout: dac-signoff
-	klayout -zz -r layout/dac_png.py -rd gds=build/layout/recsar_dac.gds -rd png=doc/dac_layout.png
+layout: dac-signoff doc/dac_layout.png
+
+doc/%_layout.png: build/layout/recsar_%.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@

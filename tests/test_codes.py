@@ -42,16 +42,16 @@ class Code(unittest.TestCase):
 
     def test_first_decision_only(self):
         # 100000000000: +c0 - (c1 + .. + c10) - c10/2, by hand from CODE_Q8:
-        # 61038 - 69971 - 63 = -8996 / 256 = -35.14 LSB -> 511.5 - 35.14 = 476.36 -> 476
-        self.assertEqual(codes.code(0b100000000000), 476)
+        # 61062 - 69948 - 62 = -8948 / 256 = -34.95 LSB -> 511.5 - 34.95 = 476.55 -> 477
+        self.assertEqual(codes.code(0b100000000000), 477)
 
     def test_first_decision_low(self):
-        # 011111111111: the mirror, 511.5 + 35.14 = 546.64 -> 547
-        self.assertEqual(codes.code(0b011111111111), 547)
+        # 011111111111: the mirror, 511.5 + 34.95 = 546.45 -> 546
+        self.assertEqual(codes.code(0b011111111111), 546)
 
     def test_lsb_side_word(self):
         # 101010101010: +c0 -c1 +c2 -c3 +c4 -c5 +c6 -c7 +c8 -c9 +c10, last decision 0: -c10/2
-        # Q8: 61038-32699+17439-9265+4905-2725+1422-758+411-221+126-63 = 39610 / 256 = 154.73
+        # Q8: 61062-32712+17446-9268+4907-2726+1398-746+404-217+124-62 = 39610 / 256 = 154.73
         # -> 511.5 + 154.73 = 666.23 -> 666
         self.assertEqual(codes.code(0b101010101010), 666)
 

@@ -1,5 +1,6 @@
-# Draws the GDS named by -rd gds=... into the PNG named by -rd png=..., with the kit's layer colours.
-# Run: klayout -zz -r layout/dac_png.py -rd gds=build/layout/recsar_dac.gds -rd png=doc/dac_layout.png
+# Draws the GDS named by -rd gds=... into the PNG named by -rd png=..., with the kit's layer colours;
+# serves every drawn block (layout/layout.mk's rule doc/%_layout.png from build/layout/recsar_%.gds).
+# Run: klayout -zz -r layout/png.py -rd gds=build/layout/recsar_dac.gds -rd png=doc/dac_layout.png
 import os
 import pya
 
