@@ -321,13 +321,8 @@ proc array_side {S} {
     # the LSB node: its strips joined by a met4 bar in the bottom gap (over the met2 patches)
     r m4 [expr {[x0 15] + 0.75}] $LBY [expr {[x0 25] + 1.25}] [expr {$LBY + 0.3}]
     lab $LTS m4 [expr {[x0 17] + 1.0}] [expr {$LBY + 0.15}]
-    # a VSSA line between the LSB node's strip ends and the TOP bus, dummy column to dummy column, and a
-    # VSSA met3 sheet under the TOP bus (1.34 um from the top row's MiMs, capm.11), so that the LSB group's
-    # top plates do not see the bus; it leaves room for the bridge's via stack
+    # a VSSA line between the LSB node's strip ends and the TOP bus, dummy column to dummy column
     r m4 [expr {[x0 14] + 0.75}] [expr {$Y0(11) + 2.95}] [expr {[x0 26] + 1.25}] [expr {$Y0(11) + 3.35}]
-    foreach {xa xb} [list [x0 14] [expr {[x0 20] + 0.5}] [expr {[x0 20] + 1.5}] [expr {[x0 26] + $PW}]] {
-        r m3 $xa [expr {$Y0(11) + 3.09}] $xb [expr {$Y0(11) + 5.0}]
-    }
     # TOP bus (top gap), from the exit corridor left of the array to the last guard column
     r m4 $::XCORL $TOPY1 [expr {[x0 39] + $PW}] $TOPY2
     lab $TOPS m4 [expr {[x0 10] + 1.5}] [expr {($TOPY1 + $TOPY2) / 2}]
@@ -394,7 +389,7 @@ set SLOTS {}
 foreach k {10 9 8 7 6 5 4 3 2 1 0} {
     lappend SLOTS [list [group XDAP$k] [group XDBN$k]] [list [group XDBP$k] [group XDAN$k]]
     if {$k == 10} { lappend SLOTS [list [group XDAIP10] [group XDBIN10]] [list [group XDBIP10] [group XDAIN10]] }
-    if {$k == 6} { lappend SLOTS [list $SUPP(P) $SUPP(N)]; set SUPSLOT [expr {[llength $SLOTS] - 1}] }
+    if {$k == 8} { lappend SLOTS [list $SUPP(P) $SUPP(N)]; set SUPSLOT [expr {[llength $SLOTS] - 1}] }
 }
 # Block geometry (P block, local y up from the VSSA rail at 0; the N block is its mirror): n-row
 # (diffusions from NY0), n-channel, p-channel, p-row (diffusions from PY0), VREFI rail at YT. A device
