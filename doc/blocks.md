@@ -38,6 +38,66 @@ onto the real DAC and comparator. It prints hd3_dbc from the top plates as the f
 them, and hd3_sw_dbc from the top plates as the switches left them, before the DAC's input units leave
 VIN. The switches are not what limits it: see Design failures, recsar_bootsw (sampled HD3).
 
+## recsar_dac: bridge-split DAC core (drivers on VREFI)
+
+The netlist, cells/recsar_dac.spice, is written by cells/recsar_dac.py from the weights in
+rtl/recsar_pkg.sv; its header gives the switching, the isolation, the input units and VCM. The drawn
+core is layout/dac.tcl (Magic), signed off alone by signoff/dac.toml (`make layout`: DRC in KLayout and
+Magic, LVS, C-only extraction, the weight row, the caps bench, the planted slip, doc/dac_layout.png).
+
+**Floorplan.** The P array sits above the driver blocks and the N array below them, mirrored in y about
+the VSSA tap rail; each side has, from the rail out: a driver block (n-row, n-channel, p-channel, p-row,
+VREFI rail), the bus region (one met2 bus per bottom-plate net), the switch area and the array (41
+columns by 13 rows of 1.3 um MiM units at 3.2 by 3.09 um, a ring of dummies, the LSB group in columns
+15-25). The slot of the support devices (SAMPD, PDB, the reset phase) sits under the arrays' centre
+column; the VCM divider is right of the P array and its decoupling right of the N array. TOPP and TOPN
+leave side by side on the mirror axis at the left edge (y = +0.6 and -0.6 um), where the comparator
+sits: each TOP bus runs left past its array to a corridor 3 um left of the driver rows, down (up) to the
+axis; the two routes are mirror images. 29358 um2.
+
+**One source.** The transistors are every transistor of the netlist, flattened with its size by
+`python3 cells/recsar_dac.py --devices`, each placed from the kit's device generator (magic::gencell);
+the unit counts come from its `--units`. Tracks are fixed: in each channel the nets met in many slots
+(PD, PDB, SAMPD, SAMPDB, VIN, VCM, VCT) have fixed tracks, a slot's own nets the next ones in order;
+a net met in both channels, both blocks or leaving the block has a met3 line at its slot's right end.
+
+**Centroid.** The script checks that every net's centroid is the array's centre (column 20, row 6):
+units come in pairs point-symmetric about it, and an odd count ends in three units whose centroid is the
+centre (weights 3, 4 and 5; in the LSB group weight 6's and 8's A halves and 9's B half), so no odd
+unit sits off the centroid alone. The bridge (rows 2-4 and 8-10 of the centre column) and the
+termination (rows 1, 5, 7, 11) are point-symmetric about it; the centre itself is empty.
+
+**Shield.** Each bridge plate (on TOP) has a termination plate (VSSA) or a bridge plate above and below
+it and a 2.1 um VSSA met3 line in the 4.2 um column gap on either side; its TOP track runs up the centre
+column between two VSSA tracks under a VSSA met2 strip. In the extraction below no LSB bottom plate
+couples to TOPP or TOPN by more than 43 aF (weights 6 and 7, whose top-row plates lie 2 um under the TOP
+bus; a VSSA met3 sheet under the bus took that under 30 aF but added about 4.5 fF to each top plate).
+The LSB node's strips are joined by a met4 bar in the bottom gap; under the strips, in every gap, a
+met2 patch on the net of the plate below it (plate-only sites take the unit's below them), so the
+strips see their own group's bottom plates, never the substrate, and every unit gains about alike. No
+dummy sits on the node. The reset switches (guard rings) sit under the LSB group, fed by met3 lines
+from the support slot; LTP and LTN are mirror images and extract alike.
+
+**Capacitances** (`signoff run signoff/dac.toml`, caps bench, tt / ss_cold / ff_hot, commit 483f118).
+Wiring is each node's extracted capacitance to every other net (the node itself excluded); parasitic
+is defined in benches/blocks/dac_caps.py (an LSB node: to all but its own bottom plates and TOP, less the
+termination's own strip coupling, plus its reset switches' junctions at the corner).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| TOPP / TOPN wiring (fF) | 136.9 / 136.9 | same | same |
+| LTP / LTN wiring (fF) | 51.5 / 51.5 | same | same |
+| TOPP / TOPN parasitic (fF) | 69.3 / 69.3 | same | same |
+| LTP / LTN parasitic (fF) | 10.62 / 10.62 | 10.67 / 10.67 | 10.56 / 10.56 |
+| unit (MiM and its strip, fF) | 4.60 | 5.72 | 3.67 |
+| LSB-node parasitic (units; % of the 103-unit LSB group) | 2.31; 2.24% | 1.87; 1.81% | 2.88; 2.80% |
+| top plate's parasitic (% of its capacitance, the core alone) | 5.9% | 4.8% | 7.3% |
+| largest weight error (LSB) | 0.048 | 0.058 | 0.050 |
+
+CPL_MILLIUNITS is 2307, the tt extraction's 2.306 units. The plan's bounds are not met: the LSB node's
+parasitic is 1.8-2.8% of its group against 1%, and the top plate's 4.8-7.3% for the core alone against
+3% with the comparator and the switches; both are printed as stretch rows of signoff/dac.toml.
+
 ## recsar_comp: double-tail dynamic comparator
 
 CLKC high is evaluate, CLKC low reset (DP/DN precharged, latch nodes LP = LN = 0, no static current).

@@ -308,6 +308,34 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
   tt,ss_cold,ff_hot -j 1`, commit 30dd00b), with `signoff run signoff/dac.toml` passing (weights 0.059 /
   0.049 / 0.074 LSB, 27857 um2, commit 30dd00b).
 
+- **The LSB node carried 4.4 units of parasitic and its weights passed by cancellation** (third review,
+  D5). Cause: dummies with both plates on the node, its bus 0.65 um from the ring's VSSA strip, a met5
+  drop through the bus region to reset switches in the driver row; the bridge's TOP plate beside LSB
+  bottom plates. Fix (rewritten layout/dac.tcl): no dummy on the node, its bar in the bottom gap over
+  met2 patches, the switches under the LSB group, the bridge between termination plates and VSSA lines:
+  2.31 units at tt (`signoff sim signoff/dac.toml caps --corner tt`, commit 483f118), still above the
+  plan's 1% (open).
+- **A shield line in a 1.2 um column gap broke capm.11.** The VSSA met3 line beside the bridge column
+  sat 0.8 um from the MiMs (capm.11 asks 1.34 um): 240 Magic errors. Fix: the centre column has wider
+  gaps (3.0 um, then 4.2 um) and the line keeps 1.34 um from the MiMs on both sides.
+- **The generator's gate contacts were under met1's minimum area** (m1.6, 266 in KLayout): a 0.15 um gate's
+  contact carries 0.29 x 0.23 um of met1, which the generator leaves to the wiring. Fix: a 0.29 x 0.29 um
+  met1 patch over each gate contact, and the first track 0.76 um above the tallest n-row diffusion.
+- **The bridge's TOP track coupled to LSB nets.** With the bridge plates shielded, TOPP still coupled
+  0.15-0.27 fF to weight 6's or 8's bottom plates (weight 6 or 8 up by 0.17-0.18 LSB at tt): the met1
+  track that joins the bridge plates to the TOP bus, up the centre column, saw its neighbours' tracks and
+  patches (the bridge plates alone, cut from the track in a trial extraction, coupled under 5 aF). Fix:
+  VSSA tracks on both sides of it and a VSSA met2 strip over it between the plates' via stacks.
+- **Gap patches on a column's first net weighted that net.** Tying every met2 patch of a column to one
+  net gave it up to 1.5 fF more coupling to the node's strips than its units bring (weight 6 up by 0.17
+  and weight 7 by 0.08 LSB with the extracted parasitic in the design weights). Fix: each patch on the
+  net of the plate below it, each plate-only site on its neighbour unit's net: the per-unit coupling
+  evens out (0.33-0.48 fF) and the weight row gives 0.048 / 0.058 / 0.050 LSB at tt / ss_cold / ff_hot
+  (`signoff run signoff/dac.toml`, commit 483f118).
+- **Area over the budget after the rewrite** (30743 um2): the two-channel driver blocks (22 tracks) and the
+  switch area under the arrays. Fix: the bus region 1.65 um nearer the arrays, the support slot under the
+  arrays' centre moved so that the arrays end left of the driver rows' end: 29358 um2.
+
 ## Measurement code (tests/run_tests.py)
 
 - **Garbled raw words give codes.** post.py takes `int()` of each rawword_j after `float()`, and
