@@ -163,8 +163,10 @@ XTPN LTN RSTB VCM VREFI sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 
 * and XVC2 holds VCM, with the LSB nodes tied to it, at VSSA: a level that the DC solution defines after
 * a sleep of any length. At release VCM comes back through the divider (tau = 137 kOhm x 2.25 pF, about
 * 0.3 us); what is left at the first sampling edge is common to both LSB nodes and costs only their
-* headroom. w 1 / l 0.5: about 5 kOhm on, 2% of the divider, so VCM sits about 1% below VREFI/2.
-XVCS VCT PD VREFI VREFI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* headroom. lvt, w 2 / l 0.35: as a regular pfet of w 1 / l 0.5 it left VCM 5.8% low 1.5 us after the
+* supply ramp at tt (vcm bench, 0.63% with this one): on as the ramp passes a regular threshold late
+* and pulls weakly near it. In sleep its gate is at VDDA, at or above VREFI, so it is off even as lvt.
+XVCS VCT PD VREFI VREFI sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XVC1 VCT VCM VSSA sky130_fd_pr__res_high_po w=0.35 l=300
 XVC2 VCM VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=300
 * VCM decoupling: four equal MiM caps of 11 x 25.6 um (about 0.56 pF each), top plates on VCM, half to

@@ -91,12 +91,13 @@ set WANT(T) $TERM; set WANT(R) $BRIDGE
 # T termination, R bridge. '.' an empty site (no plate); '+' a plate-only site (met3, no MiM) of the
 # LSB group, on a bottom plate of its column. Every net's centroid is the array's centre (column 20,
 # row 6), which the script checks: units come in pairs point-symmetric about the centre, and an odd
-# count ends in three units whose centroid is the centre (weights 3-5 in the MSB blocks, 8 and 9's B
-# half in the LSB group; weight 6's B half and 8's A half are such triads mirrored into each other).
+# count ends in three units whose centroid is the centre (weights 3-5 in the MSB blocks; weight 6's and
+# 8's A halves and 9's B half in the LSB group).
 # The bridge and the termination share the centre column: bridge at rows 2-4 and 8-10, termination at
 # 1, 5, 7 and 11, the centre itself empty, so that every bridge plate (on TOP) has a termination plate
 # (on VSSA) or another bridge plate above and below it, and a VSSA met3 line in the wide column gap on
-# either side: no LSB bottom plate sees the bridge's TOP plate.
+# either side: no LSB bottom plate sees the bridge's TOP plate. Bridge neighbours in columns 19 and 21
+# are spread over weights 6-9: weight 6's B half has four, four other nets two each.
 set MAP {
     "AaBbAaCcBA.|GjgHHTHggGG|eABcCaAbBaA"
     "AaBbAaCcBie|GgJHgRKkhGK|DiBcCaAbBaA"
@@ -146,8 +147,8 @@ set NCOL 41
 set Y0(0) 0.0
 for {set i 1} {$i <= 11} {incr i} { set Y0($i) [expr {3.69 + ($i - 1) * 3.09}] }
 set Y0(12) [expr {$Y0(11) + 6.3}]
-# the centre column (20) has a 3.0 um gap on each side (1.2 elsewhere): room for a VSSA met3 line
-# 1.34 um (capm.11) from the MiMs on either side
+# the centre column (20) has a 4.2 um gap on each side (1.2 elsewhere): room for a 2.1 um VSSA met3
+# line 1.34 um (capm.11) from the MiMs on either side
 set GX 3.0
 proc x0 {j} { global PX GX; expr {$j * $PX + ($j >= 20 ? $GX : 0) + ($j > 20 ? $GX : 0)} }
 set TOPY1 [expr {$Y0(11) + 3.9}]; set TOPY2 [expr {$Y0(11) + 4.9}]   ;# TOP bus, 2 um above the plates
@@ -333,7 +334,7 @@ proc array_side {S} {
 # neighbours, where no track passes: gate contacts both sides, guard rings. The nfet's drain and the
 # pfet's drain face each other and join in met1 (LSB node), up to met4 and the LSB node's bar; their
 # sources (VCM) join in met2; RST, RSTB, VCM, VSSA and VREFI arrive as met3 lines from the driver
-# block's support slot at x = XN - 0.7 (VCM), XN (RST), + 0.7 (RSTB), + 1.4 (VSSA), + 2.1 (VREFI).
+# block's support slot at x = XN - 1.4 (VCM), XN (RST), + 0.7 (RSTB), + 1.4 (VSSA), + 2.1 (VREFI).
 proc switches {S} {
     global YCS DEV USED
     set xn [expr {[x0 20] + 0.5}]; set xp [expr {$xn + 3.4}]
@@ -351,8 +352,8 @@ proc switches {S} {
     foreach x [list [expr {$xn - 0.395}] [expr {$xp + 0.395}]] {
         rc m1 $x [expr {$YCS - 0.3}] 0.26 0.32; rc via1 $x [expr {$YCS - 0.3}] 0.26 0.26; rc m2 $x [expr {$YCS - 0.3}] 0.26 0.32
     }
-    r m2 [expr {$xn - 0.86}] [expr {$YCS - 0.46}] [expr {$xp + 0.525}] [expr {$YCS - 0.14}]
-    set x [expr {$xn - 0.7}]; rc via2 $x [expr {$YCS - 0.3}] 0.28 0.28; rc m2 $x [expr {$YCS - 0.3}] 0.32 0.48; rc m3 $x [expr {$YCS - 0.3}] 0.4 0.6
+    r m2 [expr {$xn - 1.56}] [expr {$YCS - 0.46}] [expr {$xp + 0.525}] [expr {$YCS - 0.14}]
+    set x [expr {$xn - 1.4}]; rc via2 $x [expr {$YCS - 0.3}] 0.28 0.28; rc m2 $x [expr {$YCS - 0.3}] 0.32 0.48; rc m3 $x [expr {$YCS - 0.3}] 0.4 0.6
     # RST: the nfet's lower gate contact, down in met2 to its line
     set y [expr {$YCS - 0.775}]; rc m1 $xn $y 0.26 0.32; rc via1 $xn $y 0.26 0.26; rc m2 $xn $y 0.26 0.32
     set y2 [expr {$YCS - 1.2}]; r m2 [expr {$xn - 0.13}] $y2 [expr {$xn + 0.13}] $y
@@ -381,8 +382,9 @@ foreach line [split [exec python3 $ROOT/cells/recsar_dac.py --devices] \n] {
 proc group {prefix} { global DEV; lsort [array names DEV ${prefix}_*] }
 # Slots, left to right, the same in both blocks: for each weight k the P block holds XDAPk and XDBPk,
 # the N block below them XDBNk (also on CTLPk) and XDANk (also on CTLNk); weight 0 adds the input-unit
-# drivers; the middle slot holds the support devices (input-unit phase and PDB above the rail; the LSB
-# nodes' reset phase below it). The LSB nodes' switches (XTNP, XTPP, XTNN, XTPN) sit in the arrays.
+# drivers; the slot after weight 8's holds the support devices (input-unit phase and PDB above the rail,
+# the LSB nodes' reset phase below it), under the arrays' centre column, whose switch area its met3
+# lines feed. The LSB nodes' switches (XTNP, XTPP, XTNN, XTPN) sit in the arrays.
 set SUPP(P) {XSD1N XSD1M XSD2N XSD3N XSD4N XSD5N XIPD XSD1P XSD1Q XSD2P XSD3P XSD4P XSD5P XIPDP XVCS}
 set SUPP(N) {XRN1 XRN2 XRN3 XRP1 XRP2 XRP3}
 set SLOTS {}
@@ -456,7 +458,8 @@ for {set s 0} {$s < [llength $SLOTS]} {incr s} {
     # the slot's met3 lines, right to left: {net-in-P net-in-N}, "" where a block has none
     set cols {}
     if {$s == $SUPSLOT} {
-        set cols {{VREFI VREFI} {VSSA VSSA} {RSTB RSTB} {RST RST} {VCM VCM} {SAMP SAMP} {SAMPDB SAMPDB} {SAMPD SAMPD} {PDB PDB} {PD PD}}
+        # (VCM between an empty place and PD, static lines, away from RST, RSTB and SAMP, which switch)
+        set cols {{VREFI VREFI} {VSSA VSSA} {RSTB RSTB} {RST RST} {"" ""} {VCM VCM} {PD PD} {PDB PDB} {SAMPD SAMPD} {SAMPDB SAMPDB} {SAMP SAMP}}
     }
     set done [concat {*}$cols]
     set both {}
