@@ -53,7 +53,7 @@ columns by 13 rows of 1.3 um MiM units at 3.2 by 3.09 um, a ring of dummies, the
 column; the VCM divider is right of the P array and its decoupling right of the N array. TOPP and TOPN
 leave side by side on the mirror axis at the left edge (y = +0.6 and -0.6 um), where the comparator
 sits: each TOP bus runs left past its array to a corridor 3 um left of the driver rows, down (up) to the
-axis; the two routes are mirror images. 29358 um2.
+axis; the two routes are mirror images. 29439 um2.
 
 **One source.** The transistors are every transistor of the netlist, flattened with its size by
 `python3 cells/recsar_dac.py --devices`, each placed from the kit's device generator (magic::gencell);
@@ -78,14 +78,14 @@ strips see their own group's bottom plates, never the substrate, and every unit 
 dummy sits on the node. The reset switches (guard rings) sit under the LSB group, fed by met3 lines
 from the support slot; LTP and LTN are mirror images and extract alike.
 
-**Capacitances** (`signoff run signoff/dac.toml`, caps bench, tt / ss_cold / ff_hot, commit 483f118).
+**Capacitances** (`signoff run signoff/dac.toml`, caps bench, tt / ss_cold / ff_hot, commit e8bf35d).
 Wiring is each node's extracted capacitance to every other net (the node itself excluded); parasitic
 is defined in benches/blocks/dac_caps.py (an LSB node: to all but its own bottom plates and TOP, less the
 termination's own strip coupling, plus its reset switches' junctions at the corner).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| TOPP / TOPN wiring (fF) | 136.9 / 136.9 | same | same |
+| TOPP / TOPN wiring (fF) | 137.0 / 137.0 | same | same |
 | LTP / LTN wiring (fF) | 51.5 / 51.5 | same | same |
 | TOPP / TOPN parasitic (fF) | 69.3 / 69.3 | same | same |
 | LTP / LTN parasitic (fF) | 10.62 / 10.62 | 10.67 / 10.67 | 10.56 / 10.56 |
@@ -97,6 +97,8 @@ termination's own strip coupling, plus its reset switches' junctions at the corn
 CPL_MILLIUNITS is 2307, the tt extraction's 2.306 units. The plan's bounds are not met: the LSB node's
 parasitic is 1.8-2.8% of its group against 1%, and the top plate's 4.8-7.3% for the core alone against
 3% with the comparator and the switches; both are printed as stretch rows of signoff/dac.toml.
+VCM on the drawn core: 0.85% at tt (`signoff sim signoff/recsar.toml vcm --corner tt`, commit e8bf35d);
+its met3 line to the switches runs between static lines (PD, an empty place), away from RST.
 
 ## recsar_comp: double-tail dynamic comparator
 

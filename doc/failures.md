@@ -313,8 +313,8 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
   drop through the bus region to reset switches in the driver row; the bridge's TOP plate beside LSB
   bottom plates. Fix (rewritten layout/dac.tcl): no dummy on the node, its bar in the bottom gap over
   met2 patches, the switches under the LSB group, the bridge between termination plates and VSSA lines:
-  2.31 units at tt (`signoff sim signoff/dac.toml caps --corner tt`, commit 483f118), still above the
-  plan's 1% (open).
+  2.31 units at tt (`signoff sim signoff/dac.toml caps --corner tt`, commit 483f118; the same at
+  e8bf35d), still above the plan's 1% (open).
 - **A shield line in a 1.2 um column gap broke capm.11.** The VSSA met3 line beside the bridge column
   sat 0.8 um from the MiMs (capm.11 asks 1.34 um): 240 Magic errors. Fix: the centre column has wider
   gaps (3.0 um, then 4.2 um) and the line keeps 1.34 um from the MiMs on both sides.
@@ -334,7 +334,15 @@ Figures from `signoff sim signoff/dac.toml weights --corner tt` (extracted DAC) 
   (`signoff run signoff/dac.toml`, commit 483f118).
 - **Area over the budget after the rewrite** (30743 um2): the two-channel driver blocks (22 tracks) and the
   switch area under the arrays. Fix: the bus region 1.65 um nearer the arrays, the support slot under the
-  arrays' centre moved so that the arrays end left of the driver rows' end: 29358 um2.
+  arrays' centre moved so that the arrays end left of the driver rows' end: 29358 um2 (29439 at e8bf35d).
+
+- **VCM 5.8% low after the supply ramp with XVCS** (the divider's power-down switch, commit e633a5e).
+  `signoff sim signoff/recsar.toml vcm --corner tt --schematic` gave 5.77% (1.5 us after the ramp; 10% at
+  1 us), the drawn core 5.65%. Cause: a regular pfet of w 1 / l 0.5 with its gate at 0 and its source on
+  the ramping VREFI turns on late in the ramp and pulls weakly near threshold. Fix: a low-Vt pfet of w 2 /
+  l 0.35 (off in sleep all the same: its gate is at VDDA, at or above VREFI): 0.63% on the schematic.
+  The drawn core then gave 1.08%: the VCM met3 line ran 0.7 um from RST's over both blocks (6.6 fF). Fix:
+  VCM between an empty place and PD (3.4 fF to RST): 0.85% (commit e8bf35d).
 
 ## Measurement code (tests/run_tests.py)
 
