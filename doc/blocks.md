@@ -98,7 +98,9 @@ CPL_MILLIUNITS is 2307, the tt extraction's 2.306 units. The plan's bounds are n
 parasitic is 1.8-2.8% of its group against 1%, and the top plate's 4.8-7.3% for the core alone against
 3% with the comparator and the switches; both are printed as stretch rows of signoff/dac.toml.
 VCM on the drawn core: 0.85% at tt (`signoff sim signoff/recsar.toml vcm --corner tt`, commit e8bf35d);
-its met3 line to the switches runs between static lines (PD, an empty place), away from RST.
+its met3 line to the switches runs between static lines (PD, an empty place), away from RST. The
+switch pair on this extraction: bootsw_hd3_dbc -78.0 dBc at ss_cold (`signoff sim signoff/recsar.toml
+bootsw_hd3 --corner ss_cold`, commit e8bf35d). Not run on it: the converter decks (dc, offset, wake, dout).
 
 ## recsar_comp: double-tail dynamic comparator
 
