@@ -162,8 +162,10 @@ XTPN LTN RSTB VCM VREFI sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 
 * and XVC2 holds VCM, with the LSB nodes tied to it, at VSSA: a level that the DC solution defines after
 * a sleep of any length. At release VCM comes back through the divider (tau = 137 kOhm x 2.25 pF, about
 * 0.3 us); what is left at the first sampling edge is common to both LSB nodes and costs only their
-* headroom. w 1 / l 0.5: about 5 kOhm on, 2% of the divider, so VCM sits about 1% below VREFI/2.
-XVCS VCT PD VREFI VREFI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* headroom. lvt, w 2 / l 0.35: as a regular pfet of w 1 / l 0.5 it left VCM 5.8% low 1.5 us after the
+* supply ramp at tt (vcm bench, 0.63% with this one): on as the ramp passes a regular threshold late
+* and pulls weakly near it. In sleep its gate is at VDDA, at or above VREFI, so it is off even as lvt.
+XVCS VCT PD VREFI VREFI sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XVC1 VCT VCM VSSA sky130_fd_pr__res_high_po w=0.35 l=300
 XVC2 VCM VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=300
 * VCM decoupling: four equal MiM caps of 11 x 25.6 um (about 0.56 pF each), top plates on VCM, half to
@@ -220,5 +222,53 @@ def main():
     sys.stdout.write("\n".join(out) + "\n")
 
 
+def devices():
+    """The transistors of recsar_dac, flattened, for the layout script (layout/dac.tcl), which draws each
+    from the kit's device generator: one line each, `instance model w l drain gate source body`; a
+    driver's inner nets are named INSTANCE_NET. The sizes are those of the netlist this script writes."""
+    import io, contextlib
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        main()
+    subs, body, cur = {}, [], None
+    for line in buf.getvalue().splitlines():
+        t = line.split()
+        if not t or line.startswith("*"):
+            continue
+        if t[0] == ".subckt":
+            cur = t[1]
+            subs[cur] = ([x for x in t[2:] if "=" not in x], dict(x.split("=") for x in t[2:] if "=" in x), [])
+        elif t[0] == ".ends":
+            cur = None
+        elif cur == "recsar_dac":
+            body.append(t)
+        elif cur:
+            subs[cur][2].append(t)
+    out = []
+    for t in body:
+        if t[-1] in subs or (len(t) > 2 and any(x in subs for x in t if "=" not in x)):
+            name = next(x for x in t[1:] if x in subs)
+            ports, params, lines = subs[name]
+            nets = t[1:t.index(name)]
+            params = dict(params, **dict(x.split("=") for x in t[t.index(name) + 1:]))
+            conn = dict(zip(ports, nets))
+            for d in lines:
+                if "fet" not in d[5]:
+                    continue
+                v = {k: params.get(w.strip("{}"), w) for k, w in (x.split("=") for x in d[6:])}
+                n = [conn.get(x, f"{t[0]}_{x}") for x in d[1:5]]
+                out.append(f"{t[0]}_{d[0]} {d[5]} {v['w']} {v['l']} {' '.join(n)}")
+        elif "fet" in t[5]:
+            v = dict(x.split("=") for x in t[6:])
+            out.append(f"{t[0]} {t[5]} {v['w']} {v['l']} {' '.join(t[1:5])}")
+    return out
+
+
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["--devices"]:
+        print("\n".join(devices()))
+    elif sys.argv[1:] == ["--units"]:
+        units, n_msb, term, bridge, cpl, n_in = package()
+        print(" ".join(map(str, units)), "|", n_msb, term, bridge, n_in)
+    else:
+        main()

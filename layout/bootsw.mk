@@ -1,6 +1,6 @@
 # The drawn sampling switch. layout/bootsw.tcl (Magic) writes build/layout/recsar_bootsw.mag and .gds;
 # signoff/bootsw.toml runs DRC (KLayout and Magic), LVS, the C-only extraction and the switch's HD3 row on
-# it (its loads, the drawn DAC core and comparator, come from dac-gds and comp-gds); layout/dac_png.py (KLayout) draws
+# it (its loads, the drawn DAC core and comparator, come from dac-gds and comp-gds); layout/png.py (KLayout, layout/layout.mk's rule) draws
 # doc/bootsw_layout.png from the GDS.
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -16,7 +16,5 @@ build/layout/recsar_bootsw.gds: layout/bootsw.tcl
 bootsw-signoff: build/layout/recsar_bootsw.gds build/layout/recsar_dac.gds build/layout/recsar_comp.gds
 	signoff run signoff/bootsw.toml
 
-doc/bootsw_layout.png: build/layout/recsar_bootsw.gds layout/dac_png.py
-	klayout -zz -r layout/dac_png.py -rd gds=build/layout/recsar_bootsw.gds -rd png=doc/bootsw_layout.png
 
 layout: bootsw-signoff doc/bootsw_layout.png

@@ -1,6 +1,6 @@
 # The drawn comparator. layout/comp.tcl (Magic) writes build/layout/recsar_comp.mag and .gds;
 # signoff/comp.toml runs DRC (KLayout and Magic), LVS, the C-only extraction and the comparator's row
-# on it; layout/dac_png.py (KLayout) draws doc/comp_layout.png from the GDS.
+# on it; layout/png.py (KLayout, layout/layout.mk's rule) draws doc/comp_layout.png from the GDS.
 .PHONY: comp-gds comp-signoff
 
 LAYOUT_GDS += build/layout/recsar_comp.gds
@@ -13,8 +13,6 @@ build/layout/recsar_comp.gds: layout/comp.tcl
 comp-signoff: build/layout/recsar_comp.gds
 	signoff run signoff/comp.toml
 
-doc/comp_layout.png: build/layout/recsar_comp.gds layout/dac_png.py
-	klayout -zz -r layout/dac_png.py -rd gds=build/layout/recsar_comp.gds -rd png=doc/comp_layout.png
 
 # `make layout` (layout/layout.mk) draws and signs off the comparator too.
 layout: comp-signoff doc/comp_layout.png
