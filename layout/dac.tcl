@@ -385,7 +385,7 @@ proc group {prefix} { global DEV; lsort [array names DEV ${prefix}_*] }
 # drivers; the slot after weight 8's holds the support devices (input-unit phase and PDB above the rail,
 # the LSB nodes' reset phase below it), under the arrays' centre column, whose switch area its met3
 # lines feed. The LSB nodes' switches (XTNP, XTPP, XTNN, XTPN) sit in the arrays.
-set SUPP(P) {XSD1N XSD1M XSD2N XSD3N XSD4N XSD5N XIPD XSD1P XSD1Q XSD2P XSD3P XSD4P XSD5P XIPDP XVCS}
+set SUPP(P) {XSD2N XSD3N XSD4N XSD5N XIPD XSD2P XSD3P XSD4P XSD5P XIPDP XVCS}
 set SUPP(N) {XRN1 XRN2 XRN3 XRP1 XRP2 XRP3}
 set SLOTS {}
 foreach k {10 9 8 7 6 5 4 3 2 1 0} {
