@@ -152,6 +152,18 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   runs; the same deck passes without it). Cause: the noise copy X2, held mid-decision by its 1 kH
   inductors, stays in every transient of the deck. Fix: X2's supply and sources are set to 0 for the
   bisection, which X2 takes no part in; the ss_cold run fell from 246 to 76 CPU-s with it.
+- **The planted integration-capacitor fault no longer reached the drawn comparator.** Its patch changed
+  only the schematic's XCP/XCN (context 4/1, by then 3.2/1), and the benches simulate the extraction. A
+  first layout of the slip (nf 2 of 1.6/0.15, stripes at -+0.44 and 0, gate-pad join -+0.3) did not
+  match: `signoff extract signoff/comp.toml recsar_comp` found VSSA lacking 4 nfet source/drain and
+  unmatched nets near x = -9.3 / 9.9, y = 13.1. Cause: below l = 0.26 the kit's generator interleaves
+  an nf > 1 device's gate contacts (one of the two below the diffusion, where the VSSA stripes run),
+  centres the cell on its diffusion (no 0.155 um offset) and spaces the stripes 0.48 um apart. Fix: the
+  patch draws each capacitor as two nf 1 fingers of 1.6/0.15 at D6 -+ 0.55 (stripes at -+0.33 and
+  -+0.77, gate-pad join -+0.695), which LVS merges into the schematic's 3.2/0.15; the fault entry
+  redraws the GDS (`build = "make -B comp-gds"`). On a patched copy of commit d031bdc: LVS and DRC pass
+  (`signoff run signoff/comp.toml --only drc,lvs`), and the comp bench gives comp_noise_mv 0.476 mV at
+  ff_hot (fails), 0.336 at tt and 0.267 at ss_cold.
 
 ## recsar_ctrl (logic)
 
