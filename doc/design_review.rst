@@ -5,8 +5,10 @@ One table for every review case of the converter: the plan's design review (R1-R
 design review"), the review of the first converter (C1-C11, same document, section "Review of the first cut (second
 round)"), the second
 reading of the plan (S1-S3), the review of the lean SAR loop before it was built (L1-L6), and the
-findings of the review of the lean loop's first converter runs (F1-F16), and the cases found while the
-encoder, the model and the flow were built (G1-G4). For each: the failing case, its severity
+findings of the review of the lean loop's first converter runs (F1-F16), the cases found while the
+encoder, the model and the flow were built (G1-G4), and the review of the specification-complete
+converter (D1-D13, "recsar plan: design review", section "Review of the specification-complete converter
+(third round)"). For each: the failing case, its severity
 (high: a binding row or the loop can fail; medium: a figure or a check is wrong or missing; low:
 form), the fix or the reason for none, the test or run that covers it, and its state. A figure names
 the run that made it; "dev run" is ``signoff sim signoff/recsar.toml BENCH --corner X`` on the commit
@@ -35,6 +37,12 @@ by easing a limit of the specification:
   the design weights; the dout deck adds the encoder as the macro joins it (C10).
 - **A second isolation flop** (recsar_ctrl): EOC and RAW stay isolated until the CLK falling edge after
   the synchroniser's EN rose, not only until EN (G1).
+- **The control gives the encoder SLEEP and AWAKE** (D10): the isolation flop's output and its inverse;
+  the encoder has no PD input. The always-on flops are clocked by CLK OR PD, held high in sleep.
+- **In power-down the input units sit on VIN** (recsar_dac, SAMPD = SAMP OR PD), not at their reset
+  levels, and VCM rests at VSSA with its divider opened by XVCS (D2).
+- **XVCS is a low-Vt pfet, w 2 / l 0.35** (recsar_dac): the regular w 1 / l 0.5 device left VCM 5.8% off
+  at start-up (vcm bench, 1% bound).
 
 Table
 -----
@@ -390,3 +398,100 @@ Table
      - the [[fault]] on ``comp_noise_mv``.
      - mended after the clean-clone CI run of 55b795e; checked by the comp bench on the patched copy
        (fails at ff_hot, 0.525 mV, a value at every corner); the full sign-off was not rerun.
+   * - D1
+     - Four of the README's make targets stopped at once on a fresh clone (no GDS of the DAC).
+     - medium
+     - every simulating target depends on the built views (``VIEWS`` in the Makefile: the DAC netlist,
+       the logic netlists, the drawn blocks' GDS), each made by a file rule from its sources.
+     - each README target started from a fresh clone (README, Use).
+     - done; the record of the tries is in the README.
+   * - D2
+     - The VCM divider ran in sleep: 2.8 uA of the core's 3.55 uA at ff_hot.
+     - high
+     - XVCS opens the divider in power-down; VCM and the LSB nodes rest at VSSA. Two more sleep paths found
+       and mended (Design failures, Sleep): the input units' lvt gates held VIN against a rail, and the
+       always-on flops were clocked in sleep.
+     - ``macro_pd_current_ua`` (at most 1.2 uA, every corner), with ``ipd_vdda_ua``, ``ipd_vref_ua`` and
+       ``ipd_enc_ua`` printed.
+     - 0.289 uA at ff_hot (VDDA 0.130, VREF 0.158, encoder 0.011; wake deck on the schematics, commit
+       1a3301a; 0.110 uA at ss_cold); the clean-clone CI run's figures are in the datasheet.
+   * - D3
+     - A sleep of unbounded length was never judged.
+     - high
+     - the wake deck's first conversion after its operating point in power-down is judged.
+     - ``wake_op_error_lsb`` (at most 2 LSB, every corner).
+     - 1 LSB at ff_hot, 0 at ss_cold (wake deck on the schematics, commit 1a3301a); every corner in the
+       clean-clone CI run.
+   * - D4
+     - The current rows measured the core without the encoder; DOUT was checked at two corners only.
+     - medium
+     - the dout deck runs the macro whole at every corner; the wake deck holds the encoder's always-on part.
+     - ``dout_mismatch`` and ``dout_pd_bits`` (every corner), ``macro_active_current_ua`` (tt),
+       ``macro_pd_current_ua``.
+     - current_rows_scope is off the pending list; figures in the clean-clone CI run.
+   * - D5
+     - The drawn DAC's LSB weights passed only because two parasitics cancelled (4.4 units on the LSB
+       node against 0.5 in the design weights).
+     - high
+     - the bridge's TOP track shielded from the LSB bottom plates; the LSB node's extracted parasitic in
+       the design weights (CPL_MILLIUNITS 2307).
+     - ``weight_error_lsb``; ``lsb_node_par_pct`` (signoff/dac.toml).
+     - weights 0.048 / 0.058 / 0.050 LSB (commit e8bf35d); the parasitic is 1.8-2.8% against the plan's 1%,
+       on signoff/pending.
+   * - D6
+     - TOPP and TOPN left the core 140 um apart; odd units and the bridge off the centroid; LTN 2.8 fF
+       above LTP.
+     - medium
+     - TOPP and TOPN leave side by side on the mirror axis by mirror-image routes; every weight half's
+       centroid on the array centre; both LSB nodes see the same lines.
+     - the caps bench of signoff/dac.toml (TOPP/TOPN and LTP/LTN side by side).
+     - TOPP/TOPN 137.0 / 137.0 fF, LTP/LTN 51.5 / 51.5 fF of wiring (commit e8bf35d); the top plate's
+       parasitic (4.8-7.3% for the core) is on signoff/pending.
+   * - D7
+     - The DAC script carried its own router, transistor drawing and a second copy of the drivers.
+     - medium
+     - transistors from the kit's device generator with sizes from ``cells/recsar_dac.py --devices``;
+       fixed tracks; ``make layout`` redraws every block's PNG.
+     - LVS (signoff/dac.toml); the PNG rule of layout/layout.mk.
+     - done for the generator, the sizes and the PNG; the script grew from 653 to 801 lines (its
+       centroid check and the shield), so the shorter script asked for is not met.
+   * - D8
+     - recsar_comp, recsar_ready and recsar_delay simulated without junctions.
+     - medium
+     - recsar_comp drawn (its extraction brings them); recsar_ready and recsar_delay carry the junction
+       areas of their intended layout.
+     - the block benches, dc's margins.
+     - done; the clean-clone CI run has the margins.
+   * - D9
+     - The always-on logic's budget could not hold at ff_hot.
+     - medium
+     - one synchroniser; the encoder's always-on part is its ten isolation cells; no always-on flop toggles
+       in sleep.
+     - ``macro_pd_current_ua`` and ``ipd_enc_ua``.
+     - 0.011 uA for the encoder's isolation cells at ff_hot (wake deck on the schematics, commit 1a3301a).
+   * - D10
+     - Two PD synchronisers could end one sleep on neighbouring CLK edges.
+     - high
+     - the control's synchroniser decides; the encoder takes SLEEP and AWAKE from it and has no PD input.
+     - ``logic_release_failures`` and ``logic_release_checks``: the gate-level bench's 107 releases, 81 of
+       them 0.05 ns apart about a CLK rising edge, each checked at its first DOUT.
+     - 0 failures, 107 checks (logic bench, commit 2577a57).
+   * - D11
+     - DOUT read in the wake deck would miss the edges that register it.
+     - medium
+     - DOUT is checked in the dout deck only; wake keeps RAW's code.
+     - ``dout_mismatch`` at every corner.
+     - done.
+   * - D12
+     - The encoder in the long decks would break the cost budget.
+     - medium
+     - dc and offset keep the core; dout runs the macro whole; wake adds only the encoder's isolation cells.
+     - .ci/run's sign-off wall time and CPU minutes.
+     - in the clean-clone CI run (the closing figures of the run); cost stays on signoff/pending.
+   * - D13
+     - The charge of each wake was left out of the sleep premise.
+     - medium
+     - the wake deck prints a wake's charge; the datasheet gives the average current against the sample
+       rate.
+     - ``q_wake_vdda_pc``, ``q_wake_vref_pc`` (wake, every corner); the datasheet's Current section.
+     - 71.7 pC from VDDA and 2.4 pC from VREF at ff_hot (wake deck on the schematics, commit 1a3301a).
