@@ -490,7 +490,9 @@ foreach inst [array names DEV] {
     if {![info exists USED($inst)] && ![string match XT* $inst]} { puts stderr "device $inst has no place"; exit 1 }
 }
 set XEND $X
-set NT [expr {$NTN + $NTP}]
+# one empty track between the n and p channels, so that an n gate stub on the channel's last n track
+# never meets a p gate stub on its last p track in the same column (li.3)
+set NT [expr {$NTN + $NTP + 1}]
 set YN0 [expr {$NY0 + $NWMAX + 0.76}]
 set YPT [expr {$YN0 + $TRP * ($NT - 1)}]
 set PY0 [expr {$YPT + 0.8}]
