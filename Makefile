@@ -57,10 +57,11 @@ unit-test:
 	$(PYTHON) tests/run_tests.py
 
 # The datasheet: doc/datasheet.md and its plots (doc/ds_*.png), written by doc/datasheet.py from the last
-# sign-off run in build/signoff/ (the DAC core's and the macro's); runs them first if they are missing.
+# sign-off run in build/signoff/ (the macro's and the drawn blocks' own); runs them first if they are missing.
 # matplotlib comes with the system Python (Debian python3-matplotlib, which .ci/run installs).
 DS_PYTHON ?= /usr/bin/python3
-datasheet: build/signoff/recsar/report.json build/signoff/recsar_dac/report.json
+datasheet: build/signoff/recsar/report.json build/signoff/recsar_dac/report.json \
+           build/signoff/recsar_comp/report.json build/signoff/recsar_bootsw/report.json
 	$(DS_PYTHON) doc/datasheet.py
 
 build/signoff/recsar/report.json:
@@ -68,6 +69,12 @@ build/signoff/recsar/report.json:
 
 build/signoff/recsar_dac/report.json:
 	$(MAKE) dac-signoff
+
+build/signoff/recsar_comp/report.json:
+	$(MAKE) comp-signoff
+
+build/signoff/recsar_bootsw/report.json:
+	$(MAKE) bootsw-signoff
 
 # What CI runs (.ci/run): the builds that signoff compares or reads, the own tests, the logic bench, the
 # drawn blocks' own sign-offs, the converter's sign-off, the datasheet.

@@ -61,10 +61,10 @@ def source(figure):
         return "RTL bench"
     if bench == "flow":
         return "OpenROAD flow"
-    if bench in ("recsar_dac", "weights"):
+    if bench in ("recsar_dac", "weights", "caps", "recsar_comp", "recsar_bootsw", "comp_layout"):
         return "extracted layout"
-    if bench in CONVERTER:
-        return "transistors, DAC extracted"
+    if bench in CONVERTER or bench in ("comp", "comp_mm", "bootsw"):
+        return "transistors, drawn blocks extracted"
     return "transistors, schematic"
 
 
@@ -269,18 +269,26 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--run", default="build/signoff/recsar")
     ap.add_argument("--dac", default="build/signoff/recsar_dac")
+    ap.add_argument("--comp", default="build/signoff/recsar_comp")
+    ap.add_argument("--bootsw", default="build/signoff/recsar_bootsw")
     ap.add_argument("--name", default="")
     args = ap.parse_args()
     run, dac = ROOT / args.run, ROOT / args.dac
+    blocks = [(dac, "signoff/dac.toml"), (ROOT / args.comp, "signoff/comp.toml"),
+              (ROOT / args.bootsw, "signoff/bootsw.toml")]
     report = json.loads(read(run / "report.json"))
     commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True).stdout.strip() or "unknown"
     name = args.name or f"signoff run of commit {commit}"
     last = read(run / "report.json") and report.get("verdict", "")
 
-    specs = configs("signoff/recsar.toml") + configs("signoff/dac.toml")
-    rows = table_rows(run); rows.update(table_rows(dac))
-    vals = values(run); vals.update(values(dac))
+    specs = configs("signoff/recsar.toml")
+    rows = table_rows(run)
+    vals = values(run)
+    for folder, config in blocks:
+        specs += configs(config)
+        rows.update(table_rows(folder))
+        vals.update(values(folder))
     table = ["| row | limit | figure | unit | where | source | status |", "|---|---|---|---|---|---|---|"]
     left = {k: list(v) for k, v in rows.items()}
     for s in specs:
@@ -394,10 +402,11 @@ to the first sampling edge (VDDSW's refill through the header, VCM's recovery), 
 
 ## Figures of the specification and of the blocks
 
-Source: "transistors, DAC extracted" is the whole converter on transistors with the DAC core from
-its drawn layout (C only) and the other blocks from their schematics; "transistors, schematic" a
-block bench on the block's schematic; "model" the Python model of errors and noise fitted from block
-simulations; "extracted layout" the DAC core alone from its layout. "where" is the corner (and draw)
+Source: "transistors, drawn blocks extracted" is a transistor simulation with the drawn blocks (the
+DAC core, the comparator, the sampling switches) from their layouts (C only), the logic's kit cells
+from theirs, and the other blocks from their schematics; "transistors, schematic" a block bench on a
+block that is still a schematic; "model" the Python model of errors and noise fitted from block
+simulations; "extracted layout" a drawn block alone, from its own configuration. "where" is the corner (and draw)
 of the worst figure.
 
 {table}
@@ -420,9 +429,15 @@ The model's output spectrum at its worst corner and draw ({sndr_where}, SNDR {sn
 
 ![spectrum](ds_spectrum.png)
 
-The DAC core layout (both arrays in common centroid, the drivers in a row between them):
+The drawn blocks: the DAC core (both arrays in common centroid, the drivers between them, TOPP and
+TOPN leaving side by side on the mirror axis at the left edge), the comparator (mirror halves, the
+input pair in a cross-quad with dummies) and one sampling switch (placed twice, mirrored, in the macro):
 
 ![DAC layout](dac_layout.png)
+
+![comparator layout](comp_layout.png)
+
+![sampling switch layout](bootsw_layout.png)
 """
 
 if __name__ == "__main__":
