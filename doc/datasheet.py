@@ -61,7 +61,8 @@ def source(figure):
         return "RTL bench"
     if bench == "flow":
         return "OpenROAD flow"
-    if bench in ("recsar_dac", "weights", "caps", "recsar_comp", "recsar_bootsw", "comp_layout"):
+    # the drawn blocks' own configurations (signoff/dac.toml, comp.toml, bootsw.toml)
+    if bench in ("recsar_dac", "weights", "caps", "recsar_comp", "recsar_bootsw") or figure == "offset.offset_mv":
         return "extracted layout"
     if bench in CONVERTER or bench in ("comp", "comp_mm", "bootsw"):
         return "transistors, drawn blocks extracted"
