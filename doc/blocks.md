@@ -13,7 +13,10 @@ Benches `.include` the top level and the logic's gate-level netlists; signoff li
 The long converter decks (dc, offset, wake, timeout, pdmid, ramp) simulate `recsar_core` and compute the
 code from RAW with the design weights (benches/codes.py): the encoder's 3,100 transistors would
 more than double their cost. benches/dout.sp runs the core with the encoder joined as the macro joins
-them (tests/check_tied.py holds the two alike), at ss_cold and ff_hot.
+them (tests/check_tied.py holds the two alike), at every corner, and prints the macro's active current
+(row macro_active_current_ua); benches/wake.sp holds the encoder's always-on part beside the core, so its
+power-down current is the macro's (row macro_pd_current_ua). The control's SLEEP and AWAKE join the
+core to the encoder: the control's PD synchroniser is the macro's only one.
 
 ## recsar_bootsw: bootstrapped sampling switch (on VDDAI, always on)
 
@@ -229,21 +232,24 @@ elaboration from the package's unit counts, and each is checked to round to CODE
 Each K_i is added in its non-adjacent signed-digit form, U = sum (d_i ? P_i : N_i) - sum N_i, so
 the adder tree holds about a third of the bits instead of a half.
 
-Size (Yosys and abc on the tt liberty, `make logic`, commit 1751c39; the netlist is unchanged since): 298 cells and 2,970 transistors
-on VDDSW (22 flops: 12 RAW, 10 DOUT), 15 cells and 142 transistors on VDDAI (ten isolation cells,
-the two enable flops, two inverters and a tie cell), 2,766 um2 of cells. The plain binary sum took
+Size (Yosys and abc on the tt liberty, `make logic`, commit 2577a57): 298 cells on VDDSW (22 flops:
+12 RAW, 10 DOUT), 10 cells on VDDAI (the ten isolation cells). Commit 1751c39 had 298 cells and 2,970
+transistors on VDDSW and 15 cells on VDDAI (the isolation cells, two enable flops, two inverters and a
+tie cell). The plain binary sum took
 465 cells and 3,814 transistors on VDDSW.
 
 Power domains. The registers and the adder are on VDDSW: they leak nothing in power-down, and their
 state is worth nothing there. DOUT leaves through lpflow_inputiso0p cells on VDDAI (X = A AND NOT
-SLEEP), so it reads 0 in power-down. The enable EN is the encoder's own: a first flop repeats the
-control's PD synchroniser (set by the first CLK rising edge after PD is seen low, cleared at once by
-PD), and a second sets EN at the CLK falling edge after it, where the first conversion starts. So
-the registers leave reset at least 150 ns after release, once VDDSW is up, and well before the first
-EOC, whatever the phase of the release: DOUT reads 0 until the CLK rising edge after the first
-conversion, which brings its code. The port is PD, not the control's enable, so that recsar_ctrl and
-its netlist stay as they are. Should the two synchronisers resolve a release on different CLK edges
-(a release within a flop's metastability window of a rising edge), DOUT reads 0 one window longer.
+SLEEP), so it reads 0 in power-down. SLEEP and AWAKE (its inverse, the registers' reset) come from the
+control: its PD synchroniser (set by the first CLK rising edge after PD is seen low, cleared at once by
+PD) is the macro's only one, and its isolation flop sets AWAKE at the CLK falling edge after it, where
+the first conversion starts. So the registers leave reset at least 150 ns after release, once VDDSW is
+up, and before the first EOC, whatever the phase of the release: DOUT reads 0 until the CLK rising
+edge after the first conversion, which brings its code. An earlier encoder had a synchroniser of its
+own on PD; a release within a flop's setup window of a CLK edge could then end the sleep one edge
+later for the encoder than for the control, and the first DOUT after that wake read 0 (review table,
+D10). Both always-on flops are clocked by CLK OR PD, held high in power-down, so that neither toggles in
+sleep.
 
 Benches.
 - The logic bench (tb/run.sh, rows logic_failures and logic_xreset_failures): tb_recsar_enc runs
@@ -254,8 +260,11 @@ Benches.
   the encoder in Icarus on the kit's functional models with supply pins (tb/power_pins.py gives each
   cell its domain's supply), so the gated domain loses its state in power-down and comes back unknown
   100 ns after release; it counts instants with an unknown output after reset and after releases at
-  many CLK phases.
-- The dout bench (benches/dout.sp, rows dout_mismatch and dout_pd_bits, at ss_cold and ff_hot): the
+  many CLK phases; and, for each of its 107 releases (81 of them 0.05 ns apart within 2 ns of a CLK
+  rising edge), that the first EOC's raw word is the DOUT code 20 ns after the CLK rising edge ending
+  its window (rows logic_release_failures, logic_release_checks): 0 failures, 107 checks (`bash
+  tb/run.sh`, commit 2577a57).
+- The dout bench (benches/dout.sp, rows dout_mismatch, dout_pd_bits and macro_active_current_ua, at every corner): the
   converter core with the encoder's gate netlist joined as the macro recsar joins them, four conversions (vd = 0,
   -VREF, +VREF, -1.5 LSB), DOUT against the code of RAW at every conversion, DOUT in power-down, the
   adder's settling after EOC and the encoder's currents (benches/dout_post.py).
