@@ -136,7 +136,12 @@ routed wire loads), `make dac` (rewrite cells/recsar_dac.spice from the weights 
 extraction and rows through signoff/dac.toml, comp.toml and bootsw.toml, redraw their PNGs); each block
 alone: `make dac-signoff`, `make comp-signoff`, `make bootsw-signoff`.
 
-TRIED_PLACEHOLDER
+Tried as a new user would (review table, D1): each target above from a fresh clone of commit e6d0b1f,
+with an empty build/, stopped 150 s in. `make typ`, `corners`, `wake` and `datasheet` built the views
+(DAC netlist and GDS, logic netlists, comparator and switch GDS) and were running their dc or wake decks
+(datasheet: the whole sign-off's, as no run was there); `make layout` had passed the DAC core's DRC,
+LVS and extraction and was running its weight decks; `make comp` (89 s) and `make model` (72 s, SNDR
+60.34 dB at tt) ran to their end.
 
 The project needs **signoff**, the sign-off tool on this machine's PATH (`signoff help`). It runs the
 benches at the locked corners and limits (signoff/recsar.limits.toml, an equal copy of the lock) and
