@@ -113,7 +113,7 @@ the same rows with each row's meaning and source.
 | dac_area_um2 | at most 30000 um2 | 28004 (the bounding box of recsar_dac) | recsar_dac |
 <!-- results: end -->
 
-RESULTS_NOTE_PLACEHOLDER
+The table above still holds the figures of the clean-clone CI run of 55b795e, before the sleep changes and the drawn comparator and switch; the run of this work replaces it.
 
 ## Use
 
