@@ -18,6 +18,30 @@ them (tests/check_tied.py holds the two alike), at every corner, and prints the 
 power-down current is the macro's (row macro_pd_current_ua). The control's SLEEP and AWAKE join the
 core to the encoder: the control's PD synchroniser is the macro's only one.
 
+### Sleep (the macro in power-down)
+
+What draws current while PD is high, and how each node is held (review table, D2, D3, D9, D13):
+- VDDSW is pulled to VSSA by recsar_pgate, with the comparator, the ready detector, the timeout one-shot,
+  the SAR loop and the encoder's core on it; what leaks into it is the header's off current.
+- Always on (VDDAI): the sampling switches (their SAMP isolated by PD inside), the header and its PD
+  buffer, the control's always-on part (the PD synchroniser, the isolation flop, SAMP's AND, thirteen
+  isolation cells on EOC and RAW) and the encoder's ten isolation cells on DOUT. The two flops are
+  clocked by CLKS = CLK OR PD, held high in power-down, so no flop toggles in sleep. At a release
+  CLKS either falls with PD (CLK low: a falling edge, which the rising-edge synchroniser ignores and
+  the isolation flop, held in reset by EN, ignores too) or stays high (CLK high); its next rising edge
+  is a CLK rising edge. A release just before a CLK rising edge leaves CLKS a short low pulse ending at
+  that edge, which the synchroniser takes or not, as a release that close to an edge always could.
+- VREFI: the DAC's drivers hold their reset pattern by PD and PDB; the input units' plates sit on VIN
+  with their output stages open (SAMPD = SAMP OR PD); the VCM divider is opened at its top by XVCS, so
+  VCM and the LSB nodes, tied to it in power-down, rest at VSSA; at release VCM comes back through the
+  divider with a time constant of about 0.3 us.
+Figures of the wake deck on the schematics (`signoff sim signoff/recsar.toml wake --corner C --schematic`,
+commit 1a3301a): ipd_ua 0.289 at ff_hot (VDDA 0.130, VREF 0.158, the encoder's isolation cells 0.011)
+and 0.110 at ss_cold; a wake draws 71.7 pC from VDDA and 2.4 pC from VREF at ff_hot (51.2 and 1.2 at
+ss_cold), most of it VDDSW's refill; the first conversion after the operating point in power-down was
+1 LSB from the settled code at ff_hot and 0 at ss_cold. The clean-clone CI run's figures, on the drawn
+blocks' extractions, are in the datasheet.
+
 ## recsar_bootsw: bootstrapped sampling switch (on VDDAI, always on)
 
 One a side, VIN to the DAC's top plate. The switch MS is an NMOS whose gate G is lifted by a
