@@ -244,6 +244,12 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
 - **Yosys listed the control's new port out of order.** gates2spice required the top's ports in the
   specified order and stopped; it now requires the same set of ports and writes them in the specified
   order (connections are by name).
+- **Two rows missed in the clean-clone CI run of e6d0b1f, not yet mended.** vcm_startup_pct read
+  1.28% at ss_cold (bound 1%): XVCS, made a low-Vt pfet of w 2 / l 0.35 for the start-up at tt, was
+  not run at the other corners before the run; cause at ss_cold not yet found. lsb_node_low_v read
+  -0.057 V at tt (bound 0 V): an LSB node dips below VSSA in a dc conversion after the DAC layout repair
+  (larger LSB-node parasitic in the design weights, VCM about 1% low through XVCS); cause not yet found.
+  Both stand on signoff/pending.
 
 ## recsar_enc
 
