@@ -123,5 +123,7 @@ repeat 10
 end
 let offs_mv = ($lo + $hi)/2*1e3
 echo comp_offset_mv = $&offs_mv
+* the run's analysis CPU time (ngspice's own timer), for the cost record that .ci/run prints
+rusage time
 .endc
 .end

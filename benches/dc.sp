@@ -79,5 +79,7 @@ echo "lsbnode_max_v = $&lmax"
 set wr_singlescale
 set wr_vecnames
 wrdata dc_wave.txt v(clk) v(xdut.clkc) v(xdut.validb) v(xdut.outp) v(xdut.outn) v(xdut.rdy) v(xdut.timeout) v(xdut.topp) v(xdut.topn) v(xdut.xswp.g) v(xdut.xswn.g) v(xdut.xctl.xu_loop.tkp) v(xdut.xctl.xu_loop.tkn) v(xdut.xctl.xu_loop.rstb) v(xdut.xctl.xu_loop.freeze) v(xdut.xctl.xu_loop.act_0) v(xdut.xctl.xu_loop.act_1) v(xdut.xctl.xu_loop.act_2) v(xdut.xctl.xu_loop.act_3) v(xdut.xctl.xu_loop.act_4) v(xdut.xctl.xu_loop.act_5) v(xdut.xctl.xu_loop.act_6) v(xdut.xctl.xu_loop.act_7) v(xdut.xctl.xu_loop.act_8) v(xdut.xctl.xu_loop.act_9) v(xdut.xctl.xu_loop.act_10) v(xdut.xctl.xu_loop.act_11) v(xdut.ctlp10) v(xdut.ctlp9) v(xdut.ctlp8) v(xdut.ctlp7) v(xdut.ctlp6) v(xdut.ctlp5) v(xdut.ctlp4) v(xdut.ctlp3) v(xdut.ctlp2) v(xdut.ctlp1) v(xdut.ctlp0) v(xdut.xctl.d11_sw) v(xdut.ctln10) v(xdut.ctln9) v(xdut.ctln8) v(xdut.ctln7) v(xdut.ctln6) v(xdut.ctln5) v(xdut.ctln4) v(xdut.ctln3) v(xdut.ctln2) v(xdut.ctln1) v(xdut.ctln0) v(xdut.xctl.xu_loop.cn_11)
+* the run's analysis CPU time (ngspice's own timer), for the cost record that .ci/run prints
+rusage time
 .endc
 .end

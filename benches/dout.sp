@@ -72,5 +72,7 @@ echo "enc_ipd_ua = $&enc_ipd_ua"
 set wr_singlescale
 set wr_vecnames
 wrdata dout_wave.txt v(clk) v(eoc) v(xenc.xu_core.code_9) v(xenc.xu_core.code_8) v(xenc.xu_core.code_7) v(xenc.xu_core.code_6) v(xenc.xu_core.code_5) v(xenc.xu_core.code_4) v(xenc.xu_core.code_3) v(xenc.xu_core.code_2) v(xenc.xu_core.code_1) v(xenc.xu_core.code_0)
+* the run's analysis CPU time (ngspice's own timer), for the cost record that .ci/run prints
+rusage time
 .endc
 .end

@@ -36,5 +36,7 @@ while j le 3
   echo "eocok_$&j = $&eocok"
   let j = j + 1
 end
+* the run's analysis CPU time (ngspice's own timer), for the cost record that .ci/run prints
+rusage time
 .endc
 .end

@@ -28,5 +28,7 @@ end
 meas tran e3 find v(eoc) at=1751n
 let eoc3_after_pd = e3 gt vh
 echo "eoc3_after_pd = $&eoc3_after_pd"
+* the run's analysis CPU time (ngspice's own timer), for the cost record that .ci/run prints
+rusage time
 .endc
 .end

@@ -95,5 +95,7 @@ echo "tconv_to_ns = $&tconv_to_ns"
 echo "window_left_ns = $&window_left_ns"
 echo "eoc_to = $&eoc_to"
 echo "rawword_to = $&wv"
+* the run's analysis CPU time (ngspice's own timer), for the cost record that .ci/run prints
+rusage time
 .endc
 .end

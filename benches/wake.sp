@@ -66,5 +66,7 @@ foreach j 1 9 17 23
   echo "rawword_$j = $&wv"
   echo "eocok_$j = $&eocok"
 end
+* the run's analysis CPU time (ngspice's own timer), for the cost record that .ci/run prints
+rusage time
 .endc
 .end

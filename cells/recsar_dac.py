@@ -153,21 +153,30 @@ XTPP LTP RSTB VCM VREFI sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 
 XTNN LTN RST VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 pd=2.99 ps=2.99
 XTPN LTN RSTB VCM VREFI sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 pd=2.99 ps=2.99
 * VCM: two equal res_high_po in series from VREFI, so the middle is VREFI/2 at every corner. Each
-* 0.35 x 300 um (about 0.27 MOhm): about 2.7 uA while converting; with the decoupling below it sets how
-* fast VCM forgets what the supply ramp and the first samples left.
+* 0.35 x 100 um (about 90 kOhm): about 8 uA while converting. With the decoupling below they set how
+* fast VCM comes back after a release from power-down (VCM rests at VSSA in sleep, see XVCS): at
+* 0.35 x 300 um (2.7 uA) VCM stood at 0.49 V, not 0.75 V, at the first sampling edge 495 ns after a
+* release at tt, and an LSB node, reset to it, swung 54 mV below VSSA in that first conversion
+* (dc conversions at vd = -0.94 VREF, +0.94 VREF, -VREF and +VREF from the power-down operating point
+* on the drawn core); a third of the resistance gives a third of the time constant.
 * The two long pfet diodes they replace carried under 1 nA at ss_cold (VREFI/2 is below their threshold)
 * and left VCM 24-35% low for microseconds after the supplies ramped up (vcm bench).
 * XVCS opens the divider's top in power-down (gate PD at the VDDA level, at or above VREFI: VSG <= 0),
 * so the divider draws no current in sleep (it was 2.8 uA of the macro's power-down current at ff_hot)
 * and XVC2 holds VCM, with the LSB nodes tied to it, at VSSA: a level that the DC solution defines after
-* a sleep of any length. At release VCM comes back through the divider (tau = 137 kOhm x 2.25 pF, about
-* 0.3 us); what is left at the first sampling edge is common to both LSB nodes and costs only their
-* headroom. lvt, w 2 / l 0.35: as a regular pfet of w 1 / l 0.5 it left VCM 5.8% low 1.5 us after the
-* supply ramp at tt (vcm bench, 0.63% with this one): on as the ramp passes a regular threshold late
-* and pulls weakly near it. In sleep its gate is at VDDA, at or above VREFI, so it is off even as lvt.
-XVCS VCT PD VREFI VREFI sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XVC1 VCT VCM VSSA sky130_fd_pr__res_high_po w=0.35 l=300
-XVC2 VCM VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=300
+* a sleep of any length. At release VCM comes back through the divider (tau = 45 kOhm x 2.25 pF, about
+* 0.1 us at tt); what is left at the first sampling edge is common to both LSB nodes and costs only
+* their headroom. lvt, l 0.35, three fingers of w 3 (9 um; the p row's height allows 3.43 a finger):
+* its on-resistance sits in series with the divider's top, so VCM sits low by half its drop. A regular
+* pfet of w 1 / l 0.5 left VCM 5.8% low 1.5 us after the supply ramp at tt; with the 300 um resistors
+* one lvt finger of w 2 left 1.28% at ss_cold (2.2 kOhm, 6.2 mV across it), w 8 0.88% and w 10 0.83%
+* (vcm bench on the drawn core, ss_cold). In sleep its gate is at VDDA, at or above VREFI, so it is off
+* even as lvt (4 nA at ff_hot, the three fingers).
+XVCS1 VCT PD VREFI VREFI sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XVCS2 VCT PD VREFI VREFI sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XVCS3 VCT PD VREFI VREFI sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XVC1 VCT VCM VSSA sky130_fd_pr__res_high_po w=0.35 l=100
+XVC2 VCM VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 * VCM decoupling: four equal MiM caps of 11 x 25.6 um (about 0.56 pF each), top plates on VCM, half to
 * VSSA and half to VREFI, so VCM divides VREFI by two as the supply ramps whatever the corner (MOS caps
 * at mid-rail are not equal: a 10 x 5 um nfet gave 0.36 pF and the pfet 0.09-0.18 pF). 2.25 pF in all,

@@ -41,8 +41,8 @@ by easing a limit of the specification:
   the encoder has no PD input. The always-on flops are clocked by CLK OR PD, held high in sleep.
 - **In power-down the input units sit on VIN** (recsar_dac, SAMPD = SAMP OR PD), not at their reset
   levels, and VCM rests at VSSA with its divider opened by XVCS (D2).
-- **XVCS is a low-Vt pfet, w 2 / l 0.35** (recsar_dac): the regular w 1 / l 0.5 device left VCM 5.8% off
-  at start-up (vcm bench, 1% bound).
+- **XVCS is a low-Vt pfet, three fingers of w 3 / l 0.35** (recsar_dac): the regular w 1 / l 0.5 device
+  left VCM 5.8% off at start-up (vcm bench, 1% bound), one lvt finger of w 2 1.28% at ss_cold.
 
 Table
 -----

@@ -385,7 +385,7 @@ proc group {prefix} { global DEV; lsort [array names DEV ${prefix}_*] }
 # drivers; the slot after weight 8's holds the support devices (input-unit phase and PDB above the rail,
 # the LSB nodes' reset phase below it), under the arrays' centre column, whose switch area its met3
 # lines feed. The LSB nodes' switches (XTNP, XTPP, XTNN, XTPN) sit in the arrays.
-set SUPP(P) {XSD2N XSD3N XSD4N XSD5N XIPD XSD2P XSD3P XSD4P XSD5P XIPDP XVCS}
+set SUPP(P) {XSD2N XSD3N XSD4N XSD5N XIPD XSD2P XSD3P XSD4P XSD5P XIPDP XVCS1 XVCS2 XVCS3}
 set SUPP(N) {XRN1 XRN2 XRN3 XRP1 XRP2 XRP3}
 set SLOTS {}
 foreach k {10 9 8 7 6 5 4 3 2 1 0} {
@@ -513,8 +513,8 @@ set XEND [expr {max($XEND, $XA + [x0 40] + $PW)}]
 # (VSSA at leg KS), and legs KV and KV+1 joined as VCM.
 set RW 0.35                 ;# leg width (the 0p35 resistor)
 set RP 0.83                 ;# leg pitch: 0.48 space, as between the kit generator's resistors
-set RNL 6                   ;# legs a resistor
-set RLEG 49.87              ;# leg length, bottom bend to top bend: 300 um a resistor as extracted
+set RNL 2                   ;# legs a resistor (from the netlist's l = 100: two legs of about 50 um)
+set RLEG 49.87              ;# leg length, bottom bend to top bend: a leg extracts as 50.03 um
 set RHD 2.16                ;# contact head: xpc 0.35 x 2.16 (licon slot 0.19 x 2.0 with li.5 each end)
 set KV $RNL; set KS [expr {2 * $RNL}]; set KD [expr {$KS + 1}]
 set XR0 [expr {$XEND + 1.3}]

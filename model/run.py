@@ -10,6 +10,7 @@ else 0. Exits non-zero when a simulation or a figure fails.
 import json
 import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -73,6 +74,9 @@ def main():
     (pathlib.Path(os.environ["SIGNOFF_DIR"]) / "spectrum.csv").write_text("\n".join(rows) + "\n")
     print(f"sndr_db = {sndr:.2f}")
     print(f"sfdr_db = {sfdr:.2f}")
+    # CPU time of this run and the simulations it started (user + system), for the cost record
+    ru = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"model_cpu_s = {sum(r.ru_utime + r.ru_stime for r in ru):.1f}")
 
 
 if __name__ == "__main__":

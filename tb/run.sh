@@ -76,4 +76,9 @@ echo "xreset_failures = $n_x"
 echo "release_checks = $n_relc"
 echo "release_failures = $n_rel"
 echo "failures = $((n_ctrl + n_enc))"
+# CPU time of this shell's children (Verilator, Icarus), user + system, for the cost record
+tfile=$(mktemp); times > "$tfile"
+cpu=$(sed -n 2p "$tfile" | awk '{ split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.0f", u[1]*60 + u[2] + s[1]*60 + s[2] }')
+rm -f "$tfile"
+echo "logic_cpu_s = $cpu"
 exit 0

@@ -97,5 +97,7 @@ echo "hd3_dbc = $&hd3"
 echo "sfdr_db = $&sfdr"
 echo "sndr_db = $&sndr"
 echo "hd3_sw_dbc = $&hd3sw"
+* the run's analysis CPU time (ngspice's own timer), for the cost record that .ci/run prints
+rusage time
 .endc
 .end

@@ -175,5 +175,7 @@ let track_first_lsb = abs(vw - 1.5)/lsb
 echo ipd_ua = $&ipd_ua
 echo g_pd_max_v = $&g_pd_max_v
 echo track_first_lsb = $&track_first_lsb
+* the run's analysis CPU time (ngspice's own timer), for the cost record that .ci/run prints
+rusage time
 .endc
 .end

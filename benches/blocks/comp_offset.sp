@@ -62,5 +62,7 @@ repeat 12
 end
 let offset_mv = ($lo + $hi)/2*1e3
 echo offset_mv = $&offset_mv
+* the run's analysis CPU time (ngspice's own timer), for the cost record that .ci/run prints
+rusage time
 .endc
 .end

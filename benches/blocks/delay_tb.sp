@@ -76,5 +76,7 @@ echo timeout_hi_ns = $&timeout_hi_ns
 echo clear_ns = $&clear_ns
 echo short_max_v = $&tomax
 echo istatic_ua = $&istatic_ua
+* the run's analysis CPU time (ngspice's own timer), for the cost record that .ci/run prints
+rusage time
 .endc
 .end

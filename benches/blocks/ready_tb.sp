@@ -101,5 +101,7 @@ echo validb_plateau_min = $&validb_plateau_min
 echo valid_ns = $&valid_ns
 echo validb_reset_ns = $&validb_reset_ns
 echo x_fast_peak = $&x_fast_peak
+* the run's analysis CPU time (ngspice's own timer), for the cost record that .ci/run prints
+rusage time
 .endc
 .end

@@ -65,5 +65,7 @@ echo vcm_err_pct = $&emax
 echo vcm_err_2us_pct = $&e2
 echo vcm_err_1us_pct = $&e1
 echo ltp_err_mv = $&ltp_err_mv
+* the run's analysis CPU time (ngspice's own timer), for the cost record that .ci/run prints
+rusage time
 .endc
 .end

@@ -34,7 +34,7 @@ What draws current while PD is high, and how each node is held (review table, D2
 - VREFI: the DAC's drivers hold their reset pattern by PD and PDB; the input units' plates sit on VIN
   with their output stages open (SAMPD = SAMP OR PD); the VCM divider is opened at its top by XVCS, so
   VCM and the LSB nodes, tied to it in power-down, rest at VSSA; at release VCM comes back through the
-  divider with a time constant of about 0.3 us.
+  divider with a time constant of about 0.1 us (two resistors of 0.35 x 100 um and 2.25 pF).
 Figures of the wake deck on the schematics (`signoff sim signoff/recsar.toml wake --corner C --schematic`,
 commit 1a3301a): ipd_ua 0.289 at ff_hot (VDDA 0.130, VREF 0.158, the encoder's isolation cells 0.011)
 and 0.110 at ss_cold; a wake draws 71.7 pC from VDDA and 2.4 pC from VREF at ff_hot (51.2 and 1.2 at
@@ -364,8 +364,8 @@ commit b2bad93 (1 LSB = 2.93 mV):
 
 The vcm row is met on the drawn core's extraction (`signoff sim signoff/recsar.toml vcm --corner
 tt,ss_cold,ff_hot -j 1`, commit 30dd00b; 29.5 / 24.0 / 35.0% with the pfet diodes at commit b2bad93).
-VCM comes from two equal res_high_po of 0.35 x 300 um (meanders of six legs, side by side, a dummy
-leg at each end) and four equal MiM caps of 11 x 25.6 um, top plates on VCM, two to VSSA and two to
+VCM comes from two equal res_high_po, now of 0.35 x 100 um (meanders of two legs, side by side, a
+dummy leg at each end; 0.35 x 300 um, six legs, for the figures of this paragraph) and four equal MiM caps of 11 x 25.6 um, top plates on VCM, two to VSSA and two to
 VREFI (2.25 pF): the caps divide VREFI by two while it ramps, the resistors hold the mean. What is
 left comes from the first samples after the ramp: the reset switches tie the LSB nodes to VCM at each
 SAMP, and the charge they bring back from the ramp moves VCM. The divider draws 2.50 / 2.34 / 2.68 uA from VREFI at tt / ss_cold /

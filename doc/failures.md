@@ -244,13 +244,25 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
 - **Yosys listed the control's new port out of order.** gates2spice required the top's ports in the
   specified order and stopped; it now requires the same set of ports and writes them in the specified
   order (connections are by name).
-- **Two rows missed in the clean-clone CI run of e6d0b1f, not yet mended.** vcm_startup_pct read
-  1.28% at ss_cold (bound 1%): XVCS, made a low-Vt pfet of w 2 / l 0.35 for the start-up at tt, was
-  not run at the other corners before the run; cause at ss_cold not yet found. lsb_node_low_v read
-  -0.057 V at tt (bound 0 V): an LSB node dips below VSSA in a dc conversion after the DAC layout repair
-  (larger LSB-node parasitic in the design weights, VCM about 1% low through XVCS); cause not yet found.
-  Both stand on signoff/pending.
-
+- **Two rows missed in the clean-clone CI run of e6d0b1f.** vcm_startup_pct read 1.28% at ss_cold
+  (bound 1%): XVCS, made a low-Vt pfet of w 2 / l 0.35 for the start-up at tt, was not run at the other
+  corners before the run. Cause, from the vcm bench at ss_cold with VCT and VCM probed to 4 us: XVCS's
+  on-resistance (2.2 kOhm, 6.2 mV across it at 2.8 uA) sits in series with the divider's top and leaves
+  VCM 0.41% low for good; the rest is the divider's settling (tau about 0.6 us with the high resistor
+  and capacitor corners), 0.7% at 1.5 us. Fix (first attempt): XVCS as three lvt fingers of w 3 / l 0.35
+  (one finger of w 8 gave 0.88%, of w 10 0.83%, so width past 9 buys little against the settling):
+  0.79% at ss_cold, 0.46% at tt (`signoff sim signoff/recsar.toml vcm`, this commit's drawn core); its
+  off-state leakage at ff_hot rises from 0.8 to 4.0 nA (operating point of the device alone, VDDA on the
+  gate, VREFI on the source). lsb_node_low_v read -0.057 V at tt (bound 0 V). Cause: since the sleep change VCM rests at VSSA and
+  comes back through the divider at release; with two 0.35 x 300 um resistors it stood at 0.49 V, not
+  0.75 V, at the first sampling edge (495 ns after release at tt), 0.64 V at the second and 0.73 V at the
+  fourth, and LTN, reset to it, swung to -0.054 V in the first conversion (vd = -0.94 VREF). Run: a cut
+  of the dc deck at tt on this commit's drawn core (the run.sp of `signoff sim signoff/recsar.toml offset
+  --corner tt`, inputs k = 0, 15, -0.5, 15.5 from the power-down operating point, LTP, LTN and VCM
+  written out). Fix (first attempt): resistors of 0.35 x 100 um (a third of the time constant; about
+  5.5 uA more while converting): VCM 0.655 / 0.735 / 0.747 / 0.748 V at the four sampling edges, the
+  LSB nodes' lowest level +0.015 V (at vd = -VREF, the third conversion), the same four raw words; the
+  vcm row 0.52% at ss_cold (it was 0.79% with 300 um).
 ## recsar_enc
 
 - **The package's 8-bit weights cannot give the benches' codes.** Cause: at 8 fraction bits twenty raw

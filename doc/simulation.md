@@ -181,3 +181,38 @@ ss_cold, the longest single run, about 53 minutes.
 Each [[bench]]'s `minutes` in signoff/recsar.toml is about three times its estimated run at its
 slowest corner here: dc 160, offset 25, wake 80, timeout 20, pdmid 30, ramp 40.
 
+
+## The sign-off past CI's 120 minutes (clean-clone CI run of e6d0b1f)
+
+That run's `signoff run` took 8191 s on 8 cores and 909.7 CPU-minutes, and CI did not finish: the
+offset draws took 600-668 s each (328 s in the run of 55b795e), dc 4005-4993 s a corner, wake and the
+dout deck 2023-2681 s a corner, and the dout deck, then listed after the offset draws, started about
+90 minutes in. What was run and read to find the cause, on an 8-core machine with up to four runs at
+once (one offset draw, `signoff sim CONFIG offset --corner tt --samples 0 -j 1`, wall time by
+/usr/bin/time):
+
+| run | circuit | wall s |
+|---|---|---|
+| base | this tree before the changes below (comparator and switches drawn, extracted) | 564 |
+| no comparator layout | the same configuration without recsar_comp's layout key (its schematic) | 556 |
+| no switch layout | without recsar_bootsw's layout key | 572 |
+| neither | without both | 548 |
+| e07c5f3 | the commit whose CI run passed in 99 minutes, two runs at once | 483 |
+| this tree, XVCS as three fingers | the same time, beside it (the divider's resistors still 300 um) | 521 |
+
+So the drawn comparator and switches cost next to nothing, and the circuit of e6d0b1f is about 8%
+slower a conversion than that of e07c5f3; the rest of the doubling is the machine (load: the same deck
+took about 500 s with two runs at once, 550-570 s with four, 600-668 s with eight in that CI run).
+One offset draw spends 95% of its 13,532 steps (9,444 accepted) in its three conversions, about 3,000
+each (step density from the time vector of a full draw). Two shortened runs (the draw's run.sp cut
+to 700 ns, three at once) priced the extractions: the DAC core's schematic in place of its extraction
+took 58.5 s of analysis against 68.8 s, and the kit cells' SPICE in place of their extraction 64.9 s
+(more iterations, fewer milliseconds each); neither was taken, since both lower the fidelity that the
+rows are judged at.
+
+Changes: the long runs are listed first in signoff/recsar.toml (dc, dout, wake, then the offset
+draws), so that none starts late and sets the end alone; and every deck prints ngspice's analysis
+time at its end (`rusage time`), and the command benches their own and their children's CPU
+(logic_cpu_s, flow_cpu_s, model_cpu_s), from which .ci/cost.py prints each bench's runs and CPU
+minutes after the sign-off (the cost record). The cost target stays unmet (Attempts at the cost
+target above) and stands on signoff/pending with the figures of the last clean-clone CI run.
