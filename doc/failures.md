@@ -263,6 +263,15 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   5.5 uA more while converting): VCM 0.655 / 0.735 / 0.747 / 0.748 V at the four sampling edges, the
   LSB nodes' lowest level +0.015 V (at vd = -VREF, the third conversion), the same four raw words; the
   vcm row 0.52% at ss_cold (it was 0.79% with 300 um).
+- **The switch pair's HD3 at ss_cold lost 4.7 dB with the DAC layout that holds three XVCS fingers** (signoff/bootsw.toml,
+  commit 9657816, found in a clean-clone CI run that was stopped there): -70.46 dBc against -72, from
+  -75.15. As the switches leave the top plates it reads -80.6 dBc, so the loss comes in the 20 ns after
+  them, while the input units leave VIN. Neither XVCS's size (one finger of w 2 put back in the new
+  extraction: -70.5 dBc; w 9 in the old one: -75.05) nor the divider's resistors (100 / 200 / 300 um in
+  the new extraction: -70.7 / -70.6 / -70.8) is the cause; the wider support slot moved the phase
+  lines' neighbours (PDB, SAMPD, SAMPDB, RST about 1 fF more each). Cause not yet found; the row stands
+  on signoff/pending.
+
 ## recsar_enc
 
 - **The package's 8-bit weights cannot give the benches' codes.** Cause: at 8 fraction bits twenty raw
