@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """The sign-off's cost record, by bench: how many runs, their CPU minutes and the longest run.
 
-Reads every run.log under the sign-off's folder (argument; build/signoff/recsar by default). A deck's
+Reads every run.log (a deck) and command.log (a command bench) under the sign-off's folder (argument; build/signoff/recsar by default). A deck's
 CPU is ngspice's own analysis timer, which the decks print at their end (`rusage time`: "Total analysis
 time (seconds) = X"; the start, a few seconds a run, is outside it). A command bench prints its own
-and its children's CPU as NAME_cpu_s (logic, flow, model). A run.log with neither is listed by name as
+and its children's CPU as NAME_cpu_s (logic, flow, model). A log with neither is listed by name as
 not measured, and the totals are then printed as lower bounds; none measured at all is an error.
 """
 import pathlib
@@ -20,7 +20,7 @@ CMD = re.compile(r"^[a-z]+_cpu_s = ([0-9.eE+-]+)\s*$", re.M)
 
 benches = {}
 unmeasured = []
-for log in sorted(root.rglob("run.log")):
+for log in sorted(list(root.rglob("run.log")) + list(root.rglob("command.log"))):
     rel = log.relative_to(root).parts
     key = "/".join(rel[:2]) if len(rel) > 2 else rel[0]
     text = log.read_text(errors="replace")

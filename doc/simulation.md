@@ -211,7 +211,9 @@ took 58.5 s of analysis against 68.8 s, and the kit cells' SPICE in place of the
 rows are judged at.
 
 Changes: the long runs are listed first in signoff/recsar.toml (dc, dout, wake, then the offset
-draws), so that none starts late and sets the end alone; and every deck prints ngspice's analysis
+draws), so that none would start late and set the end alone; signoff did not follow that order (in
+the clean-clone CI run of d8bcf8b it started dc and the offset draws first, the order of the rows that
+name them, and the locked rows come first). Every deck prints ngspice's analysis
 time at its end (`rusage time`), and the command benches their own and their children's CPU
 (logic_cpu_s, flow_cpu_s, model_cpu_s), from which .ci/cost.py prints each bench's runs and CPU
 minutes after the sign-off (the cost record). The cost target stays unmet (Attempts at the cost
