@@ -122,7 +122,7 @@ the same rows with each row's meaning and source.
 | bootsw_hd3_dbc | at most -72 dBc | -87.65 / -75.15 / -89.14 | bootsw_hd3 |
 <!-- results: end -->
 
-That run (commit e6d0b1f) ended SIGNOFF FAIL on two rows, vcm_startup_pct at ss_cold and lsb_node_low_v at tt, now on signoff/pending, and on the planted delay fault, whose patch no longer applied (refreshed since); it took 8191 s, over CI's 7200 s.
+That run (commit e6d0b1f) ended SIGNOFF FAIL on two rows, vcm_startup_pct at ss_cold and lsb_node_low_v at tt, now on signoff/pending, and on the planted delay fault, whose patch no longer applied (refreshed since); it took 8191 s, over CI's 7200 s. Since then (commits 9657816, d8bcf8b) the vcm and LSB-node rows were mended (in the clean-clone CI run of d8bcf8b, unfinished when this was written: vcm 0.56 / 0.52 / 0.51%, the LSB nodes' lowest level 0.0087 / 0.0154 / 0.0195 V at tt / ss_cold / ff_hot, the core's active current 67.07 uA at tt, the power-down current 0.249 uA at ff_hot), and the switch pair's HD3 at ss_cold fell to -70.46 dBc (signoff/bootsw.toml in that run), now on signoff/pending.
 
 ## Use
 
@@ -180,12 +180,13 @@ gives the settings and where the time goes. In short (ngspice 45, one thread a r
 - One conversion costs 1.9-2.4 CPU-minutes (four-conversion cut of the dc deck, commit f97cabd),
   against the target of 0.75; the target is **not met** and stands on signoff/pending
   (`simulation_cost`).
-- The whole `signoff run` took 4598 s on 8 cores and 460.3 CPU minutes in the clean-clone CI run of
-  55b795e, with the model, the encoder's dout deck and the flow (targets: 35 minutes and 210
-  core-minutes, not met after three recorded attempts: doc/simulation.md, Attempts at the cost
-  target). The 30 offset draws take the largest share (164 CPU-minutes), dc at ss_cold is the longest
-  single run (45 minutes). On a 2-core machine those 460 CPU minutes alone would need about 3.8 hours
-  (460 / 2 / 60), beyond CI's 120 minutes.
+- The whole `signoff run` took more than 9000 s on 8 cores (unfinished at 19:45, two dout runs still going; CI's 120 minutes passed at 19:06) and more than 940.9 CPU minutes in the clean-clone CI
+  run of d8bcf8b (4598 s and 460.3 in that of 55b795e, 8191 s and 909.7 in that of e6d0b1f), against
+  the issue's 80 minutes and the plan's 35 minutes and 210 core-minutes: **not met**
+  (`simulation_cost`). .ci/run prints each bench's runs and CPU after it (the cost record, .ci/cost.py).
+  The 30 offset draws took 350 CPU-minutes (about 12 each with eight runs at once, 9 alone), dc 254
+  (ss_cold alone 97); the dout deck and wake start only after the draws, in the order of the rows that
+  name them. On a 2-core machine the sign-off would need several hours, beyond CI's 120 minutes.
 
 ## Repository
 

@@ -218,3 +218,12 @@ time at its end (`rusage time`), and the command benches their own and their chi
 (logic_cpu_s, flow_cpu_s, model_cpu_s), from which .ci/cost.py prints each bench's runs and CPU
 minutes after the sign-off (the cost record). The cost target stays unmet (Attempts at the cost
 target above) and stands on signoff/pending with the figures of the last clean-clone CI run.
+
+The clean-clone CI run of d8bcf8b (on 8 cores, nothing else running): the sign-off's simulations
+started at 17:16 with dc's three corners and five offset draws; the draws took 11.5-12.9 minutes of
+CPU each (349.8 CPU-minutes for the 30), dc 254.3 (ss_cold 97.1, ending at 18:53); wake started at
+18:25 and the dout deck at 19:00, 104 minutes in, after the draws, the model and the block benches,
+in the order of the rows that name them. The whole CI passed its 120 minutes at 19:06 with the dout
+deck still running; at 19:45 two dout runs were still going, with more than 940.9 CPU-minutes
+spent (.ci/cost.py's record of that run's folder, fixed to read the command benches'
+logs too; the record that run printed itself leaves the command benches out).
