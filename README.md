@@ -122,7 +122,7 @@ the same rows with each row's meaning and source.
 | bootsw_hd3_dbc | at most -72 dBc | -87.65 / -75.15 / -89.14 | bootsw_hd3 |
 <!-- results: end -->
 
-That run (commit e6d0b1f) ended SIGNOFF FAIL on two rows, vcm_startup_pct at ss_cold and lsb_node_low_v at tt, now on signoff/pending, and on the planted delay fault, whose patch no longer applied (refreshed since); it took 8191 s, over CI's 7200 s. Since then (commits 9657816, d8bcf8b) the vcm and LSB-node rows were mended (in the clean-clone CI run of d8bcf8b, unfinished when this was written: vcm 0.56 / 0.52 / 0.51%, the LSB nodes' lowest level 0.0087 / 0.0154 / 0.0195 V at tt / ss_cold / ff_hot, the core's active current 67.07 uA at tt, the power-down current 0.249 uA at ff_hot), and the switch pair's HD3 at ss_cold fell to -70.46 dBc (signoff/bootsw.toml in that run), now on signoff/pending.
+That run (commit e6d0b1f) ended SIGNOFF FAIL on two rows, vcm_startup_pct at ss_cold and lsb_node_low_v at tt, now on signoff/pending, and on the planted delay fault, whose patch no longer applied (refreshed since); it took 8191 s, over CI's 7200 s. Since then (commits 9657816, d8bcf8b) the vcm and LSB-node rows were mended (in the clean-clone CI run of d8bcf8b, unfinished when this was written: vcm 0.51 / 0.52 / 0.56%, the LSB nodes' lowest level 0.0087 / 0.0154 / 0.0195 V at tt / ss_cold / ff_hot, the core's active current 67.07 uA at tt, the power-down current 0.249 uA at ff_hot), and the switch pair's HD3 at ss_cold fell to -70.46 dBc (signoff/bootsw.toml in that run), now on signoff/pending.
 
 ## Use
 
