@@ -153,7 +153,9 @@ XTPP LTP RSTB VCM VREFI sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 
 XTNN LTN RST VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 pd=2.99 ps=2.99
 XTPN LTN RSTB VCM VREFI sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.495 as=0.495 pd=2.99 ps=2.99
 * VCM: two equal res_high_po in series from VREFI, so the middle is VREFI/2 at every corner. Each
-* 0.35 x 100 um (about 90 kOhm): about 8 uA while converting. With the decoupling below they set how
+* 0.35 x 100 um (about 90 kOhm, a third of 300 um's 0.27 MOhm): about 8 uA while converting (the core's
+* active current rose 5.0 uA, 62.03 to 67.07 uA at tt, clean-clone CI run of d8bcf8b). With the
+* decoupling below they set how
 * fast VCM comes back after a release from power-down (VCM rests at VSSA in sleep, see XVCS): at
 * 0.35 x 300 um (2.7 uA) VCM stood at 0.49 V, not 0.75 V, at the first sampling edge 495 ns after a
 * release at tt, and an LSB node, reset to it, swung 54 mV below VSSA in that first conversion

@@ -182,7 +182,7 @@ gives the settings and where the time goes. In short (ngspice 45, one thread a r
   (`simulation_cost`).
 - The whole `signoff run` took more than 9000 s on 8 cores (unfinished at 19:45, two dout runs still going; CI's 120 minutes passed at 19:06) and more than 940.9 CPU minutes in the clean-clone CI
   run of d8bcf8b (4598 s and 460.3 in that of 55b795e, 8191 s and 909.7 in that of e6d0b1f), against
-  the issue's 80 minutes and the plan's 35 minutes and 210 core-minutes: **not met**
+  the plan's bound of 80 minutes on 8 cores (Beyond the specification) and its earlier 35 minutes and 210 core-minutes: **not met**
   (`simulation_cost`). .ci/run prints each bench's runs and CPU after it (the cost record, .ci/cost.py).
   The 30 offset draws took 350 CPU-minutes (about 12 each with eight runs at once, 9 alone), dc 254
   (ss_cold alone 97); the dout deck and wake start only after the draws, in the order of the rows that
