@@ -275,9 +275,31 @@ def devices():
     return out
 
 
+def resistors():
+    """The poly resistors of recsar_dac, for the layout script (layout/dac.tcl), which draws each as a
+    meander: one line each, `instance model w l a b body`, the sizes those of the netlist this script writes."""
+    import io, contextlib
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        main()
+    out, inside = [], False
+    for line in buf.getvalue().splitlines():
+        t = line.split()
+        if t[:2] == [".subckt", "recsar_dac"]:
+            inside = True
+        elif t[:1] == [".ends"]:
+            inside = False
+        elif inside and len(t) > 4 and "__res_" in t[4]:
+            v = dict(x.split("=") for x in t[5:])
+            out.append(f"{t[0]} {t[4]} {v['w']} {v['l']} {' '.join(t[1:4])}")
+    return out
+
+
 if __name__ == "__main__":
     if sys.argv[1:] == ["--devices"]:
         print("\n".join(devices()))
+    elif sys.argv[1:] == ["--resistors"]:
+        print("\n".join(resistors()))
     elif sys.argv[1:] == ["--units"]:
         units, n_msb, term, bridge, cpl, n_in = package()
         print(" ".join(map(str, units)), "|", n_msb, term, bridge, n_in)

@@ -511,10 +511,26 @@ set XEND [expr {max($XEND, $XA + [x0 40] + $PW)}]
 # net), so that every leg of either resistor has a neighbour at the same space. Leg k's left edge is
 # at rx(k); every head is at the bottom: XVC1 on legs 1..KV (VREFI at leg 1), XVC2 on legs KV+1..KS
 # (VSSA at leg KS), and legs KV and KV+1 joined as VCM.
-set RW 0.35                 ;# leg width (the 0p35 resistor)
+# The resistors' sizes come from the netlist's generator (cells/recsar_dac.py --resistors), as the
+# transistors' do: RW is their width, RNL their legs (their length l in legs of 50 um).
+foreach line [split [exec python3 $ROOT/cells/recsar_dac.py --resistors] \n] {
+    lassign $line inst model w l
+    set RES($inst) [list $model $w $l]
+}
+if {$RES(XVC1) ne $RES(XVC2)} { puts stderr "XVC1 and XVC2 differ: $RES(XVC1), $RES(XVC2)"; exit 1 }
+lassign $RES(XVC1) RMODEL RW RL
+if {$RMODEL ne "sky130_fd_pr__res_high_po" || $RW != 0.35} {
+    puts stderr "the divider is drawn for res_high_po of w 0.35 (xpc heads of 0.35), not $RMODEL w $RW"; exit 1
+}
 set RP 0.83                 ;# leg pitch: 0.48 space, as between the kit generator's resistors
-set RNL 2                   ;# legs a resistor (from the netlist's l = 100: two legs of about 50 um)
-set RLEG 49.87              ;# leg length, bottom bend to top bend: a leg extracts as 50.03 um
+set RLEG 49.87              ;# leg length, bottom bend to top bend: each leg adds 50.0 um to the extracted
+                            ;# l (`signoff extract signoff/dac.toml recsar_dac`: 100.03 um for two legs at
+                            ;# commit f894c60, 300.03 for six at a3336a0)
+# legs a resistor: an even count (both heads at the bottom), within LVS's 1% of the netlist's l
+set RNL [expr {2 * round($RL / 100.0)}]
+if {$RNL < 2 || abs($RNL * 50.0 - $RL) > 0.01 * $RL} {
+    puts stderr "XVC1/XVC2: l = $RL is not an even number of legs of 50 um"; exit 1
+}
 set RHD 2.16                ;# contact head: xpc 0.35 x 2.16 (licon slot 0.19 x 2.0 with li.5 each end)
 set KV $RNL; set KS [expr {2 * $RNL}]; set KD [expr {$KS + 1}]
 set XR0 [expr {$XEND + 1.3}]
