@@ -83,15 +83,21 @@ XN2 OUT PD VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15
 .ends recsar_dac_drvb
 *
 * Input-unit drivers: as drva/drvb, with the output stage opened (series devices off) while SAMPD is
-* high, and a transmission gate from VIN to the bottom plates then. 8 units = 34 fF: minimum devices
-* in the output stage give a few kOhm, tau < 0.2 ns, for the return to the reset level.
+* high, and a transmission gate from VIN to the bottom plates then. The output stage returns the plates
+* to their reset levels after SAMPD falls, before the first decision: 8 units (34 fF) and 60 to 65 fF
+* of extracted wiring and junctions on OUT. The A half's pull-up (XP3 and XP1 in series) has the longest
+* way, from the bottom of the range to VREFI: an A plate that left VIN at 0.24 V was 19.8 mV short of
+* VREFI 16 ns after CLK fell at ss_cold (1.3 mV at 20 ns) at w 0.84, 0.04 mV at w 1.68 (the deck of
+* benches/blocks/bootsw_hd3.sp cut to two sampling edges, run by hand on the extraction and on a copy
+* with w 0.84; Design failures, recsar_bootsw). XP2 never conducts with XP3 on (PD high holds SAMPD
+* high) and stays minimum. The B half's pull-down (XN1, XN3) was back within 0.1 mV there at w 0.42.
 .subckt recsar_dac_drvai CTL PDB SAMPD SAMPDB VIN OUT VREFI VSSA
 XN1 OUT CTL N1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN2 N1 PDB N2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN3 N2 SAMPDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP1 OUT CTL P1 VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XP1 OUT CTL P1 VREFI sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 XP2 OUT PDB P1 VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XP3 P1 SAMPD VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XP3 P1 SAMPD VREFI VREFI sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 * transmission gate VIN - OUT while sampling: the pfet carries the top of the range, the nfet the bottom.
 * lvt, l = 0.5: VIN at mid-rail with 1.5 V gate drive leaves regular devices below threshold at ss_cold
 * (up to 54 mV left after 150 ns for VIN 0.75-0.89 V); lvt leaves none at ss_cold or ff_hot.
@@ -118,21 +124,32 @@ XTP OUT SAMPDB VIN VREFI sky130_fd_pr__pfet_01v8_lvt w=3.43 l=0.5
 """
 
 SUPPORT = """\
-* SAMPD: SAMP OR PD, delayed on its falling edge by about 1.5 ns at tt (RSTB = NOR(SAMP, PD), shared with the
-* LSB-node reset below, and three inverters, two of them slow on that edge) so that the input units leave VIN
-* only after the sampling switches have opened (about 0.3 ns after SAMP falls). SAMPDB is its inverse. High in
-* power-down: the input units' bottom plates then sit on VIN with their output stages open, so no lvt
-* transmission gate holds VIN against a rail (at ff_hot those gates leaked about 0.4 uA from VREFI and VIN
-* when the plates were held at their reset levels in power-down).
-* the first two stages are slow (L = 1.5 um) on the edges that follow SAMP falling
-XSD2N SD2 RSTB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
+* SAMPD: SAMP OR PD, delayed on its falling edge (RSTB = NOR(SAMP, PD), shared with the LSB-node reset below,
+* and three inverters, two of them slow on that edge) so that the input units leave VIN only after the
+* sampling switches have opened and the LSB nodes' reset has ended, and are back at their reset levels before
+* the first decision, 20 ns after CLK falls. On the drawn core SAMPD falls 3.9 / 5.4 / 3.0 ns after SAMP
+* (tt / ss_cold / ff_hot), 3.6 / 4.9 / 2.8 ns after the switches' gates pass VIN + 0.4 V and 2.0 / 2.5 /
+* 1.6 ns after RST, and the input units' plates are within 1 mV of their reset levels 10.6 / 13.8 / 9.0 ns
+* after CLK falls. With slow stages of L = 1.5 SAMPD fell 8.5 / 11.0 / 6.6 ns after SAMP, the plates were
+* back only 19.0 / 26.0 / 13.8 ns after CLK fell, and at ss_cold the switch pair's HD3 read -70.5 dBc
+* (figures: Design failures, recsar_bootsw). SAMPDB is its inverse. High in power-down: the input units'
+* bottom plates then sit on VIN with their output stages open, so no lvt transmission gate holds VIN
+* against a rail (at ff_hot those gates leaked about 0.4 uA from VREFI and VIN when the plates were held
+* at their reset levels in power-down).
+* the first two stages are slow (L = 0.5 um) on the edges that follow SAMP falling
+XSD2N SD2 RSTB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XSD2P SD2 RSTB VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XSD3N SD3 SD2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XSD3P SD3 SD2 VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=1.5
-XSD4N SAMPD SD3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XSD3P SD3 SD2 VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+* SAMPD falling turns off the input units' nfet gates (four of w 2.57 / l 0.5) and turns on their drivers'
+* XP3; SAMPDB rising turns off the pfet gates (four of w 3.43 / l 0.5) and turns on XN3: about 67 and 57 fF
+* of extracted wiring besides those gates. XSD4N and XSD5P are sized for those edges: at 0.42 and 0.84 um
+* SAMPD fell (90 to 10%) in 2.2 ns at ss_cold and SAMPDB crossed mid-rail 2.5 ns after it, while the A
+* plates' pull-ups fought their still-open pfet gates; at 1 and 2.5 um, 0.8 ns and 0.9 ns after it.
+XSD4N SAMPD SD3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XSD4P SAMPD SD3 VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XSD5N SAMPDB SAMPD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XSD5P SAMPDB SAMPD VREFI VREFI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XSD5P SAMPDB SAMPD VREFI VREFI sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
 * PDB for every driver: minimum inverter on VREFI (PD arrives at VDDA level, above VREFI: the pfet only
 * turns harder off). It drives 44 gates, about 60 fF: about 1 ns, only at power-down entry and release.
 XIPD PDB PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
