@@ -142,7 +142,9 @@ Table
    * - S3
      - The last few percent of the input range saturate.
      - high
-     - sixteen input units per side on the input during SAMP, back to reset 1.5 ns after.
+     - sixteen input units per side on the input during SAMP; they leave it 3.9 / 5.4 / 3.0 ns after
+       SAMP falls and are back at reset (within 1 mV) 10.6 / 13.8 / 9.0 ns after CLK falls, before the
+       first decision at 20 ns (tt / ss_cold / ff_hot; doc/failures.md, recsar_bootsw, commit c733e75).
      - dc's range rows.
      - met (see R4).
    * - C1

@@ -114,7 +114,7 @@ columns by 13 rows of 1.3 um MiM units at 3.2 by 3.09 um, a ring of dummies, the
 column; the VCM divider is right of the P array and its decoupling right of the N array. TOPP and TOPN
 leave side by side on the mirror axis at the left edge (y = +0.6 and -0.6 um), where the comparator
 sits: each TOP bus runs left past its array to a corridor 3 um left of the driver rows, down (up) to the
-axis; the two routes are mirror images. 29439 um2.
+axis; the two routes are mirror images. 29249 um2 (`signoff run signoff/dac.toml`, commit c733e75).
 
 **One source.** The transistors are every transistor of the netlist, flattened with its size by
 `python3 cells/recsar_dac.py --devices`, each placed from the kit's device generator (magic::gencell);

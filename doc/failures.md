@@ -268,9 +268,43 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   -75.15. As the switches leave the top plates it reads -80.6 dBc, so the loss comes in the 20 ns after
   them, while the input units leave VIN. Neither XVCS's size (one finger of w 2 put back in the new
   extraction: -70.5 dBc; w 9 in the old one: -75.05) nor the divider's resistors (100 / 200 / 300 um in
-  the new extraction: -70.7 / -70.6 / -70.8) is the cause; the wider support slot moved the phase
-  lines' neighbours (PDB, SAMPD, SAMPDB, RST about 1 fF more each). Cause not yet found; the row stands
-  on signoff/pending.
+  the new extraction: -70.7 / -70.6 / -70.8) is the cause.
+  Cause: the figure is read 20 ns after CLK falls, where the first decision would be taken, and at
+  ss_cold the input units were not yet back at their reset levels then; the wider support slot made
+  them later still. Measured with signoff's ss_cold deck (`signoff sim signoff/bootsw.toml bootsw_hd3
+  --corner ss_cold`, tree of commit f894c60) run by hand with ngspice on copies of the DAC's extraction (`signoff extract signoff/dac.toml recsar_dac`) of
+  commit a3336a0 (before) and f894c60 (after): (1) the new extraction's devices with the old one's
+  capacitors give -75.04 dBc (old -75.15, new -70.46): the devices are worth 0.1 dB, the wiring the rest.
+  (2) The new capacitor pairs put into the old extraction by group: those on the SAMPD delay chain's
+  nets (RST, RSTB, SD2, SD3, SAMP; rstb-sd2, sd2-sd3 and rst-rstb 0.57 fF more each, SAMP-rstb 0.43),
+  whose channel tracks grew with the slot: -71.39 dBc; those on SAMPD and SAMPDB (1.15 fF more each to
+  PDB and to each other): -74.16; those on the four input-unit bottom plates (about 0.6 fF more each):
+  -74.26. (3) With the support nets and bottom plates saved: SAMPD fell 11.06 ns after CLK's fall on the
+  old extraction and 11.95 on the new (SAMPD's slow stages, L = 1.5, took 8.5 / 11.0 / 6.6 ns after SAMP
+  at tt / ss_cold / ff_hot, not the 1.5 ns at tt that the netlist's comment claimed), SAMPDB 13.50 and
+  14.47 ns, and the input units' plates came within 1 mV of their final levels 25.2 and 26.0 ns after
+  CLK's fall (19.0 at tt). At the read they were up to 73 and 134 mV from their final levels (an A plate
+  rising from VIN near 0 to VREFI through its two w 0.84 pfets in series), the top plates' difference
+  1.5 and 2.8 mV from its own, and that unfinished step is a strongly nonlinear function of VIN: read
+  at 12, 14, 16 and 20 ns after CLK the old extraction gives -71.5, -66.1, -53.2 and -75.2 dBc. The
+  settled top plates (40 ns after CLK) give -81.8 and -80.1 dBc; the samples themselves differ by at
+  most 0.42 mV. Fix (commit c733e75): the input units leave VIN sooner and return faster, in
+  cells/recsar_dac.py (sizes and their reasons in its comments): SAMPD's two slow stages (XSD2N, XSD3P)
+  at L = 0.5, SAMPD's inverter XSD4N at w 1 and SAMPDB's pull-up XSD5P at w 2.5 for the input units'
+  gates (SAMPD's fall 2.2 to 0.8 ns, SAMPDB 2.5 to 0.9 ns after it, ss_cold), and the input units' A-half
+  pull-up (XP1, XP3 of recsar_dac_drvai) at w 1.68. SAMPD now falls 3.9 / 5.4 / 3.0 ns after SAMP
+  (tt / ss_cold / ff_hot), still 3.6 / 4.9 / 2.8 ns after the switches' gates pass VIN + 0.4 V and
+  2.0 / 2.5 / 1.6 ns after RST, and the plates are within 1 mV of their final levels 10.6 / 13.8 /
+  9.0 ns after CLK falls (hand runs as above on the extraction of c733e75); read at 12 to 20 ns the
+  figure moves by 0.14 dB. Sampled HD3 -89.01 / -79.70 / -88.97 dBc (tt / ss_cold / ff_hot; -86.23 /
+  -70.46 / -89.62 on f894c60), hd3_sw_dbc -83.64 / -80.05 / -83.26, now read about 5 ns sooner
+  (`signoff sim signoff/bootsw.toml bootsw_hd3 --corner tt`, and so on, commit c733e75). The support
+  slot is 1 um narrower; the DAC's own sign-off (`signoff run signoff/dac.toml`, commit c733e75): DRC
+  and LVS pass, the weight row 0.0481 / 0.0580 / 0.0495 LSB (0.0481 / 0.0582 / 0.0500 on f894c60), the
+  LSB node's parasitic 2.239 / 1.811 / 2.795% (unchanged), the top plate's 5.868 / 4.776 / 7.258% (5.888 /
+  4.793 / 7.282), 29249 um2 (29395). With the row taken off signoff/pending, `signoff run
+  signoff/bootsw.toml` on c733e75 ends SIGNOFF PASS with the same three figures. The converter's
+  benches were not rerun on this DAC (SAMPD's timing and the LSB nodes' reset are shared with them).
 
 ## recsar_enc
 
