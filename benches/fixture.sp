@@ -2,13 +2,15 @@
 * 2 MHz clock (high 150 ns = sampling, 2 ns edges, first rising edge at 20 ns), the converter core.
 * Inputs and PD are the including deck's: nodes vinp_s, vinn_s (ideal sources, behind 1 kOhm here) and PD.
 .include ../cells/recsar.spice
-* KLU: a third faster on this circuit. trtol=1: the comparator's latch regenerates within tens of ps after
-* nanoseconds of slow integration, and looser truncation-error control moved the result (the default trtol
-* (7) took wrong bits: Design failures, Benches; trtol=3 moved the sampled input by up to 2.7 mV). The
-* step is held near 0.1 ns only while the loop decides (the pacer below); elsewhere the deck's transient
-* allows 5 ns. Checked once at every corner on a four-conversion cut of the dc deck against reltol / 10
-* and CLK 3 ps later: the same raw words, margins within 20 ps (Simulation settings and cost, Numerical check).
-.options klu trtol=1
+* KLU: a third faster on this circuit. trtol=3 (the default is 7): the comparator's latch regenerates
+* within tens of ps after nanoseconds of slow integration; the default took wrong bits (Design failures,
+* Benches), and without the pacer below trtol=3 moved codes. With the pacer, which holds the step near
+* 0.1 ns while the loop decides (0.17 ns at most while the comparator integrates, at trtol=3), and up to
+* 5 ns elsewhere, trtol=3 took the decisions of trtol=1 with reltol / 10 in a four-conversion cut of the
+* dc deck at every corner but one tie (a last decision on 0.07 mV, which CLK 3 ps later turns back), the
+* sampled input within 0.12 mV and the loop's margins within 0.12 ns, for 31-38% less CPU (Simulation
+* settings and cost, Numerical check of trtol = 3).
+.options klu trtol=3
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s VDDA 100
 Vref vref_s 0 {vref}

@@ -32,7 +32,7 @@ Bword word 0 V = 2048*u(v(RAW11)-{vdd/2}) + 1024*u(v(RAW10)-{vdd/2}) + 512*u(v(R
 Rword word 0 1meg
 XDUT VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
 + VDDA VREF 0 VDDSW SLEEP AWAKE recsar_core
-.options klu trtol=1
+.options klu trtol=3
 * the step pacer of benches/fixture.sp (see there)
 Bpgate pgate 0 V = 0.125*(1+tanh((0.9*{vdd}-v(CLK))/0.02))*(1+tanh(({vdd}/2-v(EOC))/0.05))*
 + (1+tanh((v(xdut.xctl.en)-{vdd}/2)/0.05))

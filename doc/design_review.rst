@@ -144,14 +144,14 @@ Table
      - high
      - sixteen input units per side on the input during SAMP; they leave it 3.9 / 5.4 / 3.0 ns after
        SAMP falls and are back at reset (within 1 mV) 10.6 / 13.8 / 9.0 ns after CLK falls, before the
-       first decision at 20 ns (tt / ss_cold / ff_hot; doc/failures.md, recsar_bootsw, commit c733e75).
+       first decision at 20 ns (tt / ss_cold / ff_hot; Design failures, recsar_bootsw, commit c733e75).
      - dc's range rows.
      - met (see R4).
    * - C1
      - The loop closed by luck: 2 of 17 dc conversions stalled at ff_hot; offset draw 22 took a wrong
        first decision.
      - high
-     - causes in doc/failures.md (unequal comparator loads, C11; the offset deck's start); the lean
+     - causes in Design failures (unequal comparator loads, C11; the offset deck's start); the lean
        loop with every handshake measured.
      - dc margins as rows at every corner (``margin_*``); no missed EOC.
      - met in the CI run of f3d93b5 (smallest margin 0.166 ns, m_set at ff_hot).
@@ -159,7 +159,7 @@ Table
      - A smaller largest step cannot show a race.
      - high
      - the numerical check (reltol / 10, CLK shifted by picoseconds).
-     - doc/simulation.md.
+     - Simulation settings and cost.
      - see F3.
    * - C3
      - With the extracted DAC, vd = 0 no longer ties: no run takes the timeout path.
@@ -274,10 +274,10 @@ Table
      - = C2: the numerical check, once at every corner.
      - high
      - reltol / 10 and CLK shifted by 3 ps on a short deck, raw words and margins compared.
-     - doc/simulation.md.
+     - Simulation settings and cost.
      - done: a four-conversion cut of the dc deck at every corner gave the same raw words with
        reltol / 10 and with CLK 3 ps later; margins moved up to 19 ps with reltol / 10 (the smallest,
-       m_set, 8 ps) and 5 ps with the clock shift (doc/simulation.md, Numerical check).
+       m_set, 8 ps) and 5 ps with the clock shift (Simulation settings and cost, Numerical check).
    * - F4
      - = C3: the timeout path on transistors.
      - high
@@ -296,14 +296,14 @@ Table
      - Simulation cost: one conversion at most 0.75 CPU-minute; the sign-off at most 180
        core-minutes and 30 minutes on 8 cores.
      - high
-     - lean loop (93 cells, about 700 transistors); integration settings (doc/simulation.md).
+     - lean loop (93 cells, about 700 transistors); integration settings (Simulation settings and cost).
      - .ci/run's CPU minutes.
      - not met: 1.9-2.4 CPU-minutes a conversion (four-conversion cut of the dc deck, commit
        f97cabd) with a bench-only step pacer that holds the step near 0.1 ns only while the loop
        decides, 19-24% below the old setting; the sign-off took 419.0 CPU-minutes and 3771 s on 8
        cores in the clean-clone CI run of f3d93b5, dc at ss_cold alone about 50 minutes; with the model,
        the dout deck and the flow 460.3 CPU-minutes and 4598 s (clean-clone CI run of 55b795e). Three
-       recorded attempts and the analysis in doc/simulation.md (Attempts at the cost target); on
+       recorded attempts and the analysis in Simulation settings and cost (Attempts at the cost target); on
        signoff/pending (``simulation_cost``).
    * - F7
      - = C6.
@@ -354,7 +354,7 @@ Table
      - the block rows.
      - done: seven block benches (bootsw, bootsw_hd3, delay, ready, pgate, vcm, comp_mm) with their
        rows at their corners and a planted timeout-resistor slip. The ready bench shows the settle
-       one-shot's recharge after a fast decision (mended, doc/failures.md); the bootsw_hd3 bench
+       one-shot's recharge after a fast decision (mended, Design failures); the bootsw_hd3 bench
        found the DAC's mid-rail gates below threshold at ss_cold (mended with low-Vt devices).
    * - F15
      - Stability of feedback amplifiers and start-up of self-biased blocks not shown.
@@ -368,7 +368,7 @@ Table
      - low
      - a title line, sizes' reasons beside devices, the rest in doc/ or the README.
      - reading.
-     - done for cells/, benches/ and the block descriptions (doc/blocks.md).
+     - done for cells/, benches/ and the block descriptions (How the blocks work).
    * - G1
      - EOC and RAW unknown after a power-down release just before a CLK rising edge: the
        synchroniser set EN at that edge and the isolation opened while VDDSW came up (gate-level

@@ -233,7 +233,7 @@ inverter with a weak PMOS trips low on X. The corners pull against each other: w
 and R0's positive temperature coefficient X falls sooner at ss_cold than at ff_hot, while the
 weak-PMOS detector trips later at ss_cold. No static path: R0 carries current only while X
 discharges. The timeout is shorter than the architecture plan's 12-18 ns: see the plan notes of
-doc/design_review.rst.
+the review table (recsar review table).
 
 ## recsar_enc: output encoder (logic; registers on VDDSW, DOUT isolated on VDDAI)
 

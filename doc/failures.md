@@ -355,12 +355,15 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   top plates: the error control chose 0.13-0.36 ns steps while the comparator integrated. trtol = 3 moved
   the sampled input by up to 2.7 mV and bypass = 1 changed a raw word. Fix: a bench-only step pacer in
   benches/fixture.sp holds the step near 0.1 ns from CLK falling to EOC, and the rest runs up to 5 ns;
-  its raw words equal the 0.1 ns cap's at every corner (doc/simulation.md, Numerical check).
+  its raw words equal the 0.1 ns cap's at every corner (Simulation settings and cost, Numerical check).
+  With the pacer in place, trtol = 3 took the reference's decisions but one tie (Simulation settings and
+  cost, Numerical check of trtol = 3): the benches run at trtol = 3 since, for a third less CPU; the
+  2.7 mV above was read at the first CLKC edge, on the top plates' slope, and without the pacer.
 - **Most of a converter run was netlist expansion, not the transient (no longer so).** 200 ns at tt took 103 s, of which
   70 s were subcircuit and parameter expansion and 19 s parsing (ngspice `rusage all`): each kit transistor
   is a subcircuit that carries its binned models, about 2,000 of them. It is a fixed cost a run, so the
   benches convert as many inputs as they need in one run rather than one run an input. With the lean
-  loop and signoff's netlists the start now takes about 5 s (doc/simulation.md), and the decisions'
+  loop and signoff's netlists the start now takes about 5 s (Simulation settings and cost), and the decisions'
   time steps are the cost.
 
 ## Whole converter
@@ -399,7 +402,7 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   settle one-shot 6.30 ns (6.5 at ss). Cause: each delay is R0 (res_high_po) against an nfet gate
   capacitor, so low poly shortens it while the slow detector does not make up for it. Both still work
   (the timeout outlasts the comparator's 3.3 ns slowest good decision there). Fix: not yet; on
-  signoff/pending (crossing_ss_passives_low), figures in doc/blocks.md, Crossings.
+  signoff/pending (crossing_ss_passives_low), figures in How the blocks work, Crossings.
 
 ## recsar_dac layout
 

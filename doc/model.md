@@ -127,7 +127,7 @@ sign-off) and is not made.
 
 ## Design failures of the model
 
-In doc/failures.md, section Error model.
+In Design failures, section Error model.
 
 ## What the model leaves out
 

@@ -7,9 +7,11 @@ to seven at once), so the CPU times are upper bounds for a run alone.
 
 ## Settings
 
-- `.options klu trtol=1` (benches/fixture.sp; timeout.sp and ramp.sp carry their own copy). KLU is a
-  third faster than the default solver on this circuit. trtol = 1 (the default is 7) tightens the
-  truncation-error control seven times: looser settings moved the result (table below).
+- `.options klu trtol=3` (benches/fixture.sp; timeout.sp and ramp.sp carry their own copy). KLU is a
+  third faster than the default solver on this circuit. trtol = 3 (the default is 7) tightens the
+  truncation-error control against the default; without the pacer below, trtol = 3 moved codes (run B),
+  with it trtol = 3 took the decisions of the tighter settings for 31-38% less CPU (Numerical check of
+  trtol = 3). trtol = 1 was the setting until commit ee68cf0.
 - `tran 1n T 0 5n`: the largest step is 5 ns, which only the quiet phases reach (sampling, the idle
   time after EOC, power-down).
 - A step pacer, in the fixture (and in timeout.sp and ramp.sp): two 1 pF capacitors on ideal
@@ -111,6 +113,65 @@ Result:
 - The CPU time of one run depends on the machine's load: Qclk did the same work as Q (71,535 against
   71,214 iterations at tt) in 392 s against 551 s. The figures below take Q's, the larger.
 
+
+## Numerical check of trtol = 3
+
+The four-conversion check deck (The check deck above) on the circuit of commit f894c60, written from
+`signoff sim signoff/recsar.toml dc --corner C` of that tree, run as `ngspice -b run.sp` with five to
+eight runs at once on this 8-core machine; the runs differ only in `.options` (and CLK's delay or the
+pacer's period where named). Sampled input: the top plates' difference 0.3 ns before the first CLKC
+edge of each conversion rises through 50% (the reading at the edge itself, used above, falls on the top
+plates' slope as the switches open and moved with the edge's timing, not with the sample). Largest step:
+the largest time step while the comparator integrates (CLKC rising to VALIDB falling, 50%), decisions
+after the first 4 ns of each window. Margins m_hold m_set m_freeze m_rearm m_rst m_samp in ns
+(benches/margins.py).
+
+| corner | run | settings | CPU s | accepted / rejected points | raw words | tconv (ns) | sampled input (mV) | largest step (ps) | margins (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | Qrel | trtol 1, reltol 1e-4 | 1195 | 33,086 / 14,638 | 72 1945 1835 4024 | 152.91 158.61 157.24 156.20 | -1404.45 -0.01 -93.72 1404.46 | 52 | 1.572 0.222 1.951 7.746 2.315 2.918 |
+| tt | Q | trtol 1 (previous) | 459 | 12,481 / 5,362 | 72 1945 1835 4024 | 153.16 158.93 157.57 156.53 | -1404.48 -0.01 -93.73 1404.49 | 114 | 1.584 0.223 1.965 7.755 2.335 2.942 |
+| tt | T2 | trtol 2 | 378 | 8,723 / 3,402 | 72 1945 1835 4024 | 153.86 159.75 158.53 157.52 | -1404.47 -0.01 -93.72 1404.52 | 143 | 1.595 0.214 1.966 7.790 2.346 2.948 |
+| tt | T3 | trtol 3 | 318 | 6,804 / 2,532 | 72 1945 1835 4024 | 154.15 160.11 158.82 157.75 | -1404.51 -0.01 -93.73 1404.51 | 165 | 1.606 0.236 1.996 7.771 2.364 2.970 |
+| tt | T3P | trtol 3, pacer period 1.1 ns | 377 | 8,358 / 2,955 | 72 1945 1835 4024 | 154.26 160.09 158.95 157.66 | -1404.51 -0.01 -93.73 1404.51 | 116 | 1.600 0.231 1.979 7.781 2.362 2.960 |
+| tt | G | trtol 1, pacer only while integrating | 485 | 11,476 / 5,174 | 72 1945 1835 4024 | 153.07 158.81 157.58 156.35 | -1404.47 -0.01 -93.73 1404.48 | 119 | 1.580 0.211 1.956 7.752 2.328 2.925 |
+| ss_cold | Q | trtol 1 (previous) | 576 | 15,250 / 6,101 | 93 1945 1836 4003 | 229.81 237.82 232.29 232.90 | -1404.86 -0.01 -93.73 1404.89 | 107 | 2.819 0.433 3.466 9.743 4.137 5.444 |
+| ss_cold | T3 | trtol 3 | 367 | 8,626 / 3,150 | 93 1945 1836 4003 | 231.93 239.91 234.31 235.27 | -1404.90 -0.00 -93.72 1404.90 | 168 | 2.869 0.411 3.507 9.800 4.252 5.549 |
+| ss_cold | T3P | trtol 3, pacer period 1.1 ns | 470 | 11,082 / 3,933 | 93 1945 1836 4003 | 230.53 239.21 233.13 234.13 | -1404.84 -0.00 -93.73 1404.94 | 116 | 2.856 0.432 3.479 9.712 4.226 5.523 |
+| ff_hot | Qrel | trtol 1, reltol 1e-4 | 1219 | 30,508 / 13,373 | 41 1945 1834 4056 | 134.93 138.67 137.66 136.81 | -1404.10 -0.02 -93.68 1404.11 | 51 | 1.111 0.131 1.476 7.698 1.727 2.255 |
+| ff_hot | Q | trtol 1 (previous) | 471 | 11,617 / 4,702 | 41 1945 1834 4056 | 135.21 138.98 138.03 137.16 | -1404.11 -0.02 -93.68 1404.13 | 117 | 1.126 0.127 1.485 7.709 1.738 2.266 |
+| ff_hot | Qclk | trtol 1, CLK 3 ps later | 520 | 11,592 / 4,619 | 41 1945 1834 4056 | 135.25 139.01 138.01 137.21 | -1404.11 -0.02 -93.68 1404.12 | 112 | 1.124 0.129 1.487 7.709 1.738 2.266 |
+| ff_hot | T3 | trtol 3 | 290 | 6,344 / 2,342 | 40 1945 1834 4056 | 135.71 139.57 138.78 138.01 | -1404.19 -0.02 -93.68 1404.22 | 165 | 1.152 0.148 1.508 7.759 1.776 2.304 |
+| ff_hot | T3clk | trtol 3, CLK 3 ps later | 315 | 6,402 / 2,338 | 41 1945 1834 4056 | 136.22 139.58 138.90 138.20 | -1404.18 -0.02 -93.69 1404.19 | 164 | 1.151 0.135 1.502 7.741 1.781 2.309 |
+| ff_hot | T3P | trtol 3, pacer period 1.1 ns | 356 | 7,700 / 2,747 | 40 1945 1834 4056 | 135.86 139.87 138.86 138.16 | -1404.17 -0.02 -93.68 1404.21 | 116 | 1.153 0.133 1.503 7.731 1.756 2.281 |
+
+Result:
+- trtol = 3 took the raw words of trtol = 1 with reltol / 10 (the reference) in eleven of twelve
+  conversions; the twelfth, at ff_hot, differs in its last decision, taken on a residue of 0.07 mV
+  (0.18 mV with trtol = 1, averaged over the comparator's integration): the same deck with CLK 3 ps
+  later takes it as the reference does, so that decision is a tie that any numerical detail turns, not
+  an error of the setting.
+- The sampled input is within 0.12 mV of the reference at every corner and input (0.11 mV at ff_hot,
+  full scale; at ss_cold within 0.04 mV of trtol = 1); conversion times are up to 1.6 / 2.4 / 1.2 ns
+  longer (tt and ff_hot against the reference, ss_cold against trtol = 1), against a bound of 320 ns
+  (239.7 ns at ss_cold in the clean-clone CI run of e6d0b1f); the margins move by up to 0.12 ns (m_rst
+  and m_samp at ss_cold, larger) and m_set by 0.02 ns either way, against bounds of 0.05-1 ns that each
+  margin sits at least 0.08 ns above (m_set at ff_hot, 0.131 ns in the reference).
+- The pacer's bound grows with trtol (about sqrt(72 trtol reltol) / w): 165 ps at trtol = 3 with the
+  1.6 ns period, against 114 ps at trtol = 1 and the 0.13-0.36 ns that took a wrong decision without
+  a pacer (run A). A 1.1 ns period (T3P) holds 116 ps and gave the same raw words as trtol = 3 and the
+  same margins within 0.03 ns for 19-28% more CPU; the benches keep the 1.6 ns period.
+- Left out: a reltol / 10 reference at ss_cold (trtol = 1 serves there), and the other decks' own
+  inputs (offset, wake, timeout, ramp, pdmid, dout), which share the fixture's settings. One offset
+  draw (seed 1 at tt, the deck of `signoff sim signoff/recsar.toml offset --corner tt --samples 2`)
+  gave the same three raw words at trtol = 3 as at trtol = 1 (3293 794 3294), in 238 s of CPU against
+  359 s.
+- On the circuit of commit ee68cf0 (the DAC's input units back at their reset levels sooner) the same
+  deck at trtol = 3 gave raw words 73 1945 1835 4024 / 93 1945 1836 4003 / 41 1945 1834 4056 (tt /
+  ss_cold / ff_hot; the first word's last decision at tt moved, on a residue of 0.21 mV), in 315 / 381 /
+  290 CPU-s, m_set 0.194 / 0.396 / 0.117 ns (bound 0.05) and ctl_both 0.0097 / 0.0089 / 0.0117 V
+  (bound 0.15).
+- The pacer only while the comparator integrates (run G, trtol = 1) cut 8% of the points and took more
+  Newton iterations (77,913 against 70,822): no saving. vntol 1e-5 with abstol 1e-10 saved 3%.
 
 ## Cost per conversion
 
