@@ -69,7 +69,12 @@ Bword word 0 V = 2048*u(v(RAW11)-{vdd/2}) + 1024*u(v(RAW10)-{vdd/2}) + 512*u(v(R
 Rword word 0 1meg
 XDUT VINP VINN CLK PD EOC RAW11 RAW10 RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0
 + VDDA VREF 0 VDDSW SLEEP AWAKE recsar_tied
-.options klu trtol=3
+* trtol=1 here, not the fixture's 3: this deck's window_left_ns sits within a nanosecond of its bound at
+* ss_cold, and trtol=3 lengthens a conversion there by about 2 ns against trtol=1 (1.2-1.6 ns against
+* reltol / 10 at tt and ff_hot): 28.13 ns at trtol=3 (clean-clone CI run of 5cd1961) against 30.44 at
+* trtol=1 (`signoff sim signoff/recsar.toml timeout --corner ss_cold` on that commit with this line);
+* Simulation settings and cost, Numerical check of trtol = 3. It costs about 7 CPU-minutes a sign-off.
+.options klu trtol=1
 * the step pacer of benches/fixture.sp (see there)
 Bpgate pgate 0 V = 0.125*(1+tanh((0.9*{vdd}-v(CLK))/0.02))*(1+tanh(({vdd}/2-v(EOC))/0.05))*
 + (1+tanh((v(xdut.xctl.en)-{vdd}/2)/0.05))

@@ -22,6 +22,7 @@ import collections
 import os
 import pathlib
 import re
+import resource
 import statistics
 import subprocess
 import sys
@@ -134,3 +135,7 @@ for name in ("topp_wiring_ff", "topn_wiring_ff", "ltp_wiring_ff", "ltn_wiring_ff
     print(f"{name} = {figures[name]:.3f}")
 for name, values in worst.items():
     print(f"{name} = {max(values):.3f}")
+# CPU time of this run and the simulations it started (user + system), for the cost record that .ci/run
+# prints
+ru = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+print(f"caps_cpu_s = {sum(r.ru_utime + r.ru_stime for r in ru):.1f}")

@@ -66,5 +66,7 @@ while i < 11
   echo "step_$&i = $&s"
   let i = i + 1
 end
+* the run's analysis CPU time (ngspice's own timer), for the cost record that .ci/run prints
+rusage time
 .endc
 .end

@@ -359,6 +359,13 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   With the pacer in place, trtol = 3 took the reference's decisions but one tie (Simulation settings and
   cost, Numerical check of trtol = 3): the benches run at trtol = 3 since, for a third less CPU; the
   2.7 mV above was read at the first CLKC edge, on the top plates' slope, and without the pacer.
+- **The timeout window at ss_cold missed its row at trtol = 3.** In the clean-clone CI run of 5cd1961,
+  the first with the benches at trtol = 3, timeout_left_ns read 28.13 ns at ss_cold (bound 30; 30.49 in
+  that of e6d0b1f). Cause: trtol = 3 lengthens a conversion at ss_cold by about 2 ns against trtol = 1
+  (Simulation settings and cost, Numerical check of trtol = 3), and this row sits within a nanosecond of
+  its bound. Fix: benches/timeout.sp keeps trtol = 1 (30.44 ns, `signoff sim signoff/recsar.toml timeout
+  --corner ss_cold` on 5cd1961 with that line); the window itself stays thin at ss_cold (How the blocks
+  work, Crossings).
 - **Most of a converter run was netlist expansion, not the transient (no longer so).** 200 ns at tt took 103 s, of which
   70 s were subcircuit and parameter expansion and 19 s parsing (ngspice `rusage all`): each kit transistor
   is a subcircuit that carries its binned models, about 2,000 of them. It is a fixed cost a run, so the

@@ -7,7 +7,7 @@ to seven at once), so the CPU times are upper bounds for a run alone.
 
 ## Settings
 
-- `.options klu trtol=3` (benches/fixture.sp; timeout.sp and ramp.sp carry their own copy). KLU is a
+- `.options klu trtol=3` (benches/fixture.sp; ramp.sp carries its own copy, timeout.sp keeps trtol = 1, below). KLU is a
   third faster than the default solver on this circuit. trtol = 3 (the default is 7) tightens the
   truncation-error control against the default; without the pacer below, trtol = 3 moved codes (run B),
   with it trtol = 3 took the decisions of the tighter settings for 31-38% less CPU (Numerical check of
@@ -170,6 +170,10 @@ Result:
   ss_cold / ff_hot; the first word's last decision at tt moved, on a residue of 0.21 mV), in 315 / 381 /
   290 CPU-s, m_set 0.194 / 0.396 / 0.117 ns (bound 0.05) and ctl_both 0.0097 / 0.0089 / 0.0117 V
   (bound 0.15).
+- The timeout deck stays at trtol = 1: its window_left_ns at ss_cold sits 0.44 ns above its bound of
+  30 ns, and trtol = 3 read 28.13 ns there (clean-clone CI run of 5cd1961) against 30.44 ns at trtol = 1
+  (`signoff sim signoff/recsar.toml timeout --corner ss_cold`, the same tree with benches/timeout.sp at
+  trtol = 1): the longer conversions above, at the deck's twelve timed-out decisions.
 - The pacer only while the comparator integrates (run G, trtol = 1) cut 8% of the points and took more
   Newton iterations (77,913 against 70,822): no saving. vntol 1e-5 with abstol 1e-10 saved 3%.
 
