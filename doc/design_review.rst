@@ -304,7 +304,12 @@ Table
        cores in the clean-clone CI run of f3d93b5, dc at ss_cold alone about 50 minutes; with the model,
        the dout deck and the flow 460.3 CPU-minutes and 4598 s (clean-clone CI run of 55b795e). Three
        recorded attempts and the analysis in Simulation settings and cost (Attempts at the cost target); on
-       signoff/pending (``simulation_cost``).
+       signoff/pending (``simulation_cost``). Later, with the comparator and the switches drawn, the
+       macro measured whole and the benches at trtol = 3 (Simulation settings and cost, Numerical check
+       of trtol = 3): about 1.2-1.5 CPU-minutes a conversion, the sign-off 532.3 CPU-minutes and 4940 s
+       (clean-clone CI run of 5cd1961) and 493.8 CPU-minutes and 4481 s (that of 857d9d4) against the
+       plan's later bound of 80 minutes on 8 cores: the bound met in the second run by 5 minutes, the
+       conversion's target not.
    * - F7
      - = C6.
      - high

@@ -1,7 +1,7 @@
-<!-- GENERATED FILE, DO NOT EDIT: written by `make datasheet` (doc/datasheet.py) from the signoff run of commit 5cd1961. -->
+<!-- GENERATED FILE, DO NOT EDIT: written by `make datasheet` (doc/datasheet.py) from the signoff run of commit 857d9d4. -->
 # recsar: 10-bit 2 MS/s SAR ADC macro, SKY130
 
-Every figure on this sheet comes from one run: the signoff run of commit 5cd1961, whose verdict was FAIL. A row
+Every figure on this sheet comes from one run: the signoff run of commit 857d9d4, whose verdict was PASS. A row
 named on the project's pending list (signoff/pending) is not met or not built; the table says so.
 
 ## What it is
@@ -143,7 +143,7 @@ of the worst figure.
 | highest level that CTLP and CTLN of one weight reach together (never both set) | at most 0.15 | 0.01215 | V | ff_hot | transistors, drawn blocks extracted | met on the schematic |
 | with every decision timed out, EOC comes before the next CLK rising edge | at least 1 | 1 |  | tt | transistors, drawn blocks extracted | met on the schematic |
 | with every decision timed out, every decision is 0 | at most 0 | 0 |  | tt | transistors, drawn blocks extracted | met on the schematic |
-| with every decision timed out, EOC to the next CLK rising edge: room for the output register (at least 30 ns after EOC at ss_cold) | at least 30 | 28.13 | ns | ss_cold | transistors, drawn blocks extracted | missed on the schematic |
+| with every decision timed out, EOC to the next CLK rising edge: room for the output register (at least 30 ns after EOC at ss_cold) | at least 30 | 30.44 | ns | ss_cold | transistors, drawn blocks extracted | met on the schematic |
 | first conversion after a power-down raised mid-conversion and released, against the last one before | at most 2 | 0 | LSB | ss_cold | transistors, drawn blocks extracted | met on the schematic |
 | EOC is held low 20 ns after PD rose mid-conversion | at most 0 | 0 |  | ss_cold | transistors, drawn blocks extracted | met on the schematic |
 | supplies ramped from 0 over 1 us with PD low and CLK running: the conversion ending 2 us after the ramp began, against the next | at most 2 | 0 | LSB | ss_cold | transistors, drawn blocks extracted | met on the schematic |

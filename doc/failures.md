@@ -304,7 +304,10 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   LSB node's parasitic 2.239 / 1.811 / 2.795% (unchanged), the top plate's 5.868 / 4.776 / 7.258% (5.888 /
   4.793 / 7.282), 29249 um2 (29395). With the row taken off signoff/pending, `signoff run
   signoff/bootsw.toml` on c733e75 ends SIGNOFF PASS with the same three figures. The converter's
-  benches were not rerun on this DAC (SAMPD's timing and the LSB nodes' reset are shared with them).
+  benches were not rerun on this DAC (SAMPD's timing and the LSB nodes' reset are shared with them)
+  before the clean-clone CI run of 5cd1961, which ran them on it: every converter row met but
+  timeout_left_ns, which the benches' new trtol moved (Benches); the LSB nodes' lowest level 0.0103 /
+  0.04196 / 0.01983 V, code error 0 / 0.787 / 0.493 LSB (tt / ss_cold / ff_hot).
 
 ## recsar_enc
 

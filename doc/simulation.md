@@ -292,3 +292,33 @@ in the order of the rows that name them. The whole CI passed its 120 minutes at 
 deck still running; at 19:45 two dout runs were still going, with more than 940.9 CPU-minutes
 spent (.ci/cost.py's record of that run's folder, fixed to read the command benches'
 logs too; the record that run printed itself leaves the command benches out).
+
+## The sign-off at trtol = 3 (clean-clone CI run of 5cd1961)
+
+The benches at trtol = 3 (Numerical check of trtol = 3), on the same kind of 8-core machine with
+nothing else running: CI took 87 of its 120 minutes, the sign-off 4940 s and 532.3 CPU-minutes. The
+cost record that run printed (.ci/cost.py), in CPU-minutes: offset 173.5 (30 draws, the longest
+7.8), dc 123.1 (ss_cold 47.6), dout 68.5 (3 runs, the longest 26.5), wake 66.3 (25.4), model 47.6
+(90 runs), timeout 7.0, pdmid 6.7, ramp 6.6, the block benches and faults about 22. Order, from the
+runs' folders: dc's three corners and the offset draws from the start (five draws at a time, all
+thirty started by about 28 minutes), wake and the model's runs from about 33 minutes, the dout deck
+from about 53 minutes; dc at ss_cold ended at about 48 minutes, and from about 60 minutes only the
+dout deck's three runs were going, until the end at 82 minutes (read from the running processes
+every ten minutes, so each time is within a few minutes). So the sign-off is 2 minutes over the
+plan's 80 and the dout deck alone sets its last 20 minutes; started with dc it would end near the
+total CPU over eight cores, about 67 minutes (an estimate; no run of that order was made, since signoff
+sets the order).
+
+Part of the change from the run of d8bcf8b is the machine: one offset draw at trtol = 1 took 430-454
+CPU-s with eight runs at once on the day of this run (the deck of `signoff sim signoff/recsar.toml
+offset --corner tt --samples 2`, six copies beside two other runs), against 690-775 s in d8bcf8b's
+run; trtol = 3 took it to about 347 s (the mean of the thirty draws here). The one row the run
+missed, timeout_left_ns at ss_cold (28.13 ns, bound 30), is the timeout deck's: it stays at trtol = 1
+(Design failures, Benches).
+
+The clean-clone CI run of 857d9d4 (the timeout deck back at trtol = 1; the same machine, nothing else
+running): CI took 79 of its 120 minutes, the sign-off 4481 s and 493.8 CPU-minutes, within the
+plan's 80 minutes on 8 cores, and ended SIGNOFF PASS. Cost record, in CPU-minutes: offset 162.0 (the
+longest draw 7.6), dc 115.3 (45.1), dout 61.7 (23.2), wake 61.3 (23.5), model 44.6, timeout 10.1,
+ramp 6.7, pdmid 6.5, the block benches and faults about 20. The dout deck started about 49 minutes
+in and its three runs alone were going for about the last 20 minutes, as before.
