@@ -6,8 +6,9 @@
 * within tens of ps after nanoseconds of slow integration; the default took wrong bits (Design failures,
 * Benches), and without the pacer below trtol=3 moved codes. With the pacer, which holds the step near
 * 0.1 ns while the loop decides (0.17 ns at most while the comparator integrates, at trtol=3), and up to
-* 5 ns elsewhere, trtol=3 took the decisions of trtol=1 with reltol / 10 in a four-conversion cut of the
-* dc deck at every corner but one tie (a last decision on 0.07 mV, which CLK 3 ps later turns back), the
+* 5 ns elsewhere, trtol=3 took the decisions of trtol=1 in a four-conversion cut of the dc deck at every
+* corner (and of trtol=1 with reltol / 10 at tt and ff_hot) but one tie at ff_hot (a last decision on
+* 0.07 mV, which CLK 3 ps later turns back), the
 * sampled input within 0.12 mV and the loop's margins within 0.12 ns, for 31-38% less CPU (Simulation
 * settings and cost, Numerical check of trtol = 3).
 .options klu trtol=3

@@ -199,7 +199,8 @@ gives the settings and where the time goes. In short (ngspice 45, one thread a r
   offset draws took 162.0 CPU-minutes (7.6 the longest), dc 115.3 (45.1 the longest), the dout deck
   61.7, wake 61.3 and the model's 90 runs 44.6. The dout deck starts after the draws, the wake deck
   and the model, in the order of the rows that name them, and its three runs alone set about the
-  last 20 minutes. On a 2-core machine the sign-off would take about four hours, beyond CI's 120
+  last 20 minutes. On a 2-core machine the sign-off would take about four hours (an estimate: 493.8
+  CPU-minutes over two cores; not run), beyond CI's 120
   minutes.
 
 ## Repository

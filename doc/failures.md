@@ -369,6 +369,12 @@ Each failure met while designing recsar: what was seen, its cause, and the fix. 
   its bound. Fix: benches/timeout.sp keeps trtol = 1 (30.44 ns, `signoff sim signoff/recsar.toml timeout
   --corner ss_cold` on 5cd1961 with that line); the window itself stays thin at ss_cold (How the blocks
   work, Crossings).
+- **The cost record's step failed on the DAC core's configuration.** In the clean-clone CI run of
+  5cd1961, `.ci/cost.py build/signoff/recsar_dac` stopped with "no run ... printed its CPU time", and
+  that CI step failed. Cause: of the DAC core's benches, the weights deck printed no analysis time and
+  the caps command no CPU of its own. Fix (commit 857d9d4): benches/blocks/dac_weights.sp ends with
+  `rusage time`, benches/blocks/dac_caps.py prints caps_cpu_s; the step passed in the clean-clone CI run
+  of 857d9d4.
 - **Most of a converter run was netlist expansion, not the transient (no longer so).** 200 ns at tt took 103 s, of which
   70 s were subcircuit and parameter expansion and 19 s parsing (ngspice `rusage all`): each kit transistor
   is a subcircuit that carries its binned models, about 2,000 of them. It is a fixed cost a run, so the
